@@ -1,0 +1,43 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CONFIG := signoff/lorgyrotank.toml
+
+CELLS := bias gm_in res_core f0_dac buffer
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# xschem runs that start together can drop a netlist unless undo stays in memory
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
+
+.PHONY: all netlists test signoff chain clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist/raw $(HOME)/.xschem
+	cd cells && $(XSCHEM) -o $(CURDIR)/build/netlist/raw $*.sch
+	@test -s build/netlist/raw/$*.spice
+	cp build/netlist/raw/$*.spice $@
+
+# the top cell only connects the leaves, so its file keeps the top subcircuit alone
+build/netlist/lorgyrotank.spice: cells/lorgyrotank.sch $(CELLS:%=cells/%.sch) $(CELLS:%=cells/%.sym)
+	@mkdir -p build/netlist/raw $(HOME)/.xschem
+	cd cells && $(XSCHEM) -o $(CURDIR)/build/netlist/raw lorgyrotank.sch
+	awk '/^\.subckt lorgyrotank /{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/raw/lorgyrotank.spice > $@
+	@grep -q '^\.ends' $@
+
+# the chain at typical: trim search, then f0, Q, noise and core current
+chain: netlists
+	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) power --corner tt
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

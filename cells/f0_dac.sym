@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 190 60 190 {}
+L 4 -60 -10 -60 190 {}
+L 4 60 -10 60 190 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
+L 7 -80 10 -60 10 {}
+T {vdd} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
+L 7 -80 30 -60 30 {}
+T {vss} -55 24 0 0 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=iref dir=inout}
+L 7 -80 50 -60 50 {}
+T {iref} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=f0_0 dir=inout}
+L 7 -80 70 -60 70 {}
+T {f0_0} -55 64 0 0 0.15 0.15 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=f0_1 dir=inout}
+L 7 -80 90 -60 90 {}
+T {f0_1} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=f0_2 dir=inout}
+L 7 -80 110 -60 110 {}
+T {f0_2} -55 104 0 0 0.15 0.15 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=f0_3 dir=inout}
+L 7 -80 130 -60 130 {}
+T {f0_3} -55 124 0 0 0.15 0.15 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=f0_4 dir=inout}
+L 7 -80 150 -60 150 {}
+T {f0_4} -55 144 0 0 0.15 0.15 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=iout dir=inout}
+L 7 -80 170 -60 170 {}
+T {iout} -55 164 0 0 0.15 0.15 {}
+T {@symname} -55 200 0 0 0.2 0.2 {}
+T {@name} -55 -30 0 0 0.2 0.2 {}

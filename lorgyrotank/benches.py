@@ -1,0 +1,232 @@
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+from . import chain, search
+from .chain import F_TARGET, Drive, Site, SimulationError
+from .measure import (MeasureError, envelope_ratio, integrated_noise, read_wrdata, ring_frequency, shift_amplitude,
+                      tone_phase, worst)
+
+NOISE_BAND = (400e6, 500e6)
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def trimmed(site):
+    """Each bench searches its own codes; nothing is shared between benches or cached."""
+    best, rows = search.trim(site)
+    figures = search.figures(best)
+    low, high = search.window(best)
+    figures |= {"trim_admissible": float(best.get("admissible", True)), "gu_window_high_ms": high * 1e3}
+    return best, figures
+
+
+def noise(site, best):
+    control = ["noise v(outp,outn) vsp lin 201 {:g} {:g}".format(*NOISE_BAND), "setplot noise1",
+               "wrdata noise.txt onoise_spectrum"]
+    text = chain.deck(site, chain.fixture(site.vdd, best["f0_code"], best["q_code"]), "\n".join(control), "output noise")
+    chain.run(site, "noise", text)
+    data = read_wrdata(site.folder / "noise.txt")
+    return integrated_noise(data["frequency"].real, data["onoise_spectrum"].real, *NOISE_BAND)
+
+
+def tran(site, name, f0_code, q_code, drive, stop, step, save, method="trap"):
+    """A transient with trapezoidal integration and a maximum step, so that numerical damping fakes no decay."""
+    control = [f"option method={method}", f"tran {step / 4:g} {stop:g} 0 {step:g} uic" if drive.ramp else f"tran {step / 4:g} {stop:g} 0 {step:g}",
+               f"wrdata {name}.txt {' '.join(save)}"]
+    text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
+    chain.run(site, name, text)
+    return read_wrdata(site.folder / f"{name}.txt")
+
+
+def bench_trim(site, arguments):
+    best, figures = trimmed(site)
+    figures["noise_uvrms"] = noise(site, best) * 1e6
+    show(figures)
+
+
+def bench_tone(site, arguments):
+    """From power-up: supply ramp, a tone burst at 434 MHz into the loaded chain, then the free ring-down."""
+    best, figures = trimmed(site)
+    show(figures)
+    ramp, start, cycles = 200e-9, 600e-9, 40
+    end = start + cycles / F_TARGET
+    drive = Drive(ramp=ramp, tone_amplitude=10e-3, tone_start=start, tone_cycles=cycles)
+    data = tran(site, "tone", best["f0_code"], best["q_code"], drive, end + 25 / F_TARGET, 1 / (50 * F_TARGET),
+                ["v(outp)", "v(outn)"])
+    output = data["v(outp)"] - data["v(outn)"]
+    ring = ring_frequency(data["time"], output, end + 3 / F_TARGET, end + 18 / F_TARGET)
+    show({"ring_f0_hz": ring, "ring_f0_error_pct": abs(ring - F_TARGET) / F_TARGET * 100})
+
+
+def bench_stability(site, arguments):
+    """Unloaded at q = 7, the sample's own trimmed f0 code and its neighbours, kicked on one side."""
+    if arguments.passives:
+        site = site.with_passives(arguments.passives, arguments.passives, site.folder / f"passives_{arguments.passives}")
+    best, figures = trimmed(site)
+    show(figures)
+    code = best["f0_code"]
+
+    # q = 7 must give the smallest unloaded conductance at this corner
+    scan = search.conductance_scan(site, code, best["f0"])
+    show({f"gu_q{q}_ms": dm * 1e3 for q, (dm, cm) in scan.items()})
+    smallest = min(scan, key=lambda q: min(scan[q]))
+    if smallest != 7:
+        raise SimulationError(f"q = 7 does not give the smallest unloaded conductance: q = {smallest} does")
+
+    ratios = {}
+    kick = 5e-9
+    period = 1 / F_TARGET
+    for f0_code in sorted({max(code - 1, 0), code, min(code + 1, 31)}):
+        drive = Drive(loaded=False, kick_time=kick)
+        data = tran(site, f"ring_{f0_code}", f0_code, 7, drive, kick + 101 * period, period / 50, ["v(tankp)", "v(tankn)"])
+        time, plus, minus = data["time"], data["v(tankp)"], data["v(tankn)"]
+        ratios[f"dm_{f0_code}"] = envelope_ratio(time, plus - minus, F_TARGET, kick)
+        ratios[f"cm_{f0_code}"] = envelope_ratio(time, (plus + minus) / 2, F_TARGET, kick)
+    show({f"envelope_ratio_{name}": value for name, value in ratios.items()})
+    name, value = worst(ratios)
+    show({"envelope_ratio": value})
+
+
+def _phase_at(site, best, amplitude, frequency, tag):
+    settle, measure = 110e-9, 20
+    stop = settle + (measure + 0.5) / frequency
+    drive = Drive(tone_amplitude=amplitude, tone_frequency=frequency, tone_start=0, tone_cycles=10**6)
+    data = tran(site, tag, best["f0_code"], best["q_code"], drive, stop, 1 / (60 * frequency),
+                ["v(outp)", "v(outn)", "v(sp)", "v(sn)", "v(inp)", "v(inn)"])
+    time = data["time"]
+    window = (settle, settle + measure / frequency)
+    out_amplitude, out_phase = tone_phase(time, data["v(outp)"] - data["v(outn)"], frequency, *window)
+    source_amplitude, source_phase = tone_phase(time, data["v(sp)"] - data["v(sn)"], frequency, *window)
+    pin_amplitude, _ = tone_phase(time, data["v(inp)"] - data["v(inn)"], frequency, *window)
+    return pin_amplitude, out_amplitude, math.remainder(out_phase - source_phase, 2 * math.pi)
+
+
+def bench_shift(site, arguments):
+    """The 1% shift: at each drive amplitude the drive frequency is searched until the output phase equals its
+    small-signal value at f0, so that the fall of Q with drive does not inflate the amplitude."""
+    best, figures = trimmed(site)
+    show(figures)
+    f0, q = best["f0"], best["q"]
+    _, _, target = _phase_at(site, best, 1e-3, f0, "shift_small")
+    slope = -2 * q / f0          # d(phase)/df near f0, refined by the secant steps
+    amplitudes, shifts, outputs = [], [], []
+    amplitude = 4e-3
+    for step in range(8):
+        frequency, phase = f0, None
+        for iteration in range(4):
+            at_pins, output, phase_now = _phase_at(site, best, amplitude, frequency, f"shift_{step}_{iteration}")
+            if phase is not None and frequency != previous:
+                slope = (phase_now - phase) / (frequency - previous) or slope
+            previous, phase = frequency, phase_now
+            error = math.remainder(phase_now - target, 2 * math.pi)
+            if abs(error) < 2e-3:
+                break
+            frequency -= error / slope
+        amplitudes.append(at_pins)
+        shifts.append(abs(frequency - f0) / f0)
+        outputs.append(output)
+        show({f"step{step}_vin_mv": at_pins * 1e3, f"step{step}_shift_pct": shifts[-1] * 100})
+        if shifts[-1] >= 0.01:
+            break
+        amplitude *= 2 if shifts[-1] < 0.004 else 1.4
+    vin = shift_amplitude([0.0] + amplitudes, [0.0] + shifts)
+    vout = float(np.interp(vin, amplitudes, outputs))
+    rms_noise = noise(site, best)
+    show({"vin_1pct_mv": vin * 1e3, "vout_1pct_mv": vout * 1e3, "dr_db": 20 * math.log10(vout / math.sqrt(2) / rms_noise)})
+
+
+def split_supplies():
+    """The top cell's own instances, wired as the fixture wires the top, with the core and the DAC moved to a
+    supply of their own."""
+    text = chain.TOP.read_text()
+    body = re.search(r"(?ms)^\.subckt lorgyrotank (.*?)\n(.*?)^\.ends", text)
+    ports = body[1].split()
+    nodes = dict(zip(ports, chain.DUT.split()[1:-1]))
+    lines = []
+    for line in body[2].split("\n"):
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        core = words[-1] in ("res_core", "f0_dac")
+        nets = ["vdd_core" if core and word == "vdd" else nodes.get(word, f"top_{word}") for word in words[1:-1]]
+        lines.append(" ".join([words[0], *nets, words[-1]]))
+    return lines
+
+
+def bench_power(site, arguments):
+    """Idle currents from a transient, at this corner's trim code, core and DAC on a supply of their own."""
+    best, figures = trimmed(site)
+    show(figures)
+    instances = split_supplies()
+    body = chain.fixture(site.vdd, best["f0_code"], best["q_code"]).split("\n")
+    body = [*instances, *body[1:], f"vcore vdd_core 0 dc {site.vdd:g}"]
+    stop = 400e-9
+    control = ["option method=gear", f"tran 0.1n {stop:g}", f"meas tran core_a avg i(vcore) from={stop / 2:g} to={stop:g}",
+               f"meas tran main_a avg i(vsup) from={stop / 2:g} to={stop:g}", "print core_a main_a"]
+    text = chain.deck(site, "\n".join(body), "\n".join(control), "power")
+    log = chain.run(site, "power", text).read_text()
+    found = dict(re.findall(r"(?m)^(core_a|main_a)\s*=\s*(\S+)", log))
+    if set(found) != {"core_a", "main_a"}:
+        raise SimulationError("power: the current measurements are missing from the log")
+    core, main = -float(found["core_a"]), -float(found["main_a"])
+    show({"core_ma": core * 1e3, "total_mw": (core + main) * site.vdd * 1e3})
+
+
+def bench_core(site, arguments):
+    """The core's own figures at this corner's trim code, for the model: gm, node conductances, the level-shift
+    ratio at f0 and the unloaded conductance at every q code, pins driven through 1 kohm."""
+    best, figures = trimmed(site)
+    show(figures)
+    code = best["f0_code"]
+    scan = search.conductance_scan(site, code, best["f0"])
+    show({f"gu_q{q}_ms": dm * 1e3 for q, (dm, cm) in scan.items()})
+
+    devices = {"m1": "xm1p", "m1c": "xm1cp", "m2": "xm2p", "mx": "xmxp", "my1": "xmy1p", "my2": "xmy2p"}
+    kinds = {"m1": "nmos", "m1c": "nmos", "m2": "pmos", "mx": "pmos", "my1": "pmos", "my2": "pmos"}
+    probes = [f"@n.xdut.xcore.{device}.nsg13_lv_{kinds[key]}[{quantity}]" for key, device in devices.items() for quantity in ("gm", "gds")]
+    control = ["op", *[f"print {probe}" for probe in probes], f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
+               "wrdata ratio.txt v(xdut.xcore.g1p) v(tankp)"]
+    text = chain.deck(site, chain.fixture(site.vdd, code, best["q_code"]), "\n".join(control), "core figures")
+    log = chain.run(site, "core", text).read_text()
+    values = {}
+    for key, device in devices.items():
+        for quantity in ("gm", "gds"):
+            found = re.search(rf"(?mi)^@n\.xdut\.xcore\.{device}\.nsg13_lv_\w+\[{quantity}\]\s*=\s*(\S+)", log)
+            if not found:
+                raise SimulationError(f"core: {device} {quantity} is missing from the log")
+            values[f"{key}_{quantity}"] = float(found[1])
+    data = read_wrdata(site.folder / "ratio.txt")
+    ratio = (data["v(xdut.xcore.g1p)"] / data["v(tankp)"])[1]
+    g_y = values["m1_gds"] * values["m1c_gds"] / values["m1c_gm"] + values["my1_gds"] * values["my2_gds"] / values["my2_gm"]
+    show({"gm1_ms": values["m1_gm"] * 1e3, "gm2_ms": values["m2_gm"] * 1e3,
+          "g_x_ms": (values["m2_gds"] + values["mx_gds"]) * 1e3, "g_y_us": g_y * 1e6,
+          "g1_ratio": abs(ratio), "g1_phase_deg": math.degrees(np.angle(ratio))})
+
+
+BENCHES = {"trim": bench_trim, "tone": bench_tone, "stability": bench_stability, "shift": bench_shift,
+           "power": bench_power, "core": bench_core}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lorgyrotank.benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="run with other passive sections")
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](Site.from_environment(), arguments)
+    except (SimulationError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,446 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+HALF_POWER_DB = 10 * math.log10(2)
+POINTS_PER_CYCLE = 10
+FIT_POINTS_PER_CYCLE = 64
+TRIM_KEYS = ("f0_code", "q_code", "f0", "q", "gu")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Resonance:
+    f0: float
+    q: float
+    f_low: float
+    f_high: float
+    peak: float
+
+
+# input checks
+
+def _vector(values, name, minimum=2):
+    array = np.asarray(values)
+    if np.iscomplexobj(array):
+        raise MeasureError(f"{name}: real values expected, got complex")
+    try:
+        array = array.astype(float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numeric ({error})") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name}: one-dimensional vector expected, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name}: {array.size} points, at least {minimum} needed")
+    bad = np.flatnonzero(~np.isfinite(array))
+    if bad.size:
+        raise MeasureError(f"{name}: non-finite value at index {bad[0]}")
+    return array
+
+
+def _rising(array, name, strictly=True):
+    step = np.diff(array)
+    fall = np.flatnonzero(step <= 0 if strictly else step < 0)
+    if fall.size:
+        index = int(fall[0])
+        raise MeasureError(f"{name} not {'strictly ' if strictly else ''}rising at index {index + 1} "
+                           f"({array[index]:.9g} then {array[index + 1]:.9g})")
+
+
+def _same_length(first, second, names):
+    if first.size != second.size:
+        raise MeasureError(f"{names[0]} has {first.size} points but {names[1]} has {second.size}")
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a number ({value!r})") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name}: non-finite ({value!r})")
+    return number
+
+
+def _trace(time, signal):
+    time = _vector(time, "time")
+    signal = _vector(signal, "signal")
+    _same_length(time, signal, ("time", "signal"))
+    # ngspice can print two samples at one time around a breakpoint, which every use below tolerates
+    _rising(time, "time", strictly=False)
+    return time, signal
+
+
+def _window(time, start, stop):
+    start = _number(start, "window start")
+    stop = _number(stop, "window stop")
+    if not start < stop:
+        raise MeasureError(f"window start {start:.9g} s is not before its stop {stop:.9g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.9g} to {stop:.9g} s lies outside the record "
+                           f"({time[0]:.9g} to {time[-1]:.9g} s)")
+    return start, stop
+
+
+# integrals over non-uniform steps
+
+def _trapezoid(x, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+def _clipped(x, y, start, stop):
+    inside = (x > start) & (x < stop)
+    grid = np.concatenate(([start], x[inside], [stop]))
+    return grid, np.interp(grid, x, y)
+
+
+def _time_mean(time, signal, start, stop):
+    grid, values = _clipped(time, signal, start, stop)
+    return _trapezoid(grid, values) / (stop - start)
+
+
+# ngspice wrdata files
+
+def _column_groups(names, where):
+    groups = []
+    seen = set()
+    index = 0
+    while index < len(names):
+        name = names[index]
+        width = 2 if index + 1 < len(names) and names[index + 1] == name else 1
+        if name in seen:
+            # without wr_singlescale every vector brings its own scale column
+            raise MeasureError(f"{where}: vector {name} appears twice in the header (is wr_singlescale set?)")
+        seen.add(name)
+        groups.append((name, index, width))
+        index += width
+    return groups
+
+
+def read_wrdata(path):
+    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames, complex ones as complex.
+
+    A complex vector fills two columns (real, imaginary) that share one name in the header. Lines starting
+    with '*' are comments."""
+    path = Path(path)
+    try:
+        raw = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror or error})") from None
+
+    header = None
+    rows = []
+    for number, line in enumerate(raw.splitlines(), start=1):
+        where = f"{path}:{number}"
+        try:
+            text = line.decode("utf-8")
+        except UnicodeDecodeError:
+            raise MeasureError(f"{where}: not text") from None
+        tokens = text.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+
+        if header is None:
+            try:
+                float(tokens[0])
+            except ValueError:
+                header = (number, tokens, _column_groups(tokens, where))
+                continue
+            raise MeasureError(f"{where}: numbers where the vector names belong (is wr_vecnames set?)")
+
+        if len(tokens) != len(header[1]):
+            raise MeasureError(f"{where}: {len(tokens)} values but the header names {len(header[1])} columns")
+        values = []
+        for token in tokens:
+            try:
+                value = float(token)
+            except ValueError:
+                raise MeasureError(f"{where}: non-numeric value {token!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{where}: non-finite value {token!r}")
+            values.append(value)
+        rows.append(values)
+
+    if header is None:
+        raise MeasureError(f"{path}:1: empty file")
+    if not rows:
+        raise MeasureError(f"{path}:{header[0]}: header without data rows")
+
+    table = np.array(rows)
+    vectors = {}
+    for name, first, width in header[2]:
+        if width == 2:
+            vectors[name] = table[:, first] + 1j * table[:, first + 1]
+        else:
+            vectors[name] = table[:, first].copy()
+    return vectors
+
+
+# small-signal figures
+
+def _vertex(x, y):
+    """Abscissa and height of the parabola through three points."""
+    u0, u2 = x[0] - x[1], x[2] - x[1]
+    s0, s2 = (y[0] - y[1]) / u0, (y[2] - y[1]) / u2
+    curvature = (s0 - s2) / (u0 - u2)
+    if not curvature < 0:
+        raise MeasureError(f"flat top at {x[1]:.9g} Hz, no peak to refine")
+    slope = s0 - curvature * u0
+    return x[1] - slope / (2 * curvature), y[1] - slope ** 2 / (4 * curvature)
+
+
+def resonance(freq, response):
+    """f0, loaded Q and -3 dB points of a complex tank response. peak is the refined peak magnitude,
+    in the unit of response."""
+    freq = _vector(freq, "frequency", minimum=5)
+    response = np.asarray(response)
+    if not np.iscomplexobj(response):
+        raise MeasureError("response: complex values needed, the phase check has nothing to test")
+    if response.shape != freq.shape:
+        raise MeasureError(f"response has shape {response.shape} but frequency has {freq.shape}")
+    bad = np.flatnonzero(~np.isfinite(response))
+    if bad.size:
+        raise MeasureError(f"response: non-finite value at {freq[bad[0]]:.9g} Hz")
+    _rising(freq, "frequency")
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"response: zero magnitude at {freq[np.argmin(magnitude)]:.9g} Hz")
+    level = 20 * np.log10(magnitude)
+
+    top = int(np.argmax(level))
+    if top == 0 or top == freq.size - 1:
+        end = "lower" if top == 0 else "upper"
+        raise MeasureError(f"peak at the {end} end of the sweep ({freq[top]:.9g} Hz)")
+
+    # phase slope at the peak
+    turn = float(np.angle(response[top + 1] / response[top - 1]))
+    if not turn < 0:
+        raise MeasureError(f"phase rises through the peak at {freq[top]:.9g} Hz "
+                           "(a right-half-plane pair or a reversed probe)")
+
+    f0, peak_db = _vertex(freq[top - 1:top + 2], level[top - 1:top + 2])
+    edge = peak_db - HALF_POWER_DB
+
+    # -3 dB points, linear in dB
+    below = np.flatnonzero(level[:top] < edge)
+    if not below.size:
+        raise MeasureError(f"no -3 dB point below the peak at {f0:.9g} Hz within the sweep")
+    low = int(below[-1])
+    above = np.flatnonzero(level[top + 1:] < edge)
+    if not above.size:
+        raise MeasureError(f"no -3 dB point above the peak at {f0:.9g} Hz within the sweep")
+    high = top + 1 + int(above[0])
+    f_low = freq[low] + (edge - level[low]) * (freq[low + 1] - freq[low]) / (level[low + 1] - level[low])
+    f_high = freq[high - 1] + (edge - level[high - 1]) * (freq[high] - freq[high - 1]) / (level[high] - level[high - 1])
+
+    return Resonance(f0=float(f0), q=float(f0 / (f_high - f_low)), f_low=float(f_low), f_high=float(f_high),
+                     peak=float(10 ** (peak_db / 20)))
+
+
+def integrated_noise(freq, density, f_low, f_high):
+    """Vrms over [f_low, f_high] from a density in V/sqrt(Hz)."""
+    freq = _vector(freq, "frequency")
+    density = _vector(density, "density")
+    _same_length(freq, density, ("frequency", "density"))
+    _rising(freq, "frequency")
+    negative = np.flatnonzero(density < 0)
+    if negative.size:
+        raise MeasureError(f"density: negative value at {freq[negative[0]]:.9g} Hz")
+    f_low = _number(f_low, "f_low")
+    f_high = _number(f_high, "f_high")
+    if not f_low < f_high:
+        raise MeasureError(f"band {f_low:.9g} to {f_high:.9g} Hz is empty")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise MeasureError(f"sweep {freq[0]:.9g} to {freq[-1]:.9g} Hz does not cover the band "
+                           f"{f_low:.9g} to {f_high:.9g} Hz")
+    grid, power = _clipped(freq, density ** 2, f_low, f_high)
+    return math.sqrt(_trapezoid(grid, power))
+
+
+# transient figures
+
+def envelope_ratio(time, signal, f0, t_kick, early=(51, 60), late=(91, 100)):
+    """Peak envelope over the late cycles divided by that over the early ones, cycle 1 starting at t_kick."""
+    time, signal = _trace(time, signal)
+    f0 = _number(f0, "f0")
+    t_kick = _number(t_kick, "t_kick")
+    if f0 <= 0:
+        raise MeasureError(f"f0 must be positive, got {f0:.9g}")
+    if not 1 <= early[0] <= early[1] < late[0] <= late[1]:
+        raise MeasureError(f"cycle windows {tuple(early)} and {tuple(late)} are not in order")
+
+    def cycle_start(number):
+        return t_kick + (number - 1) / f0
+
+    start, stop = cycle_start(early[0]), cycle_start(late[1] + 1)
+    if time[-1] < stop:
+        raise MeasureError(f"record ends at {time[-1]:.9g} s, before cycle {late[1]} ends at {stop:.9g} s")
+    if time[0] > start:
+        raise MeasureError(f"record starts at {time[0]:.9g} s, after cycle {early[0]} begins at {start:.9g} s")
+
+    # sampling of every cycle in both windows
+    for first, last in (early, late):
+        edges = cycle_start(np.arange(first, last + 2))
+        counts, _ = np.histogram(time, bins=edges)
+        sparse = np.flatnonzero(counts < POINTS_PER_CYCLE)
+        if sparse.size:
+            raise MeasureError(f"cycle {first + sparse[0]} holds {counts[sparse[0]]} points, "
+                               f"at least {POINTS_PER_CYCLE} per cycle needed")
+
+    baseline = _time_mean(time, signal, start, stop)
+    peaks = []
+    for first, last in (early, late):
+        inside = (time >= cycle_start(first)) & (time <= cycle_start(last + 1))
+        peaks.append(float(np.max(np.abs(signal[inside] - baseline))))
+    if not peaks[0] > 0:
+        raise MeasureError(f"no ringing in cycles {early[0]} to {early[1]}: peak envelope {peaks[0]:.9g}")
+    return peaks[1] / peaks[0]
+
+
+def ring_frequency(time, signal, t_start, t_stop):
+    """Frequency from the rising crossings of the signal through its own mean over the window."""
+    time, signal = _trace(time, signal)
+    t_start, t_stop = _window(time, t_start, t_stop)
+    inside = (time >= t_start) & (time <= t_stop)
+    t = time[inside]
+    x = signal[inside] - _time_mean(time, signal, t_start, t_stop)
+
+    rising = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+    if rising.size < 3:
+        raise MeasureError(f"{rising.size} rising crossings between {t_start:.9g} and {t_stop:.9g} s, "
+                           "at least 3 needed")
+    crossings = t[rising] - x[rising] * (t[rising + 1] - t[rising]) / (x[rising + 1] - x[rising])
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
+
+
+def tone_phase(time, signal, frequency, t_start, t_stop):
+    """Amplitude and phase (rad) of signal = amplitude cos(2 pi frequency t + phase) + offset over the window."""
+    time, signal = _trace(time, signal)
+    frequency = _number(frequency, "frequency")
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, got {frequency:.9g}")
+    t_start, t_stop = _window(time, t_start, t_stop)
+
+    cycles = (t_stop - t_start) * frequency
+    whole = round(cycles)
+    if whole < 1 or abs(cycles - whole) > 0.01:
+        raise MeasureError(f"window holds {cycles:.4f} cycles, not a whole number within 0.01 cycle")
+    # linear resampling of a sparse record would flatten the tone without warning
+    held = int(np.count_nonzero((time >= t_start) & (time <= t_stop)))
+    if held < POINTS_PER_CYCLE * cycles:
+        raise MeasureError(f"window holds {held} points over {cycles:.4f} cycles, "
+                           f"at least {POINTS_PER_CYCLE} per cycle needed")
+
+    count = math.ceil(FIT_POINTS_PER_CYCLE * cycles)
+    grid = t_start + (t_stop - t_start) * np.arange(count) / count
+    values = np.interp(grid, time, signal)
+
+    # least squares on a cos + b sin + c
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack((np.cos(angle), np.sin(angle), np.ones(count)))
+    (a, b, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(a, b)), float(np.arctan2(-b, a))
+
+
+# choices over corners and codes
+
+def worst(figures, larger_is_worse=True):
+    """Name and value of the worst figure. Equal values go to the name that sorts first."""
+    if not figures:
+        raise MeasureError("no figures to compare")
+    values = {name: _number(value, f"figure {name}") for name, value in figures.items()}
+    sign = -1 if larger_is_worse else 1
+    name = min(values, key=lambda name: (sign * values[name], name))
+    return name, values[name]
+
+
+def _trim_row(row, index):
+    missing = [key for key in TRIM_KEYS if key not in row]
+    if missing:
+        raise MeasureError(f"row {index}: missing {', '.join(missing)}")
+    figures = {}
+    for key in ("f0", "q", "gu"):
+        try:
+            figures[key] = float(row[key])
+        except (TypeError, ValueError):
+            raise MeasureError(f"row {index}: {key} is not a number ({row[key]!r})") from None
+    return figures
+
+
+def _shortfall(value, limit):
+    gap = max(0.0, limit - value)
+    return gap / abs(limit) if limit else gap
+
+
+def _describe(row):
+    return (f"f0_code={row['f0_code']} q_code={row['q_code']} f0={float(row['f0']):.9g} Hz "
+            f"q={float(row['q']):.4g} gu={float(row['gu']):.4g} S")
+
+
+def choose_codes(rows, f_target, q_min, q_max, gu_min):
+    """The admissible row nearest f_target, the larger gu on an exact tie. Rows without finite figures
+    (a failed sweep) are never admissible."""
+    rows = list(rows)
+    if not rows:
+        raise MeasureError("no rows to choose from")
+    f_target = _number(f_target, "f_target")
+    q_min = _number(q_min, "q_min")
+    q_max = _number(q_max, "q_max")
+    gu_min = _number(gu_min, "gu_min")
+    if q_min > q_max:
+        raise MeasureError(f"q window {q_min:g} to {q_max:g} is empty")
+
+    measured = []
+    for index, row in enumerate(rows):
+        figures = _trim_row(row, index)
+        if all(math.isfinite(value) for value in figures.values()):
+            measured.append((row, figures))
+    if not measured:
+        reason = rows[0].get("reason", "no finite f0, q and gu")
+        raise MeasureError(f"none of {len(rows)} rows has figures; first: {_describe(rows[0])} ({reason})")
+
+    admissible = [(row, figures) for row, figures in measured
+                  if q_min <= figures["q"] <= q_max and figures["gu"] >= gu_min]
+    if admissible:
+        row, _ = min(admissible, key=lambda item: (abs(item[1]["f0"] - f_target), -item[1]["gu"],
+                                                   item[0]["f0_code"], item[0]["q_code"]))
+        return dict(row)
+
+    # nearest miss by the summed relative shortfall against the limits
+    def miss(item):
+        row, figures = item
+        return (_shortfall(figures["q"], q_min) + _shortfall(-figures["q"], -q_max) + _shortfall(figures["gu"], gu_min),
+                abs(figures["f0"] - f_target), row["f0_code"], row["q_code"])
+
+    row, _ = min(measured, key=miss)
+    raise MeasureError(f"no admissible row among {len(rows)} (q {q_min:g} to {q_max:g}, gu at least {gu_min:g} S); "
+                       f"nearest miss {_describe(row)}")
+
+
+def shift_amplitude(amplitudes, shifts, target=0.01):
+    """Amplitude at which |relative f0 shift| first reaches target, interpolated linearly."""
+    amplitudes = _vector(amplitudes, "amplitudes")
+    shifts = _vector(shifts, "shifts")
+    _same_length(amplitudes, shifts, ("amplitudes", "shifts"))
+    _rising(amplitudes, "amplitudes")
+    target = _number(target, "target")
+    if target <= 0:
+        raise MeasureError(f"target must be positive, got {target:g}")
+
+    size = np.abs(shifts)
+    reached = np.flatnonzero(size >= target)
+    if not reached.size:
+        raise MeasureError(f"shift stays below {target:g} up to amplitude {amplitudes[-1]:.9g} "
+                           f"(largest {size.max():.4g})")
+    upper = int(reached[0])
+    if upper == 0:
+        raise MeasureError(f"shift {size[0]:.4g} already reaches {target:g} at the smallest amplitude "
+                           f"{amplitudes[0]:.9g}")
+    lower = upper - 1
+    slope = (amplitudes[upper] - amplitudes[lower]) / (size[upper] - size[lower])
+    return float(amplitudes[lower] + (target - size[lower]) * slope)

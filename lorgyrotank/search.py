@@ -1,0 +1,164 @@
+import dataclasses
+
+import numpy as np
+
+from . import chain
+from .chain import F_TARGET, Drive, Site
+from .measure import MeasureError, choose_codes, read_wrdata, resonance
+
+Q_MIN, Q_MAX = 8.0, 20.0
+GU_MIN = 0.1e-3      # per side, the common mode sees this alone
+COARSE = (61, 250e6, 750e6)
+COARSE_F0_CODES = (0, 8, 16, 24, 31)
+FINE_SPAN = 0.12
+FINE_POINTS = 161
+REFINED = 12
+
+
+@dataclasses.dataclass
+class Sweep:
+    points: int
+    start: float
+    stop: float
+
+    def card(self):
+        return f"ac lin {self.points} {self.start:g} {self.stop:g}"
+
+
+def _pins(vdd, f0_code, q_code):
+    cards = []
+    for name, levels in (("f0", chain.bits(f0_code, 5)), ("q", chain.bits(q_code, 3))):
+        cards += [f"alter vpin_{name}_{bit} dc = {level * vdd:g}" for bit, level in enumerate(levels)]
+    return cards
+
+
+def _analyses(tag, sweep):
+    """Two sweeps at one code pair: the loaded response from the input, then a current into tankp alone, from
+    which both modes of the unloaded tank admittance are read with the load's own current taken out."""
+    drive = ["alter @vsp[acmag] = 0.5", "alter @vsn[acmag] = 0.5", "alter @iip[acmag] = 0"]
+    inject = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 1"]
+    return [*drive, sweep.card(), f"wrdata {tag}_drive.txt v(outp) v(outn) v(sp) v(sn)", "destroy all",
+            *inject, sweep.card(), f"wrdata {tag}_tank.txt v(tankp) v(tankn) i(vlm)", "destroy all"]
+
+
+def _at(freq, values, f0):
+    return float(np.interp(f0, freq, values))
+
+
+def conductances(folder, tag):
+    """The unloaded conductance per side against frequency, differential and common mode, and the tank's effective
+    capacitance (half the differential susceptance slope, about 1.3 Ct since L rises with frequency). With a unit
+    current into tankp alone, the two sides of a symmetric core give (1 - 2 i_load) / (vp - vn) and 1 / (vp + vn)."""
+    tank = read_wrdata(folder / f"{tag}_tank.txt")
+    freq = tank["frequency"].real
+    plus, minus, load = tank["v(tankp)"], tank["v(tankn)"], tank["i(vlm)"]
+    y_dm = (1 - 2 * load) / (plus - minus)
+    y_cm = 1 / (plus + minus)
+    return freq, y_dm, y_cm, np.gradient(y_dm.imag, 2 * np.pi * freq) / 2
+
+
+def read_pair(folder, tag):
+    """f0, loaded Q and the unloaded conductances (S per side) of one code pair from its three sweeps."""
+    drive = read_wrdata(folder / f"{tag}_drive.txt")
+    freq = drive["frequency"].real
+    response = (drive["v(outp)"] - drive["v(outn)"]) / (drive["v(sp)"] - drive["v(sn)"])
+    peak = resonance(freq, response)
+    freq, y_dm, y_cm, c_eff = conductances(folder, tag)
+    return {"f0": peak.f0, "q": peak.q, "gu_dm": _at(freq, y_dm.real, peak.f0), "gu_cm": _at(freq, y_cm.real, peak.f0),
+            "c_eff": _at(freq, c_eff, peak.f0)}
+
+
+def conductance_scan(site, f0_code, frequency):
+    """Unloaded conductance at every q code, read at one frequency (the trimmed f0)."""
+    sweep = Sweep(3, frequency * 0.999, frequency * 1.001)
+    control = ["op"]
+    for q_code in chain.Q_CODES:
+        control += _pins(site.vdd, f0_code, q_code) + _analyses(f"qscan_{q_code}", sweep)
+    text = chain.deck(site, chain.fixture(site.vdd, f0_code, 0), "\n".join(control), "q scan")
+    chain.run(site, "qscan", text)
+    found = {}
+    for q_code in chain.Q_CODES:
+        freq, y_dm, y_cm, _ = conductances(site.folder, f"qscan_{q_code}")
+        found[q_code] = (_at(freq, y_dm.real, frequency), _at(freq, y_cm.real, frequency))
+    return found
+
+
+def survey(site, pairs, sweep, name):
+    """One ngspice run over the code pairs; a pair whose response shows no stable resonance is kept with its reason."""
+    control = ["op"]
+    for f0_code, q_code in pairs:
+        control += _pins(site.vdd, f0_code, q_code) + _analyses(f"{name}_{f0_code}_{q_code}", sweep(f0_code, q_code))
+    text = chain.deck(site, chain.fixture(site.vdd, *pairs[0]), "\n".join(control), f"trim survey {name}")
+    chain.run(site, name, text)
+    rows = []
+    for f0_code, q_code in pairs:
+        row = {"f0_code": f0_code, "q_code": q_code}
+        try:
+            row |= read_pair(site.folder, f"{name}_{f0_code}_{q_code}")
+            row["gu"] = min(row["gu_dm"], row["gu_cm"])
+        except MeasureError as error:
+            row |= {"f0": float("nan"), "q": float("nan"), "gu": float("nan"), "reason": str(error)}
+        rows.append(row)
+    return rows
+
+
+def admissible(row, q_min=Q_MIN, q_max=Q_MAX, gu_min=GU_MIN):
+    return "reason" not in row and q_min <= row["q"] <= q_max and row["gu"] >= gu_min
+
+
+def predict(rows, f0_codes=chain.F0_CODES):
+    """Every pair's f0, Q and conductance, interpolated over f0 codes from the coarse survey at each q code."""
+    found = []
+    for q_code in sorted({row["q_code"] for row in rows}):
+        known = sorted((row for row in measured(rows) if row["q_code"] == q_code), key=lambda row: row["f0_code"])
+        if len(known) < 2:
+            continue
+        codes = [row["f0_code"] for row in known]
+        for f0_code in f0_codes:
+            if codes[0] <= f0_code <= codes[-1]:
+                found.append({"f0_code": f0_code, "q_code": q_code,
+                              **{key: float(np.interp(f0_code, codes, [row[key] for row in known])) for key in ("f0", "q", "gu")}})
+    return found
+
+
+def trim(site):
+    """The joint search: a coarse survey over every q code and a few f0 codes, an interpolated map of every pair,
+    then fine sweeps at the pairs that the map places nearest the target."""
+    coarse = Sweep(*COARSE)
+    rows = survey(site, [(f, q) for f in COARSE_F0_CODES for q in chain.Q_CODES], lambda f, q: coarse, "coarse")
+    near = [row for row in predict(rows) if admissible(row, Q_MIN * 0.85, Q_MAX * 1.15, GU_MIN * 0.7)]
+    near.sort(key=lambda row: abs(row["f0"] - F_TARGET))
+    if not near:
+        near = sorted(measured(rows), key=miss)
+    centre = {(row["f0_code"], row["q_code"]): row["f0"] for row in near[:REFINED]}
+    fine = survey(site, list(centre), lambda f, q: Sweep(FINE_POINTS, centre[f, q] * (1 - FINE_SPAN), centre[f, q] * (1 + FINE_SPAN)), "fine")
+    try:
+        return choose_codes(measured(fine), F_TARGET, Q_MIN, Q_MAX, GU_MIN), rows + fine
+    except MeasureError as error:
+        # no pair is admissible: the nearest miss is reported, marked as such, so that its figures fail their rows
+        best = min(measured(fine) or measured(rows), key=miss, default=None)
+        if best is None:
+            raise MeasureError(f"no code pair shows a stable resonance: {error}") from None
+        return best | {"admissible": False}, rows + fine
+
+
+def measured(rows):
+    return [row for row in rows if "reason" not in row]
+
+
+def miss(row):
+    """How far a pair lies outside the admissible set: conductance first, then Q, then f0."""
+    q_out = max(Q_MIN - row["q"], row["q"] - Q_MAX, 0)
+    return (max(GU_MIN - row["gu"], 0) * 1e4, q_out, abs(row["f0"] - F_TARGET) / F_TARGET)
+
+
+def window(row, load_ohms=chain.LOAD_OHMS):
+    """The corner's own bounds on the unloaded conductance for a loaded Q of 8 to 20, from the tank's effective
+    capacitance (the susceptance slope, about 1.3 Ct) and the load: low for stability, high for Q = 8."""
+    omega = 2 * np.pi * row["f0"]
+    return GU_MIN, omega * row["c_eff"] / Q_MIN - 2 / load_ohms
+
+
+def figures(row):
+    return {"f0_error_pct": abs(row["f0"] - F_TARGET) / F_TARGET * 100, "q_loaded": row["q"],
+            "f0_code": row["f0_code"], "q_code": row["q_code"], "gu_ms": row["gu"] * 1e3}

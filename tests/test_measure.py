@@ -1,0 +1,333 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lorgyrotank.measure import (MeasureError, choose_codes, envelope_ratio, integrated_noise, read_wrdata,
+                                 resonance, ring_frequency, shift_amplitude, tone_phase, worst)
+
+CASES = Path(__file__).parent / "cases"
+F0 = 434e6
+SWEEP = np.linspace(380e6, 490e6, 1001)
+INDUCTANCE = 10e-9
+
+
+def tank(freq, f0, q, ohms=1e3):
+    return ohms / (1 + 1j * q * (freq / f0 - f0 / freq))
+
+
+def tank_from_parts(freq, ohms, henries, farads):
+    omega = 2 * np.pi * freq
+    return 1 / (1 / ohms + 1j * omega * farads + 1 / (1j * omega * henries))
+
+
+def parts(f0, q):
+    farads = 1 / ((2 * np.pi * f0) ** 2 * INDUCTANCE)
+    return q * math.sqrt(INDUCTANCE / farads), INDUCTANCE, farads
+
+
+def record(stop, frequency, seed, points_per_cycle=100):
+    """Non-uniform time steps between 0.3 and 1 of the nominal step."""
+    rng = np.random.default_rng(seed)
+    step = 1 / (frequency * points_per_cycle)
+    time = np.concatenate(([0.0], np.cumsum(step * rng.uniform(0.3, 1.0, int(stop / step / 0.3) + 10))))
+    return time[time <= stop + step]
+
+
+def ringing(time, frequency, sigma, t_kick, amplitude=0.05, offset=0.6):
+    since = np.clip(time - t_kick, 0, None)
+    wave = amplitude * np.exp(-sigma * since) * np.sin(2 * np.pi * frequency * since + 0.7)
+    return offset + np.where(time >= t_kick, wave, 0.0)
+
+
+# resonance
+
+@pytest.mark.parametrize("q", [8, 16])
+def test_resonance_of_parallel_rlc(q):
+    found = resonance(SWEEP, tank(SWEEP, F0, q))
+    assert found.f0 == pytest.approx(F0, rel=5e-4)
+    assert found.q == pytest.approx(q, rel=1e-2)
+    assert found.f_high - found.f_low == pytest.approx(F0 / q, rel=1e-2)
+    assert found.f_low == pytest.approx(F0 * (math.sqrt(1 + 1 / (4 * q * q)) - 1 / (2 * q)), rel=1e-4)
+    assert found.peak == pytest.approx(1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("q", [8, 16])
+def test_resonance_refines_between_samples(q):
+    coarse = np.linspace(380e6, 490e6, 51)
+    nearest = coarse[np.argmax(np.abs(tank(coarse, F0, q)))]
+    assert abs(nearest / F0 - 1) > 5e-4
+    assert resonance(coarse, tank(coarse, F0, q)).f0 == pytest.approx(F0, rel=5e-4)
+
+
+@pytest.mark.parametrize("q", [8, 16])
+def test_doubled_capacitor_is_caught(q):
+    ohms, henries, farads = parts(F0, q)
+    nominal = resonance(SWEEP, tank_from_parts(SWEEP, ohms, henries, farads))
+    assert nominal.f0 == pytest.approx(F0, rel=5e-4)
+    assert nominal.q == pytest.approx(q, rel=1e-2)
+
+    with pytest.raises(MeasureError, match="lower end"):
+        resonance(SWEEP, tank_from_parts(SWEEP, ohms, henries, 2 * farads))
+
+    wide = np.linspace(250e6, 490e6, 2001)
+    doubled = resonance(wide, tank_from_parts(wide, ohms, henries, 2 * farads))
+    assert doubled.f0 == pytest.approx(F0 / math.sqrt(2), rel=5e-4)
+    assert doubled.q == pytest.approx(q * math.sqrt(2), rel=1e-2)
+    assert doubled.f0 != pytest.approx(F0, rel=5e-4)
+    assert doubled.q != pytest.approx(q, rel=1e-2)
+
+
+def test_rising_phase_raises():
+    with pytest.raises(MeasureError, match="phase rises"):
+        resonance(SWEEP, np.conj(tank(SWEEP, F0, 16)))
+
+
+@pytest.mark.parametrize("start, side", [(420e6, "below"), (380e6, "above")])
+def test_edge_outside_sweep_raises(start, side):
+    freq = np.linspace(start, 440e6 if side == "above" else 490e6, 1001)
+    with pytest.raises(MeasureError, match=f"no -3 dB point {side}"):
+        resonance(freq, tank(freq, F0, 8))
+
+
+@pytest.mark.parametrize("freq, response", [
+    (SWEEP[:4], tank(SWEEP[:4], 381e6, 8)),
+    (SWEEP[::-1], tank(SWEEP[::-1], F0, 8)),
+    (SWEEP, np.where(SWEEP == SWEEP[500], np.nan, tank(SWEEP, F0, 8))),
+    (SWEEP, np.abs(tank(SWEEP, F0, 8))),
+])
+def test_resonance_rejects_bad_input(freq, response):
+    with pytest.raises(MeasureError):
+        resonance(freq, response)
+
+
+# integrated noise
+
+def test_white_noise():
+    freq = np.linspace(1e6, 1e9, 1001)
+    density = np.full(freq.size, 20e-9)
+    assert integrated_noise(freq, density, 400e6, 470e6) == pytest.approx(20e-9 * math.sqrt(70e6), rel=1e-12)
+
+
+def test_noise_with_known_integral():
+    # band ends fall between samples, where snapping to a sample would be off by about 1 %
+    freq = np.linspace(300e6, 500e6, 101)
+    slope = 1e-24
+    density = np.sqrt(slope * freq)
+    f_low, f_high = 401.3e6, 466.7e6
+    expected = math.sqrt(slope * (f_high ** 2 - f_low ** 2) / 2)
+    assert integrated_noise(freq, density, f_low, f_high) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("f_low, f_high", [(400e6, 520e6), (290e6, 450e6), (450e6, 400e6)])
+def test_noise_band_outside_sweep_raises(f_low, f_high):
+    freq = np.linspace(300e6, 500e6, 101)
+    with pytest.raises(MeasureError):
+        integrated_noise(freq, np.full(freq.size, 1e-9), f_low, f_high)
+
+
+def test_negative_density_raises():
+    freq = np.linspace(300e6, 500e6, 101)
+    density = np.full(freq.size, 1e-9)
+    density[40] = -1e-9
+    with pytest.raises(MeasureError, match="negative"):
+        integrated_noise(freq, density, 350e6, 450e6)
+
+
+# ring-down
+
+@pytest.mark.parametrize("ratio", [0.5, 2.0])
+def test_envelope_ratio(ratio):
+    sigma = -math.log(ratio) * F0 / 40
+    t_kick = 5e-9
+    time = record(t_kick + 105 / F0, F0, seed=11)
+    found = envelope_ratio(time, ringing(time, F0, sigma, t_kick), F0, t_kick)
+    assert found == pytest.approx(math.exp(-sigma * 40 / F0), rel=5e-3)
+
+
+def test_short_record_raises():
+    t_kick = 5e-9
+    time = record(t_kick + 95 / F0, F0, seed=12)
+    with pytest.raises(MeasureError, match="record ends"):
+        envelope_ratio(time, ringing(time, F0, 1e6, t_kick), F0, t_kick)
+
+
+def test_sparse_record_raises():
+    t_kick = 5e-9
+    time = record(t_kick + 105 / F0, F0, seed=13, points_per_cycle=4)
+    with pytest.raises(MeasureError, match="per cycle"):
+        envelope_ratio(time, ringing(time, F0, 1e6, t_kick), F0, t_kick)
+
+
+def test_silent_record_raises():
+    time = record(5e-9 + 105 / F0, F0, seed=14)
+    with pytest.raises(MeasureError, match="no ringing"):
+        envelope_ratio(time, np.full(time.size, 0.6), F0, 5e-9)
+
+
+# tones
+
+def test_ring_frequency():
+    frequency = 431.7e6
+    time = record(100e-9, frequency, seed=21)
+    signal = 0.6 + 0.05 * np.cos(2 * np.pi * frequency * time + 0.3)
+    assert ring_frequency(time, signal, 20e-9, 80e-9) == pytest.approx(frequency, rel=1e-5)
+
+    repeated = np.insert(time, 2000, time[2000])
+    again = np.insert(signal, 2000, signal[2000])
+    assert ring_frequency(repeated, again, 20e-9, 80e-9) == pytest.approx(frequency, rel=1e-5)
+    with pytest.raises(MeasureError, match="not rising"):
+        ring_frequency(time[::-1], signal[::-1], 20e-9, 80e-9)
+
+
+def test_ring_frequency_needs_three_crossings():
+    time = record(20e-9, F0, seed=22)
+    signal = 0.6 + 0.05 * np.cos(2 * np.pi * F0 * time)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        ring_frequency(time, signal, 10e-9, 10e-9 + 1.5 / F0)
+
+
+@pytest.mark.parametrize("phase", [-2.0, 2.5])
+def test_tone_phase(phase):
+    time = record(100e-9, F0, seed=31)
+    signal = 0.55 + 0.08 * np.cos(2 * np.pi * F0 * time + phase)
+    amplitude, found = tone_phase(time, signal, F0, 20e-9, 20e-9 + 20 / F0)
+    assert amplitude == pytest.approx(0.08, rel=2e-3)
+    assert found == pytest.approx(phase, abs=2e-3)
+
+
+def test_tone_phase_needs_whole_cycles():
+    time = record(100e-9, F0, seed=32)
+    signal = 0.55 + 0.08 * np.cos(2 * np.pi * F0 * time - 2.0)
+    with pytest.raises(MeasureError, match="whole number"):
+        tone_phase(time, signal, F0, 20e-9, 20e-9 + 20.5 / F0)
+
+
+# choices
+
+FIGURES = {"tt": 1.0, "ss_hot": 3.0, "ff_cold": 2.0, "ss_cold": 0.5}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    figures = dict(list(FIGURES.items())[::order])
+    assert worst(figures) == ("ss_hot", 3.0)
+    assert worst(figures, larger_is_worse=False) == ("ss_cold", 0.5)
+
+
+@pytest.mark.parametrize("figures", [{}, {"tt": 1.0, "ss_hot": float("nan")}])
+def test_worst_rejects_bad_input(figures):
+    with pytest.raises(MeasureError):
+        worst(figures)
+
+
+ROWS = [
+    {"f0_code": 3, "q_code": 5, "f0": 432.9e6, "q": 12.0, "gu": 2.0e-3},
+    {"f0_code": 4, "q_code": 5, "f0": 434.6e6, "q": 11.0, "gu": 1.5e-3},
+    {"f0_code": 4, "q_code": 6, "f0": 434.1e6, "q": 25.0, "gu": 1.8e-3},
+    {"f0_code": 5, "q_code": 4, "f0": 433.9e6, "q": 12.0, "gu": 0.4e-3},
+    {"f0_code": 6, "q_code": 2, "f0": float("nan"), "q": float("nan"), "gu": float("nan"), "reason": "no peak"},
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_codes_in_both_orders(order):
+    chosen = choose_codes(ROWS[::order], F0, 8, 20, 1e-3)
+    assert (chosen["f0_code"], chosen["q_code"]) == (4, 5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_codes_tie_goes_to_larger_gu(order):
+    rows = [{"f0_code": 7, "q_code": 3, "f0": 433.5e6, "q": 12.0, "gu": 1.2e-3},
+            {"f0_code": 8, "q_code": 3, "f0": 434.5e6, "q": 12.0, "gu": 1.6e-3}]
+    assert choose_codes(rows[::order], F0, 8, 20, 1e-3)["f0_code"] == 8
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_codes_reports_nearest_miss(order):
+    rows = [{"f0_code": 1, "q_code": 0, "f0": 434.0e6, "q": 12.0, "gu": 2e-3},
+            {"f0_code": 2, "q_code": 1, "f0": 436.0e6, "q": 10.5, "gu": 2e-3},
+            {"f0_code": 3, "q_code": 2, "f0": 434.2e6, "q": 9.0, "gu": 0.5e-3}]
+    with pytest.raises(MeasureError, match=r"nearest miss f0_code=2 q_code=1 f0=436000000 Hz q=10.5"):
+        choose_codes(rows[::order], F0, 8, 10, 1e-3)
+
+
+def test_choose_codes_rejects_rows_without_figures():
+    with pytest.raises(MeasureError, match="none of 1 rows"):
+        choose_codes(ROWS[-1:], F0, 8, 20, 1e-3)
+    with pytest.raises(MeasureError, match="missing gu"):
+        choose_codes([{"f0_code": 1, "q_code": 1, "f0": F0, "q": 12.0}], F0, 8, 20, 1e-3)
+
+
+def test_shift_amplitude():
+    amplitudes = [0.1, 0.2, 0.3, 0.4]
+    assert shift_amplitude(amplitudes, [-0.002, -0.006, -0.014, -0.030]) == pytest.approx(0.25, rel=1e-12)
+    assert shift_amplitude(amplitudes, [0.002, 0.012, 0.004, 0.030]) == pytest.approx(0.18, rel=1e-12)
+
+
+@pytest.mark.parametrize("amplitudes, shifts", [
+    ([0.1, 0.2, 0.3], [0.001, 0.002, 0.004]),
+    ([0.1, 0.2, 0.3], [0.02, 0.03, 0.04]),
+    ([0.1, 0.3, 0.2], [0.001, 0.004, 0.02]),
+])
+def test_shift_amplitude_rejects_unbracketed(amplitudes, shifts):
+    with pytest.raises(MeasureError):
+        shift_amplitude(amplitudes, shifts)
+
+
+# wrdata files
+
+def test_read_ac_file():
+    vectors = read_wrdata(CASES / "rc_lowpass_ac.txt")
+    assert set(vectors) == {"frequency", "v(out)", "v(in)", "i(v1)"}
+    freq = vectors["frequency"]
+    assert not np.iscomplexobj(freq)
+    assert freq[0] == 1e3 and freq[-1] == 10e6 and freq.size == 41
+
+    expected = 1 / (1 + 2j * np.pi * freq * 1e3 * 1e-9)
+    assert np.iscomplexobj(vectors["v(out)"])
+    np.testing.assert_allclose(vectors["v(out)"], expected, rtol=1e-8)
+    np.testing.assert_allclose(vectors["v(in)"], 1.0, rtol=1e-12)
+    np.testing.assert_allclose(vectors["i(v1)"], -(1 - expected) / 1e3, rtol=1e-7)
+
+
+def test_read_tran_file():
+    vectors = read_wrdata(CASES / "rc_lowpass_tran.txt")
+    assert set(vectors) == {"time", "v(out)", "v(in)"}
+    assert not np.iscomplexobj(vectors["v(out)"])
+    np.testing.assert_allclose(vectors["v(out)"], np.exp(-vectors["time"] / 1e-6), atol=1e-4)
+    assert np.all(vectors["v(in)"] == 0)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="absent.txt"):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_file_raises(tmp_path, text):
+    path = tmp_path / "empty.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=r"empty\.txt:1: empty"):
+        read_wrdata(path)
+
+
+GOOD_HEADER = " time            v(out)          v(in)\n"
+GOOD_ROW = " 0.00000000e+00  1.00000000e+00  0.00000000e+00\n"
+
+
+@pytest.mark.parametrize("text, line, reason", [
+    (GOOD_HEADER + GOOD_ROW + " 1.0e-09  9.9e-01x 0.0e+00\n", 3, "non-numeric"),
+    (GOOD_HEADER + GOOD_ROW + " 1.0e-09  nan  0.0e+00\n", 3, "non-finite"),
+    (GOOD_HEADER + GOOD_ROW + " 1.0e-09  9.9e-01\n", 3, "2 values"),
+    (" time  v(out)  v(out)  v(in)\n" + GOOD_ROW, 2, "3 values"),
+    (GOOD_ROW + GOOD_ROW, 1, "wr_vecnames"),
+    (" frequency  v(out)  v(out)  frequency  v(in)  v(in)\n", 1, "wr_singlescale"),
+    (GOOD_HEADER, 1, "without data"),
+])
+def test_garbled_file_raises(tmp_path, text, line, reason):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=rf"garbled\.txt:{line}: .*{reason}"):
+        read_wrdata(path)
