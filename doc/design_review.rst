@@ -65,8 +65,8 @@ the part of the work that will.
      - The f0 DAC floor was above the current that ff_cold needs, and both trims ended at their stops.
      - major
      - The DAC spans 28 to 59 units of current, typical near code 15, and the search is joint.
-     - Trim bench at every corner (row ``f0_error``) and the hand model of both trims in
-       ``doc/trim_model.rst``.
+     - Trim bench at every corner (row ``f0_error``) and the hand model of both trims
+       (doc, "Hand model of the two trims").
    * - R8
      - The loaded-Q window was computed at typical Ct and load, so ff_cold with bcs MIM fell out of it.
      - major

@@ -188,10 +188,13 @@ def bench_core(site, arguments):
     code = best["f0_code"]
     scan = search.conductance_scan(site, code, best["f0"])
     show({f"gu_q{q}_ms": dm * 1e3 for q, (dm, cm) in scan.items()})
+    show({"q_order_margin_ms": min(scan[q][0] - scan[7][0] for q in chain.Q_CODES if q != 7) * 1e3})
 
     devices = {"m1": "xm1p", "m1c": "xm1cp", "m2": "xm2p", "mx": "xmxp", "my1": "xmy1p", "my2": "xmy2p"}
     kinds = {"m1": "nmos", "m1c": "nmos", "m2": "pmos", "mx": "pmos", "my1": "pmos", "my2": "pmos"}
     probes = [f"@n.xdut.xcore.{device}.nsg13_lv_{kinds[key]}[{quantity}]" for key, device in devices.items() for quantity in ("gm", "gds")]
+    # z has no device to ground but the junctions of the switch that ends Rf there
+    probes.append("@n.xdut.xcore.xw4p.nsg13_lv_nmos[gjs]")
     control = ["op", *[f"print {probe}" for probe in probes], f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
                "wrdata ratio.txt v(xdut.xcore.g1p) v(tankp)"]
     text = chain.deck(site, chain.fixture(site.vdd, code, best["q_code"]), "\n".join(control), "core figures")
@@ -203,11 +206,15 @@ def bench_core(site, arguments):
             if not found:
                 raise SimulationError(f"core: {device} {quantity} is missing from the log")
             values[f"{key}_{quantity}"] = float(found[1])
+    found = re.search(r"(?mi)^@n\.xdut\.xcore\.xw4p\.nsg13_lv_nmos\[gjs\]\s*=\s*(\S+)", log)
+    if not found:
+        raise SimulationError("core: the junction conductance at z is missing from the log")
+    g_z = float(found[1])
     data = read_wrdata(site.folder / "ratio.txt")
     ratio = (data["v(xdut.xcore.g1p)"] / data["v(tankp)"])[1]
     g_y = values["m1_gds"] * values["m1c_gds"] / values["m1c_gm"] + values["my1_gds"] * values["my2_gds"] / values["my2_gm"]
     show({"gm1_ms": values["m1_gm"] * 1e3, "gm2_ms": values["m2_gm"] * 1e3,
-          "g_x_ms": (values["m2_gds"] + values["mx_gds"]) * 1e3, "g_y_us": g_y * 1e6,
+          "g_x_ms": (values["m2_gds"] + values["mx_gds"]) * 1e3, "g_y_us": g_y * 1e6, "g_z_us": g_z * 1e6,
           "g1_ratio": abs(ratio), "g1_phase_deg": math.degrees(np.angle(ratio))})
 
 

@@ -76,14 +76,14 @@ def _trace(time, signal):
     return time, signal
 
 
-def _window(time, start, stop):
+def _window(axis, start, stop, unit="s"):
     start = _number(start, "window start")
     stop = _number(stop, "window stop")
     if not start < stop:
-        raise MeasureError(f"window start {start:.9g} s is not before its stop {stop:.9g} s")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start:.9g} to {stop:.9g} s lies outside the record "
-                           f"({time[0]:.9g} to {time[-1]:.9g} s)")
+        raise MeasureError(f"window start {start:.9g} {unit} is not before its stop {stop:.9g} {unit}")
+    if start < axis[0] or stop > axis[-1]:
+        raise MeasureError(f"window {start:.9g} to {stop:.9g} {unit} lies outside the record "
+                           f"({axis[0]:.9g} to {axis[-1]:.9g} {unit})")
     return start, stop
 
 
@@ -251,13 +251,7 @@ def integrated_noise(freq, density, f_low, f_high):
     negative = np.flatnonzero(density < 0)
     if negative.size:
         raise MeasureError(f"density: negative value at {freq[negative[0]]:.9g} Hz")
-    f_low = _number(f_low, "f_low")
-    f_high = _number(f_high, "f_high")
-    if not f_low < f_high:
-        raise MeasureError(f"band {f_low:.9g} to {f_high:.9g} Hz is empty")
-    if f_low < freq[0] or f_high > freq[-1]:
-        raise MeasureError(f"sweep {freq[0]:.9g} to {freq[-1]:.9g} Hz does not cover the band "
-                           f"{f_low:.9g} to {f_high:.9g} Hz")
+    f_low, f_high = _window(freq, f_low, f_high, "Hz")
     grid, power = _clipped(freq, density ** 2, f_low, f_high)
     return math.sqrt(_trapezoid(grid, power))
 
