@@ -31,10 +31,10 @@ C {lab_pin.sym} 820 400 0 1 {name=l19 lab=vss}
 T {10 uA for the pmos reference} 760 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l20 lab=pbias}
-C {lab_pin.sym} 780 200 0 0 {name=l21 lab=vcm}
+C {lab_pin.sym} 780 200 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 820 230 0 1 {name=l22 lab=pbias_foot}
 C {lab_pin.sym} 820 200 0 1 {name=l23 lab=vss}
-T {cascode at vcm puts m3 at the tail vds, so the loads carry half the tail} 760 250 0 0 0.2 0.2 {}
+T {gate at vdd: a gate at vcm closed a loop through m10 with a zero-current state that a power-up never left} 760 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 780 -100 0 0 {name=l25 lab=pbias}

@@ -24,13 +24,35 @@ about 0.2 V.
 Operating point of the chain
 ----------------------------
 
-Every operating point of the chain needs ngspice's dynamic gmin stepping, about 550 iterations and 0.4 s,
-while each leaf alone converges in 20 to 50 iterations. The DC loop of the gyrator (M1, Y, Z, M2, X, G1) has a
-high gain. A node set on the tank nodes cures it for res_core alone but not in the chain, and removing any one
-other block does not cure it either. The operating point dominates the trim search, so the search now reads
-both modes of the unloaded conductance from one current injected into tankp, which halves the analyses per
-code pair, and surveys five f0 codes at every q code before fine sweeps near the target. The cause is still
-open.
+Every operating point of the first chain needed ngspice's dynamic gmin stepping, about 550 iterations and
+0.4 s, while each leaf alone converged in 20 to 50 iterations. Part of the cause was the start-up state of
+gm_in described below: with M4's gate back at vcm, the chain at codes 0 and 0 does not converge by plain Newton
+iteration even with 1000 iterations allowed, and with the fix it converges in 100 to 150 (tt, run by hand in a
+scratch folder with the chain's own deck). With any f0 bit above the lowest or any q bit high, plain Newton
+iteration still does not converge within 3000 iterations, and gmin stepping reaches the same point; that part
+of the cause is still open, so the decks keep ngspice's default iteration limit. The operating point
+dominates the trim search, so the search reads both modes of the unloaded conductance from one current
+injected into tankp, which halves the analyses per code pair, and surveys five f0 codes at every q code
+before fine sweeps near the target.
+
+Input stage off after power-up
+------------------------------
+
+The tone bench, which starts from the supply ramp, showed 0.06 mV at the output during the burst and the
+inputs of gm_in at 0.03 V. The gate of gm_in's reference cascode M4 sat at the input common mode vcm, which
+gm_in's own reference sets, so the reference and its cascode formed a loop with a state of zero current, and
+the ramp left it there. M4's gate now goes to vdd. The burst then passes at 3.5 mV differential at the output (tt).
+
+Ring-down frequency read 1.5 % low
+----------------------------------
+
+With the input stage fixed, the ring-down at tt read 427.3 MHz against an AC peak of 432.2 MHz. The ring was
+timed by its rising crossings through the mean of the window, and the mean of a decaying ring is weighted to
+its start, so the late small cycles crossed a level that was no longer their centre. Cycle by cycle through
+the rest level the ring ran at 431.7 MHz, which is the damped frequency of a pole at 432.2 MHz with Q 9. The
+measurement now times the rising zero crossings of the slope, which carries neither the rest level nor a bias
+from the decay, over the second to tenth cycle after the burst, while the ring is well above the
+simulator's floor. A test with a ring of Q 9 on a rest level catches the old reading (1.1 % off).
 
 Trim range at the slow and fast corners
 ---------------------------------------

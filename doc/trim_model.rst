@@ -17,7 +17,8 @@ uses that to split the DAC steps of 1.2 to 1.8 percent.
 
 The constants come from one run: the coarse surveys of the trim bench in the whole ``signoff run`` of the
 first-cut schematics (all figures schematic, none extracted or from the model), with :math:`s_b` from the bias
-cell's own operating points.
+cell's own operating points. The last column is from a later whole run, after the input stage's start-up fix
+and with the search ranking pairs within 0.5 % of 434 MHz by their Q margin.
 
 .. list-table:: Expected landing of each corner
    :header-rows: 1
@@ -33,13 +34,13 @@ cell's own operating points.
      - 1.00
      - 20
      - inside the range
-     - code 19, q 2, 0.08 % off
+     - code 17, q 1, 0.41 % off
    * - ss_cold
      - 0.68
      - 1.04
      - 38
      - 403 MHz at code 31 (simulated 399 at q 2)
-     - code 31, q 0, 6.6 % low
+     - code 31, q 0, 6.0 % low
    * - ss_hot
      - 1.04
      - 0.81
@@ -51,7 +52,7 @@ cell's own operating points.
      - 1.19
      - 8.5
      - inside the range
-     - code 8, q 4, 3.0 % off: the Q window and the conductance floor leave no closer pair
+     - code 8, q 4, 1.8 % off: the Q window and the conductance floor leave no closer pair
 
 The model shows the same misses as the simulations. Two causes stand out. The constant-gm reference gives only
 0.68 of its current at ss_cold while the core needs more current there, not less, and at ss_hot the devices

@@ -23,7 +23,7 @@ def trimmed(site):
     """Each bench searches its own codes; nothing is shared between benches or cached."""
     best, rows = search.trim(site)
     figures = search.figures(best)
-    low, high = search.window(best)
+    _, high = search.window(best)
     figures |= {"trim_admissible": float(best.get("admissible", True)), "gu_window_high_ms": high * 1e3}
     return best, figures
 
@@ -37,9 +37,9 @@ def noise(site, best):
     return integrated_noise(data["frequency"].real, data["onoise_spectrum"].real, *NOISE_BAND)
 
 
-def tran(site, name, f0_code, q_code, drive, stop, step, save, method="trap"):
+def tran(site, name, f0_code, q_code, drive, stop, step, save):
     """A transient with trapezoidal integration and a maximum step, so that numerical damping fakes no decay."""
-    control = [f"option method={method}", f"tran {step / 4:g} {stop:g} 0 {step:g} uic" if drive.ramp else f"tran {step / 4:g} {stop:g} 0 {step:g}",
+    control = ["option method=trap", f"tran {step / 4:g} {stop:g} 0 {step:g} uic" if drive.ramp else f"tran {step / 4:g} {stop:g} 0 {step:g}",
                f"wrdata {name}.txt {' '.join(save)}"]
     text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
     chain.run(site, name, text)
@@ -62,8 +62,9 @@ def bench_tone(site, arguments):
     data = tran(site, "tone", best["f0_code"], best["q_code"], drive, end + 25 / F_TARGET, 1 / (50 * F_TARGET),
                 ["v(outp)", "v(outn)"])
     output = data["v(outp)"] - data["v(outn)"]
-    ring = ring_frequency(data["time"], output, end + 3 / F_TARGET, end + 18 / F_TARGET)
-    show({"ring_f0_hz": ring, "ring_f0_error_pct": abs(ring - F_TARGET) / F_TARGET * 100})
+    ring = ring_frequency(data["time"], output, end + 2 / F_TARGET, end + 10 / F_TARGET)
+    burst, _ = tone_phase(data["time"], output, F_TARGET, end - 10 / F_TARGET, end)
+    show({"burst_out_mv": burst * 1e3, "ring_f0_hz": ring, "ring_f0_error_pct": abs(ring - F_TARGET) / F_TARGET * 100})
 
 
 def bench_stability(site, arguments):
@@ -91,7 +92,7 @@ def bench_stability(site, arguments):
         ratios[f"dm_{f0_code}"] = envelope_ratio(time, plus - minus, F_TARGET, kick)
         ratios[f"cm_{f0_code}"] = envelope_ratio(time, (plus + minus) / 2, F_TARGET, kick)
     show({f"envelope_ratio_{name}": value for name, value in ratios.items()})
-    name, value = worst(ratios)
+    _, value = worst(ratios)
     show({"envelope_ratio": value})
 
 

@@ -297,16 +297,24 @@ def envelope_ratio(time, signal, f0, t_kick, early=(51, 60), late=(91, 100)):
 
 
 def ring_frequency(time, signal, t_start, t_stop):
-    """Frequency from the rising crossings of the signal through its own mean over the window."""
+    """Frequency of a free ring from the rising zero crossings of its slope over the window. The slope of
+    a damped ring A exp(-a t) cos(w t + p) + c is a damped ring of the same w with no constant, so neither
+    the rest level nor the decay moves its crossings (crossings through the window's mean would: the mean
+    of a decaying ring is weighted to its start)."""
     time, signal = _trace(time, signal)
     t_start, t_stop = _window(time, t_start, t_stop)
     inside = (time >= t_start) & (time <= t_stop)
     t = time[inside]
-    x = signal[inside] - _time_mean(time, signal, t_start, t_stop)
+    x = signal[inside]
+    # the slope between neighbours, placed at their midpoint; a repeated sample carries no slope
+    step = np.diff(t)
+    kept = step > 0
+    t = (0.5 * (t[1:] + t[:-1]))[kept]
+    x = (np.diff(x)[kept]) / step[kept]
 
     rising = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
     if rising.size < 3:
-        raise MeasureError(f"{rising.size} rising crossings between {t_start:.9g} and {t_stop:.9g} s, "
+        raise MeasureError(f"{rising.size} rising crossings of the slope between {t_start:.9g} and {t_stop:.9g} s, "
                            "at least 3 needed")
     crossings = t[rising] - x[rising] * (t[rising + 1] - t[rising]) / (x[rising + 1] - x[rising])
     return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
@@ -376,9 +384,11 @@ def _describe(row):
             f"q={float(row['q']):.4g} gu={float(row['gu']):.4g} S")
 
 
-def choose_codes(rows, f_target, q_min, q_max, gu_min):
-    """The admissible row nearest f_target, the larger gu on an exact tie. Rows without finite figures
-    (a failed sweep) are never admissible."""
+def choose_codes(rows, f_target, q_min, q_max, gu_min, f0_tolerance=0.0):
+    """The admissible row nearest f_target, the larger gu on an exact tie. Where admissible rows lie within
+    f0_tolerance (relative) of the target, the one whose Q sits furthest inside the window is taken instead,
+    so that a pair at the edge of the window is not chosen for a few tenths of a percent of f0. Rows without
+    finite figures (a failed sweep) are never admissible."""
     rows = list(rows)
     if not rows:
         raise MeasureError("no rows to choose from")
@@ -400,6 +410,14 @@ def choose_codes(rows, f_target, q_min, q_max, gu_min):
 
     admissible = [(row, figures) for row, figures in measured
                   if q_min <= figures["q"] <= q_max and figures["gu"] >= gu_min]
+    close = [(row, figures) for row, figures in admissible if abs(figures["f0"] - f_target) <= f0_tolerance * f_target]
+    if close:
+        def margin(item):
+            q = item[1]["q"]
+            return (-min(math.log(q / q_min), math.log(q_max / q)), abs(item[1]["f0"] - f_target), -item[1]["gu"],
+                    item[0]["f0_code"], item[0]["q_code"])
+        row, _ = min(close, key=margin)
+        return dict(row)
     if admissible:
         row, _ = min(admissible, key=lambda item: (abs(item[1]["f0"] - f_target), -item[1]["gu"],
                                                    item[0]["f0_code"], item[0]["q_code"]))

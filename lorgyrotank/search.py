@@ -8,6 +8,7 @@ from .measure import MeasureError, choose_codes, read_wrdata, resonance
 
 Q_MIN, Q_MAX = 8.0, 20.0
 GU_MIN = 0.1e-3      # per side, the common mode sees this alone
+F0_TOLERANCE = 0.005  # pairs this close to 434 MHz are ranked by their Q margin
 COARSE = (61, 250e6, 750e6)
 COARSE_F0_CODES = (0, 8, 16, 24, 31)
 FINE_SPAN = 0.12
@@ -133,7 +134,7 @@ def trim(site):
     centre = {(row["f0_code"], row["q_code"]): row["f0"] for row in near[:REFINED]}
     fine = survey(site, list(centre), lambda f, q: Sweep(FINE_POINTS, centre[f, q] * (1 - FINE_SPAN), centre[f, q] * (1 + FINE_SPAN)), "fine")
     try:
-        return choose_codes(measured(fine), F_TARGET, Q_MIN, Q_MAX, GU_MIN), rows + fine
+        return choose_codes(measured(fine), F_TARGET, Q_MIN, Q_MAX, GU_MIN, F0_TOLERANCE), rows + fine
     except MeasureError as error:
         # no pair is admissible: the nearest miss is reported, marked as such, so that its figures fail their rows
         best = min(measured(fine) or measured(rows), key=miss, default=None)

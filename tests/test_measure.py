@@ -181,6 +181,15 @@ def test_ring_frequency():
         ring_frequency(time[::-1], signal[::-1], 20e-9, 80e-9)
 
 
+def test_ring_frequency_of_a_decaying_ring():
+    """A ring with Q = 9 on a rest level: crossings through the window's mean read it about 1 % low."""
+    frequency, q = 431.7e6, 9.0
+    time = record(100e-9, frequency, seed=23)
+    decay = math.pi * frequency / q
+    signal = 0.6 + 0.05 * np.exp(-decay * time) * np.cos(2 * np.pi * frequency * time + 0.3)
+    assert ring_frequency(time, signal, 5e-9, 5e-9 + 15 / frequency) == pytest.approx(frequency, rel=1e-4)
+
+
 def test_ring_frequency_needs_three_crossings():
     time = record(20e-9, F0, seed=22)
     signal = 0.6 + 0.05 * np.cos(2 * np.pi * F0 * time)
@@ -331,3 +340,12 @@ def test_garbled_file_raises(tmp_path, text, line, reason):
     path.write_text(text)
     with pytest.raises(MeasureError, match=rf"garbled\.txt:{line}: .*{reason}"):
         read_wrdata(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_codes_prefers_q_margin_within_tolerance(order):
+    rows = [{"f0_code": 17, "q_code": 0, "f0": F0 * 1.001, "q": 8.05, "gu": 4e-4},
+            {"f0_code": 19, "q_code": 2, "f0": F0 * 0.996, "q": 13.0, "gu": 1.5e-4},
+            {"f0_code": 20, "q_code": 3, "f0": F0 * 0.990, "q": 12.6, "gu": 1.2e-4}]
+    assert choose_codes(rows[::order], F0, 8, 20, 1e-4, f0_tolerance=0.005)["f0_code"] == 19
+    assert choose_codes(rows[::order], F0, 8, 20, 1e-4)["f0_code"] == 17

@@ -48,22 +48,26 @@ from the model yet. The rows that are not met, and the corners where they are no
 
 | row | limit | tt | other corners | status |
 |---|---|---|---|---|
-| f0_error | at most 1 % | 0.08 % | 6.6 % ss_cold, 21.1 % ss_hot, 3.0 % ff_cold | met at tt only |
-| q_loaded | 8 to 20 | 13.3 | 11.0 to 13.4 | met at every corner |
-| noise, 400 to 500 MHz | at most 600 uVrms | 321 uVrms | 76 to 276 uVrms | met at every corner |
-| vin_1pct | at least 10 mV | 54.7 mV | 46.9 to 62.6 mV | met at every corner |
-| core_current | at most 1.2 mA | 0.945 mA | (tt row) | met |
-| total_power | at most 5 mW | 2.76 mW | (tt row) | met |
-| function_tt, ring-down f0 after a tone burst | at most 1 % | 0.05 % | (tt row) | met |
-| function | at most 1 % | 0.05 % | 6.2 % ss_cold, 20.4 % ss_hot, 2.8 % ff_cold | met at tt only |
-| ringdown_unloaded, q = 7 | envelope ratio at most 0.99 | (ff_cold row) | 1.07 to 4.46 over 20 samples at ff_cold | not met |
+| f0_error | at most 1 % | 0.41 % | 6.0 % ss_cold, 20.8 % ss_hot, 1.8 % ff_cold | met at tt only |
+| q_loaded | 8 to 20 | 9.0 | 11.0 to 13.2 | met at every corner |
+| noise, 400 to 500 MHz | at most 600 uVrms | 252 uVrms | 77 to 282 uVrms | met at every corner |
+| vin_1pct | at least 10 mV | 75.9 mV | 47.9 to 63.2 mV | met at every corner |
+| core_current | at most 1.2 mA | 0.906 mA | (tt row) | met |
+| total_power | at most 5 mW | 2.73 mW | (tt row) | met |
+| function_tt, ring-down f0 after a tone burst | at most 1 % | 0.52 % | (tt row) | met |
+| function | at most 1 % | 0.52 % | 6.0 % ss_cold, 20.7 % ss_hot, 2.0 % ff_cold | met at tt only |
+| ringdown_unloaded, q = 7 | envelope ratio at most 0.99 | (ff_cold row) | 1.10 to 4.31 over 20 samples at ff_cold | not met |
 | bias_loop | at most 0.8 | 0.46 | 0.46 to 0.47 | met at every corner |
 | startup | at most 5 us | 0 us | up to 0.09 us (ss_cold) | met at every corner |
-| dynamic_range (stretch) | at least 26 dB | 35.4 dB | up to 47.0 dB | met at every corner |
+| dynamic_range (stretch) | at least 26 dB | 37.5 dB | 36.1 to 47.0 dB | met at every corner |
+| q_order (project row: q = 7 has the smallest unloaded conductance) | at least 0 mS | 0.019 mS | 0.004 to 0.049 mS | met at every corner |
+| ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | (ff_cold row) | 1.0006 | not met |
+| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | (ff_cold row) | 0.9993 | not met |
 
-The figures were printed by the first whole run of this configuration on the first-cut schematics (schematic
-netlists with estimated wire loads and the kit's junction areas). The trim codes chosen at tt were f0 code 19
-and q code 2. The model, the layout, the tuning logic and the trim yield are not built yet.
+The figures were printed by a whole run of this configuration (`signoff run signoff/lorgyrotank.toml`) on the
+first-cut schematics (schematic netlists with estimated wire loads and the kit's junction areas). The trim codes
+chosen at tt were f0 code 17 and q code 1. The model, the layout, the tuning logic and the trim yield are not
+built yet.
 
 ## Use
 
