@@ -39,7 +39,7 @@ def noise(site, best):
 
 def tran(site, name, f0_code, q_code, drive, stop, step, save):
     """A transient with trapezoidal integration and a maximum step, so that numerical damping fakes no decay."""
-    control = ["option method=trap", f"tran {step / 4:g} {stop:g} 0 {step:g} uic" if drive.ramp else f"tran {step / 4:g} {stop:g} 0 {step:g}",
+    control = ["option method=trap", f"tran {step / 4:g} {stop:g} 0 {step:g}" + (" uic" if drive.ramp else ""),
                f"wrdata {name}.txt {' '.join(save)}"]
     text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
     chain.run(site, name, text)
@@ -193,29 +193,25 @@ def bench_core(site, arguments):
 
     devices = {"m1": "xm1p", "m1c": "xm1cp", "m2": "xm2p", "mx": "xmxp", "my1": "xmy1p", "my2": "xmy2p"}
     kinds = {"m1": "nmos", "m1c": "nmos", "m2": "pmos", "mx": "pmos", "my1": "pmos", "my2": "pmos"}
-    probes = [f"@n.xdut.xcore.{device}.nsg13_lv_{kinds[key]}[{quantity}]" for key, device in devices.items() for quantity in ("gm", "gds")]
+    probes = {f"{key}_{quantity}": f"@n.xdut.xcore.{device}.nsg13_lv_{kinds[key]}[{quantity}]"
+              for key, device in devices.items() for quantity in ("gm", "gds")}
     # z has no device to ground but the junctions of the switch that ends Rf there
-    probes.append("@n.xdut.xcore.xw4p.nsg13_lv_nmos[gjs]")
-    control = ["op", *[f"print {probe}" for probe in probes], f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
+    probes["z_gjs"] = "@n.xdut.xcore.xw4p.nsg13_lv_nmos[gjs]"
+    control = ["op", *[f"print {probe}" for probe in probes.values()], f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
                "wrdata ratio.txt v(xdut.xcore.g1p) v(tankp)"]
     text = chain.deck(site, chain.fixture(site.vdd, code, best["q_code"]), "\n".join(control), "core figures")
     log = chain.run(site, "core", text).read_text()
     values = {}
-    for key, device in devices.items():
-        for quantity in ("gm", "gds"):
-            found = re.search(rf"(?mi)^@n\.xdut\.xcore\.{device}\.nsg13_lv_\w+\[{quantity}\]\s*=\s*(\S+)", log)
-            if not found:
-                raise SimulationError(f"core: {device} {quantity} is missing from the log")
-            values[f"{key}_{quantity}"] = float(found[1])
-    found = re.search(r"(?mi)^@n\.xdut\.xcore\.xw4p\.nsg13_lv_nmos\[gjs\]\s*=\s*(\S+)", log)
-    if not found:
-        raise SimulationError("core: the junction conductance at z is missing from the log")
-    g_z = float(found[1])
+    for name, probe in probes.items():
+        found = re.search(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)", log)
+        if not found:
+            raise SimulationError(f"core: {probe} is missing from the log")
+        values[name] = float(found[1])
     data = read_wrdata(site.folder / "ratio.txt")
     ratio = (data["v(xdut.xcore.g1p)"] / data["v(tankp)"])[1]
     g_y = values["m1_gds"] * values["m1c_gds"] / values["m1c_gm"] + values["my1_gds"] * values["my2_gds"] / values["my2_gm"]
     show({"gm1_ms": values["m1_gm"] * 1e3, "gm2_ms": values["m2_gm"] * 1e3,
-          "g_x_ms": (values["m2_gds"] + values["mx_gds"]) * 1e3, "g_y_us": g_y * 1e6, "g_z_us": g_z * 1e6,
+          "g_x_ms": (values["m2_gds"] + values["mx_gds"]) * 1e3, "g_y_us": g_y * 1e6, "g_z_us": values["z_gjs"] * 1e6,
           "g1_ratio": abs(ratio), "g1_phase_deg": math.degrees(np.angle(ratio))})
 
 

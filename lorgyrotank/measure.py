@@ -410,18 +410,20 @@ def choose_codes(rows, f_target, q_min, q_max, gu_min, f0_tolerance=0.0):
 
     admissible = [(row, figures) for row, figures in measured
                   if q_min <= figures["q"] <= q_max and figures["gu"] >= gu_min]
-    close = [(row, figures) for row, figures in admissible if abs(figures["f0"] - f_target) <= f0_tolerance * f_target]
+
+    def nearest(item):
+        row, figures = item
+        return abs(figures["f0"] - f_target), -figures["gu"], row["f0_code"], row["q_code"]
+
+    def q_margin(item):
+        q = item[1]["q"]
+        return (-min(math.log(q / q_min), math.log(q_max / q)), *nearest(item))
+
+    close = [item for item in admissible if abs(item[1]["f0"] - f_target) <= f0_tolerance * f_target]
     if close:
-        def margin(item):
-            q = item[1]["q"]
-            return (-min(math.log(q / q_min), math.log(q_max / q)), abs(item[1]["f0"] - f_target), -item[1]["gu"],
-                    item[0]["f0_code"], item[0]["q_code"])
-        row, _ = min(close, key=margin)
-        return dict(row)
+        return dict(min(close, key=q_margin)[0])
     if admissible:
-        row, _ = min(admissible, key=lambda item: (abs(item[1]["f0"] - f_target), -item[1]["gu"],
-                                                   item[0]["f0_code"], item[0]["q_code"]))
-        return dict(row)
+        return dict(min(admissible, key=nearest)[0])
 
     # nearest miss by the summed relative shortfall against the limits
     def miss(item):
