@@ -17,46 +17,54 @@ C {iopin.sym} -400 -280 0 0 {name=p_ib_gm lab=ib_gm}
 C {iopin.sym} -400 -250 0 0 {name=p_ib_buf lab=ib_buf}
 C {iopin.sym} -400 -220 0 0 {name=p_ib_dac lab=ib_dac}
 C {iopin.sym} -400 -190 0 0 {name=p_ib_ls lab=ib_ls}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=loop_out}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M4 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {loop side of the mirror, l=4u on every mirror device for output resistance} -40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M4 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l15 lab=pg}
 C {lab_pin.sym} 220 -170 0 1 {name=l16 lab=pg}
 C {lab_pin.sym} 220 -200 0 1 {name=l17 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M5 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pg diode, 32u/4u keeps vsd near 0.5 v} 160 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M5 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l20 lab=pg}
 C {lab_pin.sym} 420 -170 0 1 {name=l21 lab=ib_gm}
 C {lab_pin.sym} 420 -200 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=M6 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA to gm_in} 360 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=M6 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -230 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 540 -200 0 0 {name=l25 lab=pg}
 C {lab_pin.sym} 580 -170 0 1 {name=l26 lab=ib_buf}
 C {lab_pin.sym} 580 -200 0 1 {name=l27 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 0 {name=M7 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA to the buffer} 520 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 0 {name=M7 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 700 -200 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 740 -170 0 1 {name=l31 lab=ib_dac}
 C {lab_pin.sym} 740 -200 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -200 0 0 {name=M8 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA to the f0 dac} 680 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -200 0 0 {name=M8 w=32u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 860 -200 0 0 {name=l35 lab=pg}
 C {lab_pin.sym} 900 -170 0 1 {name=l36 lab=ib_ls}
 C {lab_pin.sym} 900 -200 0 1 {name=l37 lab=vdd}
+T {10 uA to the level shift} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l39 lab=loop_out}
 C {lab_pin.sym} -20 0 0 0 {name=l40 lab=loop_out}
 C {lab_pin.sym} 20 30 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l42 lab=vss}
+T {unit device of the k = 8 pair} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2_1 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l44 lab=pg}
 C {lab_pin.sym} 180 0 0 0 {name=l45 lab=loop_in}
 C {lab_pin.sym} 220 30 0 1 {name=l46 lab=nr}
 C {lab_pin.sym} 220 0 0 1 {name=l47 lab=vss}
+T {eight units repeated for matching} 160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2_2 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l49 lab=pg}
 C {lab_pin.sym} 300 0 0 0 {name=l50 lab=loop_in}
@@ -92,24 +100,28 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l79 lab=pg}
 C {lab_pin.sym} 1020 0 0 0 {name=l80 lab=loop_in}
 C {lab_pin.sym} 1060 30 0 1 {name=l81 lab=nr}
 C {lab_pin.sym} 1060 0 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=R1 w=1u l=51u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=R1 w=1u l=50.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 120 0 0 {name=l84 lab=nr}
 C {lab_pin.sym} 200 180 0 0 {name=l85 lab=vss}
+T {sets 10 uA at tt with the 4u mirror} 160 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M13 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 20 330 0 1 {name=l89 lab=st}
 C {lab_pin.sym} 20 300 0 1 {name=l90 lab=vdd}
+T {weak pull-up that m14 overcomes once the loop runs} -40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 300 0 0 {name=M14 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 270 0 1 {name=l92 lab=st}
 C {lab_pin.sym} 130 300 0 0 {name=l93 lab=loop_out}
 C {lab_pin.sym} 170 330 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 170 300 0 1 {name=l95 lab=vss}
+T {releases the kick once loop_out rises} 110 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M15 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l97 lab=pg}
 C {lab_pin.sym} 280 300 0 0 {name=l98 lab=st}
 C {lab_pin.sym} 320 330 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l100 lab=vss}
+T {pulls pg down from the zero-current state} 260 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l102 lab=pg}
 C {lab_pin.sym} 600 330 0 0 {name=l103 lab=vss}

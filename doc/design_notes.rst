@@ -70,3 +70,91 @@ With the start-up branch of the bias removed, the reference still starts from le
 and sooner elsewhere, so the start-up row cannot tell whether the branch is there. A planted fault that drops
 the branch would not be caught by it, so the planted circuit fault targets the Q-switch inverters instead. A
 bench that starts the reference from its zero-current state is still to be written.
+
+Start-up from the zero-current state
+------------------------------------
+
+The start-up row is now backed by a bench that starts the reference from its zero-current state with the
+supply already up. A bench NMOS (10u/0.13u) clamps the loop node to vss for 2 us, its gate driven through
+1 kOhm, and is then released. The row ``startup_from_zero`` takes the time until the reference current is
+within 2 % of its final value and allows at most 1 us. A reference that never leaves its held level reads
+the whole 10 us window, because a band around a near-zero final value would otherwise pass at once.
+
+While the loop node is clamped the branch already pulls pg down to about 0.53 V (ff_cold), so the
+reference overshoots on release and the 2 % time is set by the recovery of pg through the M4 diode. The
+schematic figures below come from ``signoff sim`` of the bench at each corner, with the planted fault
+``startup_branch_dropped`` applied to a scratch copy for the second line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - with the branch
+     - 0.37 us
+     - 0.40 us
+     - 0.36 us
+     - 0.35 us
+   * - branch removed
+     - 3.0 us
+     - not started in 10 us
+     - 1.63 us
+     - 5.5 us
+
+Leakage alone starts the reference fastest at ss_hot, which sets the 1 us limit between the two lines.
+With the longer mirror below, the supply-ramp row also sees the missing branch at ss_cold (39.6 us), but
+not at the other corners.
+
+Bias output compliance
+----------------------
+
+The first mirror (16u/2u PMOS) lost 4.51 % of its output current at ff_cold as an output moved from 0.3 V
+to vdd - 0.25 V. Every mirror device (M3 to M8) is now 32u/4u, so the width over length and the overdrive
+are kept. R1 was shortened from 51 um to 50.8 um because the longer mirror moved the outputs to 9.91 to
+9.94 uA at tt. In the chain's operating point at tt (f0 code 17, q code 1) the four outputs now read 9.96
+to 9.99 uA. The row ``bias_compliance`` allows at most 3 %. The bench forces all four outputs from one
+source and prints the worst loss. The figures below are schematic figures from ``signoff sim`` of that bench
+at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 16u/2u (first cut)
+     - 3.75 %
+     - 3.71 %
+     - 3.26 %
+     - 4.51 %
+   * - 32u/4u
+     - 2.42 %
+     - 2.37 %
+     - 2.16 %
+     - 2.89 %
+
+Lengthening the mirror does not reach 1.5 %. At ff_cold the loss was 2.24 % at L = 6 um and 1.87 % at
+L = 8 um, and a wider device at 4 um (48u/4u) gave 2.94 %. About half of the loss falls in the last
+0.25 V below the top of the range, where the output device leaves strong saturation, so a longer channel
+helps less there. A cascode would need two saturation voltages inside 0.25 V at ss_cold, so it was not
+tried. The gate area on pg is four times the first cut's, which slows the recovery after the start-up
+kick, and the bias loop gain stays at 0.46 to 0.48.
+
+Buffer current at the hot corners
+---------------------------------
+
+The buffer's sinks mirror the constant-gm output at 60 to 1, and the constant-gm current rises with
+temperature. At ss_hot the buffer drew 1.25 mA, over its 1.2 mA block budget. The sinks now have 57
+fingers. In a scratch operating point of the chain (f0 code 17, q code 1) the buffer draws 1.14 mA at tt,
+0.74 mA at ss_cold, 1.19 mA at ss_hot and 1.13 mA at ff_cold, and the outputs sit at 0.33 V at ss_cold,
+which keeps the sink's VDS well above 0.15 V. The power bench at tt (``signoff sim``, schematic, trim codes 17
+and 1 as before) reads 2.66 mW against 2.73 mW for the first cut, with f0 0.45 % off and a loaded Q of 8.9.
+
+At the crossing of ff, 1.08 V and 85 C the bias current rises to 12.2 uA with typical passives and
+14.1 uA with bcs passives, and the buffer draws 1.42 mA and 1.65 mA. A sink ratio that holds 1.2 mA there
+(about 41) would take the buffer to 0.82 mA at tt, so the crossing is left open in the pending list.
