@@ -14,12 +14,12 @@ C {iopin.sym} -400 -280 0 0 {name=p7 lab=q_2}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=icore}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=ils}
 T {core bias} -100 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=0.5u w=34u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=icore}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=icore}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {diode for the dac current, 1/5 of the tank source} 45 -45 0 0 0.18 0.18 {}
+T {diode for the dac current, x source 5.9x, y source 5.3x} 45 -45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 330 0 0 0 {name=MND l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 -30 0 1 {name=l5 sig_type=std_logic lab=ils}
 C {lab_pin.sym} 350 30 0 1 {name=l6 sig_type=std_logic lab=vss}
@@ -154,10 +154,10 @@ C {lab_pin.sym} 350 880 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 310 850 0 0 {name=l87 sig_type=std_logic lab=ils}
 C {lab_pin.sym} 350 850 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {20 uA level-shift sink} 375 805 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 660 850 0 0 {name=RAP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 850 0 0 {name=RAP w=0.5u l=31.84u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 820 0 1 {name=l89 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 660 880 0 1 {name=l90 sig_type=std_logic lab=g1p}
-T {15 kOhm, 0.3 V shift holds x near 0.85 V} 705 805 0 0 0.18 0.18 {}
+T {16.5 kOhm, 0.33 V at 20 uA, x below 0.87 V at ss_hot} 705 805 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 990 850 0 0 {name=CLSP model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {lab_pin.sym} 990 820 0 1 {name=l91 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 990 880 0 1 {name=l92 sig_type=std_logic lab=g1p}
@@ -170,40 +170,40 @@ C {sg13g2_pr/cap_cmim.sym} 0 1020 0 0 {name=C1P model=cap_cmim w=15u l=15u m=1 s
 C {lab_pin.sym} 0 990 0 1 {name=l95 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 0 1050 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {c1, large against y for low rf noise} 45 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 330 1020 0 0 {name=RBP w=2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 330 1020 0 0 {name=RBP w=2u l=16.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 330 990 0 1 {name=l97 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 330 1050 0 1 {name=l98 sig_type=std_logic lab=r1p}
-T {rf base, 0.75 of nominal} 375 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 660 1020 0 0 {name=R1P w=1u l=0.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 990 0 1 {name=l99 sig_type=std_logic lab=r1p}
-C {lab_pin.sym} 660 1050 0 1 {name=l100 sig_type=std_logic lab=r2p}
-T {rf segment 1} 705 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 990 1020 0 0 {name=R2P w=1u l=1.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 990 990 0 1 {name=l101 sig_type=std_logic lab=r2p}
-C {lab_pin.sym} 990 1050 0 1 {name=l102 sig_type=std_logic lab=r3p}
-T {rf segment 2} 1035 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1320 1020 0 0 {name=R4P w=1u l=2.35u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 990 0 1 {name=l103 sig_type=std_logic lab=r3p}
-C {lab_pin.sym} 1320 1050 0 1 {name=l104 sig_type=std_logic lab=zp}
-T {rf segment 4} 1365 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1190 0 0 {name=W1P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1160 0 1 {name=l105 sig_type=std_logic lab=r1p}
-C {lab_pin.sym} 20 1220 0 1 {name=l106 sig_type=std_logic lab=r2p}
+C {lab_pin.sym} 330 1050 0 1 {name=l98 sig_type=std_logic lab=zp}
+T {rf base, 2.14 kOhm, the whole rf at q = 7} 375 975 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 660 1020 0 0 {name=R1P w=0.5u l=9.86u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 990 0 1 {name=l99 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 660 1050 0 1 {name=l100 sig_type=std_logic lab=a1p}
+T {31 uS branch in rhigh, short so its own capacitance stays small} 705 975 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 990 1020 0 0 {name=R2P w=0.5u l=4.88u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 990 990 0 1 {name=l101 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 990 1050 0 1 {name=l102 sig_type=std_logic lab=a2p}
+T {62 uS branch in rhigh, short so its own capacitance stays small} 1035 975 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1320 1020 0 0 {name=R4P w=0.5u l=2.39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 990 0 1 {name=l103 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 1320 1050 0 1 {name=l104 sig_type=std_logic lab=a4p}
+T {124 uS branch in rhigh, short so its own capacitance stays small} 1365 975 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1190 0 0 {name=W1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1160 0 1 {name=l105 sig_type=std_logic lab=a1p}
+C {lab_pin.sym} 20 1220 0 1 {name=l106 sig_type=std_logic lab=zp}
 C {lab_pin.sym} -20 1190 0 0 {name=l107 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 20 1190 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {shorts segment 1, on at low q} 45 1145 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 330 1190 0 0 {name=W2P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 350 1160 0 1 {name=l109 sig_type=std_logic lab=r2p}
-C {lab_pin.sym} 350 1220 0 1 {name=l110 sig_type=std_logic lab=r3p}
+T {2u fingers, one per 31 uS, so ron keeps one share} 45 1145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 1190 0 0 {name=W2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 1160 0 1 {name=l109 sig_type=std_logic lab=a2p}
+C {lab_pin.sym} 350 1220 0 1 {name=l110 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 310 1190 0 0 {name=l111 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 350 1190 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {shorts segment 2} 375 1145 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1190 0 0 {name=W4P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 1160 0 1 {name=l113 sig_type=std_logic lab=r3p}
+T {width follows the branch} 375 1145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1190 0 0 {name=W4P l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1160 0 1 {name=l113 sig_type=std_logic lab=a4p}
 C {lab_pin.sym} 680 1220 0 1 {name=l114 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 640 1190 0 0 {name=l115 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 680 1190 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {shorts segment 4} 705 1145 0 0 0.18 0.18 {}
+T {width follows the branch} 705 1145 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 990 1190 0 0 {name=CXP model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 990 1160 0 1 {name=l117 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 990 1220 0 1 {name=l118 sig_type=std_logic lab=vss}
@@ -263,10 +263,10 @@ C {lab_pin.sym} 350 1730 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 310 1700 0 0 {name=l151 sig_type=std_logic lab=ils}
 C {lab_pin.sym} 350 1700 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {20 uA level-shift sink} 375 1655 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 660 1700 0 0 {name=RAN w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 1700 0 0 {name=RAN w=0.5u l=31.84u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 1670 0 1 {name=l153 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 660 1730 0 1 {name=l154 sig_type=std_logic lab=g1n}
-T {15 kOhm, 0.3 V shift holds x near 0.85 V} 705 1655 0 0 0.18 0.18 {}
+T {16.5 kOhm, 0.33 V at 20 uA, x below 0.87 V at ss_hot} 705 1655 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 990 1700 0 0 {name=CLSN model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {lab_pin.sym} 990 1670 0 1 {name=l155 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 990 1730 0 1 {name=l156 sig_type=std_logic lab=g1n}
@@ -279,40 +279,40 @@ C {sg13g2_pr/cap_cmim.sym} 0 1870 0 0 {name=C1N model=cap_cmim w=15u l=15u m=1 s
 C {lab_pin.sym} 0 1840 0 1 {name=l159 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 0 1900 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {c1, large against y for low rf noise} 45 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 330 1870 0 0 {name=RBN w=2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 330 1870 0 0 {name=RBN w=2u l=16.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 330 1840 0 1 {name=l161 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 330 1900 0 1 {name=l162 sig_type=std_logic lab=r1n}
-T {rf base, 0.75 of nominal} 375 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 660 1870 0 0 {name=R1N w=1u l=0.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 1840 0 1 {name=l163 sig_type=std_logic lab=r1n}
-C {lab_pin.sym} 660 1900 0 1 {name=l164 sig_type=std_logic lab=r2n}
-T {rf segment 1} 705 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 990 1870 0 0 {name=R2N w=1u l=1.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 990 1840 0 1 {name=l165 sig_type=std_logic lab=r2n}
-C {lab_pin.sym} 990 1900 0 1 {name=l166 sig_type=std_logic lab=r3n}
-T {rf segment 2} 1035 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1320 1870 0 0 {name=R4N w=1u l=2.35u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 1840 0 1 {name=l167 sig_type=std_logic lab=r3n}
-C {lab_pin.sym} 1320 1900 0 1 {name=l168 sig_type=std_logic lab=zn}
-T {rf segment 4} 1365 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2040 0 0 {name=W1N l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2010 0 1 {name=l169 sig_type=std_logic lab=r1n}
-C {lab_pin.sym} 20 2070 0 1 {name=l170 sig_type=std_logic lab=r2n}
+C {lab_pin.sym} 330 1900 0 1 {name=l162 sig_type=std_logic lab=zn}
+T {rf base, 2.14 kOhm, the whole rf at q = 7} 375 1825 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 660 1870 0 0 {name=R1N w=0.5u l=9.86u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 1840 0 1 {name=l163 sig_type=std_logic lab=yn}
+C {lab_pin.sym} 660 1900 0 1 {name=l164 sig_type=std_logic lab=a1n}
+T {31 uS branch in rhigh, short so its own capacitance stays small} 705 1825 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 990 1870 0 0 {name=R2N w=0.5u l=4.88u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 990 1840 0 1 {name=l165 sig_type=std_logic lab=yn}
+C {lab_pin.sym} 990 1900 0 1 {name=l166 sig_type=std_logic lab=a2n}
+T {62 uS branch in rhigh, short so its own capacitance stays small} 1035 1825 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1320 1870 0 0 {name=R4N w=0.5u l=2.39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 1840 0 1 {name=l167 sig_type=std_logic lab=yn}
+C {lab_pin.sym} 1320 1900 0 1 {name=l168 sig_type=std_logic lab=a4n}
+T {124 uS branch in rhigh, short so its own capacitance stays small} 1365 1825 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2040 0 0 {name=W1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2010 0 1 {name=l169 sig_type=std_logic lab=a1n}
+C {lab_pin.sym} 20 2070 0 1 {name=l170 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -20 2040 0 0 {name=l171 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 20 2040 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {shorts segment 1, on at low q} 45 1995 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 330 2040 0 0 {name=W2N l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 350 2010 0 1 {name=l173 sig_type=std_logic lab=r2n}
-C {lab_pin.sym} 350 2070 0 1 {name=l174 sig_type=std_logic lab=r3n}
+T {2u fingers, one per 31 uS, so ron keeps one share} 45 1995 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 2040 0 0 {name=W2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 2010 0 1 {name=l173 sig_type=std_logic lab=a2n}
+C {lab_pin.sym} 350 2070 0 1 {name=l174 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 310 2040 0 0 {name=l175 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 350 2040 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {shorts segment 2} 375 1995 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2040 0 0 {name=W4N l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 2010 0 1 {name=l177 sig_type=std_logic lab=r3n}
+T {width follows the branch} 375 1995 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2040 0 0 {name=W4N l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2010 0 1 {name=l177 sig_type=std_logic lab=a4n}
 C {lab_pin.sym} 680 2070 0 1 {name=l178 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 640 2040 0 0 {name=l179 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 680 2040 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {shorts segment 4} 705 1995 0 0 0.18 0.18 {}
+T {width follows the branch} 705 1995 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 990 2040 0 0 {name=CXN model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 990 2010 0 1 {name=l181 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 990 2070 0 1 {name=l182 sig_type=std_logic lab=vss}

@@ -189,7 +189,9 @@ def bench_core(site, arguments):
     code = best["f0_code"]
     scan = search.conductance_scan(site, code, best["f0"])
     show({f"gu_q{q}_ms": dm * 1e3 for q, (dm, cm) in scan.items()})
-    show({"q_order_margin_ms": min(scan[q][0] - scan[7][0] for q in chain.Q_CODES if q != 7) * 1e3})
+    steps = [scan[q][0] - scan[q + 1][0] for q in chain.Q_CODES if q + 1 in scan]
+    show({"q_order_margin_ms": min(scan[q][0] - scan[7][0] for q in chain.Q_CODES if q != 7) * 1e3,
+          "q_step_min_ms": min(steps) * 1e3, "q_step_max_ms": max(steps) * 1e3})
 
     devices = {"m1": "xm1p", "m1c": "xm1cp", "m2": "xm2p", "mx": "xmxp", "my1": "xmy1p", "my2": "xmy2p"}
     kinds = {"m1": "nmos", "m1c": "nmos", "m2": "pmos", "mx": "pmos", "my1": "pmos", "my2": "pmos"}
