@@ -17,18 +17,18 @@ C {lab_pin.sym} -20 400 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 20 430 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l11 lab=vss}
 T {ibias diode, one sink finger} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M2 l=1.5u w=171u ng=57 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M2 l=1.5u w=123u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l12 lab=outp}
 C {lab_pin.sym} 380 400 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 420 430 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l15 lab=vss}
-T {57 fingers, 1.14 mA for both sides at tt and under 1.2 mA at ss_hot; l=1.5u keeps the sink gds off the output} 360 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M3 l=1.5u w=171u ng=57 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {41 fingers, 0.82 mA at tt and under 1.2 mA at ff, 85 C, bcs; long for low gds} 360 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M3 l=1.5u w=123u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l16 lab=outn}
 C {lab_pin.sym} 780 400 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 820 430 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l19 lab=vss}
-T {57 fingers, 1.14 mA for both sides at tt and under 1.2 mA at ss_hot; l=1.5u keeps the sink gds off the output} 760 450 0 0 0.2 0.2 {}
+T {41 fingers, 0.82 mA at tt and under 1.2 mA at ff, 85 C, bcs; long for low gds} 760 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M4 l=0.2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 380 100 0 0 {name=l21 lab=inp}

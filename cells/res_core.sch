@@ -50,18 +50,6 @@ C {lab_pin.sym} 20 200 0 1 {name=l22 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -20 170 0 0 {name=l23 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 170 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {weak diode sets the y cascode gate} 45 125 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 330 170 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 330 140 0 1 {name=l25 sig_type=std_logic lab=icore}
-C {lab_pin.sym} 330 200 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {wire load, source gate line} 375 125 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 660 170 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 660 140 0 1 {name=l27 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 660 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {wire load} 705 125 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 990 170 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 990 140 0 1 {name=l29 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 990 200 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {wire load} 1035 125 0 0 0.18 0.18 {}
 T {q switch drivers} -100 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=IP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l31 sig_type=std_logic lab=vdd}
@@ -204,22 +192,6 @@ C {lab_pin.sym} 680 1220 0 1 {name=l114 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 640 1190 0 0 {name=l115 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 680 1190 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {width follows the branch} 705 1145 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 990 1190 0 0 {name=CXP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 990 1160 0 1 {name=l117 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 990 1220 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {wire load, tank} 1035 1145 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 1190 0 0 {name=CYP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1320 1160 0 1 {name=l119 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1320 1220 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {wire load} 1365 1145 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1360 0 0 {name=CZP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1330 0 1 {name=l121 sig_type=std_logic lab=zp}
-C {lab_pin.sym} 0 1390 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {wire load} 45 1315 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 330 1360 0 0 {name=CGP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 330 1330 0 1 {name=l123 sig_type=std_logic lab=g1p}
-C {lab_pin.sym} 330 1390 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {wire load} 375 1315 0 0 0.18 0.18 {}
 T {negative side} -100 1470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1530 0 0 {name=MXN l=0.5u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1500 0 1 {name=l125 sig_type=std_logic lab=vdd}
@@ -313,19 +285,3 @@ C {lab_pin.sym} 680 2070 0 1 {name=l178 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 640 2040 0 0 {name=l179 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 680 2040 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {width follows the branch} 705 1995 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 990 2040 0 0 {name=CXN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 990 2010 0 1 {name=l181 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 990 2070 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {wire load, tank} 1035 1995 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 2040 0 0 {name=CYN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1320 2010 0 1 {name=l183 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 1320 2070 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {wire load} 1365 1995 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2210 0 0 {name=CZN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2180 0 1 {name=l185 sig_type=std_logic lab=zn}
-C {lab_pin.sym} 0 2240 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {wire load} 45 2165 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 330 2210 0 0 {name=CGN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 330 2180 0 1 {name=l187 sig_type=std_logic lab=g1n}
-C {lab_pin.sym} 330 2240 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {wire load} 375 2165 0 0 0.18 0.18 {}

@@ -56,7 +56,8 @@ def bench_tone(site, arguments):
     """From power-up: supply ramp, a tone burst at 434 MHz into the loaded chain, then the free ring-down."""
     best, figures = trimmed(site)
     show(figures)
-    ramp, start, cycles = 200e-9, 600e-9, 40
+    # the input stage's own reference takes up to 2 us to settle at ss_cold, so the burst waits for it
+    ramp, start, cycles = 200e-9, 3e-6, 40
     end = start + cycles / F_TARGET
     drive = Drive(ramp=ramp, tone_amplitude=10e-3, tone_start=start, tone_cycles=cycles)
     data = tran(site, "tone", best["f0_code"], best["q_code"], drive, end + 25 / F_TARGET, 1 / (50 * F_TARGET),
