@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 
-.PHONY: all netlists test signoff chain clean
+.PHONY: all netlists test signoff chain crossings crossing-runs clean
 
 all: netlists
 
@@ -32,6 +32,27 @@ build/netlist/lorgyrotank.spice: cells/lorgyrotank.sch $(CELLS:%=cells/%.sch) $(
 chain: netlists
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) power --corner tt
+
+# each block's shortest benches at the crossings of the ranges, outside CI; a run's exit code is kept in its log
+# so that make goes on and the collector can count a failed run as a miss
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv tt_bcs ss_cold_bcs ss_hot_bcs ff_cold_typ ff_cold_wcs
+CROSSING_BENCHES := startup bias_loop trim power buffer_current
+CROSSING_JOBS ?= 4
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/runs/%.$(corner).log))
+
+crossings: netlists
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
+	$(PYTHON) -m lorgyrotank.crossings collect build/crossings
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/runs/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 --out build/crossings/runs/$* > $@.part 2>&1; \
+		echo "exit $$?" >> $@.part
+	@mv $@.part $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
