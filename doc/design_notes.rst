@@ -57,24 +57,116 @@ simulator's floor. A test with a ring of Q 9 on a rest level catches the old rea
 Trim range at the slow and fast corners
 ---------------------------------------
 
-The constant-gm reference gives 0.68 of its typical current at ss_cold, and the DAC and the core follow it,
-so the highest code reaches only 406 MHz there. At ss_hot the degeneration grows faster with current than the
-loss does, and every code pair above 342 MHz has an unloaded conductance under 0.1 mS. At ff_cold q = 7 is
-unstable unloaded at the trimmed f0 code. These are the corner misses listed in the pending list, to be closed
-with the corners.
+In the first chain the constant-gm reference gave 0.68 of its typical current at ss_cold, and the DAC and the
+core followed it, so the highest code reached only 406 MHz there. At ss_hot every code pair above 342 MHz had an
+unloaded conductance under 0.1 mS, and at ff_cold q = 7 was unstable unloaded at the trimmed f0 code. The f0
+DAC was centred about 13 % low in f0 (tt at code 20). Its base is now 26 units instead of 28 and the core diode
+MPD is 34u instead of 40u, which scales the core current by 1.18 at a given code and lowers the base by two
+units. The core bench then lands ff_cold at f0 code 5, tt at 12, ss_hot at 21 and ss_cold at 28 (schematic,
+``signoff sim`` of the core bench at each corner), which leaves four codes of range at the bottom and three at
+the top.
 
-Start-up bench and the start-up branch
---------------------------------------
+Q trim steps
+------------
 
-With the start-up branch of the bias removed, the reference still starts from leakage, in 4.46 us at ss_cold
-and sooner elsewhere, so the start-up row cannot tell whether the branch is there. A planted fault that drops
-the branch would not be caught by it, so the planted circuit fault targets the Q-switch inverters instead. A
-bench that starts the reference from its zero-current state is still to be written.
+The first Q trim shorted three series segments of Rf (173, 330 and 681 Ohm) with 10u/0.13u switches. Their
+on-resistance (84 Ohm at ff_cold to 194 Ohm at ss_hot) was comparable to the smallest segment, so the steps
+alternated in size, and q = 7 was below zero at every corner. Four layouts of the trim were simulated before one
+held at every corner. The figures are schematic, from scratch copies of the chain's netlist and later from
+``signoff sim`` of the core bench.
+
+1. Series segments of 132, 264 and 528 Ohm, each shorted by a switch whose width followed the segment's
+   conductance (60u, 30u and 15u), so that the on-resistance kept one share of each segment. The gate and
+   junction capacitance of the wide switches, about 120 fF at the smallest segment, sat inside Rf, and Gu was
+   no longer monotonic in the code (tt: 0.83, 0.79, 0.43 and 0.67 mS for q = 1 to 4). Rejected.
+2. Rf as a fixed rppd across which three branches of 1, 2 and 4 times 31 uS are switched in, each branch an
+   rppd 0.5 um wide with its switch at the Z end. A high pin opens its branch, so q = 7 is still the largest
+   Rf, and a switch in series with a branch of several kOhm needs no width. The steps were equal at tt and
+   ff_cold but alternated at the slow corners (ss_hot: 60, 85, 49, 82, 33, 62 and 6 uS), and q = 7 held the
+   smallest Gu at ss_hot by only 6 uS. With ideal resistors in place of the branch rppd the same run gave
+   smooth steps from 83 down to 41 uS, so the cause was the capacitance of the long branch resistors (62 um for
+   32 kOhm). An open branch left an RC line hanging on Y, whose conductance appears about eight times larger at
+   X.
+3. The switch between two halves of each branch, so that an open branch leaves half a line on each side.
+   Gu fell by 0.13 mS at ss_hot and q = 7 no longer had the smallest Gu there (-9 uS). Rejected.
+4. The branches in rhigh, five times shorter for the same resistance (9.9, 4.9 and 2.4 um), with the switch
+   at the Z end and the switches built from 2u fingers (one, two and four), so that the on-resistance keeps
+   one share of each branch. The steps are now smooth at every corner (tt 75 to 90 uS, ss_hot 33 to 75 uS,
+   ff_cold 93 to 107 uS), and q = 7 has the smallest Gu with at least 33 uS to spare. This is the drawn
+   design. The negative temperature coefficient of rhigh (about -2300 ppm/K) raises the branch conductance at
+   85 C, which lifts Gu at ss_hot where the plan expected the curve to need it.
+
+The base Rf (2.14 kOhm) and the branch step (31 uS) were set from a sweep of a continuous Rf at every corner:
+Gu must lie between 0.1 mS and the corner's own bound for a loaded Q of 8, and the union of those windows over
+the four corners runs from about 0.47 mS of Rf conductance (ff_cold, Gu near 0.2 mS at q = 7) to about
+0.69 mS (ss_hot). The hand model of the two trims gives the landing table.
+
+Level shift at ss_hot
+---------------------
+
+R_A was drawn 0.5u x 38u (about 19.6 kOhm) against a comment of 15 kOhm. With the core current of ss_hot
+(1.4 times typical at its trimmed code) it lifted V(X) to 0.94 V, which left the X source 0.14 V against a
+saturation voltage of 0.18 V. R_A is now 0.5u x 31.84u (16.5 kOhm, 0.34 V at 20.8 uA at tt). The operating
+points at the trimmed codes are below (schematic, op of the chain fixture).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VGS1
+     - shift
+     - V(X)
+     - X source VSD (VDSAT)
+     - M1 VDS (VDSAT)
+     - M1 cascode VDS (VDSAT)
+   * - tt, 1.2 V
+     - 0.446
+     - 0.340
+     - 0.786
+     - 0.414 (0.150)
+     - 0.194 (0.135)
+     - 0.182 (0.129)
+   * - ss_cold, 1.08 V
+     - 0.530
+     - 0.261
+     - 0.791
+     - 0.289 (0.130)
+     - 0.154 (0.111)
+     - 0.126 (0.111)
+   * - ss_hot, 1.08 V
+     - 0.471
+     - 0.391
+     - 0.862
+     - 0.218 (0.180)
+     - 0.265 (0.145)
+     - 0.153 (0.152)
+   * - ff_cold, 1.32 V
+     - 0.416
+     - 0.303
+     - 0.719
+     - 0.601 (0.127)
+     - 0.146 (0.123)
+     - 0.199 (0.111)
+
+Every device of the stack is at or above its saturation voltage, with the least room for the M1 cascode at
+ss_hot and ss_cold. Lowering X further would take that room from the cascode, because Y follows X down by
+VSG2.
+
+Ring-down read while the input stage settles
+--------------------------------------------
+
+With the trims closed, the tone bench at ss_cold read a ring-down 1.10 % above 434 MHz while the AC peak of
+the same code pair was 0.46 % above it. The tank's own AC peak agreed with the output's (436.0 MHz), so the
+transient did not run at the operating point. The input stage's common-mode level vcm was still rising during
+the burst (0.62 V at 600 ns against 0.77 V settled), and the tank sat 8 mV above its settled level. The burst
+now starts 3 us after the supply ramp, inside the 5 us that the start-up rows allow.
 
 Start-up from the zero-current state
 ------------------------------------
 
-The start-up row is now backed by a bench that starts the reference from its zero-current state with the
+With the start-up branch of the bias removed, the first reference still started from leakage, in 4.46 us at
+ss_cold and sooner elsewhere, so the supply-ramp start-up row could not tell whether the branch was there. The
+start-up row is now backed by a bench that starts the reference from its zero-current state with the
 supply already up. A bench NMOS (10u/0.13u) clamps the loop node to vss for 2 us, its gate driven through
 1 kOhm, and is then released. The row ``startup_from_zero`` takes the time until the reference current is
 within 2 % of its final value and allows at most 1 us. A reference that never leaves its held level reads

@@ -86,3 +86,98 @@ the part of the work that will.
      - At each amplitude the drive frequency is searched until the output phase equals its small-signal
        value at f0. That frequency is the shifted f0, and the amplitude of a 1% shift is interpolated.
      - Shift bench (rows ``vin_1pct`` and ``dynamic_range``).
+
+Review of the first chain and of the trim ranges
+------------------------------------------------
+
+The first chain at typical was reviewed with its netlists and figures, and the revised trim section of the plan
+was reviewed against the same figures. The findings marked L came from the chain, those marked R9 to R12 from
+the trim ranges. Each was repaired in the circuits or the benches named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The f0 DAC was centred 13 % low in f0 (tt at code 20 of 31), so both slow corners needed about
+       code 37 and ended 6 % and 21 % low.
+     - blocker
+     - The core diode is 34u instead of 40u (current scaled by 1.18) and the DAC base is 26 units
+       instead of 28. ff_cold lands at code 5, tt at 12, ss_hot at 21, ss_cold at 28.
+     - Trim bench at every corner (rows ``f0_error`` and ``function``); landing table in the hand
+       model of the trims.
+   * - L2
+     - q = 7 was undamped at every corner, the Q steps alternated because the switch on-resistance was
+       comparable to the smallest segment, and the degeneration saturated near x = 1.
+     - blocker
+     - Rf is a fixed rppd with three switched rhigh branches (1, 2 and 4 units of 31 uS), switches of
+       one, two and four 2u fingers. Steps of 33 to 107 uS, smooth at every corner.
+     - Core bench figures ``gu_q0_ms`` to ``gu_q7_ms``, ``q_step_min_ms`` and ``q_step_max_ms`` at
+       every corner, row ``q_order``; planted fault ``q_inverters_dropped``.
+   * - L3
+     - At ff_cold with typical or wcs passives the static Q range can leave q = 7 undamped near the
+       trimmed f0 code.
+     - major
+     - Rows kept. With typical passives q = 7 is damped at the trimmed code and both neighbours. With wcs
+       passives q = 7 rings one code above the trimmed one; the case is listed with its figure, and the
+       damped code region goes in the datasheet. An Rf switched from the f0 code is not used (R11).
+     - Rows ``ringdown_typ_passives`` (met) and ``ringdown_wcs_passives`` (listed in the pending list).
+   * - L4
+     - R_A was drawn at about 19.6 kOhm against a comment of 15 kOhm. At ss_hot, with 1.4 times the
+       typical core current, V(X) reached 0.94 V and the X source fell into triode.
+     - major
+     - R_A is 16.5 kOhm (0.34 V at tt). V(X) is 0.86 V at ss_hot with 0.22 V across the X source
+       (saturation at 0.18 V).
+     - Operating points at the trimmed codes (design notes, level shift at ss_hot); row ``vin_1pct`` at
+       every corner.
+   * - L5
+     - The start-up row could not tell whether the bias start-up branch is there, because the reference
+       also starts from leakage. gm_in's own reference start-up was not shown.
+     - major
+     - A bench clamps the reference's loop node with the supply up and releases it (at most 1 us). A
+       second bench starts bias and gm_in from the supply ramps.
+     - Rows ``startup_from_zero`` and ``gm_in_startup`` at every corner; planted fault
+       ``startup_branch_dropped``.
+   * - L6
+     - The chain's operating point needed gmin stepping at most codes; a second equilibrium would be a
+       start-up hazard.
+     - major
+     - See the design notes, operating point of the chain.
+     - See the pending list, ``operating_point``.
+   * - L7
+     - The buffer drew 1.25 mA at a hot corner, over its 1.2 mA budget, and the bias outputs lost up to
+       4.5 % of current over their compliance range.
+     - minor
+     - Buffer sinks of 41 fingers (0.81 mA at tt, 1.17 mA at ff, 85 C, 1.08 V with bcs passives). Bias
+       mirror of 32u/4u (worst loss 2.9 %).
+     - Row ``bias_compliance`` at every corner; buffer current bench of the crossing runs.
+   * - R9
+     - The Q steps alternated (tt: 81, 137, 58, 249, 33, 61 and 19 uS) because each switch left its
+       on-resistance in Rf.
+     - major
+     - The switches sit in series with branches of 8 to 32 kOhm, and each branch's switch has one finger
+       per unit, so the on-resistance keeps one share. The hand model carries R_on at each corner.
+     - Core bench per-step figures at every corner; the hand model's Q table.
+   * - R10
+     - At ff_cold only one q code was admissible, so the search could not split a DAC step of 2 %.
+     - blocker
+     - The Q range was set from a continuous-Rf sweep of every corner so that each window holds at least
+       two q codes at the f0 codes next to the target.
+     - Trim bench at every corner (row ``f0_error``); the landing table lists the admissible q codes.
+   * - R11
+     - An Rf switched from the upper f0 bits puts a 2 % f0 step and a loss of margin at each boundary.
+     - major
+     - Not adopted.
+     - Nothing further.
+   * - R12
+     - ss_cold and ss_hot land on the same f0 code but need different degeneration, which no code tells
+       apart.
+     - major
+     - One static range spans both. The rhigh branches add conductance at 85 C, which lifts Gu at ss_hot.
+       ss_cold has q = 0 to 3 and ss_hot q = 0 to 3 admissible at their trimmed codes.
+     - Trim bench at ss_cold and ss_hot (rows ``f0_error``, ``q_loaded``); the landing table.
