@@ -135,8 +135,8 @@ def fixture(vdd, f0_code, q_code, drive=Drive()):
     else:
         lines.append("iip 0 tankp dc 0 ac 0")
 
-    # the gyrator loop has a high dc gain, so newton converges far faster when started near the tank level
-    lines.append(".nodeset v(tankp)=0.8 v(tankn)=0.8")
+    # from the default start newton cuts M2 off and loses each gyrator's dc loop, so y starts near its level
+    lines.append(".nodeset v(tankp)=0.8 v(tankn)=0.8 v(xdut.xcore.yp)=0.35 v(xdut.xcore.yn)=0.35")
     return "\n".join(lines)
 
 
