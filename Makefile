@@ -37,7 +37,7 @@ chain: netlists
 # so that make goes on and the collector can count a failed run as a miss
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv tt_bcs ss_cold_bcs ss_hot_bcs ff_cold_typ ff_cold_wcs
-CROSSING_BENCHES := startup bias_loop trim power buffer_current
+CROSSING_BENCHES := startup startup_hold bias_loop gm_in_startup trim power buffer_current
 CROSSING_JOBS ?= 4
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/runs/%.$(corner).log))
 

@@ -11,6 +11,7 @@ from . import chain
 from .chain import Site, SimulationError
 
 LIMITS = chain.ROOT / "signoff" / "lorgyrotank.limits.toml"
+PROJECT = chain.ROOT / "signoff" / "lorgyrotank.toml"
 
 CROSSINGS = [
     ("1", "ss_cold_hv", "ss, -20 C, 1.32 V, wcs passives"),
@@ -21,7 +22,7 @@ CROSSINGS = [
     ("5", "ff_cold_typ", "ff, -20 C, 1.32 V, typical passives"),
     ("6", "ff_cold_wcs", "ff, -20 C, 1.32 V, wcs passives"),
 ]
-BENCHES = ["startup", "bias_loop", "trim", "power", "buffer_current"]
+BENCHES = ["startup", "startup_hold", "bias_loop", "gm_in_startup", "trim", "power", "buffer_current"]
 
 # figures in table order: bench, figure, heading
 COLUMNS = [
@@ -31,6 +32,8 @@ COLUMNS = [
     ("trim", "f0_code", "f0 code"),
     ("trim", "q_code", "q code"),
     ("startup", "settle_us", "startup (us)"),
+    ("startup_hold", "hold_us", "start from zero (us)"),
+    ("gm_in_startup", "tail_settle_us", "gm_in start-up (us)"),
     ("bias_loop", "loop_gain", "bias loop gain"),
     ("power", "core_ma", "core (mA)"),
     ("power", "total_mw", "total (mW)"),
@@ -42,12 +45,13 @@ SHOWN_ONLY = {("trim", "f0_code"), ("trim", "q_code")}
 BUFFER_BUDGET_MA = 1.2
 
 # the typical trim code; the buffer's sinks are mirrored from the reference, so the codes barely move its current
-BUFFER_CODES = (17, 1)
+BUFFER_CODES = (10, 4)
 
 
-def limits(path=LIMITS):
-    """Bounds of every row, keyed by bench and figure, with the corners that a row is restricted to."""
-    rows = tomllib.loads(path.read_text())["spec"]
+def limits(paths=(LIMITS, PROJECT)):
+    """Bounds of every row, the specification's and the project's own, keyed by bench and figure, with the
+    corners that a row is restricted to."""
+    rows = [row for path in paths for row in tomllib.loads(path.read_text()).get("spec", [])]
     found = {}
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
