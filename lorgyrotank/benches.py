@@ -182,6 +182,41 @@ def bench_power(site, arguments):
     show({"core_ma": core * 1e3, "total_mw": (core + main) * site.vdd * 1e3})
 
 
+# the positive side's devices by kind, gate and channel nets, so that a drawn core split into fingers and
+# renumbered by extraction is found as well as the schematic's
+CORE_DEVICES = {"m1": ("nmos", "g1p", {"wp", "vss"}), "m1c": ("nmos", "vcas", {"yp", "wp"}),
+                "m2": ("pmos", "zp", {"vss", "tankp"}), "mx": ("pmos", "icore", {"tankp", "vdd"}),
+                "my1": ("pmos", "icore", {"ymp", "vdd"}), "my2": ("pmos", "vbpc", {"yp", "ymp"})}
+SWITCH_GATES = {"s0", "s1", "s2"}
+
+
+def core_probes(netlist):
+    """Operating-point probes of the core's devices, parallel pieces numbered NAME#k to be summed. Z has no device
+    to ground but the junctions of the Q switches that end their branches there."""
+    body = re.search(r"(?ims)^\.subckt\s+res_core\b.*?$(.*?)^\.ends", netlist)
+    if not body:
+        raise SimulationError("core: no res_core subcircuit in the netlist")
+    found = {}
+    for line in body[1].splitlines():
+        words = line.lower().split()
+        model = next((word for word in words if word.startswith("sg13_lv_")), None)
+        if not words or not words[0].startswith("x") or model is None:
+            continue
+        drain, gate, source = words[1:4]
+        kind = model.removeprefix("sg13_lv_")
+        path = f"@n.xdut.xcore.{words[0]}.nsg13_lv_{kind}"
+        for role, (role_kind, role_gate, channel) in CORE_DEVICES.items():
+            if kind == role_kind and gate == role_gate and {drain, source} == channel:
+                for quantity in ("gm", "gds"):
+                    found[f"{role}_{quantity}#{len(found)}"] = f"{path}[{quantity}]"
+        if kind == "nmos" and gate in SWITCH_GATES and "zp" in (drain, source):
+            found[f"z_gj#{len(found)}"] = f"{path}[{'gjs' if source == 'zp' else 'gjd'}]"
+    missing = {f"{role}_gm" for role in CORE_DEVICES} - {name.split("#")[0] for name in found}
+    if missing or not any(name.startswith("z_gj#") for name in found):
+        raise SimulationError(f"core: devices not found in res_core: {sorted(missing) or ['z switches']}")
+    return found
+
+
 def bench_core(site, arguments):
     """The core's own figures at this corner's trim code, for the model: gm, node conductances, the level-shift
     ratio at f0 and the unloaded conductance at every q code, pins driven through 1 kohm."""
@@ -194,12 +229,7 @@ def bench_core(site, arguments):
     show({"q_order_margin_ms": min(scan[q][0] - scan[7][0] for q in chain.Q_CODES if q != 7) * 1e3,
           "q_step_min_ms": min(steps) * 1e3, "q_step_max_ms": max(steps) * 1e3})
 
-    devices = {"m1": "xm1p", "m1c": "xm1cp", "m2": "xm2p", "mx": "xmxp", "my1": "xmy1p", "my2": "xmy2p"}
-    kinds = {"m1": "nmos", "m1c": "nmos", "m2": "pmos", "mx": "pmos", "my1": "pmos", "my2": "pmos"}
-    probes = {f"{key}_{quantity}": f"@n.xdut.xcore.{device}.nsg13_lv_{kinds[key]}[{quantity}]"
-              for key, device in devices.items() for quantity in ("gm", "gds")}
-    # z has no device to ground but the junctions of the switch that ends Rf there
-    probes["z_gjs"] = "@n.xdut.xcore.xw4p.nsg13_lv_nmos[gjs]"
+    probes = core_probes(site.netlist.read_text())
     control = ["op", *[f"print {probe}" for probe in probes.values()], f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
                "wrdata ratio.txt v(xdut.xcore.g1p) v(tankp)"]
     text = chain.deck(site, chain.fixture(site.vdd, code, best["q_code"]), "\n".join(control), "core figures")
@@ -209,12 +239,13 @@ def bench_core(site, arguments):
         found = re.search(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)", log)
         if not found:
             raise SimulationError(f"core: {probe} is missing from the log")
-        values[name] = float(found[1])
+        key = name.rsplit("#", 1)[0]
+        values[key] = values.get(key, 0.0) + float(found[1])
     data = read_wrdata(site.folder / "ratio.txt")
     ratio = (data["v(xdut.xcore.g1p)"] / data["v(tankp)"])[1]
     g_y = values["m1_gds"] * values["m1c_gds"] / values["m1c_gm"] + values["my1_gds"] * values["my2_gds"] / values["my2_gm"]
     show({"gm1_ms": values["m1_gm"] * 1e3, "gm2_ms": values["m2_gm"] * 1e3,
-          "g_x_ms": (values["m2_gds"] + values["mx_gds"]) * 1e3, "g_y_us": g_y * 1e6, "g_z_us": values["z_gjs"] * 1e6,
+          "g_x_ms": (values["m2_gds"] + values["mx_gds"]) * 1e3, "g_y_us": g_y * 1e6, "g_z_us": values["z_gj"] * 1e6,
           "g1_ratio": abs(ratio), "g1_phase_deg": math.degrees(np.angle(ratio))})
 
 
