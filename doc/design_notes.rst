@@ -85,17 +85,15 @@ operating point (Y, tank, G1 and Z the largest). icore, vcas, vbpc, the bias and
 200 ns, so the equilibrium itself is unstable at that code pair, which the trim never picks (it picks 16
 and 0 at ss_hot).
 
-The cure is a nodeset on Y of both sides in the chain fixture, next to the one on the tank nodes. With
-0.45 V, Newton iteration converged in 25 to 45 iterations to the same point as gmin stepping (Y within
-33 uV). The value must stay well below X less a threshold, because at 0.6 V against X at 0.8 V M2 starts
-below threshold and the iteration fails again. The fixture now sets 0.35 V, near Y's level at the four
-corners after the level-shift change (0.28 to 0.42 V), and the trim surveys at tt and ss_hot then ran with
-no gmin stepping at all. The nodeset on the
-tank nodes alone does not help. The only circuit change that cured
-the iteration was opening the loop at M2's gate, and the gyrator cannot work that way unless M2's gate is
-biased from a replica through a large resistor, with Z coupled to it by a capacitor and Y given its own
-slow dc control. That costs a capacitor at Z and a second loop to fix a simulator problem, so the circuit
-is left as it is.
+The cure is a nodeset on Y of both sides in the chain fixture, next to the one on the tank nodes. With 0.45 V,
+Newton iteration converged in 25 to 45 iterations to the same point as gmin stepping (Y within 33 uV). The value
+must stay well below X less a threshold, because at 0.6 V against X at 0.8 V M2 starts below threshold and the
+iteration fails again. The fixture now sets 0.35 V, near Y's level at the four corners after the level-shift
+change (0.28 to 0.42 V), and the trim surveys at tt and ss_hot then ran with no gmin stepping at all. The
+nodeset on the tank nodes alone does not help. The only circuit change that cured the iteration was opening the
+loop at M2's gate, and the gyrator cannot work that way unless M2's gate is biased from a replica through a
+large resistor, with Z coupled to it by a capacitor and Y given its own slow dc control. That costs a capacitor
+at Z and a second loop to fix a simulator problem, so the circuit is left as it is.
 
 Input stage off after power-up
 ------------------------------

@@ -59,8 +59,8 @@ the part of the work that will.
      - major
      - The level shift is a constant-gm current through R_A, which rises with temperature as VGS
        falls and holds V(X) near 0.85 V.
-     - The crossing runs (ff at 1.08 V and 85 C among them), recorded with the corner closure. Not run
-       yet; listed in the pending list.
+     - The crossing runs (``make crossings``, ff at 1.08 V and 85 C among them), recorded in the crossing
+       runs page. Every limit is met on the schematic.
    * - R7
      - The f0 DAC floor was above the current that ff_cold needs, and both trims ended at their stops.
      - major
