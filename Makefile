@@ -9,7 +9,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 
-.PHONY: all netlists test signoff chain clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := flow_test
+
+.PHONY: all netlists layout test signoff chain clean
 
 all: netlists
 
@@ -27,6 +30,18 @@ build/netlist/lorgyrotank.spice: cells/lorgyrotank.sch $(CELLS:%=cells/%.sch) $(
 	cd cells && $(XSCHEM) -o $(CURDIR)/build/netlist/raw lorgyrotank.sch
 	awk '/^\.subckt lorgyrotank /{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/raw/lorgyrotank.spice > $@
 	@grep -q '^\.ends' $@
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/place.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	@test -s $@
+
+# LU.b and wide-line spacing figures of a drawn cell
+rules-%: build/layout/%.gds
+	$(PYTHON) -m lorgyrotank.rules $< $*
 
 # the chain at typical: trim search, then f0, Q, noise and core current
 chain: netlists
