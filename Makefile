@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := flow_test
+LAYOUTS := res_core
 
 .PHONY: all netlists layout test signoff chain crossings crossing-runs clean
 
@@ -33,11 +33,13 @@ build/netlist/lorgyrotank.spice: cells/lorgyrotank.sch $(CELLS:%=cells/%.sch) $(
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/place.tcl
+# magic exits 0 on a Tcl error and writes nothing, so the old GDS goes first and the new one is checked
+build/layout/%.gds: layout/%.tcl layout/place.tcl layout/rhigh_nsd.py
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log
 	@test -s $@
+	$(PYTHON) layout/rhigh_nsd.py $@
 
 # LU.b and wide-line spacing figures of a drawn cell
 rules-%: build/layout/%.gds
