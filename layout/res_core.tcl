@@ -56,15 +56,17 @@ proc gate_contacts {name} {
     return $result
 }
 
-# equal M3 bus slots over the strips of a row, bottom first
+# narrow M3 bus slots spread over the strips of a row, bottom first; the gaps keep the
+# coupling between the two sides' nodes down
 proc slots {name count} {
     lassign $::devices($name) x y w
     set low [expr {$y - $w / 2.0 + 0.35}]
     set high [expr {$y + $w / 2.0 - 0.5}]
-    set height [expr {($high - $low - 0.3 * ($count - 1)) / $count}]
+    set height 0.38
+    set step [expr {$count > 1 ? ($high - $low - $height) / ($count - 1) : 0}]
     set result {}
     for {set i 0} {$i < $count} {incr i} {
-        set y1 [expr {$low + $i * ($height + 0.3)}]
+        set y1 [expr {$count > 1 ? $low + $i * $step : ($low + $high - $height) / 2.0}]
         lappend result [list [snap $y1] [snap [expr {$y1 + $height}]]]
     }
     return $result
@@ -198,8 +200,8 @@ proc pad2 {x y1 y2} {
     rect m2 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
 }
 
-# tracks, P side at -x and N side mirrored
-set tracks {tank 1.5 ymid 2.5 y 3.5 w 4.5 g1 5.5 z 6.5}
+# tracks, P side at -x and N side mirrored; ymid and w, y and z share a column at different heights
+set tracks {tank 1.5 g1 3.0 ymid 4.5 w 4.5 y 6.0 z 6.0}
 foreach {net offset} $tracks {
     set xp($net) -$offset
     set xn($net) $offset
@@ -274,12 +276,12 @@ set slot_my2 [slots xmy2p_0 4]
 foreach slot $slot_my2 { bus -$half_my2 $half_my2 $slot }
 gate_bus -21.7 $half_my2 [gate_y xmy2p_0]
 foreach name {xmy2p_0 xmy2p_1} {
-    via2_on $name s [lindex $slot_my2 0]
-    via2_on $name d [lindex $slot_my2 2]
+    via2_on $name d [lindex $slot_my2 0]
+    via2_on $name s [lindex $slot_my2 1]
     gate_via $name
 }
 foreach name {xmy2n_0 xmy2n_1} {
-    via2_on $name s [lindex $slot_my2 1]
+    via2_on $name s [lindex $slot_my2 2]
     via2_on $name d [lindex $slot_my2 3]
     gate_via $name
 }
@@ -319,7 +321,7 @@ foreach {bit x} $inverters {
 }
 
 # M2 row, each side in its own tank well, dummies in wells of their own on vss
-set y_m2 -26.0
+set y_m2 -100.6
 set half_m2 [row sg13_lv_pmos $y_m2 10.0 0.13 \
     {{dm2_0 2} {xm2p_0 10} {xm2n_0 10} {xm2n_1 10} {xm2p_1 10} {dm2_1 2}} {2.7 2.7 1 2.7 2.7}]
 set slot_m2 [slots xm2p_0 2]
@@ -355,10 +357,10 @@ foreach group {dm2_0 xm2p_0 {xm2n_0 xm2n_1} xm2p_1 dm2_1} {
 }
 
 # nmos rows
-set y_m1c -37.6
-set y_m1 -45.7
-set y_mls -51.6
-set y_bias -56.0
+set y_m1c -21.0
+set y_m1 -29.1
+set y_mls -35.0
+set y_bias -39.4
 set rail_m1c [expr {$y_m1c - 3.5}]
 set rail_m1 [expr {$y_m1 - 3.5}]
 set rail_mls [expr {$y_mls - 2.0}]
@@ -380,12 +382,12 @@ foreach slot $slot_m1c { bus -$half_m1c $half_m1c $slot }
 gate_bus [expr {$x_vcas - 0.3}] $half_m1c [gate_y xm1cp_0]
 rect via3 [expr {$x_vcas - 0.1}] [expr {[gate_y xm1cp_0] - 0.1}] [expr {$x_vcas + 0.1}] [expr {[gate_y xm1cp_0] + 0.1}]
 foreach name {xm1cp_0 xm1cp_1} {
-    via2_on $name s [lindex $slot_m1c 0]
-    via2_on $name d [lindex $slot_m1c 2]
+    via2_on $name d [lindex $slot_m1c 0]
+    via2_on $name s [lindex $slot_m1c 1]
     gate_via $name
 }
 foreach name {xm1cn_0 xm1cn_1} {
-    via2_on $name s [lindex $slot_m1c 1]
+    via2_on $name s [lindex $slot_m1c 2]
     via2_on $name d [lindex $slot_m1c 3]
     gate_via $name
 }
@@ -457,7 +459,7 @@ foreach {bit x} $inverters {
 }
 
 # resistor bank, the two sides interleaved and mirrored, heads aligned at the top
-set head_top -65.5
+set head_top -51.6
 set bank {
     xr4p rhigh 0.5 2.39 -15.75 y a4p
     xr2n rhigh 0.5 4.88 -12.25 y a2n
@@ -477,7 +479,7 @@ foreach {name generator w l x top bottom} $bank {
     device $name $generator $x $yc w $w l $l bar 0 guard 0
     set side [string index $name end]
     set half [expr {$w < 1 ? 0.18 : 0.93}]
-    set ytop [expr {-59.1 - 0.6 * $level}]
+    set ytop [expr {-42.5 - 0.9 * $level}]
     rect m2 [expr {$x - $half}] $head_top [expr {$x + $half}] [expr {$ytop + 0.2}]
     if {$side eq "p"} { set xt $xp($top) } else { set xt $xn($top) }
     strap3 $x $xt $ytop
@@ -487,7 +489,7 @@ foreach {name generator w l x top bottom} $bank {
     set ybottom [expr {$head_top - $l - 0.48}]
     set bottom_of($name) [list $x $ybottom $half]
     if {$bottom in {g1 z}} {
-        set ylow [expr {-98.8 - 0.6 * $low_level}]
+        set ylow [expr {-85.0 - 0.9 * $low_level}]
         rect m2 [expr {$x - $half}] [expr {$ylow - 0.2}] [expr {$x + $half}] $ybottom
         if {$side eq "p"} { set xt $xp($bottom) } else { set xt $xn($bottom) }
         strap3 $x $xt $ylow
@@ -498,7 +500,7 @@ foreach {name generator w l x top bottom} $bank {
 }
 
 # Q switches under their branch resistors, drains strapped below on M2
-set y_sw -103.9
+set y_sw -91.1
 set rail_sw [expr {$y_sw - 2.4}]
 set strap_sw [expr {$y_sw - 1.5}]
 rail p -19.9 19.9 $rail_sw
@@ -540,12 +542,12 @@ foreach {bit x} $inverters {
 }
 
 # capacitors: CLS and CT across the bottom, C1 at the sides, the switch decoupling stacked at the right
-cap xclsp -29.0 -130.0 44
-cap xclsn 29.0 -130.0 44
-cap xctp -69.5 -123.5 31
-cap xctn 69.5 -123.5 31
-cap xc1p -69.5 -87.5 15
-cap xc1n 69.5 -87.5 15
+cap xclsp -29.0 -133.0 44
+cap xclsn 29.0 -133.0 44
+cap xctp -69.5 -126.5 31
+cap xctn 69.5 -126.5 31
+cap xc1p -69.5 -80.0 15
+cap xc1n 69.5 -80.0 15
 cap xcs0 43.0 -33.0 26
 cap xcs1 43.0 -62.0 26
 cap xcs2 43.0 -91.0 26
@@ -557,22 +559,22 @@ foreach sign {-1 1} {
     rect m2 [expr {min($x, 70.0 * $sign)}] -138.4 [expr {max($x, 70.0 * $sign)}] -137.6
     riser 2 5 [expr {70.0 * $sign}] -138.0
     # C1 bottom plates
-    rect m2 [expr {min($x, 69.5 * $sign)}] -94.9 [expr {max($x, 69.5 * $sign)}] -94.1
-    riser 2 5 [expr {69.5 * $sign}] -94.5
+    rect m2 [expr {min($x, 69.5 * $sign)}] -87.4 [expr {max($x, 69.5 * $sign)}] -86.6
+    riser 2 5 [expr {69.5 * $sign}] -87.0
     # C1 top plates to the z tracks on M3
     set xi [expr {59.5 * $sign}]
-    top_pad $xi -87.5
-    rect m6 [expr {min($xi, 63.0 * $sign) - 0.82}] -88.32 [expr {max($xi, 63.0 * $sign) + 0.82}] -86.68
-    rect m4 [expr {$xi - 0.3}] -87.8 [expr {$xi + 0.3}] -87.2
-    rect via3 [expr {$xi - 0.1}] -87.6 [expr {$xi + 0.1}] -87.4
-    set xz [expr {6.5 * $sign}]
-    strap3 $xi $xz -87.5
-    rect via3 [expr {$xz - 0.1}] -87.6 [expr {$xz + 0.1}] -87.4
+    top_pad $xi -80.0
+    rect m6 [expr {min($xi, 63.0 * $sign) - 0.82}] -80.82 [expr {max($xi, 63.0 * $sign) + 0.82}] -79.18
+    rect m4 [expr {$xi - 0.3}] -80.3 [expr {$xi + 0.3}] -79.7
+    rect via3 [expr {$xi - 0.1}] -80.1 [expr {$xi + 0.1}] -79.9
+    set xz [expr {6.0 * $sign}]
+    strap3 $xi $xz -80.0
+    rect via3 [expr {$xz - 0.1}] -80.1 [expr {$xz + 0.1}] -79.9
 }
 pin vss m2 19.1 -80.0 19.9 -79.0
 
 # switch decoupling: tops to the s tracks, bottoms to the trunk
-foreach {bit y} {0 -33.0 1 -62.0 2 -91.0} {
+foreach {bit y} {0 -33.0 1 -62.0 2 -85.0} {
     top_pad $xs($bit) $y
     rect m6 [expr {$xs($bit) - 0.82}] [expr {$y - 0.82}] 31.0 [expr {$y + 0.82}]
     set yb [expr {$y + ($bit == 0 ? 9.0 : -7.0)}]
@@ -583,18 +585,18 @@ foreach {bit y} {0 -33.0 1 -62.0 2 -91.0} {
 # tank and its CLS and CT
 foreach sign {-1 1} {
     set xi [expr {4.7 * $sign}]
-    top_pad $xi -115.0
+    top_pad $xi -118.0
     if {$sign < 0} {
-        rect m6 -8.0 -115.82 [expr {$xi + 0.82}] -114.18
+        rect m6 -8.0 -118.82 [expr {$xi + 0.82}] -117.18
     } else {
-        rect m6 [expr {$xi - 0.82}] -115.82 8.0 -114.18
+        rect m6 [expr {$xi - 0.82}] -118.82 8.0 -117.18
     }
-    rect m4 [expr {min($xi, 1.5 * $sign) - 0.2}] -115.2 [expr {max($xi, 1.5 * $sign) + 0.2}] -114.8
-    rect m6 [expr {min(55.0 * $sign, 50.0 * $sign)}] -125.0 [expr {max(55.0 * $sign, 50.0 * $sign)}] -121.0
+    rect m4 [expr {min($xi, 1.5 * $sign) - 0.2}] -118.2 [expr {max($xi, 1.5 * $sign) + 0.2}] -117.8
+    rect m6 [expr {min(55.0 * $sign, 50.0 * $sign)}] -128.0 [expr {max(55.0 * $sign, 50.0 * $sign)}] -124.0
     # g1 onto the CLS bottom plate
-    set xg [expr {5.5 * $sign}]
-    rect m4 [expr {min($xg, 8.0 * $sign) - 0.2}] -112.2 [expr {max($xg, 8.0 * $sign) + 0.2}] -111.8
-    rect via4 [expr {8.0 * $sign - 0.1}] -112.1 [expr {8.0 * $sign + 0.1}] -111.9
+    set xg [expr {3.0 * $sign}]
+    rect m4 [expr {min($xg, 8.0 * $sign) - 0.2}] -114.2 [expr {max($xg, 8.0 * $sign) + 0.2}] -113.8
+    rect via4 [expr {8.0 * $sign - 0.1}] -114.1 [expr {8.0 * $sign + 0.1}] -113.9
 }
 
 # side tracks: each net with the bus or gate level it lands on in every row
@@ -604,17 +606,18 @@ proc gate_level {name {rise 0}} {
 }
 set landings(p,tank) [list [lindex $slot_mx 0] [lindex $slot_m2 0]]
 set landings(n,tank) [list [lindex $slot_mx 1] [lindex $slot_m2 1]]
-set landings(p,ymid) [list [lindex $slot_my1 0] [lindex $slot_my2 0]]
-set landings(n,ymid) [list [lindex $slot_my1 1] [lindex $slot_my2 1]]
-set landings(p,y) [list [lindex $slot_my2 2] [lindex $slot_m1c 2]]
+set landings(p,ymid) [list [lindex $slot_my1 0] [lindex $slot_my2 1]]
+set landings(n,ymid) [list [lindex $slot_my1 1] [lindex $slot_my2 2]]
+set landings(p,y) [list [lindex $slot_my2 0] [lindex $slot_m1c 0]]
 set landings(n,y) [list [lindex $slot_my2 3] [lindex $slot_m1c 3]]
-set landings(p,w) [list [lindex $slot_m1c 0] [lindex $slot_m1 0]]
-set landings(n,w) [list [lindex $slot_m1c 1] [lindex $slot_m1 1]]
+set landings(p,w) [list [lindex $slot_m1c 1] [lindex $slot_m1 0]]
+set landings(n,w) [list [lindex $slot_m1c 2] [lindex $slot_m1 1]]
 set landings(p,g1) [list [gate_level xm1p_0] [lindex $slot_mls 0]]
 set landings(n,g1) [list [gate_level xm1p_0 0.6] [lindex $slot_mls 1]]
 set landings(p,z) [list [gate_level xm2p_0] [lindex $slot_sw 0]]
 set landings(n,z) [list [gate_level xm2p_0 0.6] [lindex $slot_sw 1]]
-set track_end {tank -115.2 ymid {} y -64.7 w {} g1 -112.2 z {}}
+set track_low {tank -118.2 y -50.95 g1 -114.2}
+set track_high {z -79.55}
 foreach side {p n} {
     foreach {net offset} $tracks {
         set x [expr {$side eq "p" ? -$offset : $offset}]
@@ -625,8 +628,8 @@ foreach side {p n} {
             set top [expr {max($top, [lindex $slot 1])}]
             set bottom [expr {min($bottom, [lindex $slot 0])}]
         }
-        set end [dict get $track_end $net]
-        if {$end ne ""} { set bottom $end }
+        if {[dict exists $track_low $net]} { set bottom [dict get $track_low $net] }
+        if {[dict exists $track_high $net]} { set top [dict get $track_high $net] }
         track $x $bottom $top
     }
 }
