@@ -11,9 +11,11 @@ proc snap {value} {
 
 # the generator's own M2 gate bar sits 0.1 to 0.15 um from the drain strips of narrow or long
 # fingers (M2.b), so the gate is taken up on M1 and given its own M2 bar 0.4 um higher
-proc mos {name generator x y w l nf} {
-    device $name $generator $x $y w $w l $l nf $nf botc 0 conn_gates 1 viagate 0
+proc mos {name generator x y w l nf {bare 0}} {
+    set strips [expr {$bare ? {viasrc 0 viadrn 0} : {}}]
+    device $name $generator $x $y w $w l $l nf $nf botc 0 conn_gates 1 viagate 0 {*}$strips
     set ::devices($name) [list $x $y $w $l $nf]
+    set ::bare($name) $bare
     set x1 [strip_x $name 0]
     set x2 [strip_x $name $nf]
     set bar [gate_y $name]
@@ -73,7 +75,9 @@ proc slots {name count} {
 }
 
 # cells of one row side by side, centred on the axis
-proc row {generator y w l cells gaps} {
+# a row of bare cells keeps its source and drain strips on M1 alone, because full M1 and M2
+# strips side by side couple the drain to the source by about 1 fF a finger
+proc row {generator y w l cells gaps {bare 0}} {
     set pitch [expr {$l + 0.38}]
     set total [expr [join $gaps +]]
     foreach cell $cells {
@@ -83,7 +87,8 @@ proc row {generator y w l cells gaps} {
     foreach cell $cells gap [concat $gaps 0] {
         lassign $cell name nf
         set width [expr {$nf * $pitch + 0.3}]
-        mos $name $generator [snap [expr {$x + $width / 2.0}]] $y $w $l $nf
+        set plain [string match d* $name]
+        mos $name $generator [snap [expr {$x + $width / 2.0}]] $y $w $l $nf [expr {$bare && !$plain}]
         set x [expr {$x + $width + $gap}]
     }
     return [snap [expr {$total / 2.0}]]
@@ -94,6 +99,10 @@ proc row {generator y w l cells gaps} {
 proc via2_on {name kind slot} {
     lassign $slot y1 y2
     foreach x [strips $name $kind] {
+        if {$::bare($name)} {
+            rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+            rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.1}] [expr {$x + 0.13}] [expr {$y2 + 0.1}]
+        }
         rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
     }
 }
@@ -124,8 +133,10 @@ proc gate_bus {x1 x2 y} {
 }
 
 proc to_rail {name kind yrail} {
+    set layer [expr {$::bare($name) ? "m1" : "m2"}]
+    set half [expr {$::bare($name) ? 0.13 : 0.1}]
     foreach x [strips $name $kind] {
-        rect m2 [expr {$x - 0.1}] $yrail [expr {$x + 0.1}] [mid_y $name]
+        rect $layer [expr {$x - $half}] $yrail [expr {$x + $half}] [mid_y $name]
     }
 }
 
@@ -216,7 +227,7 @@ set half_mx [row sg13_lv_pmos $y_mx 4.0 0.5 \
 set half_my1 [row sg13_lv_pmos $y_my1 4.0 0.5 \
     {{dmy1_0 2} {xmy1p_0 23} {xmy1n_0 22} {xmy1n_1 23} {xmy1p_1 22} {dmy1_1 2}} {1 1 1 1 1}]
 set half_my2 [row sg13_lv_pmos $y_my2 5.0 0.3 \
-    {{dmy2_0 2} {xmy2p_0 10} {xmy2n_0 10} {xmy2n_1 10} {xmy2p_1 10} {dmy2_1 2}} {1 1 1 1 1}]
+    {{dmy2_0 2} {xmy2p_0 10} {xmy2n_0 10} {xmy2n_1 10} {xmy2p_1 10} {dmy2_1 2}} {1 1 1 1 1} 1]
 
 mos xmpd sg13_lv_pmos -31.0 $y_my2 3.4 0.5 10
 mos xmpc sg13_lv_pmos -23.56 $y_my2 4.0 0.5 1
@@ -366,9 +377,9 @@ set rail_m1 [expr {$y_m1 - 3.5}]
 set rail_mls [expr {$y_mls - 2.0}]
 set rail_bias [expr {$y_bias - 2.0}]
 set half_m1c [row sg13_lv_nmos $y_m1c 5.0 0.3 \
-    {{dm1c_0 2} {xm1cp_0 10} {xm1cn_0 10} {xm1cn_1 10} {xm1cp_1 10} {dm1c_1 2}} {1 1 1 1 1}]
+    {{dm1c_0 2} {xm1cp_0 10} {xm1cn_0 10} {xm1cn_1 10} {xm1cp_1 10} {dm1c_1 2}} {1 1 1 1 1} 1]
 set half_m1 [row sg13_lv_nmos $y_m1 5.0 0.13 \
-    {{dm1_0 2} {xm1p_0 10} {xm1n_0 10} {xm1n_1 10} {xm1p_1 10} {dm1_1 2}} {1 1 1 1 1}]
+    {{dm1_0 2} {xm1p_0 10} {xm1n_0 10} {xm1n_1 10} {xm1p_1 10} {dm1_1 2}} {1 1 1 1 1} 1]
 set half_mls [row sg13_lv_nmos $y_mls 2.0 1.0 \
     {{dmls_0 2} {xmlsp_0 2} {xmlsn_0 2} {xmlsn_1 2} {xmlsp_1 2} {dmls_1 2}} {1 1 1 1 1}]
 rail p -19.9 19.9 $rail_m1c
