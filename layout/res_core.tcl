@@ -212,7 +212,7 @@ proc pad2 {x y1 y2} {
 }
 
 # tracks, P side at -x and N side mirrored; ymid and w, y and z share a column at different heights
-set tracks {tank 1.5 g1 3.0 ymid 4.5 w 4.5 y 6.0 z 6.0}
+set tracks {g1 1.5 tank 3.0 ymid 4.5 w 4.5 y 6.0 z 6.0}
 foreach {net offset} $tracks {
     set xp($net) -$offset
     set xn($net) $offset
@@ -232,7 +232,7 @@ set half_my2 [row sg13_lv_pmos $y_my2 5.0 0.3 \
 mos xmpd sg13_lv_pmos -31.0 $y_my2 3.4 0.5 10
 mos xmpc sg13_lv_pmos -23.56 $y_my2 4.0 0.5 1
 mos xmpb sg13_lv_pmos -20.5 $y_my2 1.0 1.0 1
-set inverters {0 22.0 1 25.0 2 28.0}
+set inverters {0 21.0 1 24.0 2 27.0}
 foreach {bit x} $inverters {
     mos xip$bit sg13_lv_pmos $x $y_my2 1.0 0.13 1
 }
@@ -332,7 +332,7 @@ foreach {bit x} $inverters {
 }
 
 # M2 row, each side in its own tank well, dummies in wells of their own on vss
-set y_m2 -100.6
+set y_m2 -70.6
 set half_m2 [row sg13_lv_pmos $y_m2 10.0 0.13 \
     {{dm2_0 2} {xm2p_0 10} {xm2n_0 10} {xm2n_1 10} {xm2p_1 10} {dm2_1 2}} {2.7 2.7 1 2.7 2.7}]
 set slot_m2 [slots xm2p_0 2]
@@ -341,7 +341,7 @@ set tap_m2 [expr {$y_m2 - 7.3}]
 bus -$half_m2 $half_m2 [lindex $slot_m2 0]
 bus -$half_m2 $half_m2 [lindex $slot_m2 1]
 gate_bus -$half_m2 $half_m2 [gate_y xm2p_0]
-gate_bus -$half_m2 $half_m2 [expr {[gate_y xm2p_0] + 0.6}]
+gate_bus -$half_m2 $half_m2 [expr {[gate_y xm2p_0] + 1.2}]
 rect m2 -19.9 [expr {$bus_m2 - 0.4}] 19.9 [expr {$bus_m2 + 0.4}]
 foreach name {xm2p_0 xm2p_1} {
     via2_on $name s [lindex $slot_m2 0]
@@ -349,7 +349,7 @@ foreach name {xm2p_0 xm2p_1} {
 }
 foreach name {xm2n_0 xm2n_1} {
     via2_on $name s [lindex $slot_m2 1]
-    gate_lift $name
+    gate_lift $name 1.2
 }
 foreach name {xm2p_0 xm2n_0 xm2n_1 xm2p_1} { to_rail $name d $bus_m2 }
 foreach name {dm2_0 dm2_1} { tie_off $name $bus_m2 }
@@ -469,52 +469,56 @@ foreach {bit x} $inverters {
     pin q_$bit m4 [expr {$xq($bit) - 0.2}] -30.0 [expr {$xq($bit) + 0.2}] -29.0
 }
 
-# resistor bank, the two sides interleaved and mirrored, heads aligned at the top
-set head_top -51.6
+# resistor bank: Rf base and branches of the two sides interleaved and mirrored, heads aligned at the top
+set head_top -44.5
 set bank {
-    xr4p rhigh 0.5 2.39 -15.75 y a4p
-    xr2n rhigh 0.5 4.88 -12.25 y a2n
-    xr1p rhigh 0.5 9.86 -8.75 y a1p
-    xrbn rppd 2.0 16.22 -5.25 y z
-    xrap rppd 0.5 31.84 -1.75 tank g1
-    xran rppd 0.5 31.84 1.75 tank g1
-    xrbp rppd 2.0 16.22 5.25 y z
-    xr1n rhigh 0.5 9.86 8.75 y a1n
-    xr2p rhigh 0.5 4.88 12.25 y a2p
-    xr4n rhigh 0.5 2.39 15.75 y a4n
+    xr4p rhigh 0.5 2.39 -12.25
+    xr2n rhigh 0.5 4.88 -8.75
+    xr1p rhigh 0.5 9.86 -5.25
+    xrbn rppd 2.0 16.22 -1.75
+    xrbp rppd 2.0 16.22 1.75
+    xr1n rhigh 0.5 9.86 5.25
+    xr2p rhigh 0.5 4.88 8.75
+    xr4n rhigh 0.5 2.39 12.25
 }
-set level 0
-set low_level 0
-foreach {name generator w l x top bottom} $bank {
+set y_line(p) -42.5
+set y_line(n) -43.7
+foreach side {p n} { set span($side) {} }
+foreach {name generator w l x} $bank {
     set yc [expr {$head_top - $l / 2.0 - 0.24}]
     device $name $generator $x $yc w $w l $l bar 0 guard 0
     set side [string index $name end]
     set half [expr {$w < 1 ? 0.18 : 0.93}]
-    set ytop [expr {-42.5 - 0.9 * $level}]
-    rect m2 [expr {$x - $half}] $head_top [expr {$x + $half}] [expr {$ytop + 0.2}]
-    if {$side eq "p"} { set xt $xp($top) } else { set xt $xn($top) }
-    strap3 $x $xt $ytop
-    rect via2 [expr {$x - 0.1}] [expr {$ytop - 0.1}] [expr {$x + 0.1}] [expr {$ytop + 0.1}]
-    rect via3 [expr {$xt - 0.1}] [expr {$ytop - 0.1}] [expr {$xt + 0.1}] [expr {$ytop + 0.1}]
-    incr level
-    set ybottom [expr {$head_top - $l - 0.48}]
-    set bottom_of($name) [list $x $ybottom $half]
-    if {$bottom in {g1 z}} {
-        set ylow [expr {-85.0 - 0.9 * $low_level}]
-        rect m2 [expr {$x - $half}] [expr {$ylow - 0.2}] [expr {$x + $half}] $ybottom
-        if {$side eq "p"} { set xt $xp($bottom) } else { set xt $xn($bottom) }
-        strap3 $x $xt $ylow
-        rect via2 [expr {$x - 0.1}] [expr {$ylow - 0.1}] [expr {$x + 0.1}] [expr {$ylow + 0.1}]
-        rect via3 [expr {$xt - 0.1}] [expr {$ylow - 0.1}] [expr {$xt + 0.1}] [expr {$ylow + 0.1}]
-        incr low_level
-    }
+    rect m2 [expr {$x - $half}] $head_top [expr {$x + $half}] [expr {$y_line($side) + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y_line($side) - 0.1}] [expr {$x + 0.1}] [expr {$y_line($side) + 0.1}]
+    lappend span($side) $x
+    set bottom_of($name) [list $x [expr {$head_top - $l - 0.48}] $half]
 }
 
-# Q switches under their branch resistors, drains strapped below on M2
-set y_sw -91.1
+# one y line for each side over the heads
+foreach side {p n} {
+    set xt [expr {$side eq "p" ? $xp(y) : $xn(y)}]
+    set ends [concat $span($side) $xt]
+    strap3 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $y_line($side)
+    rect via3 [expr {$xt - 0.1}] [expr {$y_line($side) - 0.1}] [expr {$xt + 0.1}] [expr {$y_line($side) + 0.1}]
+}
+
+# Rf base feet to the z tracks, one level for each side
+foreach {name level} {xrbp -62.2 xrbn -63.1} {
+    lassign $bottom_of($name) x ybottom half
+    set xt [expr {$name eq "xrbp" ? $xp(z) : $xn(z)}]
+    rect m2 [expr {$x - $half}] [expr {$level - 0.2}] [expr {$x + $half}] $ybottom
+    strap3 $x $xt $level
+    rect via2 [expr {$x - 0.1}] [expr {$level - 0.1}] [expr {$x + 0.1}] [expr {$level + 0.1}]
+    rect via3 [expr {$xt - 0.1}] [expr {$level - 0.1}] [expr {$xt + 0.1}] [expr {$level + 0.1}]
+}
+
+# Q switches under their branch resistors, drains strapped below on M1 so that each a node stays short
+set y_sw -58.3
 set rail_sw [expr {$y_sw - 2.4}]
 set strap_sw [expr {$y_sw - 1.5}]
-rail p -19.9 19.9 $rail_sw
+rail p -19.9 -3.5 $rail_sw
+rail p 3.5 19.9 $rail_sw
 set switches {
     xw4p 4 xr4p 1 2 p
     xw2n 2 xr2n 1 1 n
@@ -526,88 +530,103 @@ set switches {
 foreach {name nf resistor direction bit side} $switches {
     lassign $bottom_of($resistor) x ybottom half
     set xc [snap [expr {$x + $direction * $nf * 0.51 / 2.0}]]
-    mos $name sg13_lv_nmos $xc $y_sw 2.0 0.13 $nf
+    mos $name sg13_lv_nmos $xc $y_sw 2.0 0.13 $nf 1
     foreach xd [strips $name d] {
-        rect m2 [expr {$xd - 0.1}] [expr {$strap_sw - 0.15}] [expr {$xd + 0.1}] [mid_y $name]
+        rect m1 [expr {$xd - 0.13}] [expr {$strap_sw - 0.15}] [expr {$xd + 0.13}] [mid_y $name]
     }
-    rect m2 [expr {[strip_x $name 0] - 0.1}] [expr {$strap_sw - 0.15}] [expr {[strip_x $name $nf] + 0.1}] [expr {$strap_sw + 0.15}]
+    rect m1 [expr {[strip_x $name 0] - 0.13}] [expr {$strap_sw - 0.15}] [expr {[strip_x $name $nf] + 0.13}] [expr {$strap_sw + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$strap_sw - 0.1}] [expr {$x + 0.1}] [expr {$strap_sw + 0.1}]
+    rect m2 [expr {$x - 0.2}] [expr {$strap_sw - 0.25}] [expr {$x + 0.2}] [expr {$strap_sw + 0.25}]
     rect m2 [expr {$x - $half}] [expr {$ybottom - 0.4}] [expr {$x + $half}] $ybottom
     hop $x [expr {$ybottom - 0.1}] $x
     hop $x $strap_sw $x
     track $x [expr {$strap_sw - 0.3}] [expr {$ybottom + 0.2}]
     if {$bit == 0} { gate_via $name } else { gate_lift $name [expr {0.6 * $bit}] }
-    set switch_side($name) $side
 }
 set slot_sw [slots xw1p 2]
-bus -16.3 16.3 [lindex $slot_sw 0]
-bus -16.3 16.3 [lindex $slot_sw 1]
+bus -13.0 13.0 [lindex $slot_sw 0]
+bus -13.0 13.0 [lindex $slot_sw 1]
 foreach {name nf resistor direction bit side} $switches {
     via2_on $name s [lindex $slot_sw [expr {$side eq "p" ? 0 : 1}]]
 }
 set gate_sw [gate_y xw1p]
 foreach {bit x} $inverters {
     set y [expr {$gate_sw + 0.6 * $bit}]
-    gate_bus -16.3 [expr {$xs($bit) + 0.3}] $y
+    gate_bus -13.0 [expr {$xs($bit) + 0.3}] $y
     rect via3 [expr {$xs($bit) - 0.1}] [expr {$y - 0.1}] [expr {$xs($bit) + 0.1}] [expr {$y + 0.1}]
     track $xs($bit) [expr {$y - 0.3}] [expr {[mid_y xip$bit] + 0.3}]
 }
 
-# capacitors: CLS and CT across the bottom, C1 at the sides, the switch decoupling stacked at the right
-cap xclsp -29.0 -133.0 44
-cap xclsn 29.0 -133.0 44
-cap xctp -69.5 -126.5 31
-cap xctn 69.5 -126.5 31
-cap xc1p -69.5 -80.0 15
-cap xc1n 69.5 -80.0 15
+# capacitors: CLS and CT across the bottom with the level-shift pair between the CLS plates,
+# C1 at the sides, the switch decoupling beside the rows
+cap xclsp -29.0 -103.0 44
+cap xclsn 29.0 -103.0 44
+cap xctp -69.5 -96.5 31
+cap xctn 69.5 -96.5 31
+cap xc1p -69.5 -61.4 15
+cap xc1n 69.5 -61.4 15
 cap xcs0 43.0 -33.0 26
 cap xcs1 43.0 -62.0 26
-cap xcs2 43.0 -91.0 26
+cap xcs2 -43.0 -33.0 26
 
-# vss trunks on M2, from the M2 row bus down to the bottom band
+# level-shift resistors: tank at the top head, g1 at the foot
+set ra_top -83.0
+foreach {name sign} {xrap -1 xran 1} {
+    set x [expr {1.75 * $sign}]
+    device $name rppd $x [expr {$ra_top - 15.92 - 0.24}] w 0.5 l 31.84 bar 0 guard 0
+    set foot [expr {$ra_top - 32.32}]
+    rect m2 [expr {$x - 0.18}] [expr {$ra_top - 0.2}] [expr {$x + 0.18}] [expr {$ra_top + 0.3}]
+    rect m2 [expr {$x - 0.18}] [expr {$foot - 0.3}] [expr {$x + 0.18}] [expr {$foot + 0.2}]
+    hop $x $ra_top [expr {3.0 * $sign}]
+    hop $x $foot [expr {1.5 * $sign}]
+}
+
+# vss trunks on M2, from the top nmos rail down to the bottom band
 foreach sign {-1 1} {
     set x [expr {19.5 * $sign}]
-    rect m2 [expr {$x - 0.4}] -138.4 [expr {$x + 0.4}] -23.5
-    rect m2 [expr {min($x, 70.0 * $sign)}] -138.4 [expr {max($x, 70.0 * $sign)}] -137.6
-    riser 2 5 [expr {70.0 * $sign}] -138.0
+    rect m2 [expr {$x - 0.4}] -108.4 [expr {$x + 0.4}] -23.5
+    rect m2 [expr {min($x, 70.0 * $sign)}] -108.4 [expr {max($x, 70.0 * $sign)}] -107.6
+    riser 2 5 [expr {70.0 * $sign}] -108.0
     # C1 bottom plates
-    rect m2 [expr {min($x, 69.5 * $sign)}] -87.4 [expr {max($x, 69.5 * $sign)}] -86.6
-    riser 2 5 [expr {69.5 * $sign}] -87.0
+    rect m2 [expr {min($x, 69.5 * $sign)}] -68.4 [expr {max($x, 69.5 * $sign)}] -67.6
+    riser 2 5 [expr {69.5 * $sign}] -68.0
     # C1 top plates to the z tracks on M3
     set xi [expr {59.5 * $sign}]
-    top_pad $xi -80.0
-    rect m6 [expr {min($xi, 63.0 * $sign) - 0.82}] -80.82 [expr {max($xi, 63.0 * $sign) + 0.82}] -79.18
-    rect m4 [expr {$xi - 0.3}] -80.3 [expr {$xi + 0.3}] -79.7
-    rect via3 [expr {$xi - 0.1}] -80.1 [expr {$xi + 0.1}] -79.9
+    top_pad $xi -61.4
+    rect m6 [expr {min($xi, 63.0 * $sign) - 0.82}] -62.22 [expr {max($xi, 63.0 * $sign) + 0.82}] -60.58
+    rect m4 [expr {$xi - 0.3}] -61.7 [expr {$xi + 0.3}] -61.1
+    rect via3 [expr {$xi - 0.1}] -61.5 [expr {$xi + 0.1}] -61.3
     set xz [expr {6.0 * $sign}]
-    strap3 $xi $xz -80.0
-    rect via3 [expr {$xz - 0.1}] -80.1 [expr {$xz + 0.1}] -79.9
+    strap3 $xi $xz -61.4
+    rect via3 [expr {$xz - 0.1}] -61.5 [expr {$xz + 0.1}] -61.3
 }
-pin vss m2 19.1 -80.0 19.9 -79.0
+pin vss m2 19.1 -50.0 19.9 -49.0
 
-# switch decoupling: tops to the s tracks, bottoms to the trunk
-foreach {bit y} {0 -33.0 1 -62.0 2 -85.0} {
+# switch decoupling: tops to the s tracks, bottoms to the trunks
+foreach {bit xc y yb} {0 43.0 -33.0 -24.0 1 43.0 -52.0 -59.0 2 -43.0 -40.0 -24.0} {
     top_pad $xs($bit) $y
-    rect m6 [expr {$xs($bit) - 0.82}] [expr {$y - 0.82}] 31.0 [expr {$y + 0.82}]
-    set yb [expr {$y + ($bit == 0 ? 9.0 : -7.0)}]
-    rect m2 19.1 [expr {$yb - 0.4}] 30.0 [expr {$yb + 0.4}]
-    riser 2 5 30.0 $yb
+    set edge [expr {$xc > 0 ? 31.0 : -31.0}]
+    rect m6 [expr {min($xs($bit), $edge) - 0.82}] [expr {$y - 0.82}] [expr {max($xs($bit), $edge) + 0.82}] [expr {$y + 0.82}]
+    set xr [expr {$xc > 0 ? 30.0 : -30.0}]
+    set xt [expr {$xc > 0 ? 19.1 : -19.1}]
+    rect m2 [expr {min($xt, $xr)}] [expr {$yb - 0.4}] [expr {max($xt, $xr)}] [expr {$yb + 0.4}]
+    riser 2 5 $xr $yb
 }
 
-# tank and its CLS and CT
+# tank onto CLS and CT, g1 onto the CLS bottom plate
 foreach sign {-1 1} {
     set xi [expr {4.7 * $sign}]
-    top_pad $xi -118.0
+    top_pad $xi $ra_top
     if {$sign < 0} {
-        rect m6 -8.0 -118.82 [expr {$xi + 0.82}] -117.18
+        rect m6 -8.0 [expr {$ra_top - 0.82}] [expr {$xi + 0.82}] [expr {$ra_top + 0.82}]
     } else {
-        rect m6 [expr {$xi - 0.82}] -118.82 8.0 -117.18
+        rect m6 [expr {$xi - 0.82}] [expr {$ra_top - 0.82}] 8.0 [expr {$ra_top + 0.82}]
     }
-    rect m4 [expr {min($xi, 1.5 * $sign) - 0.2}] -118.2 [expr {max($xi, 1.5 * $sign) + 0.2}] -117.8
-    rect m6 [expr {min(55.0 * $sign, 50.0 * $sign)}] -128.0 [expr {max(55.0 * $sign, 50.0 * $sign)}] -124.0
-    # g1 onto the CLS bottom plate
-    set xg [expr {3.0 * $sign}]
-    rect m4 [expr {min($xg, 8.0 * $sign) - 0.2}] -114.2 [expr {max($xg, 8.0 * $sign) + 0.2}] -113.8
-    rect via4 [expr {8.0 * $sign - 0.1}] -114.1 [expr {8.0 * $sign + 0.1}] -113.9
+    rect m4 [expr {min($xi, 3.0 * $sign) - 0.2}] [expr {$ra_top - 0.2}] [expr {max($xi, 3.0 * $sign) + 0.2}] [expr {$ra_top + 0.2}]
+    rect m6 [expr {min(55.0 * $sign, 50.0 * $sign)}] -98.5 [expr {max(55.0 * $sign, 50.0 * $sign)}] -94.5
+    set xg [expr {1.5 * $sign}]
+    rect m4 [expr {min($xg, 8.0 * $sign) - 0.2}] -120.2 [expr {max($xg, 8.0 * $sign) + 0.2}] -119.8
+    rect via4 [expr {8.0 * $sign - 0.1}] -120.1 [expr {8.0 * $sign + 0.1}] -119.9
 }
 
 # side tracks: each net with the bus or gate level it lands on in every row
@@ -626,9 +645,9 @@ set landings(n,w) [list [lindex $slot_m1c 2] [lindex $slot_m1 1]]
 set landings(p,g1) [list [gate_level xm1p_0] [lindex $slot_mls 0]]
 set landings(n,g1) [list [gate_level xm1p_0 0.6] [lindex $slot_mls 1]]
 set landings(p,z) [list [gate_level xm2p_0] [lindex $slot_sw 0]]
-set landings(n,z) [list [gate_level xm2p_0 0.6] [lindex $slot_sw 1]]
-set track_low {tank -118.2 y -50.95 g1 -114.2}
-set track_high {z -79.55}
+set landings(n,z) [list [gate_level xm2p_0 1.2] [lindex $slot_sw 1]]
+set track_low {tank -83.2 y -43.9 g1 -120.2}
+set track_high {}
 foreach side {p n} {
     foreach {net offset} $tracks {
         set x [expr {$side eq "p" ? -$offset : $offset}]
