@@ -11,15 +11,18 @@ proc snap {value} {
 
 # the generator's own M2 gate bar sits 0.1 to 0.15 um from the drain strips of narrow or long
 # fingers (M2.b), so the gate is taken up on M1 and given its own M2 bar 0.4 um higher
-proc mos {name generator x y w l nf {bare 0}} {
+proc mos {name generator x y w l nf {bare 0} {flip 0}} {
     set strips [expr {$bare ? {viasrc 0 viadrn 0} : {}}]
-    device $name $generator $x $y w $w l $l nf $nf botc 0 conn_gates 1 viagate 0 {*}$strips
+    set orient [expr {$flip ? {-orient v} : {}}]
+    device $name $generator $x $y {*}$orient w $w l $l nf $nf botc 0 conn_gates 1 viagate 0 {*}$strips
     set ::devices($name) [list $x $y $w $l $nf]
     set ::bare($name) $bare
+    set ::flipped($name) $flip
     set x1 [strip_x $name 0]
     set x2 [strip_x $name $nf]
     set bar [gate_y $name]
-    rect m1 $x1 [expr {$bar - 0.5}] $x2 [expr {$bar + 0.15}]
+    set reach [expr {$flip ? -0.5 : 0.5}]
+    rect m1 $x1 [expr {min($bar - $reach, $bar + 0.15 * $reach / 0.5)}] $x2 [expr {max($bar - $reach, $bar + 0.15 * $reach / 0.5)}]
     rect via1 [expr {$x1 + 0.06}] [expr {$bar - 0.1}] [expr {$x2 - 0.06}] [expr {$bar + 0.1}]
     rect m2 $x1 [expr {$bar - 0.15}] $x2 [expr {$bar + 0.15}]
 }
@@ -39,14 +42,19 @@ proc strips {name kind} {
     return $result
 }
 
+# a flipped device has its gate below
+proc side {name} {
+    return [expr {$::flipped($name) ? -1 : 1}]
+}
+
 proc gate_y {name} {
     lassign $::devices($name) x y w
-    return [snap [expr {$y + $w / 2.0 + 0.525}]]
+    return [snap [expr {$y + [side $name] * ($w / 2.0 + 0.525)}]]
 }
 
 proc mid_y {name} {
     lassign $::devices($name) x y
-    return [expr {$y - 0.095}]
+    return [expr {$y - [side $name] * 0.095}]
 }
 
 proc gate_contacts {name} {
@@ -62,8 +70,8 @@ proc gate_contacts {name} {
 # coupling between the two sides' nodes down
 proc slots {name count} {
     lassign $::devices($name) x y w
-    set low [expr {$y - $w / 2.0 + 0.35}]
-    set high [expr {$y + $w / 2.0 - 0.5}]
+    set low [expr {$y - $w / 2.0 + ([side $name] > 0 ? 0.35 : 0.5)}]
+    set high [expr {$y + $w / 2.0 - ([side $name] > 0 ? 0.5 : 0.35)}]
     set height 0.38
     set step [expr {$count > 1 ? ($high - $low - $height) / ($count - 1) : 0}]
     set result {}
@@ -117,8 +125,10 @@ proc gate_via {name} {
 # gate bar lifted on M2 to a second bus above the first
 proc gate_lift {name {rise 0.6}} {
     set y [gate_y $name]
+    set rise [expr {[side $name] * $rise}]
+    set reach [expr {$rise + [side $name] * 0.2}]
     foreach x [gate_contacts $name] {
-        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + $rise + 0.2}]
+        rect m2 [expr {$x - 0.1}] [expr {min($y, $y + $reach)}] [expr {$x + 0.1}] [expr {max($y, $y + $reach)}]
         rect via2 [expr {$x - 0.1}] [expr {$y + $rise - 0.1}] [expr {$x + 0.1}] [expr {$y + $rise + 0.1}]
     }
 }
@@ -471,6 +481,7 @@ foreach {bit x} $inverters {
 
 # resistor bank: Rf base and branches of the two sides interleaved and mirrored, heads aligned at the top
 set head_top -44.5
+set foot -54.84
 set bank {
     xr4p rhigh 0.5 2.39 -12.25
     xr2n rhigh 0.5 4.88 -8.75
@@ -485,14 +496,19 @@ set y_line(p) -42.5
 set y_line(n) -43.7
 foreach side {p n} { set span($side) {} }
 foreach {name generator w l x} $bank {
-    set yc [expr {$head_top - $l / 2.0 - 0.24}]
+    if {$generator eq "rhigh"} {
+        set yc [expr {$foot + $l / 2.0 + 0.24}]
+    } else {
+        set yc [expr {$head_top - $l / 2.0 - 0.24}]
+    }
+    set head [expr {$yc + $l / 2.0 + 0.24}]
     device $name $generator $x $yc w $w l $l bar 0 guard 0
     set side [string index $name end]
     set half [expr {$w < 1 ? 0.18 : 0.93}]
-    rect m2 [expr {$x - $half}] $head_top [expr {$x + $half}] [expr {$y_line($side) + 0.2}]
+    rect m2 [expr {$x - $half}] $head [expr {$x + $half}] [expr {$y_line($side) + 0.2}]
     rect via2 [expr {$x - 0.1}] [expr {$y_line($side) - 0.1}] [expr {$x + 0.1}] [expr {$y_line($side) + 0.1}]
     lappend span($side) $x
-    set bottom_of($name) [list $x [expr {$head_top - $l - 0.48}] $half]
+    set bottom_of($name) [list $x [expr {$yc - $l / 2.0 - 0.24}] $half]
 }
 
 # one y line for each side over the heads
@@ -513,12 +529,10 @@ foreach {name level} {xrbp -62.2 xrbn -63.1} {
     rect via3 [expr {$xt - 0.1}] [expr {$level - 0.1}] [expr {$xt + 0.1}] [expr {$level + 0.1}]
 }
 
-# Q switches under their branch resistors, drains strapped below on M1 so that each a node stays short
-set y_sw -58.3
-set rail_sw [expr {$y_sw - 2.4}]
-set strap_sw [expr {$y_sw - 1.5}]
-rail p -19.9 -3.5 $rail_sw
-rail p 3.5 19.9 $rail_sw
+# Q switches upside down right under the feet of their branch resistors, drains strapped on M1
+# straight into the foot, so that each a node is little more than the resistor head
+set y_sw -57.0
+set strap_sw [expr {$y_sw + 1.45}]
 set switches {
     xw4p 4 xr4p 1 2 p
     xw2n 2 xr2n 1 1 n
@@ -530,28 +544,29 @@ set switches {
 foreach {name nf resistor direction bit side} $switches {
     lassign $bottom_of($resistor) x ybottom half
     set xc [snap [expr {$x + $direction * $nf * 0.51 / 2.0}]]
-    mos $name sg13_lv_nmos $xc $y_sw 2.0 0.13 $nf 1
+    mos $name sg13_lv_nmos $xc $y_sw 2.0 0.13 $nf 1 1
     foreach xd [strips $name d] {
-        rect m1 [expr {$xd - 0.13}] [expr {$strap_sw - 0.15}] [expr {$xd + 0.13}] [mid_y $name]
+        rect m1 [expr {$xd - 0.13}] [mid_y $name] [expr {$xd + 0.13}] [expr {$strap_sw + 0.15}]
     }
     rect m1 [expr {[strip_x $name 0] - 0.13}] [expr {$strap_sw - 0.15}] [expr {[strip_x $name $nf] + 0.13}] [expr {$strap_sw + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$strap_sw - 0.1}] [expr {$x + 0.1}] [expr {$strap_sw + 0.1}]
-    rect m2 [expr {$x - 0.2}] [expr {$strap_sw - 0.25}] [expr {$x + 0.2}] [expr {$strap_sw + 0.25}]
-    rect m2 [expr {$x - $half}] [expr {$ybottom - 0.4}] [expr {$x + $half}] $ybottom
-    hop $x [expr {$ybottom - 0.1}] $x
-    hop $x $strap_sw $x
-    track $x [expr {$strap_sw - 0.3}] [expr {$ybottom + 0.2}]
+    rect m1 [expr {$x - 0.13}] $strap_sw [expr {$x + 0.13}] $ybottom
+    rect m2 [expr {$x - $half}] [expr {$ybottom - 0.25}] [expr {$x + $half}] $ybottom
     if {$bit == 0} { gate_via $name } else { gate_lift $name [expr {0.6 * $bit}] }
+    lappend reach($side) [strip_x $name 0] [strip_x $name $nf]
 }
 set slot_sw [slots xw1p 2]
-bus -13.0 13.0 [lindex $slot_sw 0]
-bus -13.0 13.0 [lindex $slot_sw 1]
+foreach side {p n} {
+    set slot [lindex $slot_sw [expr {$side eq "p" ? 0 : 1}]]
+    set xt [expr {$side eq "p" ? $xp(z) : $xn(z)}]
+    set ends [concat $reach($side) $xt]
+    bus [expr {[tcl::mathfunc::min {*}$ends] - 0.3}] [expr {[tcl::mathfunc::max {*}$ends] + 0.3}] $slot
+}
 foreach {name nf resistor direction bit side} $switches {
     via2_on $name s [lindex $slot_sw [expr {$side eq "p" ? 0 : 1}]]
 }
 set gate_sw [gate_y xw1p]
 foreach {bit x} $inverters {
-    set y [expr {$gate_sw + 0.6 * $bit}]
+    set y [expr {$gate_sw - 0.6 * $bit}]
     gate_bus -13.0 [expr {$xs($bit) + 0.3}] $y
     rect via3 [expr {$xs($bit) - 0.1}] [expr {$y - 0.1}] [expr {$xs($bit) + 0.1}] [expr {$y + 0.1}]
     track $xs($bit) [expr {$y - 0.3}] [expr {[mid_y xip$bit] + 0.3}]
