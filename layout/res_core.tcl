@@ -13,10 +13,14 @@ proc snap {value} {
 # fingers (M2.b), so the gate is taken up on M1 and given its own M2 bar 0.4 um higher
 proc mos {name generator x y w l nf {bare 0} {flip 0}} {
     set strips [expr {$bare ? {viasrc 0 viadrn 0} : {}}]
+    # wide bare fingers take contacts over their middle half only, which halves the strip coupling again
+    set short [expr {$bare && $w >= 5.0}]
+    if {$short} { lappend strips diffcov 50 }
     set orient [expr {$flip ? {-orient v} : {}}]
     device $name $generator $x $y {*}$orient w $w l $l nf $nf botc 0 conn_gates 1 viagate 0 {*}$strips
     set ::devices($name) [list $x $y $w $l $nf]
     set ::bare($name) $bare
+    set ::short($name) $short
     set ::flipped($name) $flip
     set x1 [strip_x $name 0]
     set x2 [strip_x $name $nf]
@@ -70,8 +74,13 @@ proc gate_contacts {name} {
 # coupling between the two sides' nodes down
 proc slots {name count} {
     lassign $::devices($name) x y w
-    set low [expr {$y - $w / 2.0 + ([side $name] > 0 ? 0.35 : 0.5)}]
-    set high [expr {$y + $w / 2.0 - ([side $name] > 0 ? 0.5 : 0.35)}]
+    if {$::short($name)} {
+        set low [expr {[mid_y $name] - $w / 4.0 + 0.085}]
+        set high [expr {[mid_y $name] + $w / 4.0 - 0.085}]
+    } else {
+        set low [expr {$y - $w / 2.0 + ([side $name] > 0 ? 0.35 : 0.5)}]
+        set high [expr {$y + $w / 2.0 - ([side $name] > 0 ? 0.5 : 0.35)}]
+    }
     set height 0.38
     set step [expr {$count > 1 ? ($high - $low - $height) / ($count - 1) : 0}]
     set result {}
@@ -143,10 +152,12 @@ proc gate_bus {x1 x2 y} {
 }
 
 proc to_rail {name kind yrail} {
+    lassign $::devices($name) x0 y0 w
     set layer [expr {$::bare($name) ? "m1" : "m2"}]
     set half [expr {$::bare($name) ? 0.13 : 0.1}]
+    set top [expr {$::short($name) ? [mid_y $name] - $w / 4.0 + 0.2 : [mid_y $name]}]
     foreach x [strips $name $kind] {
-        rect $layer [expr {$x - $half}] $yrail [expr {$x + $half}] [mid_y $name]
+        rect $layer [expr {$x - $half}] $yrail [expr {$x + $half}] $top
     }
 }
 
