@@ -504,7 +504,7 @@ set bank {
     xr4n rhigh 0.5 2.39 12.25
 }
 set y_line(p) -42.5
-set y_line(n) -43.7
+set y_line(n) -45.1
 foreach side {p n} { set span($side) {} }
 foreach {name generator w l x} $bank {
     if {$generator eq "rhigh"} {
@@ -516,7 +516,7 @@ foreach {name generator w l x} $bank {
     device $name $generator $x $yc w $w l $l bar 0 guard 0
     set side [string index $name end]
     set half [expr {$w < 1 ? 0.18 : 0.93}]
-    rect m2 [expr {$x - $half}] $head [expr {$x + $half}] [expr {$y_line($side) + 0.2}]
+    rect m2 [expr {$x - $half}] [expr {min($head, $y_line($side) - 0.2)}] [expr {$x + $half}] [expr {max($head, $y_line($side) + 0.2)}]
     rect via2 [expr {$x - 0.1}] [expr {$y_line($side) - 0.1}] [expr {$x + 0.1}] [expr {$y_line($side) + 0.1}]
     lappend span($side) $x
     set bottom_of($name) [list $x [expr {$yc - $l / 2.0 - 0.24}] $half]
@@ -672,7 +672,7 @@ set landings(p,g1) [list [gate_level xm1p_0] [lindex $slot_mls 0]]
 set landings(n,g1) [list [gate_level xm1p_0 0.6] [lindex $slot_mls 1]]
 set landings(p,z) [list [gate_level xm2p_0] [lindex $slot_sw 0]]
 set landings(n,z) [list [gate_level xm2p_0 1.2] [lindex $slot_sw 1]]
-set track_low {tank -83.2 y -43.9 g1 -120.2}
+set track_low {tank -83.2 y -45.3 g1 -120.2}
 set track_high {}
 foreach side {p n} {
     foreach {net offset} $tracks {
