@@ -13,9 +13,9 @@ proc snap {value} {
 # fingers (M2.b), so the gate is taken up on M1 and given its own M2 bar 0.4 um higher
 proc mos {name generator x y w l nf {bare 0} {flip 0}} {
     set strips [expr {$bare ? {viasrc 0 viadrn 0} : {}}]
-    # wide bare fingers take contacts over their middle half only, which halves the strip coupling again
-    set short [expr {$bare && $w >= 5.0}]
-    if {$short} { lappend strips diffcov 50 }
+    # bare fingers may take contacts over the middle part only, which cuts the strip coupling again
+    set short [expr {$bare && $w >= 5.0 ? 0.5 : ($bare && $flip ? 0.7 : 0)}]
+    if {$short} { lappend strips diffcov [expr {round($short * 100)}] }
     set orient [expr {$flip ? {-orient v} : {}}]
     device $name $generator $x $y {*}$orient w $w l $l nf $nf botc 0 conn_gates 1 viagate 0 {*}$strips
     set ::devices($name) [list $x $y $w $l $nf]
@@ -75,8 +75,9 @@ proc gate_contacts {name} {
 proc slots {name count} {
     lassign $::devices($name) x y w
     if {$::short($name)} {
-        set low [expr {[mid_y $name] - $w / 4.0 + 0.085}]
-        set high [expr {[mid_y $name] + $w / 4.0 - 0.085}]
+        set reach [expr {$w * $::short($name) / 2.0 - 0.085}]
+        set low [expr {[mid_y $name] - $reach}]
+        set high [expr {[mid_y $name] + $reach}]
     } else {
         set low [expr {$y - $w / 2.0 + ([side $name] > 0 ? 0.35 : 0.5)}]
         set high [expr {$y + $w / 2.0 - ([side $name] > 0 ? 0.5 : 0.35)}]
@@ -155,7 +156,7 @@ proc to_rail {name kind yrail} {
     lassign $::devices($name) x0 y0 w
     set layer [expr {$::bare($name) ? "m1" : "m2"}]
     set half [expr {$::bare($name) ? 0.13 : 0.1}]
-    set top [expr {$::short($name) ? [mid_y $name] - $w / 4.0 + 0.2 : [mid_y $name]}]
+    set top [expr {$::short($name) ? [mid_y $name] - $w * $::short($name) / 2.0 + 0.2 : [mid_y $name]}]
     foreach x [strips $name $kind] {
         rect $layer [expr {$x - $half}] $yrail [expr {$x + $half}] $top
     }
