@@ -233,6 +233,18 @@ proc pad2 {x y1 y2} {
     rect m2 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
 }
 
+# the y tracks run on M5, well clear of the rails and buses they cross, because every fF from y
+# to a quiet net costs Q trim range at the slow corners
+set upper {y}
+
+proc up5 {x slot} {
+    lassign $slot y1 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    via3_at $x $slot
+    rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # tracks, P side at -x and N side mirrored; ymid and w, y and z share a column at different heights
 set tracks {g1 1.5 tank 3.0 ymid 4.5 w 4.5 y 6.0 z 6.0}
 foreach {net offset} $tracks {
@@ -528,7 +540,7 @@ foreach side {p n} {
     set xt [expr {$side eq "p" ? $xp(y) : $xn(y)}]
     set ends [concat $span($side) $xt]
     strap3 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $y_line($side)
-    rect via3 [expr {$xt - 0.1}] [expr {$y_line($side) - 0.1}] [expr {$xt + 0.1}] [expr {$y_line($side) + 0.1}]
+    up5 $xt [list [expr {$y_line($side) - 0.15}] [expr {$y_line($side) + 0.15}]]
 }
 
 # Rf base feet to the z tracks, one level for each side
@@ -681,13 +693,17 @@ foreach side {p n} {
         set top -1000
         set bottom 1000
         foreach slot $landings($side,$net) {
-            via3_at $x $slot
+            if {$net in $upper} { up5 $x $slot } else { via3_at $x $slot }
             set top [expr {max($top, [lindex $slot 1])}]
             set bottom [expr {min($bottom, [lindex $slot 0])}]
         }
         if {[dict exists $track_low $net]} { set bottom [dict get $track_low $net] }
         if {[dict exists $track_high $net]} { set top [dict get $track_high $net] }
-        track $x $bottom $top
+        if {$net in $upper} {
+            rect m5 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
+        } else {
+            track $x $bottom $top
+        }
     }
 }
 pin tankp m4 [expr {$xp(tank) - 0.2}] -40.0 [expr {$xp(tank) + 0.2}] -39.0
