@@ -14,7 +14,7 @@ proc snap {value} {
 proc mos {name generator x y w l nf {bare 0} {flip 0}} {
     set strips [expr {$bare ? {viasrc 0 viadrn 0} : {}}]
     # bare fingers may take contacts over the middle part only, which cuts the strip coupling again
-    set short [expr {$bare && $w >= 5.0 ? 0.5 : ($bare && $flip ? 0.7 : 0)}]
+    set short [expr {$bare && ($w >= 5.0 || $flip) ? 0.5 : 0}]
     if {$short} { lappend strips diffcov [expr {round($short * 100)}] }
     set orient [expr {$flip ? {-orient v} : {}}]
     device $name $generator $x $y {*}$orient w $w l $l nf $nf botc 0 conn_gates 1 viagate 0 {*}$strips
@@ -82,7 +82,7 @@ proc slots {name count} {
         set low [expr {$y - $w / 2.0 + ([side $name] > 0 ? 0.35 : 0.5)}]
         set high [expr {$y + $w / 2.0 - ([side $name] > 0 ? 0.5 : 0.35)}]
     }
-    set height 0.38
+    set height [expr {$w < 3.0 ? 0.3 : 0.38}]
     set step [expr {$count > 1 ? ($high - $low - $height) / ($count - 1) : 0}]
     set result {}
     for {set i 0} {$i < $count} {incr i} {
@@ -119,7 +119,7 @@ proc via2_on {name kind slot} {
     foreach x [strips $name $kind] {
         if {$::bare($name)} {
             rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
-            rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.1}] [expr {$x + 0.13}] [expr {$y2 + 0.1}]
+            rect m2 [expr {$x - 0.15}] [expr {$y1 - 0.1}] [expr {$x + 0.15}] [expr {$y2 + 0.1}]
         }
         rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
     }
