@@ -178,8 +178,8 @@ proc tie_off {name yrail} {
     rect m2 [expr {[strip_x $name 0] - 0.1}] $yrail [expr {[strip_x $name $nf] + 0.1}] [expr {[gate_y $name] + 0.15}]
 }
 
-proc rail {kind x1 x2 y} {
-    tie $kind $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+# rail metal; its tie strip is listed with the others further down
+proc rail {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect via1 [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
     rect m2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
@@ -275,9 +275,9 @@ set rail_mx [expr {$y_mx - 3.0}]
 set rail_my1 [expr {$y_my1 - 3.0}]
 set rail_my2 [expr {$y_my2 - 3.5}]
 rect nwell -51.6 [expr {$rail_my2 - 0.7}] 51.6 [expr {$y_mx + 2.8}]
-rail n -50.8 50.8 $rail_mx
-rail n -50.8 50.8 $rail_my1
-rail n -50.8 50.8 $rail_my2
+rail -50.8 50.8 $rail_mx
+rail -50.8 50.8 $rail_my1
+rail -50.8 50.8 $rail_my2
 rect m2 -50.8 [expr {$rail_my2 - 0.4}] -50.0 [expr {$rail_mx + 0.4}]
 rect m2 50.0 [expr {$rail_my2 - 0.4}] 50.8 [expr {$rail_mx + 0.4}]
 pin vdd m2 -50.8 [expr {$rail_mx - 0.4}] -49.0 [expr {$rail_mx + 0.4}]
@@ -416,10 +416,25 @@ set half_m1 [row sg13_lv_nmos $y_m1 5.0 0.13 \
     {{dm1_0 2} {xm1p_0 10} {xm1n_0 10} {xm1n_1 10} {xm1p_1 10} {dm1_1 2}} {1 1 1 1 1} 1]
 set half_mls [row sg13_lv_nmos $y_mls 2.0 1.0 \
     {{dmls_0 2} {xmlsp_0 2} {xmlsn_0 2} {xmlsn_1 2} {xmlsp_1 2} {dmls_1 2}} {1 1 1 1 1}]
-rail p -19.9 19.9 $rail_m1c
-rail p -19.9 19.9 $rail_m1
-rail p -19.9 19.9 $rail_mls
-rail p -26.0 29.5 $rail_bias
+rail -19.9 19.9 $rail_m1c
+rail -19.9 19.9 $rail_m1
+rail -19.9 19.9 $rail_mls
+rail -26.0 29.5 $rail_bias
+
+# well ties along the pmos rails, substrate ties along the nmos ones; the bias row's strip is also
+# the nearest tie of the Q switches
+set ties [list \
+    n -50.8 50.8 $rail_mx \
+    n -50.8 50.8 $rail_my1 \
+    n -50.8 50.8 $rail_my2 \
+    p -19.9 19.9 $rail_m1c \
+    p -19.9 19.9 $rail_m1 \
+    p -19.9 19.9 $rail_mls \
+    p -26.0 29.5 $rail_bias \
+]
+foreach {kind x1 x2 y} $ties {
+    tie $kind $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+}
 
 # M1 cascodes: sources on w, drains on y, gates on vcas
 set slot_m1c [slots xm1cp_0 4]
