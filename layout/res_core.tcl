@@ -531,8 +531,8 @@ set bank {
     xr2p rhigh 0.5 4.88 8.75
     xr4n rhigh 0.5 2.39 12.25
 }
-set y_line(p) -42.5
-set y_line(n) -45.1
+set y_line(p) -44.0
+set y_line(n) -46.6
 foreach side {p n} { set span($side) {} }
 foreach {name generator w l x} $bank {
     if {$generator eq "rhigh"} {
@@ -700,7 +700,7 @@ set landings(p,g1) [list [gate_level xm1p_0] [lindex $slot_mls 0]]
 set landings(n,g1) [list [gate_level xm1p_0 0.6] [lindex $slot_mls 1]]
 set landings(p,z) [list [gate_level xm2p_0] [lindex $slot_sw 0]]
 set landings(n,z) [list [gate_level xm2p_0 1.2] [lindex $slot_sw 1]]
-set track_low {tank -83.2 y -45.3 g1 -120.2}
+set track_low {tank -83.2 y -46.8 g1 -120.2}
 set track_high {}
 foreach side {p n} {
     foreach {net offset} $tracks {
