@@ -518,7 +518,8 @@ foreach {bit x} $inverters {
     pin q_$bit m4 [expr {$xq($bit) - 0.2}] -30.0 [expr {$xq($bit) + 0.2}] -29.0
 }
 
-# resistor bank: Rf base and branches of the two sides interleaved and mirrored, heads aligned at the top
+# resistor bank: the two sides interleaved and mirrored, Rf bases hung from the top line and branch
+# feet aligned over their switches
 set head_top -44.5
 set foot -54.84
 set bank {
