@@ -9,7 +9,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 
-.PHONY: all netlists test signoff chain crossings crossing-runs clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := res_core
+
+.PHONY: all netlists layout check-rules test signoff chain crossings crossing-runs clean
 
 all: netlists
 
@@ -27,6 +30,27 @@ build/netlist/lorgyrotank.spice: cells/lorgyrotank.sch $(CELLS:%=cells/%.sch) $(
 	cd cells && $(XSCHEM) -o $(CURDIR)/build/netlist/raw lorgyrotank.sch
 	awk '/^\.subckt lorgyrotank /{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/raw/lorgyrotank.spice > $@
 	@grep -q '^\.ends' $@
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# magic exits 0 on a Tcl error and writes nothing, so the old GDS goes first and the new one is checked
+build/layout/%.gds: layout/%.tcl layout/place.tcl layout/rhigh_nsd.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log
+	@test -s $@
+	$(PYTHON) layout/rhigh_nsd.py $@
+
+# LU.b and wide-line spacing figures of a drawn cell
+rules-%: build/layout/%.gds
+	$(PYTHON) -m lorgyrotank.rules $< $*
+
+# the core held to both limits; a rules run that prints nothing fails too
+check-rules: build/layout/res_core.gds
+	@figures="$$($(PYTHON) -m lorgyrotank.rules $< res_core)" && echo "$$figures" && \
+	echo "$$figures" | awk -F' = ' '/^lu_b_um/ {seen++; if ($$2 > 20) {print "LU.b: N+ " $$2 " um from a tie, limit 20 um"; bad = 1}} \
+		/^wide_space_margin_um/ {seen++; if ($$2 < 0) {print "wide-line spacing " $$2 " um short"; bad = 1}} \
+		END {exit bad || seen != 2}'
 
 # the chain at typical: trim search, then f0, Q, noise and core current
 chain: netlists
