@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := res_core
 
-.PHONY: all netlists layout check-rules test signoff chain crossings crossing-runs clean
+.PHONY: all netlists layout test signoff chain crossings crossing-runs clean
 
 all: netlists
 
@@ -45,13 +45,6 @@ build/layout/%.gds: layout/%.tcl layout/place.tcl layout/rhigh_nsd.py
 rules-%: build/layout/%.gds
 	$(PYTHON) -m lorgyrotank.rules $< $*
 
-# the core held to both limits; a rules run that prints nothing fails too
-check-rules: build/layout/res_core.gds
-	@figures="$$($(PYTHON) -m lorgyrotank.rules $< res_core)" && echo "$$figures" && \
-	echo "$$figures" | awk -F' = ' '/^lu_b_um/ {seen++; if ($$2 > 20) {print "LU.b: N+ " $$2 " um from a tie, limit 20 um"; bad = 1}} \
-		/^wide_space_margin_um/ {seen++; if ($$2 < 0) {print "wide-line spacing " $$2 " um short"; bad = 1}} \
-		END {exit bad || seen != 2}'
-
 # the chain at typical: trim search, then f0, Q, noise and core current
 chain: netlists
 	signoff sim $(CONFIG) trim --corner tt
@@ -78,9 +71,10 @@ build/crossings/runs/%.log:
 		echo "exit $$?" >> $@.part
 	@mv $@.part $@
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/res_core.toml
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 

@@ -158,28 +158,28 @@ C {sg13g2_pr/cap_cmim.sym} 0 1020 0 0 {name=C1P model=cap_cmim w=15u l=15u m=1 s
 C {lab_pin.sym} 0 990 0 1 {name=l95 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 0 1050 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {c1, large against y for low rf noise} 45 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 330 1020 0 0 {name=RBP w=2u l=16.22u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 330 1020 0 0 {name=RBP w=2u l=14.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 330 990 0 1 {name=l97 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 330 1050 0 1 {name=l98 sig_type=std_logic lab=zp}
-T {rf base, 2.14 kOhm, the whole rf at q = 7} 375 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 660 1020 0 0 {name=R1P w=0.5u l=9.86u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {rf base, 1.86 kOhm, the whole rf at q = 7} 375 975 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 660 1020 0 0 {name=R1P w=0.5u l=8.72u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 990 0 1 {name=l99 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 660 1050 0 1 {name=l100 sig_type=std_logic lab=a1p}
-T {31 uS branch in rhigh, short so its own capacitance stays small} 705 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 990 1020 0 0 {name=R2P w=0.5u l=4.88u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {35 uS branch in rhigh, short so its own capacitance stays small} 705 975 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 990 1020 0 0 {name=R2P w=0.5u l=4.31u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 990 990 0 1 {name=l101 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 990 1050 0 1 {name=l102 sig_type=std_logic lab=a2p}
-T {62 uS branch in rhigh, short so its own capacitance stays small} 1035 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1320 1020 0 0 {name=R4P w=0.5u l=2.39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {70 uS branch in rhigh, short so its own capacitance stays small} 1035 975 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1320 1020 0 0 {name=R4P w=0.5u l=2.11u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 990 0 1 {name=l103 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 1320 1050 0 1 {name=l104 sig_type=std_logic lab=a4p}
-T {124 uS branch in rhigh, short so its own capacitance stays small} 1365 975 0 0 0.18 0.18 {}
+T {140 uS branch in rhigh, short so its own capacitance stays small} 1365 975 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1190 0 0 {name=W1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1160 0 1 {name=l105 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 20 1220 0 1 {name=l106 sig_type=std_logic lab=zp}
 C {lab_pin.sym} -20 1190 0 0 {name=l107 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 20 1190 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {2u fingers, one per 31 uS, so ron keeps one share} 45 1145 0 0 0.18 0.18 {}
+T {2u fingers, one per unit branch, so ron keeps one share} 45 1145 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 330 1190 0 0 {name=W2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 1160 0 1 {name=l109 sig_type=std_logic lab=a2p}
 C {lab_pin.sym} 350 1220 0 1 {name=l110 sig_type=std_logic lab=zp}
@@ -251,28 +251,28 @@ C {sg13g2_pr/cap_cmim.sym} 0 1870 0 0 {name=C1N model=cap_cmim w=15u l=15u m=1 s
 C {lab_pin.sym} 0 1840 0 1 {name=l159 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 0 1900 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {c1, large against y for low rf noise} 45 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 330 1870 0 0 {name=RBN w=2u l=16.22u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 330 1870 0 0 {name=RBN w=2u l=14.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 330 1840 0 1 {name=l161 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 330 1900 0 1 {name=l162 sig_type=std_logic lab=zn}
-T {rf base, 2.14 kOhm, the whole rf at q = 7} 375 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 660 1870 0 0 {name=R1N w=0.5u l=9.86u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {rf base, 1.86 kOhm, the whole rf at q = 7} 375 1825 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 660 1870 0 0 {name=R1N w=0.5u l=8.72u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 1840 0 1 {name=l163 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 660 1900 0 1 {name=l164 sig_type=std_logic lab=a1n}
-T {31 uS branch in rhigh, short so its own capacitance stays small} 705 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 990 1870 0 0 {name=R2N w=0.5u l=4.88u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {35 uS branch in rhigh, short so its own capacitance stays small} 705 1825 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 990 1870 0 0 {name=R2N w=0.5u l=4.31u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 990 1840 0 1 {name=l165 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 990 1900 0 1 {name=l166 sig_type=std_logic lab=a2n}
-T {62 uS branch in rhigh, short so its own capacitance stays small} 1035 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1320 1870 0 0 {name=R4N w=0.5u l=2.39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {70 uS branch in rhigh, short so its own capacitance stays small} 1035 1825 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1320 1870 0 0 {name=R4N w=0.5u l=2.11u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 1840 0 1 {name=l167 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1320 1900 0 1 {name=l168 sig_type=std_logic lab=a4n}
-T {124 uS branch in rhigh, short so its own capacitance stays small} 1365 1825 0 0 0.18 0.18 {}
+T {140 uS branch in rhigh, short so its own capacitance stays small} 1365 1825 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2040 0 0 {name=W1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2010 0 1 {name=l169 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 20 2070 0 1 {name=l170 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -20 2040 0 0 {name=l171 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 20 2040 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {2u fingers, one per 31 uS, so ron keeps one share} 45 1995 0 0 0.18 0.18 {}
+T {2u fingers, one per unit branch, so ron keeps one share} 45 1995 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 330 2040 0 0 {name=W2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 2010 0 1 {name=l173 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 350 2070 0 1 {name=l174 sig_type=std_logic lab=zn}

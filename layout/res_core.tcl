@@ -523,14 +523,14 @@ foreach {bit x} $inverters {
 set head_top -44.5
 set foot -54.84
 set bank {
-    xr4p rhigh 0.5 2.39 -12.25
-    xr2n rhigh 0.5 4.88 -8.75
-    xr1p rhigh 0.5 9.86 -5.25
-    xrbn rppd 2.0 16.22 -1.75
-    xrbp rppd 2.0 16.22 1.75
-    xr1n rhigh 0.5 9.86 5.25
-    xr2p rhigh 0.5 4.88 8.75
-    xr4n rhigh 0.5 2.39 12.25
+    xr4p rhigh 0.5 2.11 -12.25
+    xr2n rhigh 0.5 4.31 -8.75
+    xr1p rhigh 0.5 8.72 -5.25
+    xrbn rppd 2.0 14.08 -1.75
+    xrbp rppd 2.0 14.08 1.75
+    xr1n rhigh 0.5 8.72 5.25
+    xr2p rhigh 0.5 4.31 8.75
+    xr4n rhigh 0.5 2.11 12.25
 }
 set y_line(p) -44.0
 set y_line(n) -46.6
