@@ -161,6 +161,32 @@ Gu must lie between 0.1 mS and the corner's own bound for a loaded Q of 8, and t
 the four corners runs from about 0.47 mS of Rf conductance (ff_cold, Gu near 0.2 mS at q = 7) to about
 0.69 mS (ss_hot). The hand model of the two trims gives the landing table.
 
+Trims on the drawn core
+-----------------------
+
+The first drawn core, simulated extracted in the chain, lowered Gu by 0.2 to 0.3 mS at every corner and moved
+f0 down by about four codes, so that both slow corners kept only q = 0 (f0 1.8 % and 1.3 % off) and ff_cold
+kept 0.05 mS at q = 7. The wiring puts about 35 fF on Y and 31 fF on Z, where the schematic carried 10 fF
+estimates, and a capacitance at Y raises x almost in proportion because C2 is the smaller of the two
+capacitors of the degeneration. A run of the block bench on the schematic at ss_hot gave the cost of 10 fF a
+side: 0.041 mS of Q span at Y, 0.047 to 0.065 mS at the node between a branch resistor and its switch, 0.009 mS
+at Z or W, and almost nothing at the tank, G1 or the Y cascode node. The layout was reworked for those nodes
+(doc "Resonator core layout"), which left Y at 35 fF.
+
+The trims were then set again on the extracted core, three times:
+
+1. Rf base 1.91 kOhm and branches of 47 uS. Every corner had at least three admissible q codes, but a q step
+   now moved f0 by 1.45 % at tt, nearly the 1.5 % of a DAC step, so every reachable pair fell on one lattice
+   of 1.5 % and the best admissible pair at tt was 0.69 % off.
+2. Rf base 1.86 kOhm, to lift Gu at q = 7 at ff_cold from 0.15 mS to 0.26 mS, with the same branches. The
+   f0 lattice stayed.
+3. Rf base 1.86 kOhm and branches of 35 uS (rhigh 8.72, 4.31 and 2.11 um). A q step now moves f0 by 0.6 to
+   0.9 of a DAC step, so the pairs interleave, and the trim lands within 0.44 % at every corner with the
+   admissible q codes of the landing table. This is the drawn design.
+
+The DAC base went from 26 to 29 units at the same time, which puts ff_cold at code 3 and ss_cold at 27. The
+figures are ``signoff sim`` of the core bench at each corner, extracted core, capacitance only.
+
 Level shift at ss_hot
 ---------------------
 

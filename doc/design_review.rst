@@ -107,25 +107,26 @@ the trim ranges. Each was repaired in the circuits or the benches named below.
      - The f0 DAC was centred 13 % low in f0 (tt at code 20 of 31), so both slow corners needed about
        code 37 and ended 6 % and 21 % low.
      - blocker
-     - The core diode is 34u instead of 40u (current scaled by 1.18) and the DAC base is 26 units
-       instead of 28. ff_cold lands at code 5, tt at 12, ss_hot at 21, ss_cold at 28.
+     - The core diode is 34u instead of 40u (current scaled by 1.18) and the DAC base is 29 units
+       instead of 28. On the drawn core ff_cold lands at code 3, tt at 12, ss_hot at 21, ss_cold at 27.
      - Trim bench at every corner (rows ``f0_error`` and ``function``); landing table in the hand
        model of the trims.
    * - L2
      - q = 7 was undamped at every corner, the Q steps alternated because the switch on-resistance was
        comparable to the smallest segment, and the degeneration saturated near x = 1.
      - blocker
-     - Rf is a fixed rppd with three switched rhigh branches (1, 2 and 4 units of 31 uS), switches of
-       one, two and four 2u fingers. Steps of 33 to 107 uS, smooth at every corner.
+     - Rf is a fixed rppd with three switched rhigh branches (1, 2 and 4 units of 35 uS), switches of
+       one, two and four 2u fingers. Steps of 27 to 101 uS on the drawn core, smooth at every corner.
      - Core bench figures ``gu_q0_ms`` to ``gu_q7_ms``, ``q_step_min_ms`` and ``q_step_max_ms`` at
        every corner, row ``q_order``; planted fault ``q_inverters_dropped``.
    * - L3
      - At ff_cold with typical or wcs passives the static Q range can leave q = 7 undamped near the
        trimmed f0 code.
      - major
-     - Rows kept. With typical passives q = 7 is damped at the trimmed code and both neighbours. With wcs
-       passives q = 7 rings one code above the trimmed one; the case is listed with its figure, and the
-       damped code region goes in the datasheet. An Rf switched from the f0 code is not used (R11).
+     - Rows kept. With typical passives q = 7 is damped at the trimmed code and both neighbours (0.87 on
+       the drawn core). With wcs passives q = 7 rings at the trimmed code and both neighbours (3.91); the case
+       is listed with its figure, and the damped code region goes in the datasheet. An Rf switched from the
+       f0 code is not used (R11).
      - Rows ``ringdown_typ_passives`` (met) and ``ringdown_wcs_passives`` (listed in the pending list).
    * - L4
      - R_A was drawn at about 19.6 kOhm against a comment of 15 kOhm. At ss_hot, with 1.4 times the

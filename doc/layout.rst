@@ -4,8 +4,8 @@ Resonator core layout
 The resonator core (res_core) is drawn by layout/res_core.tcl, one Magic script that places the kit's devices
 with Magic's own generators and wires them with paint, vias and labels. ``make layout`` writes
 build/layout/res_core.gds and then adds the nSD layer that Magic leaves out of its rhigh cells
-(layout/rhigh_nsd.py). ``make check-rules`` holds the drawn core to the LU.b and wide-line limits, and
-layout/plot.py draws doc/res_core_layout.png from the GDS.
+(layout/rhigh_nsd.py). The rules bench of the main configuration (``python3 -m lorgyrotank.rules``) measures
+LU.b and the wide-line spacing on that GDS, and layout/plot.py draws doc/res_core_layout.png from it.
 
 .. image:: res_core_layout.png
    :width: 600
@@ -101,8 +101,8 @@ Kit workarounds
 Figures
 -------
 
-Figures from ``signoff run signoff/res_core.toml`` on the committed layout, extracted netlist with
-capacitance only, except where the schematic is named.
+Figures from ``signoff run signoff/res_core.toml`` on the drawn core with the Rf base of 1.86 kOhm and the
+35 uS branches, extracted netlist with capacitance only, and from the rules bench on the same GDS.
 
 =========================================== ========================================
 Figure                                      Value
@@ -110,29 +110,29 @@ Figure                                      Value
 DRC, kit KLayout main and maximal decks     0 errors
 LVS, Magic and netgen                       match
 Area (bounding box)                         21987 um2, 171.2 x 128.4 um
-Wiring capacitance, all nets (pex)          857 fF
+Wiring capacitance, all nets (pex)          856 fF
 Tank nodes tankp / tankn                    146 / 149 fF
-y nodes yp / yn                             35 / 35 fF
+y nodes yp / yn                             36 / 35 fF
 z nodes zp / zn                             31 / 31 fF
 w nodes wp / wn                             32 / 32 fF
-a nodes a1 / a2 / a4 (each side)            0.6 / 0.9 / 1.3 fF
+g1 node g1p                                 51 fF
+a nodes a1 / a2 / a4 (P side)               0.6 / 0.9 / 1.3 fF
 LU.b, farthest N+ from a tie                16.4 um (limit 20 um)
 Wide-line spacing margin                    0.09 um (M2.e)
-core_q_span at tt / ss_cold / ss_hot / ff   0.446 / 0.237 / 0.175 / 0.781 mS
-core_q_span, schematic, same corners        0.680 / 0.522 / 0.399 / 1.010 mS
+core_q_span at tt / ss_cold / ss_hot / ff   0.554 / 0.384 / 0.293 / 0.864 mS (at least 0.2)
 =========================================== ========================================
 
-The node capacitances are the sums of the extracted wiring capacitors on each net (``signoff extract``). The
-LU.b and spacing figures are from ``make check-rules``.
+The node capacitances are the sums of the extracted wiring capacitors on each net, read from the netlist that
+the same run extracted.
 
-Open: Q span at the slow corners
---------------------------------
+Wiring and the Q span
+---------------------
 
-The row core_q_span (at least 0.2 mS) fails at ss_hot with 0.175 mS on the extracted core. Without any wiring
-capacitance the extracted devices give 0.340 mS at ss_hot, so the drawn devices cost little and the wiring
-costs the rest. On the schematic at ss_hot, 10 fF on each side lowers the span by 0.041 mS at y, by 0.047 to
-0.065 mS at the a nodes and by about 0.009 mS at z or w, while the tank, g1 and ymid are almost free. The first
-drawn core, with the resistor bank below all rows and the switches 30 um below their resistors, gave
-about zero (-0.011 to 0.007 mS) at tt and at both slow corners. The layout changes listed under Wiring brought the span to the
-figures above. Closing the remaining 0.025 mS at ss_hot needs a schematic with margin for about 35 fF at y and
-1 fF at each a node.
+The Q span of the first drawn core, with the Rf base of 2.14 kOhm and 31 uS branches, failed the block row at
+ss_hot (0.175 mS against 0.2). Without any wiring capacitance the extracted devices gave 0.340 mS there, so the
+wiring cost the rest. On the schematic at ss_hot, 10 fF on each side lowered the span by 0.041 mS at y, by
+0.047 to 0.065 mS at the a nodes and by about 0.009 mS at z or w, while the tank, g1 and ymid were almost free.
+An earlier placement, with the resistor bank below all rows and the switches 30 um below their resistors, gave
+about zero at tt and at both slow corners. The layout changes listed under Wiring brought the span to
+0.175 mS, and the Rf base and branches set again on the extracted core (design notes, trims on the drawn core)
+brought it to the figures above.

@@ -13,8 +13,9 @@ def main(gds, png):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    if kit.is_file():
-        view.load_layer_props(str(kit))
+    if not kit.is_file():
+        sys.exit(f"no layer properties at {kit}")
+    view.load_layer_props(str(kit))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

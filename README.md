@@ -4,7 +4,7 @@ lorgyrotank is a 434 MHz differential band-pass resonator for the receiver of a 
 on IHP SG13G2 with 1.2 V sg13_lv devices (1.08 to 1.32 V, -20 to 85 C). Each side of the tank is a grounded
 gyrator active inductor. The Rf-C1 degeneration at the output of its first transconductor turns the gyrator's
 input conductance negative, so the inductor cancels its own losses without a cross-coupled negative resistor. A
-5-bit current DAC sets f0 and a 3-bit segmented Rf sets Q, both from static pins.
+5-bit current DAC sets f0 and a 3-bit Rf trim sets Q, both from static pins.
 
 ```
   inp ──┐                  tankp ───────────────┐
@@ -23,8 +23,8 @@ input conductance negative, so the inductor cancels its own losses without a cro
 |---|---|
 | bias | NMOS constant-gm reference (K = 8, rppd) with a start-up branch and four 10 uA PMOS outputs |
 | gm_in | NMOS differential pair with its own PMOS loads, inputs biased inside through rppd |
-| res_core | both active inductors: M1 (cascoded common source), M2 (PMOS follower), Rf base and three switched segments, C1, Ct, the level shifters with their C_LS bypass, the Q-switch inverters with decoupled gates |
-| f0_dac | 5-bit binary current DAC, 28 to 59 unit currents of 1 uA at typical |
+| res_core | both active inductors: M1 (cascoded common source), M2 (PMOS follower), an rppd Rf base with three switched rhigh branches across it, C1, Ct, the level shifters with their C_LS bypass, the Q-switch inverters with decoupled gates; drawn in layout/res_core.tcl |
+| f0_dac | 5-bit binary current DAC, 29 to 60 unit currents of 1 uA at typical |
 | buffer | NMOS source followers with mirrored sinks into the mixer input |
 | lorgyrotank | top cell, connects the leaves only |
 
@@ -75,23 +75,34 @@ The chain at typical (trim search, then f0, Q, integrated noise, core current an
 
     make chain
 
-The tests (pytest on the measurement code, then the whole sign-off run, then the pending list):
+The drawn core (build/layout/res_core.gds from layout/res_core.tcl):
+
+    make layout
+
+The tests (pytest on the measurement and rules code, then the whole sign-off run of the chain and of the drawn
+core, then the pending list):
 
     make test
+
+The crossing runs, outside CI (each block's shortest benches at the crossings of the ranges, doc/crossings.rst):
+
+    make crossings
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
 
-Other tools used from the machine: ngspice 45, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
-Python 3 with numpy and pytest. `.ci/run` installs the Python packages and make, and fails if a tool is missing.
+Other tools used from the machine: ngspice 45, xschem and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, GNU
+make, Python 3 with numpy, pytest and the klayout module. `.ci/run` installs the Python packages and make, and
+fails if a tool is missing.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | xschem schematics and symbols, one leaf cell a file, and the top cell. Devices were first placed by a one-off script from hand-written netlists, with a net label on every pin, and the schematics are edited as the sources since |
-| benches | plain ngspice decks (start-up and bias loop gain) |
-| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches and the measurement code |
-| signoff | the sign-off configuration, the locked limits (a copy) and the pending list |
+| layout | the Magic script of the drawn core, its nSD fix for rhigh and the plot script of doc/res_core_layout.png |
+| benches | plain ngspice decks (start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
+| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the measurement code, the crossing runs and the layout rules script |
+| signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
-| doc | design review, trim model, design notes |
+| doc | design review, trim model, design notes, crossing runs, core layout |
