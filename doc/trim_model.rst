@@ -140,4 +140,6 @@ corner and moved f0 down by about four codes. The Rf base and branches and the D
 extracted core (design notes, trims on the drawn core).
 
 Gu at q = 7 falls by about 40 uS for each f0 code above the trimmed one at ff_cold, so the stability row at
-ff_cold judges the trimmed code and both neighbours at q = 7 on every mismatch sample.
+ff_cold judges the trimmed code and both neighbours at q = 7 on every mismatch sample. Over its 20 samples on
+the drawn core, Gu at q = 7 at each sample's own trimmed code ran from 0.18 to 0.28 mS (a standard deviation of
+26 uS), and the envelope ratio from 0.06 to 0.39.

@@ -179,6 +179,23 @@ proc tie_off {name yrail} {
 }
 
 # rail metal; its tie strip is listed with the others further down
+proc source_row {base half rail} {
+    set slot [slots x${base}p_0 2]
+    bus -$half $half [lindex $slot 0]
+    bus -$half $half [lindex $slot 1]
+    gate_bus -$half $half [gate_y x${base}p_0]
+    foreach side {p n} column {0 1} {
+        foreach k {0 1} {
+            set name x${base}${side}_$k
+            via2_on $name d [lindex $slot $column]
+            to_rail $name s $rail
+            gate_via $name
+        }
+    }
+    foreach k {0 1} { tie_off d${base}_$k $rail }
+    return $slot
+}
+
 proc rail {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect via1 [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
@@ -282,39 +299,9 @@ rect m2 -50.8 [expr {$rail_my2 - 0.4}] -50.0 [expr {$rail_mx + 0.4}]
 rect m2 50.0 [expr {$rail_my2 - 0.4}] 50.8 [expr {$rail_mx + 0.4}]
 pin vdd m2 -50.8 [expr {$rail_mx - 0.4}] -49.0 [expr {$rail_mx + 0.4}]
 
-# X sources: drains to the tank, sources to vdd, gates on icore
-set slot_mx [slots xmxp_0 2]
-bus -$half_mx $half_mx [lindex $slot_mx 0]
-bus -$half_mx $half_mx [lindex $slot_mx 1]
-gate_bus -$half_mx $half_mx [gate_y xmxp_0]
-foreach name {xmxp_0 xmxp_1} {
-    via2_on $name d [lindex $slot_mx 0]
-    to_rail $name s $rail_mx
-    gate_via $name
-}
-foreach name {xmxn_0 xmxn_1} {
-    via2_on $name d [lindex $slot_mx 1]
-    to_rail $name s $rail_mx
-    gate_via $name
-}
-foreach name {dmx_0 dmx_1} { tie_off $name $rail_mx }
-
-# Y1 sources: drains to ymid
-set slot_my1 [slots xmy1p_0 2]
-bus -$half_my1 $half_my1 [lindex $slot_my1 0]
-bus -$half_my1 $half_my1 [lindex $slot_my1 1]
-gate_bus -$half_my1 $half_my1 [gate_y xmy1p_0]
-foreach name {xmy1p_0 xmy1p_1} {
-    via2_on $name d [lindex $slot_my1 0]
-    to_rail $name s $rail_my1
-    gate_via $name
-}
-foreach name {xmy1n_0 xmy1n_1} {
-    via2_on $name d [lindex $slot_my1 1]
-    to_rail $name s $rail_my1
-    gate_via $name
-}
-foreach name {dmy1_0 dmy1_1} { tie_off $name $rail_my1 }
+# X sources (drains to the tank) and Y1 sources (drains to ymid): sources to vdd, gates on icore
+set slot_mx [source_row mx $half_mx $rail_mx]
+set slot_my1 [source_row my1 $half_my1 $rail_my1]
 
 # Y2 cascodes: sources on ymid, drains on y, gates on vbpc
 set slot_my2 [slots xmy2p_0 4]
