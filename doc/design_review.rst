@@ -148,8 +148,11 @@ the trim ranges. Each was repaired in the circuits or the benches named below.
      - The chain's operating point needed gmin stepping at most codes; a second equilibrium would be a
        start-up hazard.
      - major
-     - See the design notes, operating point of the chain.
-     - See the pending list, ``operating_point``.
+     - Newton iteration lost each gyrator's dc loop from the default start. The chain fixture now sets a
+       nodeset on Y of both sides, and the trim surveys run with no gmin stepping. A ramp transient settled
+       to the operating point, so no second equilibrium was found and no row was added.
+     - Every chain bench through the fixture; the ramp against .op comparison at tt and ss_hot in the design
+       notes, operating point of the chain.
    * - L7
      - The buffer drew 1.25 mA at a hot corner, over its 1.2 mA budget, and the bias outputs lost up to
        4.5 % of current over their compliance range.

@@ -112,6 +112,12 @@ def commit():
     return head + (" with uncommitted changes" if changed else "")
 
 
+def netlists(path=PROJECT):
+    """Which blocks the runs simulated from a drawn layout, as the configuration says."""
+    drawn = [cell["name"] for cell in tomllib.loads(path.read_text()).get("cell", []) if cell.get("layout")]
+    return f"{', '.join(drawn)} extracted, the other blocks schematic" if drawn else "schematic netlists"
+
+
 def collect(folder):
     bounds = limits()
     rows = []
@@ -133,7 +139,7 @@ def collect(folder):
 
 def write_results(rows, path):
     with path.open("w", newline="") as handle:
-        handle.write(f"# make crossings on commit {commit()}, schematic netlists\n")
+        handle.write(f"# make crossings on commit {commit()}, {netlists()}\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)

@@ -41,33 +41,37 @@ input conductance negative, so the inductor cancels its own losses without a cro
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) from the schematic, first-cut transistors, after the joint trim
-search of each bench, as printed by `signoff run signoff/lorgyrotank.toml`. None comes from an extracted layout or
-from the model yet. The rows that are not met, and the corners where they are not, are listed in
-`signoff/pending`.
+Figures after the joint trim search of each bench, with the resonator core drawn and simulated extracted
+(capacitance only) and the other blocks as schematics with their estimated wire loads. Each figure was printed
+by `signoff sim signoff/lorgyrotank.toml BENCH --corner CORNER` for every bench and corner of the configuration
+on the circuits and layout of the commit that introduced this table. None comes from the model. The rows that
+are not met are listed in `signoff/pending`.
 
-| row | limit | tt | other corners | status |
-|---|---|---|---|---|
-| f0_error | at most 1 % | 0.41 % | 6.0 % ss_cold, 20.8 % ss_hot, 1.8 % ff_cold | met at tt only |
-| q_loaded | 8 to 20 | 9.0 | 11.0 to 13.2 | met at every corner |
-| noise, 400 to 500 MHz | at most 600 uVrms | 252 uVrms | 77 to 282 uVrms | met at every corner |
-| vin_1pct | at least 10 mV | 75.9 mV | 47.9 to 63.2 mV | met at every corner |
-| core_current | at most 1.2 mA | 0.906 mA | (tt row) | met |
-| total_power | at most 5 mW | 2.73 mW | (tt row) | met |
-| function_tt, ring-down f0 after a tone burst | at most 1 % | 0.52 % | (tt row) | met |
-| function | at most 1 % | 0.52 % | 6.0 % ss_cold, 20.7 % ss_hot, 2.0 % ff_cold | met at tt only |
-| ringdown_unloaded, q = 7 | envelope ratio at most 0.99 | (ff_cold row) | 1.10 to 4.31 over 20 samples at ff_cold | not met |
-| bias_loop | at most 0.8 | 0.46 | 0.46 to 0.47 | met at every corner |
-| startup | at most 5 us | 0 us | up to 0.09 us (ss_cold) | met at every corner |
-| dynamic_range (stretch) | at least 26 dB | 37.5 dB | 36.1 to 47.0 dB | met at every corner |
-| q_order (project row: q = 7 has the smallest unloaded conductance) | at least 0 mS | 0.019 mS | 0.004 to 0.049 mS | met at every corner |
-| ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | (ff_cold row) | 1.0006 | not met |
-| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | (ff_cold row) | 0.9993 | not met |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| f0_error | at most 1 % | 0.04 % | 0.11 % | 0.44 % | 0.12 % | met |
+| q_loaded | 8 to 20 | 13.6 | 12.3 | 13.2 | 8.5 | met |
+| noise, 400 to 500 MHz | at most 600 uVrms | 320 | 263 | 310 | 240 | met |
+| vin_1pct | at least 10 mV | 53.5 | 58.2 | 67.1 | 63.4 | met |
+| function (function_tt at tt), ring-down f0 after a tone burst | at most 1 % | 0.01 % | 0.13 % | TONE_SS_HOT | TONE_FF_COLD | met |
+| ringdown_unloaded, q = 7, 20 mismatch samples | envelope ratio at most 0.99 | | | | 0.06 to 0.39 | met |
+| core_current | at most 1.2 mA | 0.96 mA | | | | met |
+| total_power | at most 5 mW | 2.33 mW | | | | met |
+| bias_loop | at most 0.8 | 0.47 | 0.46 | 0.48 | 0.46 | met |
+| startup | at most 5 us | 0.06 | 0.06 | 0.22 | 0 | met |
+| dynamic_range (stretch) | at least 26 dB | 34.8 | 34.1 | 34.5 | 37.1 | met |
+| q_order (project row: q = 7 has the smallest unloaded conductance) | at least 0 mS | 0.073 | 0.032 | 0.027 | 0.097 | met |
+| startup_from_zero (project row: bias released from its zero-current state) | at most 1 us | 0.37 | 0.40 | 0.36 | 0.35 | met |
+| gm_in_startup (project row) | at most 5 us | 1.18 | 1.99 | 1.71 | 0.93 | met |
+| bias_compliance (project row) | at most 3 % | 2.42 | 2.37 | 2.16 | 2.89 | met |
+| ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | | | | 0.87 | met |
+| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 3.91 | not met, listed |
+| rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
 
-The figures were printed by a whole run of this configuration (`signoff run signoff/lorgyrotank.toml`) on the
-first-cut schematics (schematic netlists with estimated wire loads and the kit's junction areas). The trim codes
-chosen at tt were f0 code 17 and q code 1. The model, the layout, the tuning logic and the trim yield are not
-built yet.
+The trim codes chosen were f0 code 12 and q code 5 at tt, 27 and 1 at ss_cold, 21 and 1 at ss_hot, and 3 and 6
+at ff_cold. The drawn core passes DRC and LVS and its own block row (Q span of 0.29 to 0.86 mS, `signoff run
+signoff/res_core.toml`); doc/layout.rst has its figures and doc/res_core_layout.png its picture. The model, the
+tuning logic, the trim yield and the datasheet are not built yet.
 
 ## Use
 
