@@ -23,8 +23,9 @@ the part of the work that will.
      - Each q pin drives an inverter in res_core. A high pin opens the switch and inserts its segment,
        so q = 7 is the largest Rf.
      - The stability bench scans the unloaded conductance over every q code at the trimmed f0 code and
-       fails its run unless q = 7 is the smallest. The planted fault ``q_inverters_dropped`` wires the
-       switch gates straight to the pins and must fail that bench.
+       fails its run unless q = 7 is the smallest (row ``q_order``). The planted fault
+       ``q_inverters_dropped`` wires the switch gates straight to the pins in the schematic; the chain
+       simulates the drawn core, so the fault is caught by LVS of the core's own configuration.
    * - R2
      - The unloaded conductance falls by about 0.05 mS per f0 code above the trimmed one at q = 7, so
        codes far above the trim oscillate unloaded. The first bench ran codes 0, 16 and 31.

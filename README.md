@@ -53,7 +53,7 @@ are not met are listed in `signoff/pending`.
 | q_loaded | 8 to 20 | 13.6 | 12.3 | 13.2 | 8.5 | met |
 | noise, 400 to 500 MHz | at most 600 uVrms | 320 | 263 | 310 | 240 | met |
 | vin_1pct | at least 10 mV | 53.5 | 58.2 | 67.1 | 63.4 | met |
-| function (function_tt at tt), ring-down f0 after a tone burst | at most 1 % | 0.01 % | 0.13 % | TONE_SS_HOT | TONE_FF_COLD | met |
+| function (function_tt at tt), ring-down f0 after a tone burst | at most 1 % | 0.01 % | 0.13 % | 0.32 % | 0.43 % | met |
 | ringdown_unloaded, q = 7, 20 mismatch samples | envelope ratio at most 0.99 | | | | 0.06 to 0.39 | met |
 | core_current | at most 1.2 mA | 0.96 mA | | | | met |
 | total_power | at most 5 mW | 2.33 mW | | | | met |
