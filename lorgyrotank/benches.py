@@ -145,29 +145,11 @@ def bench_shift(site, arguments):
     show({"vin_1pct_mv": vin * 1e3, "vout_1pct_mv": vout * 1e3, "dr_db": 20 * math.log10(vout / math.sqrt(2) / rms_noise)})
 
 
-def split_supplies():
-    """The top cell's own instances, wired as the fixture wires the top, with the core and the DAC moved to a
-    supply of their own."""
-    text = chain.TOP.read_text()
-    body = re.search(r"(?ms)^\.subckt lorgyrotank (.*?)\n(.*?)^\.ends", text)
-    ports = body[1].split()
-    nodes = dict(zip(ports, chain.DUT.split()[1:-1]))
-    lines = []
-    for line in body[2].split("\n"):
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        core = words[-1] in ("res_core", "f0_dac")
-        nets = ["vdd_core" if core and word == "vdd" else nodes.get(word, f"top_{word}") for word in words[1:-1]]
-        lines.append(" ".join([words[0], *nets, words[-1]]))
-    return lines
-
-
 def bench_power(site, arguments):
     """Idle currents from a transient, at this corner's trim code, core and DAC on a supply of their own."""
     best, figures = trimmed(site)
     show(figures)
-    instances = split_supplies()
+    instances = chain.own_supply({"res_core", "f0_dac"}, "vdd_core")
     body = chain.fixture(site.vdd, best["f0_code"], best["q_code"]).split("\n")
     body = [*instances, *body[1:], f"vcore vdd_core 0 dc {site.vdd:g}"]
     stop = 400e-9

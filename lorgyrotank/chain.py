@@ -140,6 +140,24 @@ def fixture(vdd, f0_code, q_code, drive=Drive()):
     return "\n".join(lines)
 
 
+def own_supply(cells, net):
+    """The top cell's instances wired as the fixture wires the top, with the named cells on a supply of their own."""
+    text = TOP.read_text()
+    body = re.search(r"(?ms)^\.subckt lorgyrotank (.*?)\n(.*?)^\.ends", text)
+    nodes = dict(zip(body[1].split(), DUT.split()[1:-1]))
+    lines = []
+    for line in body[2].split("\n"):
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        moved = words[-1] in cells
+        nets = [net if moved and word == "vdd" else nodes.get(word, f"top_{word}") for word in words[1:-1]]
+        lines.append(" ".join([words[0], *nets, words[-1]]))
+    if not any(net in line.split() for line in lines):
+        raise SimulationError(f"none of {', '.join(sorted(cells))} is placed in the top cell")
+    return lines
+
+
 def deck(site, body, control, title="lorgyrotank chain"):
     return "\n".join([title, f'.include "{site.header}"', f'.include "{site.netlist}"', f'.include "{TOP}"',
                       body, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",

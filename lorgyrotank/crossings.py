@@ -195,27 +195,9 @@ def rst_table(source, rows):
     return "\n".join(out) + "\n"
 
 
-def own_supply(cells, net):
-    """The top cell's instances wired as the fixture wires the top, with the named cells on a supply of their own."""
-    text = chain.TOP.read_text()
-    body = re.search(r"(?ms)^\.subckt lorgyrotank (.*?)\n(.*?)^\.ends", text)
-    nodes = dict(zip(body[1].split(), chain.DUT.split()[1:-1]))
-    lines = []
-    for line in body[2].split("\n"):
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        moved = words[-1] in cells
-        nets = [net if moved and word == "vdd" else nodes.get(word, f"top_{word}") for word in words[1:-1]]
-        lines.append(" ".join([words[0], *nets, words[-1]]))
-    if not any(net in line.split() for line in lines):
-        raise SimulationError(f"none of {', '.join(cells)} is placed in the top cell")
-    return lines
-
-
 def bench_buffer_current(site):
     """Idle supply current of the buffer alone, from a transient, at the typical trim code."""
-    instances = own_supply({"buffer"}, "vdd_buffer")
+    instances = chain.own_supply({"buffer"}, "vdd_buffer")
     body = chain.fixture(site.vdd, *BUFFER_CODES).split("\n")
     body = [*instances, *body[1:], f"vbuffer vdd_buffer 0 dc {site.vdd:g}"]
     stop = 400e-9
