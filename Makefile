@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := res_core
 
-.PHONY: all netlists layout test signoff chain crossings crossing-runs clean
+.PHONY: all netlists layout test signoff chain crossings crossing-runs clean model f0-table
 
 all: netlists
 
@@ -49,6 +49,15 @@ rules-%: build/layout/%.gds
 chain: netlists
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) power --corner tt
+
+# the model against the chain at each corner, and the controller's f0 table gathered from those runs
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+model: netlists layout
+	for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; done
+
+f0-table: model
+	$(PYTHON) -m lorgyrotank.model table $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner))
 
 # each block's shortest benches at the crossings of the ranges, outside CI; a run's exit code is kept in its log
 # so that make goes on and the collector can count a failed run as a miss

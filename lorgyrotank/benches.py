@@ -1,14 +1,16 @@
 import argparse
+import dataclasses
 import math
+import os
 import re
 import sys
 
 import numpy as np
 
-from . import chain, search
+from . import chain, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
-from .measure import (MeasureError, envelope_ratio, integrated_noise, read_wrdata, ring_frequency, shift_amplitude,
-                      tone_phase, worst)
+from .measure import (MeasureError, envelope_ratio, integrated_noise, read_wrdata, resonance, ring_frequency,
+                      shift_amplitude, tone_phase, worst)
 
 NOISE_BAND = (400e6, 500e6)
 
@@ -170,10 +172,15 @@ CORE_DEVICES = {"m1": ("nmos", "g1p", {"wp", "vss"}), "m1c": ("nmos", "vcas", {"
                 "m2": ("pmos", "zp", {"vss", "tankp"}), "mx": ("pmos", "icore", {"tankp", "vdd"}),
                 "my1": ("pmos", "icore", {"ymp", "vdd"}), "my2": ("pmos", "vbpc", {"yp", "ymp"})}
 SWITCH_GATES = {"s0", "s1", "s2"}
+SIDE_NETS = {"g1p", "wp", "yp", "zp", "tankp", "ymp"}
 
 
-def core_probes(netlist):
-    """Operating-point probes of the core's devices, parallel pieces numbered NAME#k to be summed. Z has no device
+def _side(net, side):
+    return net[:-1] + side if net in SIDE_NETS else net
+
+
+def core_probes(netlist, side="p"):
+    """Operating-point probes of one side's devices, parallel pieces numbered NAME#k to be summed. Z has no device
     to ground but the junctions of the Q switches that end their branches there."""
     body = re.search(r"(?ims)^\.subckt\s+res_core\b.*?$(.*?)^\.ends", netlist)
     if not body:
@@ -188,11 +195,13 @@ def core_probes(netlist):
         kind = model.removeprefix("sg13_lv_")
         path = f"@n.xdut.xcore.{words[0]}.nsg13_lv_{kind}"
         for role, (role_kind, role_gate, channel) in CORE_DEVICES.items():
+            role_gate, channel = _side(role_gate, side), {_side(net, side) for net in channel}
             if kind == role_kind and gate == role_gate and {drain, source} == channel:
                 for quantity in ("gm", "gds"):
                     found[f"{role}_{quantity}#{len(found)}"] = f"{path}[{quantity}]"
-        if kind == "nmos" and gate in SWITCH_GATES and "zp" in (drain, source):
-            found[f"z_gj#{len(found)}"] = f"{path}[{'gjs' if source == 'zp' else 'gjd'}]"
+        z = _side("zp", side)
+        if kind == "nmos" and gate in SWITCH_GATES and z in (drain, source):
+            found[f"z_gj#{len(found)}"] = f"{path}[{'gjs' if source == z else 'gjd'}]"
     missing = {f"{role}_gm" for role in CORE_DEVICES} - {name.split("#")[0] for name in found}
     if missing or not any(name.startswith("z_gj#") for name in found):
         raise SimulationError(f"core: devices not found in res_core: {sorted(missing) or ['z switches']}")
@@ -231,8 +240,217 @@ def bench_core(site, arguments):
           "g1_ratio": abs(ratio), "g1_phase_deg": math.degrees(np.angle(ratio))})
 
 
+# ports of one side's X, Y and Z for the model: each node is held at ac ground by a 1 F capacitor to a 0 V source,
+# which leaves the operating point alone, and driven in turn with the other side in antiphase
+PORT_NODES = {"x": "tank{side}", "y": "xdut.xcore.y{side}", "z": "xdut.xcore.z{side}"}
+
+
+def _port_cards():
+    cards = []
+    for side, phase in (("p", 0), ("n", 180)):
+        for node, net in PORT_NODES.items():
+            cards += [f"vport_{node}{side} port_{node}{side} 0 dc 0 ac 0 {phase}",
+                      f"cport_{node}{side} port_{node}{side} {net.format(side=side)} 1"]
+    return cards
+
+
+def _port_analyses(tag, frequency):
+    control = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 0"]
+    currents = " ".join(f"i(vport_{node}{side})" for side in "pn" for node in PORT_NODES)
+    for driven in PORT_NODES:
+        control += [f"alter @vport_{node}{side}[acmag] = {int(node == driven)}" for side in "pn" for node in PORT_NODES]
+        control += [f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata {tag}_{driven}.txt {currents}", "destroy all"]
+    return control
+
+
+def _op_probes(tag, probes):
+    return ["op", f"echo probes {tag}", *[f"print {probe}" for probe in probes.values()], "destroy all"]
+
+
+def _read_probes(log, tag, probes):
+    section = re.search(rf"(?ms)^probes {re.escape(tag)}\s*$(.*?)(?=^probes |\Z)", log)
+    if not section:
+        raise SimulationError(f"ports: the probes of {tag} are missing from the log")
+    values = {}
+    for name, probe in probes.items():
+        found = re.search(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)", section[1])
+        if not found:
+            raise SimulationError(f"ports: {probe} is missing from the log at {tag}")
+        key = name.rsplit("#", 1)[0]
+        values[key] = values.get(key, 0.0) + float(found[1])
+    return values
+
+
+def _side_from_ports(folder, tag, side, values, frequency):
+    """The named parameters of model.Side from one side's port admittances (current into each node for a unit
+    drive of one node, the others held at ac ground)."""
+    omega = 2 * math.pi * frequency
+    drive = 1 if side == "p" else -1
+    matrix = {}
+    for driven in PORT_NODES:
+        data = read_wrdata(folder / f"{tag}_{driven}.txt")
+        for node in PORT_NODES:
+            matrix[node, driven] = -complex(data[f"i(vport_{node}{side})"][0]) / drive
+    gm2, c_xz, c_zx = -matrix["x", "z"].real, -matrix["x", "z"].imag / omega, -matrix["z", "x"].imag / omega
+    g_f, c_f = -matrix["y", "z"].real, -matrix["y", "z"].imag / omega
+    c_xy = -matrix["x", "y"].imag / omega
+    return model.Side(gm1=values["m1_gm"], ratio=(matrix["y", "x"] + 1j * omega * c_xy) / values["m1_gm"], gm2=gm2,
+                      g_x=matrix["x", "x"].real - gm2, c_t=matrix["x", "x"].imag / omega - c_xz - c_xy, c_xz=c_xz,
+                      c_zx=c_zx, c_xy=c_xy, g_y=matrix["y", "y"].real - g_f, c_2=matrix["y", "y"].imag / omega - c_f - c_xy,
+                      g_f=g_f, c_f=c_f,
+                      g_z=matrix["z", "z"].real - g_f, c_1=matrix["z", "z"].imag / omega - c_f - c_zx,
+                      gm_x=values["mx_gm"], gm_y=values["my1_gm"])
+
+
+def core_ports(site, pairs, frequency=F_TARGET, name="ports"):
+    """model.Side of both sides at each code pair, from the unloaded chain at the pair's operating point."""
+    netlist = site.netlist.read_text()
+    probes = {side: core_probes(netlist, side) for side in "pn"}
+    control = []
+    for f0_code, q_code in pairs:
+        tag = f"{name}_{f0_code}_{q_code}"
+        control += search._pins(site.vdd, f0_code, q_code)
+        control += _op_probes(f"{tag}_p", probes["p"]) + _op_probes(f"{tag}_n", probes["n"])
+        control += _port_analyses(tag, frequency)
+    body = chain.fixture(site.vdd, *pairs[0], Drive(loaded=False)) + "\n" + "\n".join(_port_cards())
+    log = chain.run(site, name, chain.deck(site, body, "\n".join(control), "core ports")).read_text()
+    found = {}
+    for f0_code, q_code in pairs:
+        tag = f"{name}_{f0_code}_{q_code}"
+        found[f0_code, q_code] = tuple(_side_from_ports(site.folder, tag, side, _read_probes(log, f"{tag}_{side}", probes[side]),
+                                                        frequency) for side in "pn")
+    return found
+
+
+def load_admittance(site, frequency=F_TARGET):
+    """The 5 kohm load rppd alone at this corner, driven in antiphase at its two ends: the differential admittance."""
+    length = chain.rppd_length(chain.LOAD_OHMS, 1e-6)
+    body = "\n".join([f"xrload a b 0 rppd w=1u l={length:.4g} m=1 b=0", "va a 0 dc 0 ac 0.5", "vb b 0 dc 0 ac 0.5 180"])
+    control = [f"ac lin 1 {frequency:g} {frequency:g}", "wrdata load.txt i(va)"]
+    chain.run(site, "load", "\n".join(["load", f'.include "{site.header}"', body, ".control", "set wr_singlescale",
+                                        "set wr_vecnames", control[0], control[1], "quit", ".endc", ".end", ""]))
+    current = -complex(read_wrdata(site.folder / "load.txt")["i(va)"][0])
+    omega = 2 * math.pi * frequency
+    return model.Load(current.real, current.imag / omega)
+
+
+def model_corner(site, best, name="ports"):
+    """Parameters at every f0 code at the trim's q code, and at every q code at the trim's f0 code."""
+    pairs = [(code, best["q_code"]) for code in chain.F0_CODES]
+    pairs += [(best["f0_code"], code) for code in chain.Q_CODES if code != best["q_code"]]
+    sides = core_ports(site, pairs, name=name)
+    by_f0 = {f0_code: sides[f0_code, q_code] for f0_code, q_code in pairs if q_code == best["q_code"]}
+    by_q = {q_code: sides[f0_code, q_code] for f0_code, q_code in pairs if f0_code == best["f0_code"]}
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return model.Corner(by_f0, by_q, load_admittance(site), temp)
+
+
+def chain_ac(site, f0_code, q_code):
+    """The loaded chain's response at one code pair: f0, Q and the buffer's gain from the tank to the output, from a
+    wide sweep and then a fine one about its peak."""
+    peak = None
+    for sweep in (search.Sweep(241, 300e6, 600e6), None):
+        sweep = sweep or search.Sweep(161, peak.f0 * 0.9, peak.f0 * 1.1)
+        control = [sweep.card(), "wrdata chain_ac.txt v(outp) v(outn) v(sp) v(sn) v(tankp) v(tankn)"]
+        chain.run(site, "chain_ac", chain.deck(site, chain.fixture(site.vdd, f0_code, q_code), "\n".join(control), "chain ac"))
+        data = read_wrdata(site.folder / "chain_ac.txt")
+        freq = data["frequency"].real
+        output = data["v(outp)"] - data["v(outn)"]
+        peak = resonance(freq, output / (data["v(sp)"] - data["v(sn)"]))
+    gain = np.interp(peak.f0, freq, np.abs(output / (data["v(tankp)"] - data["v(tankn)"])))
+    return peak, float(gain)
+
+
+def bench_model(site, arguments):
+    """The model against the chain at this corner's trim codes: f0, loaded Q and output noise."""
+    best, _ = trimmed(site)
+    show({"f0_code": best["f0_code"], "q_code": best["q_code"]})
+    corner = model_corner(site, best)
+    plus, minus = corner.pair(best["f0_code"], best["q_code"])
+    show({"gm1_ms": plus.gm1 * 1e3, "g1_ratio": abs(plus.ratio), "gm2_ms": plus.gm2 * 1e3, "g_x_ms": plus.g_x * 1e3,
+          "c_t_pf": plus.c_t * 1e12, "c_xz_pf": plus.c_xz * 1e12, "c_zx_pf": plus.c_zx * 1e12,
+          "c_xy_ff": plus.c_xy * 1e15, "g_y_us": plus.g_y * 1e6, "c_2_pf": plus.c_2 * 1e12,
+          "r_f_kohm": 1e-3 / plus.g_f, "c_f_ff": plus.c_f * 1e15, "g_z_us": plus.g_z * 1e6, "c_1_pf": plus.c_1 * 1e12,
+          "load_kohm": 1e-3 / corner.load.g})
+    predicted = model.tank(plus, minus, corner.load)
+    peak, gain = chain_ac(site, best["f0_code"], best["q_code"])
+    chain_noise = noise(site, best)
+    model_noise = model.integrated(plus, minus, corner.load, gain, corner.temp)
+    show({"chain_f0_mhz": peak.f0 / 1e6, "model_f0_mhz": predicted["f0"] / 1e6, "chain_q": peak.q, "model_q": predicted["q"],
+          "chain_noise_uvrms": chain_noise * 1e6, "model_noise_uvrms": model_noise * 1e6, "buffer_gain": gain,
+          "f0_error_pct": abs(predicted["f0"] - peak.f0) / peak.f0 * 100})
+    table = [model.natural_frequency(*corner.pair(code, best["q_code"]), corner.load) for code in chain.F0_CODES]
+    (site.folder / "f0_table.csv").write_text("".join(f"{site.corner},{code},{f0:.0f}\n" for code, f0 in enumerate(table)))
+
+
+YIELD_SEEDS = range(1, 9)
+YIELD_DRAWS = 200
+YIELD_RNG_SEED = 434
+
+
+def mismatch_site(site, seed):
+    """The same corner with the kit's mismatch sections and a fixed seed, in a folder of its own."""
+    text = re.sub(r"(?m)^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+?)(_mismatch)?$", r"\1_mismatch",
+                  site.header.read_text())
+    text, found = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+    if not found or text.count("_mismatch") != 5:
+        raise SimulationError("yield: the corner header has no seed option or not the five model sections")
+    folder = site.folder / f"seed_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(text)
+    return dataclasses.replace(site, header=header, folder=folder)
+
+
+def _deviation(sample, nominal):
+    return np.array([getattr(sample, name) - getattr(nominal, name) for name in model.SIDE_FIELDS], complex)
+
+
+def _shifted(side, deviation):
+    values = {name: getattr(side, name) + deviation[index] for index, name in enumerate(model.SIDE_FIELDS)}
+    return model.Side(**{name: value if name == "ratio" else value.real for name, value in values.items()})
+
+
+def bench_yield(site, arguments):
+    """Trim yield on the model: each sample's deviation from nominal at the trim codes, measured on a few fixed seeds,
+    spans the spread; every drawn sample adds one combination of them to every code's parameters and is trimmed
+    by the chain's joint search on the model."""
+    best, _ = trimmed(site)
+    corner = model_corner(site, best)
+    nominal = corner.pair(best["f0_code"], best["q_code"])
+    pair = (best["f0_code"], best["q_code"])
+    deviations = []
+    for seed in YIELD_SEEDS:
+        sample = core_ports(mismatch_site(site, seed), [pair], name="sample")[pair]
+        deviations.append(np.concatenate([_deviation(sample[k], nominal[k]) for k in (0, 1)]))
+    deviations = np.array(deviations)
+    deviations -= deviations.mean(axis=0)
+    spread = deviations.std(axis=0, ddof=1)
+    fields = len(model.SIDE_FIELDS)
+    show({f"sigma_{name}_pct": abs(spread[model.SIDE_FIELDS.index(name)] / getattr(nominal[0], name)) * 100
+          for name in ("gm1", "gm2", "g_x", "c_t", "g_f")})
+
+    rng = np.random.default_rng(YIELD_RNG_SEED)
+    passed, misses = 0, []
+    for draw in range(YIELD_DRAWS):
+        offset = rng.standard_normal(len(YIELD_SEEDS)) @ deviations / math.sqrt(len(YIELD_SEEDS) - 1)
+        moved = model.Corner({code: (_shifted(p, offset[:fields]), _shifted(n, offset[fields:])) for code, (p, n) in corner.by_f0.items()},
+                             {code: (_shifted(p, offset[:fields]), _shifted(n, offset[fields:])) for code, (p, n) in corner.by_q.items()},
+                             corner.load, corner.temp)
+        try:
+            row = model.trim(moved.table())
+            ok = model.meets(row)
+        except (MeasureError, model.ModelError):
+            row, ok = None, False
+        passed += ok
+        if not ok:
+            misses.append(row)
+    show({"draws": YIELD_DRAWS, "seeds": len(YIELD_SEEDS), "misses": len(misses), "trim_yield_pct": passed / YIELD_DRAWS * 100})
+
+
 BENCHES = {"trim": bench_trim, "tone": bench_tone, "stability": bench_stability, "shift": bench_shift,
-           "power": bench_power, "core": bench_core}
+           "power": bench_power, "core": bench_core, "model": bench_model,
+           "yield": bench_yield}
 
 
 def main(argv=None):
@@ -242,7 +460,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         BENCHES[arguments.bench](Site.from_environment(), arguments)
-    except (SimulationError, MeasureError) as error:
+    except (SimulationError, MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

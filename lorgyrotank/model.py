@@ -1,0 +1,375 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, choose_codes, integrated_noise, resonance
+
+BOLTZMANN = 1.380649e-23
+F_TARGET = 434e6
+NOISE_BAND = (400e6, 500e6)
+Q_MIN, Q_MAX, GU_MIN = 8.0, 20.0, 0.1e-3
+F0_TOLERANCE = 0.005
+F0_LIMIT = 0.01
+
+# channel noise factor of the short-channel devices; the model's noise is an estimate beside the chain's .noise
+GAMMA = 1.0
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "tests" / "cases" / "f0_model_table.csv"
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _real(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite: {value!r}")
+    return float(value)
+
+
+@dataclasses.dataclass(frozen=True)
+class Side:
+    """One degenerated gyrator at one corner and code pair, in the terms of the loss budget. X is the tank, G1 the
+    gate of M1 behind the level shift, Y the drain of M1 (C2 there), Z the far end of Rf (C1 there, gate of M2)."""
+
+    gm1: float      # M1 at its operating point
+    ratio: complex  # v(G1) / v(X) at f0
+    gm2: float      # M2, source at X, gate at Z
+    g_x: float      # X to ground, besides gm2: M2 gds, the X source, gm_in's output, the buffer's input
+    c_t: float      # X to ground
+    c_xz: float     # X to Z through M2's gate-source charge, as X sees it
+    c_zx: float     # the same as Z sees it (the device's capacitances are not reciprocal)
+    c_xy: float     # X to Y, wiring and M1's drain through the level shift
+    g_y: float      # Y to ground: cascoded M1, the Y source
+    c_2: float
+    g_f: float      # 1 / Rf at the q code, switches included
+    c_f: float      # across Rf
+    g_z: float      # Z to ground: switch junctions
+    c_1: float
+    gm_x: float = 0.0  # the X and Y current sources, for their channel noise
+    gm_y: float = 0.0
+
+    @classmethod
+    def from_mapping(cls, values):
+        names = [field.name for field in dataclasses.fields(cls)]
+        required = [field.name for field in dataclasses.fields(cls) if field.default is dataclasses.MISSING]
+        missing = [name for name in required if name not in values]
+        if missing:
+            raise ModelError(f"missing parameters: {', '.join(missing)}")
+        unknown = sorted(set(values) - set(names))
+        if unknown:
+            raise ModelError(f"unknown parameters: {', '.join(unknown)}")
+        return cls(**values)
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.name == "ratio":
+                if not isinstance(value, (complex, int, float, np.complexfloating, np.floating)) or isinstance(value, bool):
+                    raise ModelError(f"ratio is not a number: {value!r}")
+                if not (math.isfinite(complex(value).real) and math.isfinite(complex(value).imag)):
+                    raise ModelError(f"ratio is not finite: {value!r}")
+            else:
+                _real(value, field.name)
+
+    @classmethod
+    def fields(cls):
+        return [field.name for field in dataclasses.fields(cls)]
+
+    def scaled(self, **factors):
+        return dataclasses.replace(self, **{name: getattr(self, name) * factor for name, factor in factors.items()})
+
+
+SIDE_FIELDS = Side.fields()
+
+
+# the reference's closed forms (section III of the paper on noise and dynamic range of degenerated active inductor
+# resonators): an ideal gyrator with C1 at Z, C2 at Y and Rf between them
+
+def series_capacitance(c_1, c_2):
+    return c_1 * c_2 / (c_1 + c_2)
+
+
+def pole(c_1, c_2, r_f):
+    """omega_H of equation (7)."""
+    return 1 / (series_capacitance(c_1, c_2) * r_f)
+
+
+def inductance(gm1, gm2, c_1, c_2, r_f, omega):
+    """L_pdg of equation (7); r_f = 0 gives the plain gyrator's C_p / (gm1 gm2) of equation (2)."""
+    c_p = c_1 + c_2
+    x = 0.0 if r_f == 0 else omega / pole(c_1, c_2, r_f)
+    return c_p / (gm1 * gm2) * (1 + x**2)
+
+
+def negative_conductance(gm1, gm2, c_1, c_2, r_f, omega):
+    """G_dg of equation (7), equal to -1 / (omega_H L_pdg) of equation (8)."""
+    if r_f == 0:
+        return 0.0
+    omega_h = pole(c_1, c_2, r_f)
+    return -gm1 * gm2 / (omega_h * (c_1 + c_2) * (1 + (omega / omega_h) ** 2))
+
+
+# the same gyrator with every loss of the budget, node by node
+
+def inner_nodes(side, omega):
+    """v(Y) / v(X) and v(Z) / v(X): M1 pulls gm1 v(G1) out of Y, and the Rf-C1 section carries v(Y) to Z, where
+    M2's gate charge also couples X. The two nodal equations are
+        (g_y + s (C2 + C_xy) + y_f) v_y - y_f v_z = -(gm1 ratio - s C_xy) v_x
+        -y_f v_y + (g_z + s (C1 + C_zx) + y_f) v_z = s C_zx v_x."""
+    s = 1j * omega
+    y_f = side.g_f + s * side.c_f
+    y_y = side.g_y + s * (side.c_2 + side.c_xy) + y_f
+    y_z = side.g_z + s * (side.c_1 + side.c_zx) + y_f
+    drive_y = -(side.gm1 * side.ratio - s * side.c_xy)
+    drive_z = s * side.c_zx
+    det = y_y * y_z - y_f**2
+    return (drive_y * y_z + y_f * drive_z) / det, (y_y * drive_z + y_f * drive_y) / det
+
+
+def input_admittance(side, omega):
+    """Equation (4) with the losses: the tank's own g_x and C_t, M2's source current gm2 (v_x - v_z) through its
+    transconductance and gate charge, and the small coupling to Y."""
+    s = 1j * omega
+    v_y, v_z = inner_nodes(side, omega)
+    return side.g_x + s * side.c_t + (side.gm2 + s * side.c_xz) * (1 - v_z) + s * side.c_xy * (1 - v_y)
+
+
+def differential_response(plus, minus, load, omega):
+    """v(X+) - v(X-) for a unit current into X+ and out of X-, with the load admittance between them."""
+    open_circuit = 1 / input_admittance(plus, omega) + 1 / input_admittance(minus, omega)
+    return open_circuit / (1 + open_circuit * load(omega))
+
+
+@dataclasses.dataclass(frozen=True)
+class Load:
+    """The load between the tank pins: its conductance and its capacitance, both seen differentially."""
+
+    g: float
+    c: float = 0.0
+
+    def __post_init__(self):
+        _real(self.g, "load conductance")
+        _real(self.c, "load capacitance")
+
+    def __call__(self, omega):
+        return self.g + 1j * omega * self.c
+
+
+NO_LOAD = Load(0.0)
+
+
+def sweep(f_low=250e6, f_high=750e6, points=1001):
+    return np.linspace(f_low, f_high, points)
+
+
+def tank(plus, minus, load, freq=None):
+    """f0 and Q from the -3 dB points of the response, read as the chain's are; gu is the smaller conductance per
+    side at f0."""
+    freq = sweep() if freq is None else freq
+    omega = 2 * np.pi * freq
+    peak = resonance(freq, differential_response(plus, minus, load, omega))
+    if not freq[0] < peak.f0 < freq[-1]:
+        raise ModelError(f"no resonance between {freq[0]:g} and {freq[-1]:g} Hz")
+    fine = np.linspace(peak.f0 * 0.9, peak.f0 * 1.1, 1001)
+    peak = resonance(fine, differential_response(plus, minus, load, 2 * np.pi * fine))
+    w0 = 2 * np.pi * peak.f0
+    gu = min(input_admittance(plus, w0).real, input_admittance(minus, w0).real)
+    return {"f0": peak.f0, "q": peak.q, "gu": gu}
+
+
+def natural_frequency(plus, minus, load, freq=None):
+    """Where the differential admittance's susceptance crosses zero upward, which a master oscillator built from the
+    same core runs at whether or not the tank is damped."""
+    freq = sweep() if freq is None else freq
+    susceptance = (1 / differential_response(plus, minus, load, 2 * np.pi * freq)).imag
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    if not rising.size:
+        raise ModelError(f"no resonance between {freq[0]:g} and {freq[-1]:g} Hz")
+    k = int(rising[0])
+    return float(freq[k] - susceptance[k] * (freq[k + 1] - freq[k]) / (susceptance[k + 1] - susceptance[k]))
+
+
+# noise: each side's channel and resistor currents into the six nodes of the two gyrators
+
+def _nodal(plus, minus, load, omega):
+    """Admittance matrix of X+, Y+, Z+, X-, Y-, Z- with the load between the X nodes."""
+    matrix = np.zeros((6, 6), complex)
+    s = 1j * omega
+    for base, side in ((0, plus), (3, minus)):
+        x, y, z = base, base + 1, base + 2
+        y_f = side.g_f + s * side.c_f
+        matrix[x, x] += side.g_x + s * (side.c_t + side.c_xz + side.c_xy) + side.gm2
+        matrix[x, y] += -s * side.c_xy
+        matrix[x, z] += -side.gm2 - s * side.c_xz
+        matrix[y, x] += side.gm1 * side.ratio - s * side.c_xy
+        matrix[y, y] += side.g_y + s * (side.c_2 + side.c_xy) + y_f
+        matrix[y, z] += -y_f
+        matrix[z, y] += -y_f
+        matrix[z, z] += side.g_z + s * (side.c_1 + side.c_zx) + y_f
+        matrix[z, x] += -s * side.c_zx
+    y_load = load(omega)
+    matrix[0, 0] += y_load
+    matrix[3, 3] += y_load
+    matrix[0, 3] -= y_load
+    matrix[3, 0] -= y_load
+    return matrix
+
+
+def _sources(plus, minus, load, temp):
+    """(node pair, current density) of every noise source: channel noise of M1, M2 and the two current sources,
+    Rf, and the load."""
+    four_kt = 4 * BOLTZMANN * (temp + 273.15)
+    found = []
+    for base, side in ((0, plus), (3, minus)):
+        x, y, z = base, base + 1, base + 2
+        found += [((x, None), four_kt * GAMMA * (side.gm2 + side.gm_x)), ((y, None), four_kt * GAMMA * (side.gm1 + side.gm_y)),
+                  ((y, z), four_kt * side.g_f)]
+    found.append(((0, 3), four_kt * load.g))
+    return found
+
+
+def noise_density(plus, minus, load, freq, temp=27.0):
+    """Differential noise voltage density (V^2/Hz) at the tank."""
+    density = np.zeros(len(freq))
+    for index, f in enumerate(freq):
+        impedance = np.linalg.inv(_nodal(plus, minus, load, 2 * np.pi * f))
+        for (node, other), current in _sources(plus, minus, load, temp):
+            injection = np.zeros(6, complex)
+            injection[node] = 1
+            if other is not None:
+                injection[other] = -1
+            response = impedance @ injection
+            density[index] += abs(response[0] - response[3]) ** 2 * current
+    return density
+
+
+def integrated(plus, minus, load, gain=1.0, temp=27.0, points=201):
+    """rms noise from 400 to 500 MHz at the output, the tank's noise times the buffer's voltage gain."""
+    freq = np.linspace(*NOISE_BAND, points)
+    return integrated_noise(freq, np.sqrt(noise_density(plus, minus, load, freq, temp)) * abs(gain), *NOISE_BAND)
+
+
+# a corner: parameters at every code pair, from the few pairs that the core bench measures
+
+@dataclasses.dataclass
+class Corner:
+    """Per-side parameters measured at a few f0 codes (at the trim's q code) and at every q code (at the trim's f0
+    code). A code pair takes the f0-dependent parameters interpolated linearly in the f0 code, and the q-dependent
+    ones (Rf, its capacitance and Z's junctions) of its q code."""
+
+    by_f0: dict      # f0 code -> (plus, minus)
+    by_q: dict       # q code -> (plus, minus)
+    load: Load
+    temp: float = 27.0
+
+    Q_FIELDS = ("g_f", "c_f", "g_z", "c_1")
+
+    def side(self, f0_code, q_code, which):
+        codes = sorted(self.by_f0)
+        if not codes[0] <= f0_code <= codes[-1]:
+            raise ModelError(f"f0 code {f0_code} lies outside the measured codes {codes[0]} to {codes[-1]}")
+        if q_code not in self.by_q:
+            raise ModelError(f"q code {q_code} was not measured")
+        values = {}
+        for field in dataclasses.fields(Side):
+            if field.name in self.Q_FIELDS:
+                values[field.name] = getattr(self.by_q[q_code][which], field.name)
+            else:
+                known = [getattr(self.by_f0[code][which], field.name) for code in codes]
+                if field.name == "ratio":
+                    values[field.name] = complex(np.interp(f0_code, codes, np.real(known)), np.interp(f0_code, codes, np.imag(known)))
+                else:
+                    values[field.name] = float(np.interp(f0_code, codes, known))
+        return Side(**values)
+
+    def pair(self, f0_code, q_code):
+        return self.side(f0_code, q_code, 0), self.side(f0_code, q_code, 1)
+
+    def table(self, f0_codes=range(32), q_codes=range(8)):
+        rows = []
+        for q_code in q_codes:
+            for f0_code in f0_codes:
+                try:
+                    rows.append({"f0_code": f0_code, "q_code": q_code, **tank(*self.pair(f0_code, q_code), self.load)})
+                except (ModelError, MeasureError) as error:
+                    rows.append({"f0_code": f0_code, "q_code": q_code, "f0": math.nan, "q": math.nan, "gu": math.nan,
+                                 "reason": str(error)})
+        return rows
+
+
+def trim(rows):
+    """The chain's joint search on the model's rows: loaded Q within 8 to 20, gu at least 0.1 mS, nearest f0."""
+    return choose_codes(rows, F_TARGET, Q_MIN, Q_MAX, GU_MIN, F0_TOLERANCE)
+
+
+def meets(row):
+    return abs(row["f0"] - F_TARGET) <= F0_LIMIT * F_TARGET and Q_MIN <= row["q"] <= Q_MAX and row["gu"] >= GU_MIN
+
+
+# the f0 table that the tuning controller's testbench reads
+
+def write_table(tables, path=TABLE):
+    lines = ["# f0 against the f0 code at each corner, at the corner's trimmed q code: the model's natural frequency of",
+             "# the loaded tank (susceptance zero), which a master oscillator built from the same core runs at",
+             "# generated by make f0-table (python3 -m lorgyrotank.model table over the model bench's run at each corner)",
+             "corner,code,f0_hz"]
+    for corner, values in tables.items():
+        lines += [f"{corner},{code},{f0:.0f}" for code, f0 in enumerate(values)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path=TABLE):
+    tables = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#") or line == "corner,code,f0_hz":
+            continue
+        words = line.split(",")
+        if len(words) != 3:
+            raise ModelError(f"{path}:{number}: not corner,code,f0_hz: {line!r}")
+        try:
+            code, f0 = int(words[1]), float(words[2])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed: {line!r}") from None
+        tables.setdefault(words[0], {})[code] = f0
+    for corner, values in tables.items():
+        if sorted(values) != list(range(32)):
+            raise ModelError(f"{path}: corner {corner} lacks codes")
+    if not tables:
+        raise ModelError(f"{path}: no rows")
+    return {corner: [values[code] for code in range(32)] for corner, values in tables.items()}
+
+
+def main(argv=None):
+    """table FOLDER...: gather the model bench's f0_table.csv of each corner's run into the controller's table."""
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python3 -m lorgyrotank.model")
+    parser.add_argument("command", choices=["table"])
+    parser.add_argument("folders", nargs="+", type=Path)
+    arguments = parser.parse_args(argv)
+    tables = {}
+    try:
+        for folder in arguments.folders:
+            path = folder / "f0_table.csv"
+            if not path.is_file():
+                raise ModelError(f"{path} is missing")
+            rows = [line.split(",") for line in path.read_text().split()]
+            corners = {row[0] for row in rows}
+            if len(corners) != 1 or [int(row[1]) for row in rows] != list(range(32)):
+                raise ModelError(f"{path}: not one corner's 32 codes")
+            tables[corners.pop()] = [float(row[2]) for row in rows]
+    except (ModelError, ValueError, IndexError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write_table(tables)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
