@@ -93,7 +93,9 @@ module f0_tune (
             floor_count    <= '0;
             phase          <= SEARCH;
             gate           <= 1'b0;
-            filter_code    <= 5'd16;
+            // The filter rests at code 0, the lowest core current, until a search finishes, because codes far
+            // above the trimmed one can oscillate at the highest Q.
+            filter_code    <= 5'd0;
             done           <= 1'b0;
             range_error    <= 1'b0;
             last_count     <= '0;
@@ -119,8 +121,9 @@ module f0_tune (
                         state <= COUNT;
                     end else timer <= timer - 16'd1;
 
+                // the gate stays high for exactly window_cycles clocks (one at least)
                 COUNT:
-                    if (timer == 0) begin
+                    if (timer <= 16'd1) begin
                         gate  <= 1'b0;
                         timer <= {8'd0, RETURN_CYCLES};
                         state <= RETURN;
@@ -152,7 +155,9 @@ module f0_tune (
                         // the floor code's own count, then its upper neighbour's
                         FLOOR: begin
                             floor_count <= last_count;
-                            if (last_count > target_count) begin
+                            // A floor above code 0 can read one count over the target on its second window, and
+                            // that is quantisation, so only code 0 reading over the target is out of range.
+                            if (floor_code == 5'd0 && last_count > target_count) begin
                                 range_error <= 1'b1;
                                 state       <= FINISH;
                             end else if (floor_code == 5'd31) begin
