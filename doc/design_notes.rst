@@ -336,3 +336,22 @@ and 1 as before) reads 2.66 mW against 2.73 mW for the first cut, with f0 0.45 %
 At the crossing of ff, 1.08 V and 85 C the bias current rises to 12.2 uA with typical passives and
 14.1 uA with bcs passives, and the buffer draws 1.42 mA and 1.65 mA. A sink ratio that holds 1.2 mA there
 (about 41) would take the buffer to 0.82 mA at tt, so the crossing is left open in the pending list.
+
+Tuning controller count window and floor range check
+----------------------------------------------------
+
+The tuning controller as first written held its count gate high for window_cycles + 1 clocks, because the
+window timer ran down to 0 after being loaded with window_cycles. Every count came out 0.125 % high with a
+window of 800 clocks, about 2.7 counts at 434 MHz, which moved the choice between two neighbours towards the
+lower code. The logic bench on that version chose code 10 for a target nearer code 11 at all four corners of
+the model's provisional table (failures 1, 2, 1 and 1 at tt, ss_cold, ss_hot and ff_cold). The gate now
+closes after exactly window_cycles clocks.
+
+The same version raised range_error whenever the floor code read above the target on its second window. A
+floor code is found from a count at or below the target, so a floor above code 0 can read one count over it
+on the next window through quantisation alone. At ss_cold a target of 1612 counts (322.4 MHz) ended at code
+8 with range_error. Only code 0 reading over the target is out of range now.
+
+The filter code also reset to 16, which applied an unfinished code to the filter until the first search
+ended. At ff_cold and the highest Q that code oscillates unloaded (design review, R2), so the filter code now
+resets to 0.

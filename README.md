@@ -70,8 +70,13 @@ are not met are listed in `signoff/pending`.
 
 The trim codes chosen were f0 code 12 and q code 5 at tt, 27 and 1 at ss_cold, 21 and 1 at ss_hot, and 3 and 6
 at ff_cold. The drawn core passes DRC and LVS and its own block row (Q span of 0.29 to 0.86 mS, `signoff run
-signoff/res_core.toml`); doc/layout.rst has its figures and doc/res_core_layout.png its picture. The model, the
-tuning logic, the trim yield and the datasheet are not built yet.
+signoff/res_core.toml`); doc/layout.rst has its figures and doc/res_core_layout.png its picture.
+
+The f0 tuning controller (rtl/f0_tune.sv, doc/tuning_logic.rst) passes its self-checking testbench around the
+model's provisional f0 table at all four corners (logic_bench, 0 failures in 344 checks) and its Icarus reset
+test (logic_reset, 0 unknown output bits), both printed by `signoff sim signoff/lorgyrotank.toml logic`. These
+are logic simulation figures. The model, the controller's OpenROAD flow, the analog master oscillator, the trim
+yield and the datasheet are not built yet.
 
 ## Use
 
@@ -83,10 +88,14 @@ The drawn core (build/layout/res_core.gds from layout/res_core.tcl):
 
     make layout
 
-The tests (pytest on the measurement and rules code, then the whole sign-off run of the chain and of the drawn
-core, then the pending list):
+The tests (pytest on the measurement, rules and logic bench code, then the whole sign-off run of the chain and
+of the drawn core, then the pending list):
 
     make test
+
+The tuning controller's testbench and reset test in Icarus (build/logic):
+
+    make logic
 
 The crossing runs, outside CI (each block's shortest benches at the crossings of the ranges, doc/crossings.rst):
 
@@ -95,8 +104,8 @@ The crossing runs, outside CI (each block's shortest benches at the crossings of
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
 
-Other tools used from the machine: ngspice 45, xschem and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, GNU
-make, Python 3 with numpy, pytest and the klayout module. `.ci/run` installs the Python packages and make, and
+Other tools used from the machine: ngspice 45, xschem and Magic with the IHP SG13G2 kit under `$PDK_ROOT`,
+Icarus Verilog 13, GNU make, Python 3 with numpy, pytest and the klayout module. `.ci/run` installs the Python packages and make, and
 fails if a tool is missing.
 
 ## Layout of the repository
@@ -105,8 +114,9 @@ fails if a tool is missing.
 |---|---|
 | cells | xschem schematics and symbols, one leaf cell a file, and the top cell. Devices were first placed by a one-off script from hand-written netlists, with a net label on every pin, and the schematics are edited as the sources since |
 | layout | the Magic script of the drawn core, its nSD fix for rhigh and the plot script of doc/res_core_layout.png |
+| rtl | the f0 tuning controller in SystemVerilog, and its testbench and reset test in rtl/tb |
 | benches | plain ngspice decks (start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
-| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the measurement code, the crossing runs and the layout rules script |
+| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the measurement code, the tuning controller's bench wrapper, the crossing runs and the layout rules script |
 | signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
-| doc | design review, trim model, design notes, crossing runs, core layout |
+| doc | design review, trim model, design notes, crossing runs, core layout, tuning controller |
