@@ -105,8 +105,8 @@ The crossing runs, outside CI (each block's shortest benches at the crossings of
 means that everything that failed is on the pending list in `signoff/pending`.
 
 Other tools used from the machine: ngspice 45, xschem and Magic with the IHP SG13G2 kit under `$PDK_ROOT`,
-Icarus Verilog 13, GNU make, Python 3 with numpy, pytest and the klayout module. `.ci/run` installs the Python packages and make, and
-fails if a tool is missing.
+Icarus Verilog 13, GNU make, Python 3 with numpy, pytest and the klayout module. `.ci/run` installs the Python
+packages and make, and fails if a tool is missing.
 
 ## Layout of the repository
 
