@@ -382,6 +382,19 @@ def bench_model(site, arguments):
     table = [model.natural_frequency(*corner.pair(code, best["q_code"]), corner.load) for code in chain.F0_CODES]
     (site.folder / "f0_table.csv").write_text("".join(f"{site.corner},{code},{f0:.0f}\n" for code, f0 in enumerate(table)))
 
+    # the unloaded conductance at every code pair, for the datasheet's damped region (model figures)
+    lines = ["f0_code,q_code,f0_hz,gu_s"]
+    for f0_code in chain.F0_CODES:
+        for q_code in chain.Q_CODES:
+            plus, minus = corner.pair(f0_code, q_code)
+            try:
+                f0 = model.natural_frequency(plus, minus, model.NO_LOAD)
+                gu = min(model.input_admittance(side, 2 * math.pi * f0).real for side in (plus, minus))
+            except model.ModelError:
+                f0 = gu = math.nan
+            lines.append(f"{f0_code},{q_code},{f0:.0f},{gu:.6g}")
+    (site.folder / "damped.csv").write_text("\n".join(lines) + "\n")
+
 
 YIELD_SEEDS = range(1, 9)
 YIELD_DRAWS = 200
