@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := res_core
 
-.PHONY: all netlists layout test signoff chain crossings crossing-runs clean
+.PHONY: all netlists layout test signoff chain flow crossings crossing-runs clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ rules-%: build/layout/%.gds
 chain: netlists
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) power --corner tt
+
+# the tuning controller through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) -m lorgyrotank.flow
 
 # each block's shortest benches at the crossings of the ranges, outside CI; a run's exit code is kept in its log
 # so that make goes on and the collector can count a failed run as a miss

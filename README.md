@@ -68,10 +68,21 @@ are not met are listed in `signoff/pending`.
 | ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 3.91 | not met, listed |
 | rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
 
+The tuning controller (rtl/f0_tune.sv) goes through the kit's stock OpenROAD flow with the reference clock `clk`
+constrained at 20 ns and the divided master oscillator `osc` at 15 ns. The slacks are read by OpenSTA on the routed
+layout and its extracted parasitics, one library corner at a time, with a 5 % derate early and late. The figures
+were printed by `signoff sim signoff/lorgyrotank.toml flow` on the commit that introduced them.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| flow_slack_slow, worst setup and hold slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.286 ns (hold) | met |
+| flow_slack_fast, worst setup and hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.120 ns (hold) | met |
+| flow_route, detailed-route violations | 0 | 0 | met |
+
 The trim codes chosen were f0 code 12 and q code 5 at tt, 27 and 1 at ss_cold, 21 and 1 at ss_hot, and 3 and 6
 at ff_cold. The drawn core passes DRC and LVS and its own block row (Q span of 0.29 to 0.86 mS, `signoff run
 signoff/res_core.toml`); doc/layout.rst has its figures and doc/res_core_layout.png its picture. The model, the
-tuning logic, the trim yield and the datasheet are not built yet.
+controller's own benches, the trim yield and the datasheet are not built yet.
 
 ## Use
 
@@ -88,6 +99,11 @@ core, then the pending list):
 
     make test
 
+The tuning controller through the OpenROAD flow scripts under `$FLOW_HOME`, in build/flow (3.3 minutes with the
+flow held to 2 cores, in the run that printed the figures above):
+
+    make flow
+
 The crossing runs, outside CI (each block's shortest benches at the crossings of the ranges, doc/crossings.rst):
 
     make crossings
@@ -95,9 +111,9 @@ The crossing runs, outside CI (each block's shortest benches at the crossings of
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
 
-Other tools used from the machine: ngspice 45, xschem and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, GNU
-make, Python 3 with numpy, pytest and the klayout module. `.ci/run` installs the Python packages and make, and
-fails if a tool is missing.
+Other tools used from the machine: ngspice 45, xschem and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys,
+OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy, pytest and the klayout
+module. `.ci/run` installs the Python packages and make, and fails if a tool is missing.
 
 ## Layout of the repository
 
@@ -105,8 +121,9 @@ fails if a tool is missing.
 |---|---|
 | cells | xschem schematics and symbols, one leaf cell a file, and the top cell. Devices were first placed by a one-off script from hand-written netlists, with a net label on every pin, and the schematics are edited as the sources since |
 | layout | the Magic script of the drawn core, its nSD fix for rhigh and the plot script of doc/res_core_layout.png |
+| flow | the tuning controller's flow configuration, its constraints, the routing track and layer settings, and the slack script |
 | benches | plain ngspice decks (start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
-| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the measurement code, the crossing runs and the layout rules script |
+| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the measurement code, the crossing runs, the layout rules script and the flow runner |
 | signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
 | doc | design review, trim model, design notes, crossing runs, core layout |
