@@ -12,7 +12,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := res_core
 
-.PHONY: all netlists layout test signoff chain logic model f0-table crossings crossing-runs clean
+.PHONY: all netlists layout test signoff chain logic flow model f0-table crossings crossing-runs clean
+
 
 all: netlists
 
@@ -62,6 +63,10 @@ f0-table: model
 # the tuning controller's self-checking bench at every corner of the model's f0 table, and its reset test
 logic:
 	$(PYTHON) -m lorgyrotank.logic
+
+# the tuning controller through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) -m lorgyrotank.flow
 
 # each block's shortest benches at the crossings of the ranges, outside CI; a run's exit code is kept in its log
 # so that make goes on and the collector can count a failed run as a miss
