@@ -6,8 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .model import TABLE
+
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "tests" / "cases" / "f0_model_table.csv"
 DESIGN = ROOT / "rtl" / "f0_tune.sv"
 BENCH = ROOT / "rtl" / "tb" / "tb_f0_tune.sv"
 RESET_BENCH = ROOT / "rtl" / "tb" / "tb_f0_tune_reset.sv"

@@ -324,27 +324,6 @@ def write_table(tables, path=TABLE):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_table(path=TABLE):
-    tables = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#") or line == "corner,code,f0_hz":
-            continue
-        words = line.split(",")
-        if len(words) != 3:
-            raise ModelError(f"{path}:{number}: not corner,code,f0_hz: {line!r}")
-        try:
-            code, f0 = int(words[1]), float(words[2])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: unparsed: {line!r}") from None
-        tables.setdefault(words[0], {})[code] = f0
-    for corner, values in tables.items():
-        if sorted(values) != list(range(32)):
-            raise ModelError(f"{path}: corner {corner} lacks codes")
-    if not tables:
-        raise ModelError(f"{path}: no rows")
-    return {corner: [values[code] for code in range(32)] for corner, values in tables.items()}
-
-
 def main(argv=None):
     """table FOLDER...: gather the model bench's f0_table.csv of each corner's run into the controller's table."""
     import argparse

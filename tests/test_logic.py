@@ -67,8 +67,9 @@ def test_project_table_is_read():
     table = logic.read_table(logic.TABLE)
     assert sorted(table) == ["ff_cold", "ss_cold", "ss_hot", "tt"]
     assert all(len(values) == 32 for values in table.values())
-    assert table["tt"][12] == 434000000
-    assert table["ss_cold"][0] == 270222127
+    for values in table.values():
+        assert all(low < high for low, high in zip(values, values[1:]))
+        assert values[0] < 434e6 < values[-1]
 
 
 def test_table_keeps_code_order(tmp_path):

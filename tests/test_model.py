@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from lorgyrotank import model
+from lorgyrotank import logic, model
 
 OMEGA = 2 * math.pi * 434e6
 
@@ -141,17 +141,7 @@ def test_table_round_trip(tmp_path):
     path = tmp_path / "table.csv"
     tables = {"tt": [400e6 + 5e6 * code for code in range(32)]}
     model.write_table(tables, path)
-    assert model.read_table(path) == {"tt": [float(round(value)) for value in tables["tt"]]}
-
-
-@pytest.mark.parametrize("line", ["tt,3", "tt,three,4e8", "tt,3,fast"])
-def test_table_rejects_bad_rows(tmp_path, line):
-    path = tmp_path / "table.csv"
-    rows = [f"tt,{code},{400e6 + code:.0f}" for code in range(32)]
-    rows[3] = line
-    path.write_text("corner,code,f0_hz\n" + "\n".join(rows) + "\n")
-    with pytest.raises(model.ModelError):
-        model.read_table(path)
+    assert logic.read_table(path) == {"tt": [round(value) for value in tables["tt"]]}
 
 
 def test_trim_on_model_rows():
