@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := res_core
 
-.PHONY: all netlists layout test signoff chain logic flow model f0-table crossings crossing-runs clean
+.PHONY: all netlists layout test signoff chain logic flow model f0-table plots crossings crossing-runs clean
 
 
 all: netlists
@@ -67,6 +67,12 @@ logic:
 # the tuning controller through the kit's stock OpenROAD flow, in build/flow
 flow:
 	$(PYTHON) -m lorgyrotank.flow
+
+# the datasheet's plots from one sign-off run of the chain (SPEC = its spec folder)
+SPEC ?= build/signoff/lorgyrotank/spec
+
+plots:
+	$(PYTHON) -m lorgyrotank.plots $(SPEC) doc
 
 # each block's shortest benches at the crossings of the ranges, outside CI; a run's exit code is kept in its log
 # so that make goes on and the collector can count a failed run as a miss

@@ -355,3 +355,26 @@ on the next window through quantisation alone. At ss_cold a target of 1612 count
 The filter code also reset to 16, which applied an unfinished code to the filter until the first search
 ended. At ff_cold and the highest Q that code oscillates unloaded (design review, R2), so the filter code now
 resets to 0.
+
+Model of the core from port admittances
+---------------------------------------
+
+The model takes its parameters from the core's port admittances at X, Y and Z. Each node is held at ac ground
+by a 1 F capacitor to a 0 V source, which leaves the operating point alone, and the two sides are driven in
+antiphase. The first cut read a loaded Q of 52 at tt where the chain reads 13.6. The N side's currents had been
+divided by +1 although its drive is -1, so every N-side conductance came out with the wrong sign. With the sign
+fixed the model still read the unloaded conductance 30 uS high, because M2's gate-source charge is not
+reciprocal: the current into Z for a drive at X (0.101 pF at tt) is not the current into X for a drive at Z
+(0.096 pF). The model now keeps the two as separate parameters (c_zx and c_xz), and the small X-to-Y coupling
+(2.6 fF) as a third. Its f0 then lies 0.14 to 0.39 % from the chain's at the four corners (model bench,
+``make model``, extracted core).
+
+Damped region at tt
+-------------------
+
+The model's unloaded conductance at each code pair, read at the tank's own natural frequency, showed that at tt
+q = 7 is damped only up to f0 code 7, while the trim lands on code 12. The stability bench at tt confirmed it on
+the chain: unloaded and kicked at q = 7, the envelope ratio is 1.32 at code 11, 2.25 at code 12 and 3.33 at code
+13, although the conductance read at 434 MHz is still 0.003 mS at code 12. The specification's ring-down row holds
+only at ff_cold, where the trimmed code lies well inside the damped region. Nothing was changed. The damped region
+of every corner is given in the datasheet, and the controller leaves the filter at code 0 until a search finishes.

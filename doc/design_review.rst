@@ -33,15 +33,18 @@ the part of the work that will.
      - The stability row judges each sample's own trimmed f0 code and its two neighbours at q = 7.
        Codes far above the trim are stated in the datasheet as not for use unloaded.
      - Stability bench, row ``ringdown_unloaded`` (ff_cold, 20 mismatch samples, each trimming
-       itself). The datasheet sweep of Gu over f0 codes is built with the datasheet.
+       itself). The model bench writes the unloaded conductance at every code pair, and the datasheet gives
+       the damped code region at every corner (model), checked on the chain at tt (stability bench, q = 7
+       grows at codes 11 to 13). The tuning controller resets the filter code to 0.
    * - R3
      - A level-shift bypass of five times the gate capacitance passes only 0.83 of the tank voltage to
        M1, and the Miller term of Cgd1 advances its phase. f0 fell to 394 MHz with a best loaded Q of 6.
      - blocker
      - C_LS is sized from the gate admittance for v(G1)/v(X) of at least 0.93 with under 3 degrees.
        M1 is cascoded, which also removes the Miller multiplication of Cgd1.
-     - Core bench figures ``g1_ratio`` and ``g1_phase_deg`` at every corner. The model row
-       ``model_f0`` uses the ratio once the model is built.
+     - Core bench figures ``g1_ratio`` and ``g1_phase_deg`` at every corner. The model bench measures
+       gm1 v(G1)/v(X) from the core's port admittances, and row ``model_f0`` holds its f0 to the chain's
+       at every corner (0.14 to 0.39 %).
    * - R4
      - A conductance at Y appears at X multiplied many times (about 13 at the drawn C1/C2 ratio, more
        than the plan's 8), so an uncascoded M1 kept the loaded Q below 5.
@@ -186,3 +189,45 @@ the trim ranges. Each was repaired in the circuits or the benches named below.
      - One static range spans both. The rhigh branches add conductance at 85 C, which lifts Gu at ss_hot.
        ss_cold has q = 0 to 3 and ss_hot q = 0 to 3 admissible at their trimmed codes.
      - Trim bench at ss_cold and ss_hot (rows ``f0_error``, ``q_loaded``); the landing table.
+
+Controller sequences and the model
+----------------------------------
+
+The controller's sequences were worked through by its self-checking testbench around the model's f0 table
+before the controller was taken through the flow, and the planted circuit slip of the model was run on the
+chain. The findings are marked C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The controller held its count gate for window_cycles + 1 clocks, so every count read 0.125 % high and
+       the choice between two neighbouring codes leaned to the lower one.
+     - major
+     - The gate closes after exactly window_cycles clocks.
+     - Logic bench (row ``logic_bench``), 12 targets over each corner's span of the model's f0 table.
+   * - C2
+     - A floor code above 0 that read one count over the target on its second window raised range_error.
+     - major
+     - Only code 0 reading over the target is out of range.
+     - Logic bench, targets over the span and 2 % beyond each end (row ``logic_bench``).
+   * - C3
+     - The filter code reset to 16, which applies an unfinished code to the filter, and code 16 oscillates
+       unloaded at the highest Q (R2).
+     - major
+     - The filter code resets to 0 and changes only on the clock where done rises.
+     - Logic bench checks the filter pins on every clock and their reset value; reset test (row
+       ``logic_reset``); planted fault ``sar_compare_flipped``.
+   * - C4
+     - A slip in a block that stays schematic, such as a digit of the bias resistor, moves every gm and the
+       model's f0 at a code, and the chain must catch it.
+     - major
+     - None needed in the circuit.
+     - Planted fault ``bias_resistor_digit`` (R1 of bias 58.8 um for 50.8 um): the f0 trim at ss_cold ends
+       at code 31 with f0 9.1 % low, so row ``f0_error`` fails; at tt the trim moves from code 12 to 22.

@@ -1,0 +1,555 @@
+lorgyrotank datasheet
+=====================
+
+lorgyrotank is a 434 MHz differential band-pass resonator for IHP SG13G2 with 1.2 V sg13_lv devices. Each side
+of the tank is a grounded gyrator active inductor. An Rf-C1 section at the output of the first transconductor
+degenerates the gyrator, which turns its input conductance negative and cancels its own losses, so no
+cross-coupled negative resistor is used. A 5-bit current DAC sets f0 and a 3-bit Rf trim sets Q, both from static
+pins. An input transconductor drives the tank, and source followers carry the tank voltage to a mixer input.
+A SystemVerilog controller for a master-slave f0 tuning loop comes with the IP.
+
+Block diagram
+-------------
+
+::
+
+    inp ──┐                  tankp ───────────────┐
+          ├─[gm_in]──────────┤                    ├─[buffer]── outp ──► mixer input
+    inn ──┘                  tankn ───────────────┘           outn ──►
+                               │      │
+                       [res_core: two degenerated active inductors,
+                        Rf with Q switches, C1, Ct, level shifters]  ◄── q_2..q_0
+                               ▲ core bias current
+                            [f0_dac] ◄── f0_4..f0_0 ◄── filter_code of f0_tune
+                               ▲ reference current
+    [bias: constant-gm, start-up] ──► gm_in, buffer, f0_dac, res_core level shift
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - cell
+     - function
+   * - bias
+     - NMOS constant-gm reference (K = 8, rppd resistor) with a start-up branch and four 10 uA PMOS outputs
+   * - gm_in
+     - NMOS differential pair with its own PMOS loads, inputs biased inside through rppd
+   * - res_core
+     - both active inductors (cascoded NMOS M1, PMOS follower M2), the rppd Rf base with three switched rhigh
+       branches, C1, Ct, the level shifters with their bypass capacitors and the Q-switch inverters; drawn
+   * - f0_dac
+     - 5-bit binary current DAC, 29 to 60 unit currents of 1 uA at typical
+   * - buffer
+     - NMOS source followers with mirrored sinks
+   * - f0_tune
+     - digital tuning controller (rtl/f0_tune.sv), successive approximation on a frequency count
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - inp, inn
+     - input
+     - RF input, AC-coupled by the source, biased inside
+   * - outp, outn
+     - output
+     - buffered tank voltage into the mixer input
+   * - tankp, tankn
+     - inout
+     - tank nodes, for the 5 kOhm differential load and test access
+   * - f0_4 .. f0_0
+     - input
+     - static f0 code, CMOS levels; a higher code gives more core current and a higher f0
+   * - q_2 .. q_0
+     - input
+     - static Q code, CMOS levels; a higher code gives a larger Rf and a higher Q
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - condition
+     - value
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - source
+     - 100 Ohm differential (2 x 50 Ohm rppd) through 2 pF cap_cmim couplers
+   * - load
+     - 5 kOhm rppd across tankp and tankn
+   * - mixer input, each output
+     - 2 pF cap_cmim coupler into 0.25 pF cap_cmim and 2 kOhm rppd to mid-supply
+   * - trim pins
+     - driven through 1 kOhm
+
+The characterised corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
+(1.32 V, -20 C, bcs passives). Figures are after trim, with the best code pair chosen at each corner by the
+joint search described under Trim.
+
+Electrical characteristics
+--------------------------
+
+The chain figures come from the sign-off run of ``.ci/run`` on commit 717fc8c (``signoff run
+signoff/lorgyrotank.toml``), with res_core drawn and extracted (capacitance only) and the other blocks as
+schematics with their estimated wire loads. The circuits and the layout are unchanged since that run. The model
+figures come from the model bench (``make model``) and the trim-yield bench (``signoff sim
+signoff/lorgyrotank.toml yield``) on the circuits of the same commit. Typical is tt, and minimum and maximum are
+taken over the four corners. The plots are drawn by ``make plots`` (lorgyrotank/plots.py) from the spec folder
+of that sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 16 20
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - limit
+     - source
+   * - f0 error after trim
+     - 0.04 %
+     - 0.04 %
+     - 0.44 %
+     - at most 1 %
+     - chain, extracted core
+   * - loaded Q after trim
+     - 8.5
+     - 13.6
+     - 13.6
+     - 8 to 20
+     - chain, extracted core
+   * - output noise, 400 to 500 MHz
+     - 240 uVrms
+     - 320 uVrms
+     - 320 uVrms
+     - at most 600 uVrms
+     - chain .noise, extracted core
+   * - input amplitude for a 1 % f0 shift (differential peak)
+     - 53.5 mV
+     - 53.5 mV
+     - 67.1 mV
+     - at least 10 mV
+     - chain transient, extracted core
+   * - dynamic range at the 1 % shift
+     - 34.1 dB
+     - 34.8 dB
+     - 37.1 dB
+     - at least 26 dB (stretch)
+     - chain, extracted core
+   * - ring frequency after a tone burst, error
+     - 0.01 %
+     - 0.01 %
+     - 0.43 %
+     - at most 1 %
+     - chain transient from power-up, extracted core
+   * - unloaded ring-down at q = 7, 20 mismatch samples, ff_cold
+     - 0.06
+     - 
+     - 0.39
+     - envelope ratio at most 0.99
+     - chain transient, extracted core
+   * - core current (res_core and f0_dac)
+     - 
+     - 0.96 mA
+     - 
+     - at most 1.2 mA
+     - chain transient, extracted core
+   * - total power
+     - 
+     - 2.33 mW
+     - 
+     - at most 5 mW
+     - chain transient, extracted core
+   * - bias loop gain peak
+     - 0.46
+     - 0.47
+     - 0.48
+     - at most 0.8
+     - bias deck, schematic
+   * - bias start-up, supply ramps of 1 us and 100 us
+     - 0 us
+     - 0.06 us
+     - 0.22 us
+     - at most 5 us
+     - bias deck, schematic
+   * - model f0 against the chain at the trim codes
+     - 0.14 %
+     - 0.14 %
+     - 0.39 %
+     - at most 2 %
+     - model against chain .ac, extracted core
+   * - model loaded Q (chain Q)
+     - 8.0 (8.5)
+     - 13.1 (13.6)
+     - 13.1 (13.6)
+     - none
+     - model
+   * - model output noise (chain noise)
+     - 234 uVrms (240)
+     - 321 uVrms (320)
+     - 321 uVrms (320)
+     - none
+     - model
+   * - trim yield, 200 samples
+     - 100 %
+     - 100 %
+     - 100 %
+     - at least 99 % (stretch)
+     - model
+
+The project's own rows (start-up from the held zero-current state 0.35 to 0.40 us, gm_in start-up 0.93 to
+1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.027 to 0.097 mS, ring-down at ff_cold with
+typical passives 0.87) pass in the same run. The ring-down at ff_cold with wcs passives reads 3.91 and does not
+meet its row. It is the crossing described under Damped code region, and it is listed as open in
+signoff/pending.
+
+.. image:: datasheet_ac.png
+   :width: 560
+
+The loaded response from the source to the output after trim at each corner (the chain's fine sweep of the trim
+bench at the chosen codes, extracted core, run of 717fc8c).
+
+.. image:: datasheet_noise.png
+   :width: 560
+
+The loaded differential output noise density at the trim codes (chain .noise, extracted core, same run).
+
+.. image:: datasheet_ringdown.png
+   :width: 560
+
+The last cycles of a 10 mV, 40-cycle tone burst at 434 MHz and the free ring-down that follows, at tt from
+power-up (tone bench, extracted core, same run).
+
+Trim
+----
+
+The f0 code sets the core current through the DAC. Each step adds one unit current to a base of 29, so the f0
+step is about 2.5 % at code 0 and 0.9 % at code 31. The q code switches three rhigh branches (1, 2 and 4 units of
+35 uS) across the Rf base. A high pin opens its branch, so q = 7 gives the largest Rf, the most negative
+conductance and the highest Q.
+
+The trim search takes, at each corner, every code pair whose loaded Q lies within 8 to 20 and whose unloaded
+conductance per side is at least 0.1 mS, and keeps the pair nearest 434 MHz. Within 0.5 % of 434 MHz, the pair
+whose Q lies furthest inside the window is kept instead. The conductance floor is needed because the 5 kOhm
+load damps only the differential mode.
+
+.. list-table:: f0 against the f0 code at the trimmed q code (model, natural frequency of the loaded tank, MHz)
+   :header-rows: 1
+
+   * - corner
+     - code 0
+     - code 8
+     - code 16
+     - code 24
+     - code 31
+     - trimmed code (chain f0)
+   * - tt
+     - 346.4
+     - 409.2
+     - 463.0
+     - 507.0
+     - 538.6
+     - 12 (434.2)
+   * - ss_cold
+     - 279.7
+     - 335.6
+     - 383.9
+     - 425.0
+     - 454.4
+     - 27 (434.5)
+   * - ss_hot
+     - 305.5
+     - 364.6
+     - 413.4
+     - 452.3
+     - 477.3
+     - 21 (435.9)
+   * - ff_cold
+     - 409.0
+     - 477.9
+     - 536.5
+     - 587.7
+     - 625.6
+     - 3 (434.5)
+
+The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, generated by ``make f0-table``.
+
+.. list-table:: Unloaded conductance per side at the trimmed f0 code, read at 434 MHz (mS, chain, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - q 0
+     - q 1
+     - q 2
+     - q 3
+     - q 4
+     - q 5
+     - q 6
+     - q 7
+     - trimmed q
+   * - tt
+     - 0.603
+     - 0.512
+     - 0.421
+     - 0.331
+     - 0.245
+     - 0.158
+     - 0.076
+     - 0.003
+     - 5
+   * - ss_cold
+     - 0.358
+     - 0.293
+     - 0.226
+     - 0.169
+     - 0.106
+     - 0.056
+     - 0.010
+     - -0.023
+     - 1
+   * - ss_hot
+     - 0.334
+     - 0.262
+     - 0.189
+     - 0.126
+     - 0.062
+     - 0.011
+     - -0.033
+     - -0.060
+     - 1
+   * - ff_cold
+     - 0.934
+     - 0.842
+     - 0.749
+     - 0.652
+     - 0.563
+     - 0.462
+     - 0.363
+     - 0.266
+     - 6
+
+.. image:: datasheet_gu.png
+   :width: 560
+
+The same conductances (core bench, extracted core, run of 717fc8c). The grey line is the 0.1 mS floor of the
+trim search.
+
+Damped code region
+------------------
+
+The negative conductance of the degeneration grows with the square of the core current while the losses grow
+about linearly, so at a high q code the codes above the trimmed f0 code leave the unloaded tank with a negative
+conductance, and it oscillates once the load is removed. The table gives, for each q code, the highest f0 code
+from code 0 upward at which the unloaded tank's conductance per side is still positive at its own natural
+frequency. It comes from the model bench (``make model``), whose parameters are measured at each corner's trim
+codes, so it is a model figure.
+
+.. list-table:: Highest damped f0 code, unloaded (model)
+   :header-rows: 1
+
+   * - corner
+     - q 0 to 3
+     - q 4
+     - q 5
+     - q 6
+     - q 7
+   * - tt
+     - 31
+     - 28
+     - 21
+     - 14
+     - 7
+   * - ss_cold
+     - 31
+     - 28
+     - 22
+     - 15
+     - 8
+   * - ss_hot
+     - 31
+     - 18
+     - 10
+     - 4
+     - none
+   * - ff_cold
+     - 31
+     - 31
+     - 28
+     - 20
+     - 13
+
+The chain agrees at tt: unloaded and kicked at q = 7, the ring-down envelope ratio is 1.32 at f0 code 11 and 2.25
+at code 12, so both grow (``signoff sim signoff/lorgyrotank.toml stability --corner tt --samples 0``, extracted
+core). At ff_cold, where the specification's ring-down row applies, the trimmed code 3 lies well inside the damped
+region, and every mismatch sample decays. With wcs passives at ff_cold the trim lands on code 20, and q = 7 grows
+there. The loaded tank is damped at every trimmed pair, because the load adds 0.4 mS per side in the
+differential mode.
+
+Code pairs outside the damped region are safe only with the load in place and a quiet common mode. The q code
+should not be raised above the trimmed one without the load, and a tuning loop must apply only a finished code to
+the filter.
+
+Tuning controller
+-----------------
+
+f0_tune counts the edges of a master oscillator (after the master's own divide-by-8) over a window of reference
+clock cycles, sets the master's f0 code by successive approximation, compares the floor code with its upper
+neighbour, and copies the nearer code to the filter only when the search is done. doc/tuning_logic.rst describes
+its sequence and testbench. The analog master oscillator is not part of this release.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - input
+     - reference clock, 50 MHz at most (constrained at 20 ns)
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through two flip-flops in each clock domain
+   * - osc
+     - input
+     - master oscillator after its divide-by-8, 54.25 MHz at 434 MHz (constrained at 15 ns)
+   * - start
+     - input
+     - a rising edge starts a search while idle
+   * - target_count[15:0]
+     - input
+     - osc edges expected in one window at the wanted f0
+   * - window_cycles[15:0]
+     - input
+     - window length in clk cycles
+   * - settle_cycles[7:0]
+     - input
+     - wait after each code change in clk cycles (the controller waits one more)
+   * - master_code[4:0]
+     - output
+     - code applied to the master during the search
+   * - filter_code[4:0]
+     - output
+     - finished code for the filter's f0 pins, 0 after reset
+   * - busy, done
+     - output
+     - searching; search finished (low again at the next start)
+   * - range_error
+     - output
+     - the wanted f0 lies below code 0 or above code 31, and the code is saturated there
+   * - last_count[15:0]
+     - output
+     - osc edges counted in the last window
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - register
+     - clock
+     - content
+   * - state, phase
+     - clk
+     - idle, settle, count, return, decide, finish; search, floor, upper
+   * - trial[4:0]
+     - clk
+     - the code under test, driven on master_code
+   * - bit_index[2:0]
+     - clk
+     - the trial bit of the successive approximation
+   * - floor_code[4:0], floor_count[15:0]
+     - clk
+     - the floor code and its count
+   * - timer[15:0]
+     - clk
+     - settle, window and return counter
+   * - filter_code, done, range_error, last_count
+     - clk
+     - outputs, reset to 0
+   * - start_seen
+     - clk
+     - start delayed by one clock, for the rising edge
+   * - gate
+     - clk
+     - counting window, synchronised into the osc domain
+   * - edges[15:0]
+     - osc
+     - edge count, read by the clk domain only while static
+   * - reset and gate synchronisers
+     - both
+     - two flip-flops each
+
+.. list-table:: Controller results
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - figure
+     - value
+     - limit
+     - source
+   * - testbench failures around the model's f0 table, four corners
+     - 0 of 344 checks
+     - 0
+     - ``signoff sim signoff/lorgyrotank.toml logic``, Icarus
+   * - unknown output bits after reset
+     - 0
+     - 0
+     - the same run
+   * - worst slack, slow library (1.08 V, 125 C), 5 % derate, routed
+     - 0.286 ns (hold)
+     - at least 0
+     - ``signoff sim signoff/lorgyrotank.toml flow``, stock OpenROAD flow
+   * - worst slack, fast library (1.32 V, -40 C), 5 % derate, routed
+     - 0.120 ns (hold)
+     - at least 0
+     - the same run
+   * - detailed-route violations
+     - 0
+     - 0
+     - the same run
+
+The routed controller has 1190 cells, 98 of them flip-flops. Its worst setup slack is 11.09 ns at the slow
+library corner.
+
+Layout
+------
+
+The resonator core is drawn by layout/res_core.tcl and measures 171.2 x 128.4 um. Its matched devices stand in
+common-centroid rows mirrored about the vertical axis, and its capacitor arrays are placed symmetrically. It
+passes DRC and LVS (``signoff run signoff/res_core.toml``). The largest distance from N+ active to a substrate
+tie is 16.4 um against 20 um (LU.b), and the smallest space beside a wide line exceeds the rule by 0.09 um.
+doc/layout.rst describes the floorplan. The other blocks and the controller are not drawn in this release.
+
+.. image:: res_core_layout.png
+   :width: 480
+
+Application notes
+-----------------
+
+**Load.** The loaded Q window of 8 to 20 assumes a 5 kOhm differential load across tankp and tankn. A lighter
+load raises Q and a heavier one lowers it. The trimmed pair of every corner lies inside the damped region, so the
+tank stays damped if the load is removed, but q = 7 at the trimmed f0 code does not at tt, ss_cold and ss_hot.
+
+**Mixer input.** outp and outn are source followers with a gain of 0.80 to 0.82 from the tank at f0 (model bench,
+over the corners). Their figures hold for a capacitively coupled mixer input of 0.25 pF and 2 kOhm per side.
+
+**Supply.** The IP draws about 1.9 mA at 1.2 V at the typical trim code. The constant-gm reference starts from a
+supply ramp of 1 us to 100 us and from a held zero-current state within 1 us. The core current follows the f0
+code, so the supply current at a corner depends on the code that the trim chooses there.
+
+**Trim.** The f0 and q codes are static. With the tuning controller, filter_code drives f0_4 .. f0_0 and changes
+only on the clock where done rises.
