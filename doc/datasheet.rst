@@ -105,8 +105,8 @@ Electrical characteristics
 The chain figures come from the sign-off run of ``.ci/run`` on commit 717fc8c (``signoff run
 signoff/lorgyrotank.toml``), with res_core drawn and extracted (capacitance only) and the other blocks as
 schematics with their estimated wire loads. The circuits and the layout are unchanged since that run. The model
-figures come from the model bench (``make model``) and the trim-yield bench (``signoff sim
-signoff/lorgyrotank.toml yield``) on the circuits of the same commit. Typical is tt, and minimum and maximum are
+figures come from the model bench (``make model`` on commit bdb52b4) and the trim-yield bench (``signoff sim
+signoff/lorgyrotank.toml yield`` at each corner on commit fbc1cbe), on the same circuits. Typical is tt, and minimum and maximum are
 taken over the four corners. The plots are drawn by ``make plots`` (lorgyrotank/plots.py) from the spec folder
 of that sign-off run.
 

@@ -42,10 +42,12 @@ input conductance negative, so the inductor cancels its own losses without a cro
 ## Results
 
 Figures after the joint trim search of each bench, with the resonator core drawn and simulated extracted
-(capacitance only) and the other blocks as schematics with their estimated wire loads. Each figure was printed
-by `signoff sim signoff/lorgyrotank.toml BENCH --corner CORNER` for every bench and corner of the configuration
-on the circuits and layout of the commit that introduced this table. None comes from the model. The rows that
-are not met are listed in `signoff/pending`.
+(capacitance only) and the other blocks as schematics with their estimated wire loads. The chain figures come
+from the sign-off run of `.ci/run` on commit 717fc8c, and the circuits and layout are unchanged since. The model
+rows come from the model bench (`make model` on commit bdb52b4) and the trim-yield bench (`signoff sim
+signoff/lorgyrotank.toml yield` at each corner on commit fbc1cbe), and are marked. doc/datasheet.rst holds
+the same figures with the trim tables, the damped code region and the plots. The rows that are not met are
+listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -67,6 +69,9 @@ are not met are listed in `signoff/pending`.
 | ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | | | | 0.87 | met |
 | ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 3.91 | not met, listed |
 | rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
+| model_f0, model against the chain at the trim codes (model) | at most 2 % | 0.14 % | 0.28 % | 0.23 % | 0.39 % | met |
+| trim_yield, 200 samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 100 % | met |
+| logic_bench, logic_reset (Icarus, no corner) | 0, 0 | 0 failures of 344 checks, 0 unknown bits | | | | met |
 
 The tuning controller (rtl/f0_tune.sv) goes through the kit's stock OpenROAD flow with the reference clock `clk`
 constrained at 20 ns and the divided master oscillator `osc` at 15 ns. The slacks are read by OpenSTA on the routed
@@ -84,10 +89,8 @@ at ff_cold. The drawn core passes DRC and LVS and its own block row (Q span of 0
 signoff/res_core.toml`); doc/layout.rst has its figures and doc/res_core_layout.png its picture.
 
 The f0 tuning controller (rtl/f0_tune.sv, doc/tuning_logic.rst) passes its self-checking testbench around the
-model's provisional f0 table at all four corners (logic_bench, 0 failures in 344 checks) and its Icarus reset
-test (logic_reset, 0 unknown output bits), both printed by `signoff sim signoff/lorgyrotank.toml logic`. These
-are logic simulation figures. The model, the controller's OpenROAD flow, the analog master oscillator, the trim
-yield and the datasheet are not built yet.
+model's f0 table at all four corners and its Icarus reset test, both printed by `signoff sim
+signoff/lorgyrotank.toml logic`. These are logic simulation figures. The analog master oscillator is not built.
 
 ## Use
 
@@ -98,6 +101,16 @@ The chain at typical (trim search, then f0, Q, integrated noise, core current an
 The drawn core (build/layout/res_core.gds from layout/res_core.tcl):
 
     make layout
+
+The model against the chain at every corner, and the controller's f0 table from those runs
+(tests/cases/f0_model_table.csv):
+
+    make model
+    make f0-table
+
+The datasheet's plots from a sign-off run (SPEC names its spec folder):
+
+    make plots SPEC=build/signoff/lorgyrotank/spec
 
 The tests (pytest on the measurement, rules and logic bench code, then the whole sign-off run of the chain and
 of the drawn core, then the pending list):
@@ -122,8 +135,8 @@ means that everything that failed is on the pending list in `signoff/pending`.
 
 Other tools used from the machine: ngspice 45, xschem and Magic with the IHP SG13G2 kit under `$PDK_ROOT`,
 Icarus Verilog 13, Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with
-numpy, pytest and the klayout module. `.ci/run` installs the Python packages and make, and fails if a tool is
-missing.
+numpy, pytest and the klayout module, and matplotlib for `make plots`, which CI does not run. `.ci/run` installs
+the Python packages it uses and make, and fails if a tool is missing.
 
 ## Layout of the repository
 
@@ -137,4 +150,4 @@ missing.
 | lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the model, the measurement code, the tuning controller's bench wrapper, the flow runner, the crossing runs, the layout rules script and the datasheet plots |
 | signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
-| doc | design review, trim model, design notes, crossing runs, core layout, tuning controller |
+| doc | datasheet and its plots, design review, trim model, design notes, crossing runs, core layout, tuning controller |
