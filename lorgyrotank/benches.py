@@ -72,8 +72,6 @@ def bench_tone(site, arguments):
 
 def bench_stability(site, arguments):
     """Unloaded at q = 7, the sample's own trimmed f0 code and its neighbours, kicked on one side."""
-    if arguments.passives:
-        site = site.with_passives(arguments.passives, arguments.passives, site.folder / f"passives_{arguments.passives}")
     best, figures = trimmed(site)
     show(figures)
     code = best["f0_code"]
@@ -366,6 +364,7 @@ def bench_model(site, arguments):
     best, _ = trimmed(site)
     show({"f0_code": best["f0_code"], "q_code": best["q_code"]})
     corner = model_corner(site, best)
+    model.save_corner(corner, site.folder / "parameters.json")
     plus, minus = corner.pair(best["f0_code"], best["q_code"])
     show({"gm1_ms": plus.gm1 * 1e3, "g1_ratio": abs(plus.ratio), "gm2_ms": plus.gm2 * 1e3, "g_x_ms": plus.g_x * 1e3,
           "c_t_pf": plus.c_t * 1e12, "c_xz_pf": plus.c_xz * 1e12, "c_zx_pf": plus.c_zx * 1e12,
@@ -472,7 +471,10 @@ def main(argv=None):
     parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="run with other passive sections")
     arguments = parser.parse_args(argv)
     try:
-        BENCHES[arguments.bench](Site.from_environment(), arguments)
+        site = Site.from_environment()
+        if arguments.passives:
+            site = site.with_passives(arguments.passives, arguments.passives, site.folder / f"passives_{arguments.passives}")
+        BENCHES[arguments.bench](site, arguments)
     except (SimulationError, MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

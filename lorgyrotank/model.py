@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 from pathlib import Path
 
@@ -301,6 +302,28 @@ class Corner:
                     rows.append({"f0_code": f0_code, "q_code": q_code, "f0": math.nan, "q": math.nan, "gu": math.nan,
                                  "reason": str(error)})
         return rows
+
+
+def save_corner(corner, path):
+    """The corner's parameters as JSON, complex values as [real, imaginary]."""
+    def side(values):
+        return {name: [value.real, value.imag] if isinstance(value, complex) else value
+                for name, value in dataclasses.asdict(values).items()}
+    data = {"by_f0": {code: [side(s) for s in pair] for code, pair in corner.by_f0.items()},
+            "by_q": {code: [side(s) for s in pair] for code, pair in corner.by_q.items()},
+            "load": dataclasses.asdict(corner.load), "temp": corner.temp}
+    Path(path).write_text(json.dumps(data))
+
+
+def load_corner(path):
+    data = json.loads(Path(path).read_text())
+
+    def side(values):
+        values = dict(values)
+        values["ratio"] = complex(*values["ratio"])
+        return Side.from_mapping(values)
+    pairs = {key: {int(code): tuple(side(s) for s in pair) for code, pair in data[key].items()} for key in ("by_f0", "by_q")}
+    return Corner(pairs["by_f0"], pairs["by_q"], Load(**data["load"]), data["temp"])
 
 
 def trim(rows):
