@@ -85,28 +85,15 @@ def test_missing_code_fails(tmp_path):
         logic.read_table(write(tmp_path, table_text(skip=("ss_cold", 7))))
 
 
-def test_garbled_f0_fails(tmp_path):
-    text = table_text().replace("tt,3,403000000", "tt,3,4o3000000")
-    with pytest.raises(logic.LogicError, match="row"):
-        logic.read_table(write(tmp_path, text))
-
-
-def test_short_row_fails(tmp_path):
-    text = table_text().replace("tt,3,403000000", "tt,3")
-    with pytest.raises(logic.LogicError, match="fields"):
-        logic.read_table(write(tmp_path, text))
-
-
-def test_repeated_code_fails(tmp_path):
-    text = table_text() + "tt,5,405000000\n"
-    with pytest.raises(logic.LogicError, match="twice"):
-        logic.read_table(write(tmp_path, text))
-
-
-def test_wrong_columns_fail(tmp_path):
-    text = table_text().replace("corner,code,f0_hz", "corner,code,f0_mhz")
-    with pytest.raises(logic.LogicError, match="columns"):
-        logic.read_table(write(tmp_path, text))
+@pytest.mark.parametrize("edit, reason", [
+    (lambda text: text.replace("tt,3,403000000", "tt,3,4o3000000"), "row"),
+    (lambda text: text.replace("tt,3,403000000", "tt,3"), "fields"),
+    (lambda text: text + "tt,5,405000000\n", "twice"),
+    (lambda text: text.replace("corner,code,f0_hz", "corner,code,f0_mhz"), "columns"),
+], ids=["garbled_f0", "short_row", "repeated_code", "wrong_columns"])
+def test_bad_table_fails(tmp_path, edit, reason):
+    with pytest.raises(logic.LogicError, match=reason):
+        logic.read_table(write(tmp_path, edit(table_text())))
 
 
 def test_missing_table_fails(tmp_path):

@@ -77,18 +77,10 @@ def test_doubled_c1_leaves_the_bound():
     assert not within_paper(paper_point(c_1=2 * PAPER_C1))
 
 
-def test_swapped_degeneration_leaves_the_bound():
-    """M1 driving Y with the wrong sign either misses the bound or leaves no resonance to read: both catch it."""
-    swapped = dataclasses.replace(paper_point(), ratio=-1.0)
-    try:
-        caught = not within_paper(swapped)
-    except (model.ModelError, model.MeasureError):
-        caught = True
-    assert caught
-
-
-def test_swapped_rf_sign_leaves_the_bound():
-    swapped = dataclasses.replace(paper_point(), g_f=-1 / PAPER_RF)
+@pytest.mark.parametrize("swap", [{"ratio": -1.0}, {"g_f": -1 / PAPER_RF}], ids=["m1_drive", "rf"])
+def test_swapped_sign_leaves_the_bound(swap):
+    """A sign slip in M1's drive or in Rf either misses the bound or leaves no resonance to read: both catch it."""
+    swapped = dataclasses.replace(paper_point(), **swap)
     try:
         caught = not within_paper(swapped)
     except (model.ModelError, model.MeasureError):
