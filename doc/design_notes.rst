@@ -182,7 +182,9 @@ The trims were then set again on the extracted core, three times:
    f0 lattice stayed.
 3. Rf base 1.86 kOhm and branches of 35 uS (rhigh 8.72, 4.31 and 2.11 um). A q step now moves f0 by 0.6 to
    0.9 of a DAC step, so the pairs interleave, and the trim lands within 0.44 % at every corner with the
-   admissible q codes of the landing table. This is the drawn design.
+   admissible q codes of the landing table.
+4. Rf base 1.71 kOhm (rppd 2 x 12.92 um), to keep q = 7 damped at ff_cold with wcs passives (section Ring-down
+   at ff_cold with wcs passives). This is the drawn design.
 
 The DAC base went from 26 to 29 units at the same time, which puts ff_cold at code 3 and ss_cold at 27. The
 figures are ``signoff sim`` of the core bench at each corner, extracted core, capacitance only.
@@ -378,3 +380,31 @@ the chain: unloaded and kicked at q = 7, the envelope ratio is 1.32 at code 11, 
 13, although the conductance read at 434 MHz is still 0.003 mS at code 12. The specification's ring-down row holds
 only at ff_cold, where the trimmed code lies well inside the damped region. Nothing was changed. The damped region
 of every corner is given in the datasheet, and the controller leaves the filter at code 0 until a search finishes.
+
+Ring-down at ff_cold with wcs passives
+--------------------------------------
+
+The project row ringdown_wcs_passives kicks the unloaded tank at q = 7 at the trimmed f0 code and its
+neighbours, at ff_cold with wcs rppd and MIM. It missed on three designs:
+
+1. The first chain (schematic core): envelope ratio 1.0006.
+2. The revised Q range before layout (schematic core): 0.9993.
+3. The drawn core with the Rf base of 1.86 kOhm: 3.91. The trim lands on f0 code 20 with q = 2, and q = 7 grows
+   at codes 19 to 21, although its conductance read at 434 MHz is 0.06 mS, because it rings at its own lower
+   frequency where the degeneration is stronger.
+
+The model then located the window. With its parameters from the model bench at ff_cold (bcs) and at ff_cold
+with wcs passives, the Rf conductance of every q code was replaced by one value and the conductance read at
+the tank's own natural frequency. With wcs passives q = 7 stays damped at codes 19 to 21 from about 540 uS,
+which is 655 uS with bcs passives, because every resistor of the core moves together. With bcs passives the
+same conductance gives a loaded Q of about 7.9 at code 3 in the model, which reads Q 0.5 low at that corner.
+The window for the top of the Q range is therefore only a few percent wide, from the wcs damping limit to the
+loaded Q of 8 at ff_cold.
+
+4. Rf base 1.71 kOhm, which puts q = 7 at the wcs damping limit: the row reads 0.60 (codes 19 to 21: 0.32, 0.40
+   and 0.60 worst of the two modes) and is met. The trim at ff_cold (bcs) now takes q = 7 with a loaded Q of
+   8.36, the smallest margin of any row. The other rows run on the drawn core with this base: f0_error 0.25 to
+   0.44 %, q_loaded 8.36 to 12.99, function 0.26 to 0.70 %, ringdown_unloaded 0.38 to 0.40 over the 20 samples,
+   ringdown_typ_passives 0.40, q_order 0.044 to 0.098 mS, and the core's own configuration passes DRC, LVS and
+   core_q_span (0.33 to 0.84 mS). These are ``signoff sim`` runs of the trim, tone, core, stability,
+   stability_typ and stability_wcs benches, extracted core, and ``signoff run signoff/res_core.toml``.
