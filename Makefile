@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := res_core
 
-.PHONY: all netlists layout test signoff chain crossings crossing-runs clean
+.PHONY: all netlists layout test signoff chain chain-deck crossings crossing-runs clean
 
 all: netlists
 
@@ -49,6 +49,16 @@ rules-%: build/layout/%.gds
 chain: netlists
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) power --corner tt
+
+# the fixture deck by hand at one code pair, f0 from an ac sweep at tt; the schematic core reads higher than
+# the extracted one, which CELLS_NETLIST can name (the cells.spice of a sign-off run)
+F0 ?= 12
+Q ?= 5
+chain-deck: netlists
+	$(PYTHON) -m lorgyrotank.chain --f0 $(F0) --q $(Q) --out build/chain_deck $(if $(CELLS_NETLIST),--cells $(CELLS_NETLIST))
+	cd build/chain_deck && ngspice -b chain.sp > chain.log 2>&1
+	@! grep -Ei '^\s*(error|fatal)\b|singular matrix|timestep too small|no such vector|undefined parameter' build/chain_deck/chain.log
+	@grep '^f0 = ' build/chain_deck/chain.log
 
 # each block's shortest benches at the crossings of the ranges, outside CI; a run's exit code is kept in its log
 # so that make goes on and the collector can count a failed run as a miss

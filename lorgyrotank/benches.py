@@ -150,8 +150,7 @@ def bench_power(site, arguments):
     best, figures = trimmed(site)
     show(figures)
     instances = chain.own_supply({"res_core", "f0_dac"}, "vdd_core")
-    body = chain.fixture(site.vdd, best["f0_code"], best["q_code"]).split("\n")
-    body = [*instances, *body[1:], f"vcore vdd_core 0 dc {site.vdd:g}"]
+    body = [chain.fixture(site.vdd, best["f0_code"], best["q_code"], top=instances), f"vcore vdd_core 0 dc {site.vdd:g}"]
     stop = 400e-9
     control = ["option method=gear", f"tran 0.1n {stop:g}", f"meas tran core_a avg i(vcore) from={stop / 2:g} to={stop:g}",
                f"meas tran main_a avg i(vsup) from={stop / 2:g} to={stop:g}", "print core_a main_a"]

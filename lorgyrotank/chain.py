@@ -6,6 +6,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "build" / "netlist" / "lorgyrotank.spice"
+FIXTURE = ROOT / "benches" / "chain_fixture.sp"
+LIMITS = ROOT / "signoff" / "lorgyrotank.limits.toml"
+CELLS = ("bias", "gm_in", "res_core", "f0_dac", "buffer")
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 F_TARGET = 434e6
 F0_CODES = range(32)
 Q_CODES = range(8)
@@ -79,65 +83,68 @@ class Drive:
     kick_volts: float = 1e-3
 
 
-def fixture(vdd, f0_code, q_code, drive=Drive()):
-    """The chain with its test fixture. Every kit device stands in every variant, in the same order, so that a
-    mismatch sample draws the same values whatever the drive; only connections and sources change."""
-    lines = [DUT]
+def _deck_parts(path=FIXTURE):
+    """The fixture deck's body, its parameters in order and its variant lines by name."""
+    text = path.read_text()
+    body = re.split(r"(?mi)^\.control\b", text, maxsplit=1)[0].split("\n")[1:]
+    while body and (not body[0].strip() or body[0].startswith("*")):
+        body.pop(0)
+    parameters, variants, lines = [], {}, []
+    for line in body:
+        found = re.match(r"\.param\s+(\w+)\s*=", line, re.I)
+        variant = re.match(r"\*\s*(\w+) variant:\s*(\S.*)$", line)
+        if found:
+            parameters.append(found[1].lower())
+        if variant:
+            variants.setdefault(variant[1], []).append(variant[2].strip())
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    return lines, parameters, variants
 
-    if drive.ramp:
-        lines.append(f"vsup vdd 0 pwl(0 0 {drive.ramp:g} {vdd:g})")
-    else:
-        lines.append(f"vsup vdd 0 dc {vdd:g}")
 
-    # input: 100 ohm differential source through 2 pF couplers
-    tone_p = tone_n = ""
-    if drive.tone_amplitude:
-        half = drive.tone_amplitude / 2
-        stop = drive.tone_start + drive.tone_cycles / drive.tone_frequency
-        tone_p = f"sin(0 {half:g} {drive.tone_frequency:g} {drive.tone_start:g})"
-        tone_n = f"sin(0 {-half:g} {drive.tone_frequency:g} {drive.tone_start:g})"
-        lines += [f"vsp sp spx dc 0 ac 0.5 {tone_p}", f"vsq spx 0 dc 0 sin(0 {-half:g} {drive.tone_frequency:g} {stop:g})",
-                  f"vsn sn snx dc 0 ac 0.5 180 {tone_n}", f"vsr snx 0 dc 0 sin(0 {half:g} {drive.tone_frequency:g} {stop:g})"]
-    else:
-        lines += ["vsp sp spx dc 0 ac 0.5", "vsq spx 0 dc 0", "vsn sn snx dc 0 ac 0.5 180", "vsr snx 0 dc 0"]
-    source = f"w=10u l={rppd_length(50, 10e-6):.4g}"
-    coupler = f"w={cmim_side(2e-12):.4g} l={cmim_side(2e-12):.4g}"
-    lines += [f"xrsp sp sq 0 rppd {source} m=1 b=0", f"xrsn sn sr 0 rppd {source} m=1 b=0",
-              f"xccp sq inp cap_cmim {coupler} m=1", f"xccn sr inn cap_cmim {coupler} m=1"]
+def fixture_parameters(vdd, f0_code, q_code, drive=Drive()):
+    if f0_code not in F0_CODES or q_code not in Q_CODES:
+        raise SimulationError(f"codes out of range: f0 {f0_code}, q {q_code}")
+    return {"f0_code": f"{f0_code:d}", "q_code": f"{q_code:d}", "vdd": f"{vdd:g}", "ramp": f"{drive.ramp:g}",
+            "tone_amplitude": f"{drive.tone_amplitude:g}", "tone_frequency": f"{drive.tone_frequency:g}",
+            "tone_start": f"{drive.tone_start:g}", "tone_cycles": f"{drive.tone_cycles:d}",
+            "kick_time": f"{drive.kick_time:g}", "kick_volts": f"{drive.kick_volts:g}"}
 
-    # static pins through 1 kohm
-    pin = f"w=1u l={rppd_length(1e3, 1e-6):.4g}"
-    for name, levels in (("f0", bits(f0_code, 5)), ("q", bits(q_code, 3))):
-        for bit, level in enumerate(levels):
-            lines += [f"vpin_{name}_{bit} pin_{name}_{bit} 0 dc {level * vdd:g}",
-                      f"xrpin_{name}_{bit} pin_{name}_{bit} {name}_{bit} 0 rppd {pin} m=1 b=0"]
 
-    # 5 kohm differential load; parked across ground when unloaded
-    load = f"w=1u l={rppd_length(LOAD_OHMS, 1e-6):.4g}"
-    if drive.loaded:
-        lines += [f"xrload tankp lm 0 rppd {load} m=1 b=0", "vlm lm tankn dc 0"]
-    else:
-        lines += [f"xrload park park 0 rppd {load} m=1 b=0", "vlm park 0 dc 0"]
+def fixture(vdd, f0_code, q_code, drive=Drive(), top=None, path=None):
+    """The chain with its test fixture, from benches/chain_fixture.sp with its parameters set and its variants
+    chosen. Every kit device stands in every variant, in the same order, so that a mismatch sample draws the
+    same values whatever the drive; only connections and sources change. top replaces the chain's instance."""
+    lines, declared, variants = _deck_parts(path or FIXTURE)
+    values = fixture_parameters(vdd, f0_code, q_code, drive)
+    if sorted(declared) != sorted(values) or len(set(declared)) != len(declared):
+        missing = sorted(set(values) - set(declared))
+        extra = sorted(set(declared) - set(values))
+        raise SimulationError(f"fixture parameters differ: missing {missing}, unknown {extra}, declared {declared}")
 
-    # mixer input model on each output
-    small = f"w={cmim_side(0.25e-12):.4g} l={cmim_side(0.25e-12):.4g}"
-    mixer = f"w=1u l={rppd_length(2e3, 1e-6):.4g}"
-    for side in "pn":
-        lines += [f"xcm1{side} out{side} m{side} cap_cmim {coupler} m=1", f"xcm2{side} m{side} 0 cap_cmim {small} m=1",
-                  f"xrm{side} m{side} mid 0 rppd {mixer} m=1 b=0"]
-    lines.append(f"vmid mid 0 dc {vdd / 2:g}")
+    chosen = [name for name, wanted in (("ramp", drive.ramp), ("unloaded", not drive.loaded),
+                                        ("kick", drive.kick_time)) if wanted]
+    replace = {}
+    for name in chosen:
+        if name not in variants:
+            raise SimulationError(f"fixture has no {name} variant")
+        for line in variants[name]:
+            replace[line.split()[0].lower()] = line
 
-    # tank probes: ac current injection, and the kick as a charge step into tankp
-    if drive.kick_time:
-        charge = drive.kick_volts * 3e-12
-        width = 100e-12
-        lines.append(f"iip 0 tankp dc 0 ac 0 pulse(0 {charge / width:g} {drive.kick_time:g} 50p 50p {width - 50e-12:g} 1)")
-    else:
-        lines.append("iip 0 tankp dc 0 ac 0")
-
-    # from the default start newton cuts M2 off and loses each gyrator's dc loop, so y starts near its level
-    lines.append(".nodeset v(tankp)=0.8 v(tankn)=0.8 v(xdut.xcore.yp)=0.35 v(xdut.xcore.yn)=0.35")
-    return "\n".join(lines)
+    out = []
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".param":
+            name = re.match(r"\.param\s+(\w+)", line, re.I)[1].lower()
+            out.append(f".param {name} = {values[name]}")
+        elif head == "xdut" and top is not None:
+            out += top
+        else:
+            out.append(replace.pop(head, line))
+    if replace:
+        raise SimulationError(f"fixture variant lines match no card: {', '.join(sorted(replace))}")
+    return "\n".join(out).strip("\n")
 
 
 def own_supply(cells, net):
@@ -181,3 +188,72 @@ def run(site, name, text):
         reason = found.group(0).strip() if found else f"exit {done.returncode}"
         raise SimulationError(f"ngspice {path.name}: {reason}; see {log}")
     return log
+
+
+def corner_header(name):
+    """A corner header as the sign-off tool writes it, nominal devices, from the corners of the locked limits."""
+    import tomllib
+
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise SimulationError(f"no corner {name}: {', '.join(corners)}")
+    corner = corners[name]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    sections = [("cornerMOSlv", f"mos_{process}"), ("cornerMOShv", f"mos_{process}"),
+                ("cornerRES", f"res_{corner.get('res', 'typ')}"), ("cornerCAP", f"cap_{corner.get('cap', 'typ')}"),
+                ("cornerHBT", f"hbt_{corner.get('hbt', 'typ')}"), ("cornerDIO", f"dio_{process}")]
+    lines = [f"* {name}", *[f".lib {models / library}.lib {section}" for library, section in sections],
+             f".include {models / 'sg13g2_bondpad.lib'}", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    return "\n".join(lines) + "\n", float(corner["vdd"])
+
+
+def hand_run(f0_code, q_code, folder, corner="tt", cells=None):
+    """The fixture deck with its own .control block, the leaf netlists and a corner header, written for ngspice -b
+    in folder, with a .spiceinit that loads the kit's OSDI models as the sign-off tool's does. cells names one
+    file in place of the schematic leaves, such as the cells.spice of a sign-off run with the extracted core."""
+    leaves = [Path(cells).resolve()] if cells else [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
+    for path in [*leaves, TOP]:
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing: run make netlists")
+    folder.mkdir(parents=True, exist_ok=True)
+    header, vdd = corner_header(corner)
+    (folder / "corner.spice").write_text(header)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            *[f"osdi {osdi / name}.osdi" for name in OSDI]]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    text = FIXTURE.read_text()
+    control = re.search(r"(?ms)^\.control\b.*?^\.endc\b", text)
+    if not control:
+        raise SimulationError(f"{FIXTURE.name} has no .control block")
+    includes = [f'.include "{folder.resolve() / "corner.spice"}"',
+                *[f'.include "{path}"' for path in leaves], f'.include "{TOP}"']
+    title = text.split("\n", 1)[0]
+    body = fixture(vdd, f0_code, q_code)
+    path = folder / "chain.sp"
+    path.write_text("\n".join([title, *includes, "", body, "", control[0], "", ".end", ""]))
+    return path
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m lorgyrotank.chain")
+    parser.add_argument("--f0", type=int, required=True, help="f0 code, 0 to 31")
+    parser.add_argument("--q", type=int, required=True, help="q code, 0 to 7")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "chain_deck")
+    parser.add_argument("--cells", help="one netlist in place of the schematic leaves")
+    arguments = parser.parse_args(argv)
+    try:
+        print(hand_run(arguments.f0, arguments.q, arguments.out, arguments.corner, arguments.cells))
+    except SimulationError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

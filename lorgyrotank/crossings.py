@@ -198,8 +198,7 @@ def rst_table(source, rows):
 def bench_buffer_current(site):
     """Idle supply current of the buffer alone, from a transient, at the typical trim code."""
     instances = chain.own_supply({"buffer"}, "vdd_buffer")
-    body = chain.fixture(site.vdd, *BUFFER_CODES).split("\n")
-    body = [*instances, *body[1:], f"vbuffer vdd_buffer 0 dc {site.vdd:g}"]
+    body = [chain.fixture(site.vdd, *BUFFER_CODES, top=instances), f"vbuffer vdd_buffer 0 dc {site.vdd:g}"]
     stop = 400e-9
     control = ["option method=gear", f"tran 0.1n {stop:g}",
                f"meas tran buffer_a avg i(vbuffer) from={stop / 2:g} to={stop:g}", "print buffer_a"]

@@ -79,6 +79,11 @@ The chain at typical (trim search, then f0, Q, integrated noise, core current an
 
     make chain
 
+The chain in its test fixture at one code pair, by hand (f0 from an ac sweep at tt). The schematic core reads
+well above the extracted one, so CELLS_NETLIST can name the cells.spice of a sign-off run instead:
+
+    make chain-deck F0=12 Q=5
+
 The drawn core (build/layout/res_core.gds from layout/res_core.tcl):
 
     make layout
@@ -105,8 +110,8 @@ fails if a tool is missing.
 |---|---|
 | cells | xschem schematics and symbols, one leaf cell a file, and the top cell. Devices were first placed by a one-off script from hand-written netlists, with a net label on every pin, and the schematics are edited as the sources since |
 | layout | the Magic script of the drawn core, its nSD fix for rhigh and the plot script of doc/res_core_layout.png |
-| benches | plain ngspice decks (start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
-| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the measurement code, the crossing runs and the layout rules script |
+| benches | plain ngspice decks (the chain's test fixture, start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
+| lorgyrotank | Python: the chain decks built on the fixture deck, the joint trim search, the command benches, the measurement code, the crossing runs and the layout rules script |
 | signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
 | doc | design review, trim model, design notes, crossing runs, core layout |
