@@ -28,7 +28,7 @@ vsup vdd 0 dc {vdd}
 * ramp variant: vsup vdd 0 pwl(0 0 {ramp} {vdd})
 
 * input: 100 ohm differential source through 2 pF couplers
-* the second source of each side cancels the tone after exactly tone_cycles periods
+* the second source of each side cancels the tone after tone_cycles periods
 vsp sp spx dc 0 ac 0.5 sin(0 {tone_amplitude / 2} {tone_frequency} {tone_start})
 vsq spx 0 dc 0 sin(0 {-tone_amplitude / 2} {tone_frequency} {tone_start + tone_cycles / tone_frequency})
 vsn sn snx dc 0 ac 0.5 180 sin(0 {-tone_amplitude / 2} {tone_frequency} {tone_start})

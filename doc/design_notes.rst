@@ -336,3 +336,29 @@ and 1 as before) reads 2.66 mW against 2.73 mW for the first cut, with f0 0.45 %
 At the crossing of ff, 1.08 V and 85 C the bias current rises to 12.2 uA with typical passives and
 14.1 uA with bcs passives, and the buffer draws 1.42 mA and 1.65 mA. A sink ratio that holds 1.2 mA there
 (about 41) would take the buffer to 0.82 mA at tt, so the crossing is left open in the pending list.
+
+Fixture values read back by ngspice
+-----------------------------------
+
+The chain's test fixture is a plain deck whose source values are expressions of its parameters (codes, supply
+and drive). Left to ngspice, the ring-down figures of the stability bench at ff_cold moved against the
+fixture that wrote numbers directly, by up to 2 % in a small common-mode envelope ratio (sample 2, 0.0273 against
+0.0279) and by 3e-4 in the worst ratio of sample 1, while every trim figure agreed to the last digit. numparam
+prints a value with 16 digits, and ngspice reads a number by multiplying its digits by a power of ten, which
+is not correctly rounded. 3.000000000000000e-05 (the kick current) is read one unit in the last place away
+from 3e-05, and so are 5e-09, 3e-06, 2e-07 and 0.6 in their long forms. The benches now have the Python
+evaluate each expression of the deck and write it with 6 digits, as the fixture did before, and only a hand
+run leaves the expressions to ngspice. The zero-amplitude tone sources of the deck leave a ring-down
+transient unchanged to the last digit, so they stay in every variant.
+
+Tone left running after the burst
+---------------------------------
+
+The tone bench ends its 40-cycle burst with a second source per side, of opposite sign, started 40 periods
+later. That start time is written with 6 digits (3.09217 us for 3 us and 40 periods of 434 MHz), 4.1 ps late,
+so 1.1 % of the tone (56 uV differential at the source) keeps running at exactly 434 MHz through the
+ring-down. With the stop time exact, the ring-down at tt read 433.224 MHz (0.18 %) against 434.055 MHz
+(0.013 %) with the tone left running, at f0 code 12 and q code 5 (schematic figures, extracted core, ``signoff
+sim`` of the tone bench at tt, the first with the fixture's expressions left to ngspice). The function row
+holds either way. This is still open: writing the stop time in full moves the function figure, which this
+change of the fixture was not to do.

@@ -1,4 +1,7 @@
+import ast
 import dataclasses
+import math
+import operator
 import os
 import re
 import subprocess
@@ -105,16 +108,44 @@ def _deck_parts(path=FIXTURE):
 def fixture_parameters(vdd, f0_code, q_code, drive=Drive()):
     if f0_code not in F0_CODES or q_code not in Q_CODES:
         raise SimulationError(f"codes out of range: f0 {f0_code}, q {q_code}")
-    return {"f0_code": f"{f0_code:d}", "q_code": f"{q_code:d}", "vdd": f"{vdd:g}", "ramp": f"{drive.ramp:g}",
-            "tone_amplitude": f"{drive.tone_amplitude:g}", "tone_frequency": f"{drive.tone_frequency:g}",
-            "tone_start": f"{drive.tone_start:g}", "tone_cycles": f"{drive.tone_cycles:d}",
-            "kick_time": f"{drive.kick_time:g}", "kick_volts": f"{drive.kick_volts:g}"}
+    return {"f0_code": f0_code, "q_code": q_code, "vdd": vdd, "ramp": drive.ramp,
+            "tone_amplitude": drive.tone_amplitude, "tone_frequency": drive.tone_frequency,
+            "tone_start": drive.tone_start, "tone_cycles": drive.tone_cycles,
+            "kick_time": drive.kick_time, "kick_volts": drive.kick_volts}
 
 
-def fixture(vdd, f0_code, q_code, drive=Drive(), top=None, path=None):
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def evaluate(expression, values):
+    """One brace expression of the fixture deck: numbers, its parameters, + - * / and floor."""
+    def walk(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in values:
+            return values[node.id]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            return -walk(node.operand) if isinstance(node.op, ast.USub) else walk(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.Call) and getattr(node.func, "id", "") == "floor" and len(node.args) == 1:
+            return math.floor(walk(node.args[0]))
+        raise SimulationError(f"fixture expression not understood: {{{expression}}}")
+
+    try:
+        return walk(ast.parse(expression.strip(), mode="eval").body)
+    except SyntaxError:
+        raise SimulationError(f"fixture expression not understood: {{{expression}}}") from None
+
+
+def fixture(vdd, f0_code, q_code, drive=Drive(), top=None, path=None, resolve=True):
     """The chain with its test fixture, from benches/chain_fixture.sp with its parameters set and its variants
     chosen. Every kit device stands in every variant, in the same order, so that a mismatch sample draws the
-    same values whatever the drive; only connections and sources change. top replaces the chain's instance."""
+    same values whatever the drive; only connections and sources change. top replaces the chain's instance.
+
+    ngspice reads a value that numparam prints (16 digits) up to one unit in the last place away from the same
+    value written short, and a ring-down at ff_cold moves in its fourth digit with that. The benches therefore
+    get each brace expression evaluated here and written with 6 digits; resolve=False leaves them to ngspice."""
     lines, declared, variants = _deck_parts(path or FIXTURE)
     values = fixture_parameters(vdd, f0_code, q_code, drive)
     if sorted(declared) != sorted(values) or len(set(declared)) != len(declared):
@@ -137,11 +168,14 @@ def fixture(vdd, f0_code, q_code, drive=Drive(), top=None, path=None):
         head = words[0].lower() if words else ""
         if head == ".param":
             name = re.match(r"\.param\s+(\w+)", line, re.I)[1].lower()
-            out.append(f".param {name} = {values[name]}")
+            out.append(f".param {name} = {values[name]:g}")
         elif head == "xdut" and top is not None:
             out += top
         else:
-            out.append(replace.pop(head, line))
+            line = replace.pop(head, line)
+            if resolve and not line.startswith("*"):
+                line = re.sub(r"\{([^{}]*)\}", lambda found: f"{evaluate(found[1], values):g}", line)
+            out.append(line)
     if replace:
         raise SimulationError(f"fixture variant lines match no card: {', '.join(sorted(replace))}")
     return "\n".join(out).strip("\n")
@@ -231,7 +265,7 @@ def hand_run(f0_code, q_code, folder, corner="tt", cells=None):
     includes = [f'.include "{folder.resolve() / "corner.spice"}"',
                 *[f'.include "{path}"' for path in leaves], f'.include "{TOP}"']
     title = text.split("\n", 1)[0]
-    body = fixture(vdd, f0_code, q_code)
+    body = fixture(vdd, f0_code, q_code, resolve=False)
     path = folder / "chain.sp"
     path.write_text("\n".join([title, *includes, "", body, "", control[0], "", ".end", ""]))
     return path

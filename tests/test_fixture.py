@@ -57,19 +57,38 @@ def test_codes_out_of_range_fail():
 @pytest.mark.parametrize("codes", [(0, 0), (31, 7), (21, 5), (10, 2), (1, 4), (16, 1)])
 def test_pins_follow_the_code_bits(tmp_path, codes):
     vdd = 1.32
-    levels = pin_levels(chain.fixture(vdd, *codes), tmp_path)
     expected = {f"f0_{bit}": level * vdd for bit, level in enumerate(chain.bits(codes[0], 5))}
     expected |= {f"q_{bit}": level * vdd for bit, level in enumerate(chain.bits(codes[1], 3))}
-    assert levels == pytest.approx(expected, abs=1e-9)
+    assert pin_levels(chain.fixture(vdd, *codes, resolve=False), tmp_path) == pytest.approx(expected, abs=1e-9)
+    resolved = dict(re.findall(r"(?m)^vpin_(\w+) \S+ 0 dc (\S+)$", chain.fixture(vdd, *codes)))
+    assert {name: float(value) for name, value in resolved.items()} == pytest.approx(expected, abs=1e-9)
+
+
+def test_resolved_fixture_writes_short_numbers():
+    drive = chain.Drive(loaded=False, kick_time=5e-9)
+    text = chain.fixture(1.2, 12, 7, drive)
+    cards = [line for line in text.split("\n") if not line.startswith(("*", ".param"))]
+    assert not any("{" in line for line in cards)
+    assert "iip 0 tankp dc 0 ac 0 pulse(0 3e-05 5e-09 50p 50p 5e-11 1)" in cards
+    assert "vmid mid 0 dc 0.6" in cards
+    burst = chain.fixture(1.2, 12, 5, chain.Drive(ramp=2e-7, tone_amplitude=0.01, tone_start=3e-6, tone_cycles=40))
+    assert "vsq spx 0 dc 0 sin(0 -0.005 4.34e+08 3.09217e-06)" in burst.split("\n")
+
+
+def test_unknown_expression_fails(tmp_path):
+    deck = tmp_path / "fixture.sp"
+    deck.write_text(chain.FIXTURE.read_text().replace("dc {vdd / 2}", "dc {vdd / 2 + offset}"))
+    with pytest.raises(chain.SimulationError, match="offset"):
+        chain.fixture(1.2, 12, 5, path=deck)
 
 
 def test_variants_replace_their_cards():
-    plain = chain.fixture(1.2, 12, 5)
+    plain = chain.fixture(1.2, 12, 5, resolve=False)
     assert "vsup vdd 0 dc {vdd}" in plain and "pwl" not in plain and "pulse" not in plain
     assert "xrload tankp lm 0" in plain and "vlm lm tankn dc 0" in plain
-    ramp = chain.fixture(1.2, 12, 5, chain.Drive(ramp=2e-7))
+    ramp = chain.fixture(1.2, 12, 5, chain.Drive(ramp=2e-7), resolve=False)
     assert "vsup vdd 0 pwl(0 0 {ramp} {vdd})" in ramp and "vsup vdd 0 dc" not in ramp
-    ring = chain.fixture(1.2, 12, 7, chain.Drive(loaded=False, kick_time=5e-9))
+    ring = chain.fixture(1.2, 12, 7, chain.Drive(loaded=False, kick_time=5e-9), resolve=False)
     cards = [line.split() for line in ring.split("\n") if line and not line.startswith("*")]
     assert "xrload park park 0" in ring and "vlm park 0 dc 0" in ring and not any("lm" in card for card in cards)
     assert re.search(r"(?m)^iip 0 tankp dc 0 ac 0 pulse\(", ring)
