@@ -357,8 +357,9 @@ Tone left running after the burst
 The tone bench ends its 40-cycle burst with a second source per side, of opposite sign, started 40 periods
 later. That start time is written with 6 digits (3.09217 us for 3 us and 40 periods of 434 MHz), 4.1 ps late,
 so 1.1 % of the tone (56 uV differential at the source) keeps running at exactly 434 MHz through the
-ring-down. With the stop time exact, the ring-down at tt read 433.224 MHz (0.18 %) against 434.055 MHz
-(0.013 %) with the tone left running, at f0 code 12 and q code 5 (schematic figures, extracted core, ``signoff
-sim`` of the tone bench at tt, the first with the fixture's expressions left to ngspice). The function row
-holds either way. This is still open: writing the stop time in full moves the function figure, which this
-change of the fixture was not to do.
+ring-down. The tone bench's own deck at tt (f0 code 12, q code 5, extracted core, the other blocks as
+schematics), run again by hand with only the stop time written in full, read a ring-down of 433.224 MHz
+(0.18 %) against 434.055 MHz (0.013 %) from ``signoff sim`` of the tone bench, and the same 433.224 MHz came
+from the bench with the fixture's expressions left to ngspice. The burst amplitude (4.868 mV) did not change.
+The function row holds either way. This is still open, because writing the stop time in full moves the
+function figure at every corner.
