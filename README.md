@@ -98,6 +98,11 @@ The chain at typical (trim search, then f0, Q, integrated noise, core current an
 
     make chain
 
+The chain in its test fixture at one code pair, by hand (f0 from an ac sweep at tt). The schematic core reads
+well above the extracted one, so CELLS_NETLIST can name the cells.spice of a sign-off run instead:
+
+    make chain-deck F0=12 Q=5
+
 The drawn core (build/layout/res_core.gds from layout/res_core.tcl):
 
     make layout
@@ -146,8 +151,8 @@ the Python packages it uses and make, and fails if a tool is missing.
 | layout | the Magic script of the drawn core, its nSD fix for rhigh and the plot script of doc/res_core_layout.png |
 | rtl | the f0 tuning controller in SystemVerilog, and its testbench and reset test in rtl/tb |
 | flow | the tuning controller's flow configuration, its constraints, the routing track and layer settings, and the slack script |
-| benches | plain ngspice decks (start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
-| lorgyrotank | Python: the chain fixture, the joint trim search, the command benches, the model, the measurement code, the tuning controller's bench wrapper, the flow runner, the crossing runs, the layout rules script and the datasheet plots |
+| benches | plain ngspice decks (the chain's test fixture, start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
+| lorgyrotank | Python: the chain decks built on the fixture deck, the joint trim search, the command benches, the model, the measurement code, the tuning controller's bench wrapper, the flow runner, the crossing runs, the layout rules script and the datasheet plots |
 | signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
 | doc | datasheet and its plots, design review, trim model, design notes, crossing runs, core layout, tuning controller |
