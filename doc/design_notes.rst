@@ -433,5 +433,6 @@ ring-down. The tone bench's own deck at tt (f0 code 12, q code 5, extracted core
 schematics), run again by hand with only the stop time written in full, read a ring-down of 433.224 MHz
 (0.18 %) against 434.055 MHz (0.013 %) from ``signoff sim`` of the tone bench, and the same 433.224 MHz came
 from the bench with the fixture's expressions left to ngspice. The burst amplitude (4.868 mV) did not change.
-The function row holds either way. This is still open, because writing the stop time in full moves the
-function figure at every corner.
+The stop time is now written in full (any fixture value that 6 digits do not hold is), and the tone bench
+reads 0.21, 0.48, 0.62 and 0.16 % at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of the tone bench,
+extracted core with the 1.71 kOhm Rf base), against 0.26 to 0.70 % with the tone left running.

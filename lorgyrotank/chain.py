@@ -138,6 +138,13 @@ def evaluate(expression, values):
         raise SimulationError(f"fixture expression not understood: {{{expression}}}") from None
 
 
+def _short(value):
+    """6 digits where they give the value back, else every digit: a burst stopped 4 ps late leaves 1 % of the
+    tone running through the ring-down."""
+    text = f"{value:g}"
+    return text if float(text) == value else repr(float(value))
+
+
 def fixture(vdd, f0_code, q_code, drive=Drive(), top=None, path=None, resolve=True):
     """The chain with its test fixture, from benches/chain_fixture.sp with its parameters set and its variants
     chosen. Every kit device stands in every variant, in the same order, so that a mismatch sample draws the
@@ -145,7 +152,8 @@ def fixture(vdd, f0_code, q_code, drive=Drive(), top=None, path=None, resolve=Tr
 
     ngspice reads a value that numparam prints (16 digits) up to one unit in the last place away from the same
     value written short, and a ring-down at ff_cold moves in its fourth digit with that. The benches therefore
-    get each brace expression evaluated here and written with 6 digits; resolve=False leaves them to ngspice."""
+    get each brace expression evaluated here and written short, with 6 digits where they hold the value and in
+    full where they do not (the burst's stop time); resolve=False leaves them to ngspice."""
     lines, declared, variants = _deck_parts(path or FIXTURE)
     values = fixture_parameters(vdd, f0_code, q_code, drive)
     if sorted(declared) != sorted(values) or len(set(declared)) != len(declared):
@@ -174,7 +182,7 @@ def fixture(vdd, f0_code, q_code, drive=Drive(), top=None, path=None, resolve=Tr
         else:
             line = replace.pop(head, line)
             if resolve and not line.startswith("*"):
-                line = re.sub(r"\{([^{}]*)\}", lambda found: f"{evaluate(found[1], values):g}", line)
+                line = re.sub(r"\{([^{}]*)\}", lambda found: _short(evaluate(found[1], values)), line)
             out.append(line)
     if replace:
         raise SimulationError(f"fixture variant lines match no card: {', '.join(sorted(replace))}")

@@ -72,7 +72,9 @@ def test_resolved_fixture_writes_short_numbers():
     assert "iip 0 tankp dc 0 ac 0 pulse(0 3e-05 5e-09 50p 50p 5e-11 1)" in cards
     assert "vmid mid 0 dc 0.6" in cards
     burst = chain.fixture(1.2, 12, 5, chain.Drive(ramp=2e-7, tone_amplitude=0.01, tone_start=3e-6, tone_cycles=40))
-    assert "vsq spx 0 dc 0 sin(0 -0.005 4.34e+08 3.09217e-06)" in burst.split("\n")
+    # the stop time in full: written with 6 digits it fell 4 ps late and left 1 % of the tone running
+    stop = next(line for line in burst.split("\n") if line.startswith("vsq"))
+    assert float(stop.split()[-1].rstrip(")")) == 3e-6 + 40 / 434e6
 
 
 def test_unknown_expression_fails(tmp_path):
