@@ -182,9 +182,8 @@ The trims were then set again on the extracted core, three times:
    f0 lattice stayed.
 3. Rf base 1.86 kOhm and branches of 35 uS (rhigh 8.72, 4.31 and 2.11 um). A q step now moves f0 by 0.6 to
    0.9 of a DAC step, so the pairs interleave, and the trim lands within 0.44 % at every corner with the
-   admissible q codes of the landing table.
-4. Rf base 1.71 kOhm (rppd 2 x 12.92 um), to keep q = 7 damped at ff_cold with wcs passives (section Ring-down
-   at ff_cold with wcs passives). This is the drawn design.
+   admissible q codes of the landing table. This is the drawn design. A base of 1.71 kOhm was tried later and
+   not adopted (section Ring-down at ff_cold with wcs passives).
 
 The DAC base went from 26 to 29 units at the same time, which puts ff_cold at code 3 and ss_cold at 27. The
 figures are ``signoff sim`` of the core bench at each corner, extracted core, capacitance only.
@@ -401,38 +400,16 @@ same conductance gives a loaded Q of about 7.9 at code 3 in the model, which rea
 The window for the top of the Q range is therefore only a few percent wide, from the wcs damping limit to the
 loaded Q of 8 at ff_cold.
 
-4. Rf base 1.71 kOhm, which puts q = 7 at the wcs damping limit: the row reads 0.60 (codes 19 to 21: 0.32, 0.40
-   and 0.60 worst of the two modes) and is met. The trim at ff_cold (bcs) now takes q = 7 with a loaded Q of
-   8.36, the smallest margin of any row. The other rows run on the drawn core with this base: f0_error 0.25 to
-   0.44 %, q_loaded 8.36 to 12.99, function 0.26 to 0.70 %, ringdown_unloaded 0.38 to 0.40 over the 20 samples,
-   ringdown_typ_passives 0.40, q_order 0.044 to 0.098 mS, and the core's own configuration passes DRC, LVS and
-   core_q_span (0.33 to 0.84 mS). These are ``signoff sim`` runs of the trim, tone, core, stability,
-   stability_typ and stability_wcs benches, extracted core, and ``signoff run signoff/res_core.toml``.
+4. Rf base 1.71 kOhm (rppd 2 x 12.92 um), which puts q = 7 at the wcs damping limit. The row reads 0.60 (codes 19
+   to 21: 0.32, 0.40 and 0.60, worst of the two modes) and is met, and every binding row still holds on the
+   drawn core (``signoff run signoff/lorgyrotank.toml --only spec`` on commit 5f0191e: f0_error 0.25 to 0.44 %,
+   q_loaded 8.36 to 12.99, ringdown_unloaded at most 0.40 over the 20 samples). The trim at ff_cold (bcs) then
+   has to take q = 7 for a loaded Q of 8.36, and the trim yield of the model at ff_cold falls from 100 % to
+   12.5 % (175 of 200 drawn samples find no pair with Q of at least 8 near 434 MHz).
 
-Fixture values read back by ngspice
------------------------------------
-
-The chain's test fixture is a plain deck whose source values are expressions of its parameters (codes, supply
-and drive). Left to ngspice, the ring-down figures of the stability bench at ff_cold moved against the
-fixture that wrote numbers directly, by up to 2 % in a small common-mode envelope ratio (sample 2, 0.0273 against
-0.0279) and by 3e-4 in the worst ratio of sample 1, while every trim figure agreed to the last digit. numparam
-prints a value with 16 digits, and ngspice reads a number by multiplying its digits by a power of ten, which
-is not correctly rounded. 3.000000000000000e-05 (the kick current) is read one unit in the last place away
-from 3e-05, and so are 5e-09, 3e-06, 2e-07 and 0.6 in their long forms. The benches now have the Python
-evaluate each expression of the deck and write it with 6 digits, as the fixture did before, and only a hand
-run leaves the expressions to ngspice. The zero-amplitude tone sources of the deck leave a ring-down
-transient unchanged to the last digit, so they stay in every variant.
-
-Tone left running after the burst
----------------------------------
-
-The tone bench ends its 40-cycle burst with a second source per side, of opposite sign, started 40 periods
-later. That start time is written with 6 digits (3.09217 us for 3 us and 40 periods of 434 MHz), 4.1 ps late,
-so 1.1 % of the tone (56 uV differential at the source) keeps running at exactly 434 MHz through the
-ring-down. The tone bench's own deck at tt (f0 code 12, q code 5, extracted core, the other blocks as
-schematics), run again by hand with only the stop time written in full, read a ring-down of 433.224 MHz
-(0.18 %) against 434.055 MHz (0.013 %) from ``signoff sim`` of the tone bench, and the same 433.224 MHz came
-from the bench with the fixture's expressions left to ngspice. The burst amplitude (4.868 mV) did not change.
-The stop time is now written in full (any fixture value that 6 digits do not hold is), and the tone bench
-reads 0.21, 0.48, 0.62 and 0.16 % at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of the tone bench,
-extracted core with the 1.71 kOhm Rf base), against 0.26 to 0.70 % with the tone left running.
+The Rf base went back to 1.86 kOhm. The trim yield is a row of the specification and the crossing of fast
+transistors with wcs passives is a row of the project's own, and no static Q range holds both, because every
+resistor of the core moves with the passive corner while the loaded Q of 8 at ff_cold bounds the top of the
+range from the other side. The row stays unmet with its figure of 3.91, recorded as out of reach in its three
+attempt records under doc/records. The datasheet gives the damped code region, and an Rf switched from the f0
+code, which could follow the passive corner, is not used (design review, R11).

@@ -127,11 +127,13 @@ the trim ranges. Each was repaired in the circuits or the benches named below.
      - At ff_cold with typical or wcs passives the static Q range can leave q = 7 undamped near the
        trimmed f0 code.
      - major
-     - Rows kept. The Rf base was lowered to 1.71 kOhm after a model study of the window between the wcs
-       damping limit and a loaded Q of 8 at ff_cold (design notes, ring-down at ff_cold with wcs passives).
-       q = 7 is then damped at the trimmed code and both neighbours with typical (0.40) and wcs passives
-       (0.60). An Rf switched from the f0 code is not used (R11).
-     - Rows ``ringdown_typ_passives`` and ``ringdown_wcs_passives``.
+     - Rows kept. With typical passives q = 7 is damped at the trimmed code and both neighbours (0.87 on
+       the drawn core). With wcs passives q = 7 rings (3.91). A base of 1.71 kOhm damps it (0.60) but leaves
+       ff_cold only q = 7 for a loaded Q of 8.36, and the model's trim yield at ff_cold falls to 12.5 %, so it
+       was not adopted; the row is recorded as out of reach (design notes, ring-down at ff_cold with wcs
+       passives). An Rf switched from the f0 code is not used (R11).
+     - Rows ``ringdown_typ_passives`` (met) and ``ringdown_wcs_passives`` (out of reach, listed); the trim
+       yield bench at ff_cold.
    * - L4
      - R_A was drawn at about 19.6 kOhm against a comment of 15 kOhm. At ss_hot, with 1.4 times the
        typical core current, V(X) reached 0.94 V and the X source fell into triode.
