@@ -413,3 +413,31 @@ resistor of the core moves with the passive corner while the loaded Q of 8 at ff
 range from the other side. The row stays unmet with its figure of 3.91, recorded as out of reach in its three
 attempt records under doc/records. The datasheet gives the damped code region, and an Rf switched from the f0
 code, which could follow the passive corner, is not used (design review, R11).
+
+Fixture values read back by ngspice
+-----------------------------------
+
+The chain's test fixture is a plain deck whose source values are expressions of its parameters (codes, supply
+and drive). Left to ngspice, the ring-down figures of the stability bench at ff_cold moved against the
+fixture that wrote numbers directly, by up to 2 % in a small common-mode envelope ratio (sample 2, 0.0273 against
+0.0279) and by 3e-4 in the worst ratio of sample 1, while every trim figure agreed to the last digit. numparam
+prints a value with 16 digits, and ngspice reads a number by multiplying its digits by a power of ten, which
+is not correctly rounded. 3.000000000000000e-05 (the kick current) is read one unit in the last place away
+from 3e-05, and so are 5e-09, 3e-06, 2e-07 and 0.6 in their long forms. The benches now have the Python
+evaluate each expression of the deck and write it with 6 digits, as the fixture did before, and only a hand
+run leaves the expressions to ngspice. The zero-amplitude tone sources of the deck leave a ring-down
+transient unchanged to the last digit, so they stay in every variant.
+
+Tone left running after the burst
+---------------------------------
+
+The tone bench ends its 40-cycle burst with a second source per side, of opposite sign, started 40 periods
+later. That start time is written with 6 digits (3.09217 us for 3 us and 40 periods of 434 MHz), 4.1 ps late,
+so 1.1 % of the tone (56 uV differential at the source) keeps running at exactly 434 MHz through the
+ring-down. The tone bench's own deck at tt (f0 code 12, q code 5, extracted core, the other blocks as
+schematics), run again by hand with only the stop time written in full, read a ring-down of 433.224 MHz
+(0.18 %) against 434.055 MHz (0.013 %) from ``signoff sim`` of the tone bench, and the same 433.224 MHz came
+from the bench with the fixture's expressions left to ngspice. The burst amplitude (4.868 mV) did not change.
+The stop time is now written in full (any fixture value that 6 digits do not hold is), and the tone bench
+reads 0.18, 0.12, 0.11 and 0.40 % at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of the tone bench,
+extracted core), against 0.01, 0.13, 0.32 and 0.43 % with the tone left running (run of 717fc8c).
