@@ -104,11 +104,14 @@ Electrical characteristics
 
 The chain figures come from the sign-off run of ``.ci/run`` on commit 717fc8c (``signoff run
 signoff/lorgyrotank.toml``), with res_core drawn and extracted (capacitance only) and the other blocks as
-schematics with their estimated wire loads. The circuits and the layout are unchanged since that run. The model
+schematics with their estimated wire loads. The circuits and the layout are unchanged since that run. The tone
+bench has changed since (its burst now stops exactly after 40 cycles, design notes, tone left running after the
+burst), so the ring frequency comes from the plot run, ``signoff sim signoff/lorgyrotank.toml trim core tone``
+at the four corners on commit aae1489, which also gave the trim and core figures of 717fc8c again. The model
 figures come from the model bench (``make model`` on commit bdb52b4) and the trim-yield bench (``signoff sim
 signoff/lorgyrotank.toml yield`` at each corner on commit fbc1cbe), on the same circuits. Typical is tt, and minimum and maximum are
 taken over the four corners. The plots are drawn by ``make plots`` (lorgyrotank/plots.py) from the spec folder
-of that sign-off run.
+of the plot run.
 
 .. list-table::
    :header-rows: 1
@@ -151,11 +154,11 @@ of that sign-off run.
      - at least 26 dB (stretch)
      - chain, extracted core
    * - ring frequency after a tone burst, error
-     - 0.01 %
-     - 0.01 %
-     - 0.43 %
+     - 0.11 %
+     - 0.18 %
+     - 0.40 %
      - at most 1 %
-     - chain transient from power-up, extracted core
+     - chain transient from power-up, extracted core (plot run)
    * - unloaded ring-down at q = 7, 20 mismatch samples, ff_cold
      - 0.06
      - 
@@ -214,14 +217,15 @@ of that sign-off run.
 The project's own rows (start-up from the held zero-current state 0.35 to 0.40 us, gm_in start-up 0.93 to
 1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.027 to 0.097 mS, ring-down at ff_cold with
 typical passives 0.87) pass in the same run. The ring-down at ff_cold with wcs passives reads 3.91 and does not
-meet its row. It is the crossing described under Damped code region, and it is listed as open in
-signoff/pending.
+meet its row. It is the crossing described under Damped code region, and it stands in signoff/pending as out of
+reach after three recorded attempts (doc/records), because no static Q range holds both it and the trim yield
+at ff_cold.
 
 .. image:: datasheet_ac.png
    :width: 560
 
 The loaded response from the source to the output after trim at each corner (the chain's fine sweep of the trim
-bench at the chosen codes, extracted core, run of 717fc8c).
+bench at the chosen codes, extracted core, plot run).
 
 .. image:: datasheet_noise.png
    :width: 560
@@ -345,7 +349,7 @@ The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, gen
 .. image:: datasheet_gu.png
    :width: 560
 
-The same conductances (core bench, extracted core, run of 717fc8c). The grey line is the 0.1 mS floor of the
+The same conductances (core bench, extracted core, plot run). The grey line is the 0.1 mS floor of the
 trim search.
 
 Damped code region

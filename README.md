@@ -55,7 +55,7 @@ listed in `signoff/pending`.
 | q_loaded | 8 to 20 | 13.6 | 12.3 | 13.2 | 8.5 | met |
 | noise, 400 to 500 MHz | at most 600 uVrms | 320 | 263 | 310 | 240 | met |
 | vin_1pct | at least 10 mV | 53.5 | 58.2 | 67.1 | 63.4 | met |
-| function (function_tt at tt), ring-down f0 after a tone burst | at most 1 % | 0.01 % | 0.13 % | 0.32 % | 0.43 % | met |
+| function (function_tt at tt), ring-down f0 after a tone burst (tone bench on aae1489) | at most 1 % | 0.18 % | 0.12 % | 0.11 % | 0.40 % | met |
 | ringdown_unloaded, q = 7, 20 mismatch samples | envelope ratio at most 0.99 | | | | 0.06 to 0.39 | met |
 | core_current | at most 1.2 mA | 0.96 mA | | | | met |
 | total_power | at most 5 mW | 2.33 mW | | | | met |
@@ -67,7 +67,7 @@ listed in `signoff/pending`.
 | gm_in_startup (project row) | at most 5 us | 1.18 | 1.99 | 1.71 | 0.93 | met |
 | bias_compliance (project row) | at most 3 % | 2.42 | 2.37 | 2.16 | 2.89 | met |
 | ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | | | | 0.87 | met |
-| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 3.91 | not met, listed |
+| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 3.91 | not met, out of reach after three recorded attempts, listed |
 | rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
 | model_f0, model against the chain at the trim codes (model) | at most 2 % | 0.14 % | 0.28 % | 0.23 % | 0.39 % | met |
 | trim_yield, 200 samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 100 % | met |
