@@ -205,6 +205,26 @@ def core_probes(netlist, side="p"):
     return found
 
 
+def _op_probes(tag, probes):
+    """An operating point whose probes the log marks with tag, for _read_probes."""
+    return ["op", f"echo probes {tag}", *[f"print {probe}" for probe in probes.values()], "destroy all"]
+
+
+def _read_probes(log, tag, probes):
+    """The probes printed under tag, parallel pieces NAME#k summed into NAME."""
+    section = re.search(rf"(?ms)^probes {re.escape(tag)}\s*$(.*?)(?=^probes |\Z)", log)
+    if not section:
+        raise SimulationError(f"probes: the probes of {tag} are missing from the log")
+    values = {}
+    for name, probe in probes.items():
+        found = re.search(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)", section[1])
+        if not found:
+            raise SimulationError(f"probes: {probe} is missing from the log at {tag}")
+        key = name.rsplit("#", 1)[0]
+        values[key] = values.get(key, 0.0) + float(found[1])
+    return values
+
+
 def bench_core(site, arguments):
     """The core's own figures at this corner's trim code, for the model: gm, node conductances, the level-shift
     ratio at f0 and the unloaded conductance at every q code, pins driven through 1 kohm."""
@@ -218,17 +238,10 @@ def bench_core(site, arguments):
           "q_step_min_ms": min(steps) * 1e3, "q_step_max_ms": max(steps) * 1e3})
 
     probes = core_probes(site.netlist.read_text())
-    control = ["op", *[f"print {probe}" for probe in probes.values()], f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
+    control = [*_op_probes("core", probes), f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
                "wrdata ratio.txt v(xdut.xcore.g1p) v(tankp)"]
     text = chain.deck(site, chain.fixture(site.vdd, code, best["q_code"]), "\n".join(control), "core figures")
-    log = chain.run(site, "core", text).read_text()
-    values = {}
-    for name, probe in probes.items():
-        found = re.search(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)", log)
-        if not found:
-            raise SimulationError(f"core: {probe} is missing from the log")
-        key = name.rsplit("#", 1)[0]
-        values[key] = values.get(key, 0.0) + float(found[1])
+    values = _read_probes(chain.run(site, "core", text).read_text(), "core", probes)
     data = read_wrdata(site.folder / "ratio.txt")
     ratio = (data["v(xdut.xcore.g1p)"] / data["v(tankp)"])[1]
     g_y = values["m1_gds"] * values["m1c_gds"] / values["m1c_gm"] + values["my1_gds"] * values["my2_gds"] / values["my2_gm"]
@@ -258,24 +271,6 @@ def _port_analyses(tag, frequency):
         control += [f"alter @vport_{node}{side}[acmag] = {int(node == driven)}" for side in "pn" for node in PORT_NODES]
         control += [f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata {tag}_{driven}.txt {currents}", "destroy all"]
     return control
-
-
-def _op_probes(tag, probes):
-    return ["op", f"echo probes {tag}", *[f"print {probe}" for probe in probes.values()], "destroy all"]
-
-
-def _read_probes(log, tag, probes):
-    section = re.search(rf"(?ms)^probes {re.escape(tag)}\s*$(.*?)(?=^probes |\Z)", log)
-    if not section:
-        raise SimulationError(f"ports: the probes of {tag} are missing from the log")
-    values = {}
-    for name, probe in probes.items():
-        found = re.search(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)", section[1])
-        if not found:
-            raise SimulationError(f"ports: {probe} is missing from the log at {tag}")
-        key = name.rsplit("#", 1)[0]
-        values[key] = values.get(key, 0.0) + float(found[1])
-    return values
 
 
 def _side_from_ports(folder, tag, side, values, frequency):
