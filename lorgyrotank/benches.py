@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import math
 import os
 import re
@@ -394,20 +393,6 @@ YIELD_DRAWS = 200
 YIELD_RNG_SEED = 434
 
 
-def mismatch_site(site, seed):
-    """The same corner with the kit's mismatch sections and a fixed seed, in a folder of its own."""
-    text = re.sub(r"(?m)^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+?)(_mismatch)?$", r"\1_mismatch",
-                  site.header.read_text())
-    text, found = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
-    if not found or text.count("_mismatch") != 5:
-        raise SimulationError("yield: the corner header has no seed option or not the five model sections")
-    folder = site.folder / f"seed_{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(text)
-    return dataclasses.replace(site, header=header, folder=folder)
-
-
 def _deviation(sample, nominal):
     return np.array([getattr(sample, name) - getattr(nominal, name) for name in model.SIDE_FIELDS], complex)
 
@@ -427,7 +412,7 @@ def bench_yield(site, arguments):
     pair = (best["f0_code"], best["q_code"])
     deviations = []
     for seed in YIELD_SEEDS:
-        sample = core_ports(mismatch_site(site, seed), [pair], name="sample")[pair]
+        sample = core_ports(site.with_mismatch(seed, site.folder / f"seed_{seed}"), [pair], name="sample")[pair]
         deviations.append(np.concatenate([_deviation(sample[k], nominal[k]) for k in (0, 1)]))
     deviations = np.array(deviations)
     deviations -= deviations.mean(axis=0)
@@ -437,21 +422,20 @@ def bench_yield(site, arguments):
           for name in ("gm1", "gm2", "g_x", "c_t", "g_f")})
 
     rng = np.random.default_rng(YIELD_RNG_SEED)
-    passed, misses = 0, []
+    passed = 0
     for draw in range(YIELD_DRAWS):
         offset = rng.standard_normal(len(YIELD_SEEDS)) @ deviations / math.sqrt(len(YIELD_SEEDS) - 1)
-        moved = model.Corner({code: (_shifted(p, offset[:fields]), _shifted(n, offset[fields:])) for code, (p, n) in corner.by_f0.items()},
-                             {code: (_shifted(p, offset[:fields]), _shifted(n, offset[fields:])) for code, (p, n) in corner.by_q.items()},
-                             corner.load, corner.temp)
+
+        def moved(pairs):
+            return {code: (_shifted(p, offset[:fields]), _shifted(n, offset[fields:])) for code, (p, n) in pairs.items()}
+
         try:
-            row = model.trim(moved.table())
-            ok = model.meets(row)
+            passed += model.meets(model.trim(model.Corner(moved(corner.by_f0), moved(corner.by_q), corner.load,
+                                                          corner.temp).table()))
         except (MeasureError, model.ModelError):
-            row, ok = None, False
-        passed += ok
-        if not ok:
-            misses.append(row)
-    show({"draws": YIELD_DRAWS, "seeds": len(YIELD_SEEDS), "misses": len(misses), "trim_yield_pct": passed / YIELD_DRAWS * 100})
+            continue  # no code pair to choose: a miss
+    show({"draws": YIELD_DRAWS, "seeds": len(YIELD_SEEDS), "misses": YIELD_DRAWS - passed,
+          "trim_yield_pct": passed / YIELD_DRAWS * 100})
 
 
 BENCHES = {"trim": bench_trim, "tone": bench_tone, "stability": bench_stability, "shift": bench_shift,

@@ -53,6 +53,18 @@ class Site:
         text = self.header.read_text()
         text = re.sub(r"(cornerRES\.lib res_)[a-z]+", rf"\g<1>{res}", text)
         text = re.sub(r"(cornerCAP\.lib cap_)[a-z]+", rf"\g<1>{cap}", text)
+        return self._with_header(text, folder)
+
+    def with_mismatch(self, seed, folder):
+        """The same corner with the kit's mismatch sections and a fixed seed, for the model's spread."""
+        text = re.sub(r"(?m)^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+?)(_mismatch)?$", r"\1_mismatch",
+                      self.header.read_text())
+        text, found = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+        if not found or text.count("_mismatch") != 5:
+            raise SimulationError("mismatch: the corner header has no seed option or not the five model sections")
+        return self._with_header(text, folder)
+
+    def _with_header(self, text, folder):
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(text)
