@@ -237,16 +237,18 @@ def _sources(plus, minus, load, temp):
 
 def noise_density(plus, minus, load, freq, temp=27.0):
     """Differential noise voltage density (V^2/Hz) at the tank."""
+    sources = _sources(plus, minus, load, temp)
+    injections = np.zeros((6, len(sources)), complex)
+    for column, ((node, other), _) in enumerate(sources):
+        injections[node, column] = 1
+        if other is not None:
+            injections[other, column] = -1
+    currents = np.array([current for _, current in sources])
+
     density = np.zeros(len(freq))
     for index, f in enumerate(freq):
-        impedance = np.linalg.inv(_nodal(plus, minus, load, 2 * np.pi * f))
-        for (node, other), current in _sources(plus, minus, load, temp):
-            injection = np.zeros(6, complex)
-            injection[node] = 1
-            if other is not None:
-                injection[other] = -1
-            response = impedance @ injection
-            density[index] += abs(response[0] - response[3]) ** 2 * current
+        response = np.linalg.solve(_nodal(plus, minus, load, 2 * np.pi * f), injections)
+        density[index] = np.sum(np.abs(response[0] - response[3]) ** 2 * currents)
     return density
 
 

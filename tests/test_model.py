@@ -57,6 +57,16 @@ def test_nodal_admittance_follows_equation_7():
     assert -1 / (OMEGA * admittance.imag) == pytest.approx(model.inductance(gm1, gm2, c_1, c_2, r_f, OMEGA), rel=1e-9)
 
 
+def test_nodal_matrix_matches_input_admittance():
+    """The noise's six-node matrix and the input admittance write the same equations: with Y and Z eliminated,
+    each side's block gives the admittance at X."""
+    side = dataclasses.replace(paper_point(), ratio=0.9 - 0.1j, c_xz=0.1e-12, c_zx=0.11e-12, c_xy=3e-15, g_y=30e-6,
+                               c_f=0.5e-15, g_z=0.3e-6)
+    matrix = model._nodal(side, side, model.NO_LOAD, OMEGA)[:3, :3]
+    reduced = matrix[0, 0] - matrix[0, 1:] @ np.linalg.solve(matrix[1:, 1:], matrix[1:, 0])
+    assert reduced == pytest.approx(model.input_admittance(side, OMEGA), rel=1e-9)
+
+
 def test_equation_8():
     gm, c_1, c_2, r_f = 4e-3, 0.3e-12, 0.2e-12, 2e3
     omega_h = model.pole(c_1, c_2, r_f)
