@@ -8,8 +8,9 @@ import numpy as np
 
 from . import chain, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
-from .measure import (MeasureError, envelope_ratio, integrated_noise, read_wrdata, resonance, ring_frequency,
-                      shift_amplitude, tone_phase, worst)
+from .measure import (RING_EARLY, RING_FLOOR, RING_LATE, RING_REFERENCE, MeasureError, integrated_noise, read_wrdata,
+                      resonance, ring_envelopes, ring_frequency, ringdown_figure, secant_search, shift_amplitude,
+                      tone_phase)
 
 NOISE_BAND = (400e6, 500e6)
 
@@ -21,11 +22,12 @@ def show(figures):
 
 
 def trimmed(site):
-    """Each bench searches its own codes; nothing is shared between benches or cached."""
+    """Each bench searches its own codes; nothing is shared between benches or cached. A search that finds no
+    admissible code pair raises (search.settle), so the bench fails in that corner and sample."""
     best, rows = search.trim(site)
     figures = search.figures(best)
     _, high = search.window(best)
-    figures |= {"trim_admissible": float(best.get("admissible", True)), "gu_window_high_ms": high * 1e3}
+    figures |= {"gu_window_high_ms": high * 1e3}
     return best, figures
 
 
@@ -69,8 +71,23 @@ def bench_tone(site, arguments):
     show({"burst_out_mv": burst * 1e3, "ring_f0_hz": ring, "ring_f0_error_pct": abs(ring - F_TARGET) / F_TARGET * 100})
 
 
+RING_KICK = 5e-9
+RING_CODES = (-1, 0, 1)   # the trimmed f0 code and its neighbours
+
+
+def _cycles(window):
+    return f"cycles {window[0]}-{window[1]}"
+
+
 def bench_stability(site, arguments):
-    """Unloaded at q = 7, the sample's own trimmed f0 code and its neighbours, kicked on one side."""
+    """Unloaded at q = 7, the sample's own trimmed f0 code and its neighbours, kicked on one side.
+
+    Each code's differential and common mode are printed apart: peak envelope of cycles 91-100 over that of
+    cycles 51-60, and whether the mode counts. A mode's floor is 1e-3 (RING_FLOOR) of its own peak envelope over
+    cycles 2 to 11 (RING_REFERENCE; the kick's charge step lies in cycle 1). A mode is decayed, and left out of
+    the row, only while both windows lie below its floor; one whose late window reaches the floor always counts.
+    envelope_ratio is the worst counted mode's ratio. If no mode of any code counts, that is printed, and
+    envelope_ratio is instead the largest late-window peak over its own cycles 2 to 11 peak, then below 1e-3."""
     best, figures = trimmed(site)
     show(figures)
     code = best["f0_code"]
@@ -82,17 +99,30 @@ def bench_stability(site, arguments):
     if smallest != 7:
         raise SimulationError(f"q = 7 does not give the smallest unloaded conductance: q = {smallest} does")
 
-    ratios = {}
-    kick = 5e-9
+    rings = {}
     period = 1 / F_TARGET
-    for f0_code in sorted({max(code - 1, 0), code, min(code + 1, 31)}):
-        drive = Drive(loaded=False, kick_time=kick)
-        data = tran(site, f"ring_{f0_code}", f0_code, 7, drive, kick + 101 * period, period / 50, ["v(tankp)", "v(tankn)"])
+    for f0_code in sorted({min(max(code + step, 0), 31) for step in RING_CODES}):
+        drive = Drive(loaded=False, kick_time=RING_KICK)
+        data = tran(site, f"ring_{f0_code}", f0_code, 7, drive, RING_KICK + (RING_LATE[1] + 1) * period, period / 50,
+                    ["v(tankp)", "v(tankn)"])
         time, plus, minus = data["time"], data["v(tankp)"], data["v(tankn)"]
-        ratios[f"dm_{f0_code}"] = envelope_ratio(time, plus - minus, F_TARGET, kick)
-        ratios[f"cm_{f0_code}"] = envelope_ratio(time, (plus + minus) / 2, F_TARGET, kick)
-    show({f"envelope_ratio_{name}": value for name, value in ratios.items()})
-    _, value = worst(ratios)
+        rings[f"dm_{f0_code}"] = ring_envelopes(time, plus - minus, F_TARGET, RING_KICK)
+        rings[f"cm_{f0_code}"] = ring_envelopes(time, (plus + minus) / 2, F_TARGET, RING_KICK)
+
+    print(f"ring-down: floor {RING_FLOOR:g} of each mode's peak over {_cycles(RING_REFERENCE)}; a mode is left out "
+          f"only while {_cycles(RING_EARLY)} and {_cycles(RING_LATE)} both lie below it")
+    for name, ring in rings.items():
+        verdict = "counted" if ring.counted else "decayed below its floor in both windows, left out"
+        print(f"ring {name}: {_cycles(RING_REFERENCE)} {ring.reference:.4g} V, floor {ring.floor:.4g} V, "
+              f"{_cycles(RING_EARLY)} {ring.early:.4g} V, {_cycles(RING_LATE)} {ring.late:.4g} V: {verdict}")
+    show({f"envelope_ratio_{name}": ring.ratio for name, ring in rings.items() if math.isfinite(ring.ratio)})
+    show({f"ring_counted_{name}": float(ring.counted) for name, ring in rings.items()})
+    name, value, counted = ringdown_figure(rings)
+    if counted:
+        print(f"ring-down: envelope_ratio is {name}'s, the worst counted mode")
+    else:
+        print(f"ring-down: no mode of any code rings above its floor; envelope_ratio is the largest late-window peak "
+              f"over its {_cycles(RING_REFERENCE)} peak ({name}), below {RING_FLOOR:g}")
     show({"envelope_ratio": value})
 
 
@@ -110,27 +140,35 @@ def _phase_at(site, best, amplitude, frequency, tag):
     return pin_amplitude, out_amplitude, math.remainder(out_phase - source_phase, 2 * math.pi)
 
 
+SHIFT_PHASE_TOLERANCE = 2e-3  # rad
+SHIFT_PHASE_STEPS = 4
+
+
 def bench_shift(site, arguments):
-    """The 1% shift: at each drive amplitude the drive frequency is searched until the output phase equals its
-    small-signal value at f0, so that the fall of Q with drive does not inflate the amplitude."""
+    """The 1% shift: at each drive amplitude the drive frequency is searched (measure.secant_search) until the output
+    phase equals its small-signal value at f0, so that the fall of Q with drive does not inflate the amplitude. Only
+    simulated frequencies are recorded; a search whose last simulated phase error is above the tolerance fails."""
     best, figures = trimmed(site)
     show(figures)
     f0, q = best["f0"], best["q"]
     _, _, target = _phase_at(site, best, 1e-3, f0, "shift_small")
     slope = -2 * q / f0          # d(phase)/df near f0, refined by the secant steps
     amplitudes, shifts, outputs = [], [], []
-    amplitude = 4e-3
+    amplitude, frequency = 4e-3, f0
     for step in range(8):
-        frequency, phase = f0, None
-        for iteration in range(4):
-            at_pins, output, phase_now = _phase_at(site, best, amplitude, frequency, f"shift_{step}_{iteration}")
-            if phase is not None and frequency != previous:
-                slope = (phase_now - phase) / (frequency - previous) or slope
-            previous, phase = frequency, phase_now
-            error = math.remainder(phase_now - target, 2 * math.pi)
-            if abs(error) < 2e-3:
-                break
-            frequency -= error / slope
+        simulated = {}
+
+        def phase_at(trial, step=step, amplitude=amplitude, simulated=simulated):
+            at_pins, output, phase = _phase_at(site, best, amplitude, trial, f"shift_{step}_{len(simulated)}")
+            simulated[trial] = (at_pins, output)
+            return phase
+
+        try:
+            frequency, _, slope = secant_search(phase_at, frequency, target, slope, SHIFT_PHASE_TOLERANCE,
+                                                SHIFT_PHASE_STEPS)
+        except MeasureError as error:
+            raise MeasureError(f"shift step {step}, drive amplitude {amplitude * 1e3:.4g} mV: {error}") from None
+        at_pins, output = simulated[frequency]
         amplitudes.append(at_pins)
         shifts.append(abs(frequency - f0) / f0)
         outputs.append(output)

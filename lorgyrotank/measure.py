@@ -14,6 +14,14 @@ class MeasureError(ValueError):
     pass
 
 
+class NoAdmissibleRow(MeasureError):
+    """choose_codes found rows with figures but none inside the limits; nearest is the nearest miss."""
+
+    def __init__(self, message, nearest):
+        super().__init__(message)
+        self.nearest = nearest
+
+
 @dataclass(frozen=True)
 class Resonance:
     f0: float
@@ -258,42 +266,131 @@ def integrated_noise(freq, density, f_low, f_high):
 
 # transient figures
 
-def envelope_ratio(time, signal, f0, t_kick, early=(51, 60), late=(91, 100)):
-    """Peak envelope over the late cycles divided by that over the early ones, cycle 1 starting at t_kick."""
-    time, signal = _trace(time, signal)
+# A free ring after a kick: the kick's charge step lies in cycle 1, so a mode's reference is its peak over the
+# first whole cycles after it. Each mode's floor is a fraction of its own reference; a mode is decayed, and left
+# out of the row, only while both windows lie below its floor (below it a ratio of two residues near the numerical
+# floor is noise, about 1 for a flat residue); a mode whose late window reaches the floor always counts.
+RING_REFERENCE = (2, 11)
+RING_EARLY = (51, 60)
+RING_LATE = (91, 100)
+RING_FLOOR = 1e-3
+
+
+@dataclass(frozen=True)
+class Ring:
+    """Peak envelopes, about the rest level, of one mode's free ring over the reference, early and late cycles."""
+    reference: float
+    early: float
+    late: float
+    floor_fraction: float = RING_FLOOR
+
+    def __post_init__(self):
+        for name in ("reference", "early", "late", "floor_fraction"):
+            value = _number(getattr(self, name), f"ring {name}")
+            if value < 0:
+                raise MeasureError(f"ring {name}: negative ({value:.9g})")
+            object.__setattr__(self, name, value)
+        if not self.reference > 0:
+            raise MeasureError("ring reference: no ringing after the kick (peak envelope 0)")
+        if not self.floor_fraction < 1:
+            raise MeasureError(f"ring floor_fraction: {self.floor_fraction:g} is not below 1")
+
+    @property
+    def floor(self):
+        return self.floor_fraction * self.reference
+
+    @property
+    def counted(self):
+        """False only while both windows lie below the floor."""
+        return not (self.early < self.floor and self.late < self.floor)
+
+    @property
+    def ratio(self):
+        """Late over early peak envelope; inf for a ring that rises from a silent early window."""
+        if self.early > 0:
+            return self.late / self.early
+        return math.inf if self.late > 0 else 0.0
+
+
+def _cycle_windows(time, f0, t_kick, windows, names):
     f0 = _number(f0, "f0")
     t_kick = _number(t_kick, "t_kick")
     if f0 <= 0:
         raise MeasureError(f"f0 must be positive, got {f0:.9g}")
-    if not 1 <= early[0] <= early[1] < late[0] <= late[1]:
-        raise MeasureError(f"cycle windows {tuple(early)} and {tuple(late)} are not in order")
+    bounds = []
+    for window in windows:
+        try:
+            first, last = (int(value) for value in window)
+        except (TypeError, ValueError):
+            raise MeasureError(f"cycle window {window!r} is not a pair of cycle numbers") from None
+        bounds.append((first, last))
+    flat = [number for pair in bounds for number in pair]
+    ordered = all(first <= last for first, last in bounds) and all(
+        bounds[index][1] < bounds[index + 1][0] for index in range(len(bounds) - 1))
+    if not (flat[0] >= 1 and ordered):
+        raise MeasureError("cycle windows " + ", ".join(f"{name} {pair}" for name, pair in zip(names, bounds))
+                           + " are not in order")
 
     def cycle_start(number):
-        return t_kick + (number - 1) / f0
+        return t_kick + (np.asarray(number) - 1) / f0
 
-    start, stop = cycle_start(early[0]), cycle_start(late[1] + 1)
+    start, stop = float(cycle_start(bounds[0][0])), float(cycle_start(bounds[-1][1] + 1))
     if time[-1] < stop:
-        raise MeasureError(f"record ends at {time[-1]:.9g} s, before cycle {late[1]} ends at {stop:.9g} s")
+        raise MeasureError(f"record ends at {time[-1]:.9g} s, before cycle {bounds[-1][1]} ends at {stop:.9g} s")
     if time[0] > start:
-        raise MeasureError(f"record starts at {time[0]:.9g} s, after cycle {early[0]} begins at {start:.9g} s")
+        raise MeasureError(f"record starts at {time[0]:.9g} s, after cycle {bounds[0][0]} begins at {start:.9g} s")
 
-    # sampling of every cycle in both windows
-    for first, last in (early, late):
+    # sampling of every cycle in every window
+    for first, last in bounds:
         edges = cycle_start(np.arange(first, last + 2))
         counts, _ = np.histogram(time, bins=edges)
         sparse = np.flatnonzero(counts < POINTS_PER_CYCLE)
         if sparse.size:
             raise MeasureError(f"cycle {first + sparse[0]} holds {counts[sparse[0]]} points, "
                                f"at least {POINTS_PER_CYCLE} per cycle needed")
+    return [(float(cycle_start(first)), float(cycle_start(last + 1))) for first, last in bounds]
 
-    baseline = _time_mean(time, signal, start, stop)
+
+def ring_envelopes(time, signal, f0, t_kick, reference=RING_REFERENCE, early=RING_EARLY, late=RING_LATE,
+                   floor_fraction=RING_FLOOR):
+    """Peak envelopes of a free ring over the reference, early and late cycle windows, cycle 1 starting at t_kick
+    and lasting 1 / f0. Each window's envelope is taken about its own mean over its whole cycles, which a slow
+    drift of the rest level moves with it; a mean over the early and late windows together would be weighted to
+    the larger ring and, at a ratio of 0.02, read about 8 % high."""
+    time, signal = _trace(time, signal)
+    spans = _cycle_windows(time, f0, t_kick, (reference, early, late), ("reference", "early", "late"))
     peaks = []
-    for first, last in (early, late):
-        inside = (time >= cycle_start(first)) & (time <= cycle_start(last + 1))
+    for start, stop in spans:
+        inside = (time >= start) & (time <= stop)
+        baseline = _time_mean(time, signal, start, stop)
         peaks.append(float(np.max(np.abs(signal[inside] - baseline))))
     if not peaks[0] > 0:
-        raise MeasureError(f"no ringing in cycles {early[0]} to {early[1]}: peak envelope {peaks[0]:.9g}")
-    return peaks[1] / peaks[0]
+        raise MeasureError(f"no ringing in cycles {reference[0]} to {reference[1]}: peak envelope {peaks[0]:.9g}")
+    return Ring(*peaks, floor_fraction=floor_fraction)
+
+
+def ringdown_figure(rings):
+    """The ring-down row's figure from every mode's Ring, by name: (name, figure, counted).
+
+    The figure is the worst (largest) late-over-early ratio of the modes that count (Ring.counted), and counted
+    is True. If no mode counts, every mode lies below its floor in both windows: the figure is then the largest
+    late-window peak over its own reference peak, below the floor fraction, and counted is False. A counted mode
+    that rises from a silent early window has no ratio and fails."""
+    if not rings:
+        raise MeasureError("no modes to judge")
+    for name, ring in rings.items():
+        if not isinstance(ring, Ring):
+            raise MeasureError(f"mode {name}: not a Ring ({ring!r})")
+    counted = {name: ring.ratio for name, ring in rings.items() if ring.counted}
+    for name, ratio in sorted(counted.items()):
+        if math.isinf(ratio):
+            raise MeasureError(f"mode {name}: silent in the early window and {rings[name].late:.4g} in the late one, "
+                               "at or above its floor")
+    if counted:
+        name, value = worst(counted)
+        return name, value, True
+    name, value = worst({name: ring.late / ring.reference for name, ring in rings.items()})
+    return name, value, False
 
 
 def ring_frequency(time, signal, t_start, t_stop):
@@ -432,8 +529,40 @@ def choose_codes(rows, f_target, q_min, q_max, gu_min, f0_tolerance=0.0):
                 abs(figures["f0"] - f_target), row["f0_code"], row["q_code"])
 
     row, _ = min(measured, key=miss)
-    raise MeasureError(f"no admissible row among {len(rows)} (q {q_min:g} to {q_max:g}, gu at least {gu_min:g} S); "
-                       f"nearest miss {_describe(row)}")
+    raise NoAdmissibleRow(f"no admissible row among {len(rows)} (q {q_min:g} to {q_max:g}, gu at least {gu_min:g} S); "
+                       f"nearest miss {_describe(row)}", dict(row))
+
+
+def secant_search(phase_at, frequency, target, slope, tolerance=2e-3, steps=4):
+    """The frequency at which phase_at(frequency), in rad, equals target: secant steps from frequency, the first
+    with the slope given (rad/Hz). Every frequency tried is simulated, and the one returned is the last tried,
+    whose phase error is within tolerance. Returns (frequency, phase error, slope of the last secant); raises
+    when steps calls of phase_at leave the last error above tolerance."""
+    frequency = _number(frequency, "frequency")
+    target = _number(target, "target phase")
+    slope = _number(slope, "slope")
+    tolerance = _number(tolerance, "tolerance")
+    if frequency <= 0 or slope == 0 or tolerance <= 0 or int(steps) != steps or steps < 1:
+        raise MeasureError(f"secant search: frequency {frequency:g} Hz, slope {slope:g} rad/Hz, tolerance "
+                           f"{tolerance:g} rad and {steps} steps; a positive frequency and tolerance, a slope and "
+                           "at least one step needed")
+    previous = None
+    for calls in range(1, int(steps) + 1):
+        phase = _number(phase_at(frequency), f"phase at {frequency:.9g} Hz")
+        if previous is not None and frequency != previous[0]:
+            secant = math.remainder(phase - previous[1], 2 * math.pi) / (frequency - previous[0])
+            if math.isfinite(secant) and secant != 0:
+                slope = secant
+        error = math.remainder(phase - target, 2 * math.pi)
+        if abs(error) <= tolerance:
+            return frequency, error, slope
+        previous = (frequency, phase)
+        frequency = frequency - error / slope
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise MeasureError(f"phase error {error:.4g} rad at {previous[0]:.9g} Hz, simulated step {calls} of "
+                               f"{int(steps)}, gives a next frequency of {frequency:.9g} Hz")
+    raise MeasureError(f"phase error {error:.4g} rad at {previous[0]:.9g} Hz, the last of {int(steps)} simulated "
+                       f"steps, is above the tolerance of {tolerance:g} rad")
 
 
 def shift_amplitude(amplitudes, shifts, target=0.01):

@@ -1,10 +1,11 @@
 import dataclasses
+import sys
 
 import numpy as np
 
 from . import chain
 from .chain import F_TARGET, Drive, Site
-from .measure import MeasureError, choose_codes, read_wrdata, resonance
+from .measure import MeasureError, NoAdmissibleRow, choose_codes, read_wrdata, resonance
 
 Q_MIN, Q_MAX = 8.0, 20.0
 GU_MIN = 0.1e-3      # per side, the common mode sees this alone
@@ -124,23 +125,41 @@ def predict(rows, f0_codes=chain.F0_CODES):
 
 def trim(site):
     """The joint search: a coarse survey over every q code and a few f0 codes, an interpolated map of every pair,
-    then fine sweeps at the pairs that the map places nearest the target."""
+    then fine sweeps at the pairs that the map places nearest the target. The choice is settle's: a search that
+    finds no admissible pair raises, so the bench that called it fails."""
     coarse = Sweep(*COARSE)
     rows = survey(site, [(f, q) for f in COARSE_F0_CODES for q in chain.Q_CODES], lambda f, q: coarse, "coarse")
     near = [row for row in predict(rows) if admissible(row, Q_MIN * 0.85, Q_MAX * 1.15, GU_MIN * 0.7)]
     near.sort(key=lambda row: abs(row["f0"] - F_TARGET))
     if not near:
         near = sorted(measured(rows), key=miss)
+    if not near:
+        raise MeasureError(f"trim: no code pair of the coarse survey shows a stable resonance; first: "
+                           f"f0_code {rows[0]['f0_code']}, q_code {rows[0]['q_code']} ({rows[0].get('reason')})")
     centre = {(row["f0_code"], row["q_code"]): row["f0"] for row in near[:REFINED]}
     fine = survey(site, list(centre), lambda f, q: Sweep(FINE_POINTS, centre[f, q] * (1 - FINE_SPAN), centre[f, q] * (1 + FINE_SPAN)), "fine")
+    return settle(fine), rows + fine
+
+
+def settle(fine, out=None):
+    """The admissible pair of the fine sweeps that choose_codes takes. Where none is admissible, the nearest miss's
+    codes and figures are printed as information lines on out (stderr) and MeasureError is raised: no bench goes
+    on with a pair outside the limits."""
     try:
-        return choose_codes(measured(fine), F_TARGET, Q_MIN, Q_MAX, GU_MIN, F0_TOLERANCE), rows + fine
-    except MeasureError as error:
-        # no pair is admissible: the nearest miss is reported, marked as such, so that its figures fail their rows
-        best = min(measured(fine) or measured(rows), key=miss, default=None)
-        if best is None:
-            raise MeasureError(f"no code pair shows a stable resonance: {error}") from None
-        return best | {"admissible": False}, rows + fine
+        return choose_codes(fine, F_TARGET, Q_MIN, Q_MAX, GU_MIN, F0_TOLERANCE)
+    except NoAdmissibleRow as error:
+        near = error.nearest
+        out = out or sys.stderr
+        f0, q, gu = float(near["f0"]), float(near["q"]), float(near["gu"])
+        lines = [f"no admissible code pair among {len(fine)} fine sweeps; nearest miss:",
+                 f"  f0 code {near['f0_code']}, q code {near['q_code']}",
+                 f"  f0 {f0 / 1e6:.4f} MHz, {(f0 - F_TARGET) / F_TARGET * 100:+.3f} % from {F_TARGET / 1e6:g} MHz",
+                 f"  Q {q:.3f}, window {Q_MIN:g} to {Q_MAX:g}",
+                 f"  Gu {gu * 1e3:.4f} mS per side, floor {GU_MIN * 1e3:g} mS"]
+        for line in lines:
+            print(f"trim: {line}", file=out)
+        out.flush()
+        raise MeasureError(f"trim: {error}") from None
 
 
 def measured(rows):

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lorgyrotank.measure import (MeasureError, choose_codes, envelope_ratio, integrated_noise, read_wrdata,
-                                 resonance, ring_frequency, shift_amplitude, tone_phase, worst)
+from lorgyrotank.measure import (RING_FLOOR, MeasureError, NoAdmissibleRow, Ring, choose_codes, integrated_noise,
+                                 read_wrdata, resonance, ring_envelopes, ring_frequency, ringdown_figure, secant_search,
+                                 shift_amplitude, tone_phase, worst)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 434e6
@@ -137,33 +138,241 @@ def test_negative_density_raises():
 
 # ring-down
 
-@pytest.mark.parametrize("ratio", [0.5, 2.0])
-def test_envelope_ratio(ratio):
+T_KICK = 5e-9
+
+
+def ring_record(seed, cycles=105, points_per_cycle=100):
+    return record(T_KICK + cycles / F0, F0, seed=seed, points_per_cycle=points_per_cycle)
+
+
+def mode(time, sigma, amplitude=0.05, frequency=F0):
+    """A free ring of rate sigma (1/s, negative for growth) from the kick, about no rest level."""
+    return ringing(time, frequency, sigma, T_KICK, amplitude=amplitude, offset=0.0)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.02, 2.0])
+def test_ring_of_known_decay_gives_its_ratio(ratio):
     sigma = -math.log(ratio) * F0 / 40
-    t_kick = 5e-9
-    time = record(t_kick + 105 / F0, F0, seed=11)
-    found = envelope_ratio(time, ringing(time, F0, sigma, t_kick), F0, t_kick)
-    assert found == pytest.approx(math.exp(-sigma * 40 / F0), rel=5e-3)
+    time = ring_record(seed=11)
+    ring = ring_envelopes(time, 0.6 + mode(time, sigma), F0, T_KICK)
+    assert ring.ratio == pytest.approx(math.exp(-40 * sigma / F0), rel=5e-3)
+    # the reference is the peak over cycles 2 to 11, the floor a stated fraction of it
+    assert ring.reference == pytest.approx(0.05 * max(math.exp(-sigma / F0), math.exp(-11 * sigma / F0)), rel=0.05)
+    assert ring.floor == pytest.approx(RING_FLOOR * ring.reference)
+    assert ring.counted
+    name, value, counted = ringdown_figure({"dm_3": ring})
+    assert (name, counted) == ("dm_3", True) and value == pytest.approx(ratio, rel=5e-3)
+
+
+def test_decayed_mode_below_the_floor_in_both_windows_is_left_out():
+    """V11: a common mode damped to a residue near the numerical floor (its ratio is noise) counts for nothing."""
+    time = ring_record(seed=15)
+    differential = ring_envelopes(time, mode(time, -math.log(0.02) * F0 / 40), F0, T_KICK)
+    # strongly damped, then a flat residue at 1e-4 of the first cycles, which alone would read about 1
+    common_wave = mode(time, 0.5 * F0) + 5e-6 * np.sin(2 * np.pi * F0 * time * 0.97)
+    common = ring_envelopes(time, 0.6 + common_wave, F0, T_KICK)
+    assert common.early < common.floor and common.late < common.floor
+    assert not common.counted
+    assert common.ratio > 0.9
+    for rings in ({"dm_3": differential, "cm_3": common}, {"cm_3": common, "dm_3": differential}):
+        name, value, counted = ringdown_figure(rings)
+        assert (name, counted) == ("dm_3", True)
+        assert value == pytest.approx(0.02, rel=5e-3)
+
+
+def test_growing_mode_below_the_floor_fails_the_row():
+    """The planted case: a mode that starts below its floor and grows through it always counts. Both modes are first
+    damped hard; the common mode carries a growing ring 3e-4 of its reference in cycles 51-60 and above 1e-3 of it
+    in cycles 91-100, so the rule that dropped a mode below the floor in its early window would pass it."""
+    time = ring_record(seed=16)
+    growth = math.log(4.0) * F0 / 40                   # four times over the 40 cycles between the windows
+    differential = ring_envelopes(time, mode(time, -math.log(0.02) * F0 / 40), F0, T_KICK)
+    seed_amplitude = 0.05 * 3e-4 * math.exp(-growth * 50 / F0)
+    common_wave = mode(time, 0.5 * F0) + mode(time, -growth, amplitude=seed_amplitude, frequency=0.985 * F0)
+    common = ring_envelopes(time, 0.6 + common_wave, F0, T_KICK)
+    assert common.early < common.floor < common.late
+    assert common.counted
+    decayed = ring_envelopes(time, 0.6 + mode(time, 0.5 * F0) + 5e-6 * np.sin(1.3e9 * time), F0, T_KICK)
+    assert not decayed.counted
+    for order in (1, -1):
+        rings = dict(list({"dm_3": differential, "cm_3": common, "cm_4": decayed}.items())[::order])
+        name, value, counted = ringdown_figure(rings)
+        assert (name, counted) == ("cm_3", True)
+        assert value == pytest.approx(4.0, rel=0.05)
+        assert value > 0.99  # the ringdown rows' bar
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ringdown_figure_takes_the_worst_counted_mode_in_both_orders(order):
+    rings = {"dm_2": Ring(1.0, 0.01, 3e-4), "dm_3": Ring(1.0, 0.02, 8e-4), "cm_3": Ring(1.0, 0.01, 1e-4),
+             "cm_2": Ring(1.0, 2e-4, 1.8e-4)}
+    name, value, counted = ringdown_figure(dict(list(rings.items())[::order]))
+    assert (name, counted) == ("dm_3", True) and value == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ringdown_figure_without_a_counted_mode(order):
+    """Every mode below its floor in both windows: the figure is the largest late peak over its reference."""
+    rings = {"dm_3": Ring(2.0, 1e-3, 6e-4), "cm_3": Ring(1.0, 5e-4, 4e-4), "dm_4": Ring(1.0, 1e-4, 1e-5)}
+    name, value, counted = ringdown_figure(dict(list(rings.items())[::order]))
+    assert (name, counted) == ("cm_3", False)
+    assert value == pytest.approx(4e-4) and value < RING_FLOOR
+
+
+def test_ring_counts_at_its_floor_and_on_either_window():
+    assert Ring(1.0, 1e-3, 0.0).counted           # early window at the floor
+    assert Ring(1.0, 0.5, 1e-6).counted           # a well decayed mode, early window above the floor
+    assert Ring(1.0, 1e-6, 1e-3).counted          # late window at the floor, whatever the early one
+    assert not Ring(1.0, 9.9e-4, 9.9e-4).counted
+
+
+def test_ringdown_figure_fails_a_mode_rising_from_silence():
+    with pytest.raises(MeasureError, match="silent"):
+        ringdown_figure({"dm_3": Ring(1.0, 0.1, 0.01), "cm_3": Ring(1.0, 0.0, 2e-3)})
+
+
+@pytest.mark.parametrize("rings", [{}, {"dm_3": 0.02}, {"dm_3": (1.0, 0.1, 0.01)}])
+def test_ringdown_figure_rejects_missing_or_garbled_modes(rings):
+    with pytest.raises(MeasureError):
+        ringdown_figure(rings)
+
+
+@pytest.mark.parametrize("fields", [(0.0, 0.1, 0.01), (1.0, float("nan"), 0.01), (1.0, -0.1, 0.01),
+                                    (1.0, "0.1x", 0.01), (1.0, None, 0.01), (1.0, 0.1, float("inf"))])
+def test_ring_rejects_garbled_figures(fields):
+    with pytest.raises(MeasureError):
+        Ring(*fields)
 
 
 def test_short_record_raises():
-    t_kick = 5e-9
-    time = record(t_kick + 95 / F0, F0, seed=12)
+    time = ring_record(seed=12, cycles=95)
     with pytest.raises(MeasureError, match="record ends"):
-        envelope_ratio(time, ringing(time, F0, 1e6, t_kick), F0, t_kick)
+        ring_envelopes(time, mode(time, 1e6), F0, T_KICK)
+
+
+def test_record_starting_after_the_reference_raises():
+    time = ring_record(seed=17)
+    time = time[time > T_KICK + 3 / F0]
+    with pytest.raises(MeasureError, match="record starts"):
+        ring_envelopes(time, mode(time, 1e6), F0, T_KICK)
 
 
 def test_sparse_record_raises():
-    t_kick = 5e-9
-    time = record(t_kick + 105 / F0, F0, seed=13, points_per_cycle=4)
+    time = ring_record(seed=13, points_per_cycle=4)
     with pytest.raises(MeasureError, match="per cycle"):
-        envelope_ratio(time, ringing(time, F0, 1e6, t_kick), F0, t_kick)
+        ring_envelopes(time, mode(time, 1e6), F0, T_KICK)
 
 
 def test_silent_record_raises():
-    time = record(5e-9 + 105 / F0, F0, seed=14)
+    time = ring_record(seed=14)
     with pytest.raises(MeasureError, match="no ringing"):
-        envelope_ratio(time, np.full(time.size, 0.6), F0, 5e-9)
+        ring_envelopes(time, np.full(time.size, 0.6), F0, T_KICK)
+
+
+@pytest.mark.parametrize("garble", ["nan", "reversed", "length", "complex", "text"])
+def test_garbled_record_raises(garble):
+    time = ring_record(seed=18)
+    signal = mode(time, 1e6)
+    if garble == "nan":
+        signal[len(signal) // 2] = np.nan
+    elif garble == "reversed":
+        time = time[::-1]
+    elif garble == "length":
+        signal = signal[:-1]
+    elif garble == "complex":
+        signal = signal + 0j
+    else:
+        signal = signal.astype(str)
+        signal[3] = "x"
+    with pytest.raises(MeasureError):
+        ring_envelopes(time, signal, F0, T_KICK)
+
+
+@pytest.mark.parametrize("windows", [dict(reference=(2, 55)), dict(early=(91, 100)), dict(reference=(0, 10)),
+                                     dict(late=(100, 91)), dict(early=None)])
+def test_ring_windows_out_of_order_raise(windows):
+    time = ring_record(seed=19)
+    with pytest.raises(MeasureError, match="cycle window"):
+        ring_envelopes(time, mode(time, 1e6), F0, T_KICK, **windows)
+
+
+# secant search for the shift's phase
+
+def linear_phase(f_true, slope, target=0.4):
+    return lambda frequency: target + slope * (frequency - f_true)
+
+
+def tank_phase(f_true, q, target=0.4):
+    """The phase of a parallel tank about its own resonance f_true: the curved law of the shift bench."""
+    return lambda frequency: target - math.atan(q * (frequency / f_true - f_true / frequency))
+
+
+class Calls:
+    def __init__(self, law):
+        self.law, self.frequencies = law, []
+
+    def __call__(self, frequency):
+        self.frequencies.append(frequency)
+        return self.law(frequency)
+
+
+@pytest.mark.parametrize("law, f_true", [
+    (linear_phase(0.993 * F0, -1.5 * 2 * 12 / F0), 0.993 * F0),
+    (linear_phase(1.004 * F0, -0.6 * 2 * 12 / F0), 1.004 * F0),
+    (tank_phase(0.992 * F0, 12), 0.992 * F0),
+    (tank_phase(1.006 * F0, 9), 1.006 * F0),
+])
+def test_secant_search_converges_to_the_known_frequency(law, f_true):
+    calls = Calls(law)
+    frequency, error, slope = secant_search(calls, F0, 0.4, -2 * 12 / F0, tolerance=2e-3, steps=4)
+    assert abs(error) <= 2e-3
+    assert frequency == pytest.approx(f_true, rel=2e-3 / 12 / 2)
+    # only a simulated frequency is returned, the last simulated one
+    assert frequency == calls.frequencies[-1]
+    assert len(calls.frequencies) <= 4
+    assert slope < 0
+
+
+def test_secant_search_wraps_the_phase():
+    law = linear_phase(0.995 * F0, -2 * 12 / F0, target=math.pi - 0.01)
+    calls = Calls(lambda frequency: math.remainder(law(frequency), 2 * math.pi))
+    frequency, error, _ = secant_search(calls, F0, math.pi - 0.01, -2 * 12 / F0)
+    assert frequency == pytest.approx(0.995 * F0, rel=1e-5) and abs(error) <= 2e-3
+
+
+def test_secant_search_that_cannot_converge_raises():
+    """A phase that never reaches the target (an output that does not follow the drive) leaves the last simulated
+    error above tolerance after the steps: the search raises instead of returning an extrapolated frequency."""
+    calls = Calls(lambda frequency: 0.45)
+    with pytest.raises(MeasureError, match=r"phase error 0\.05 rad at .* the last of 4 simulated steps"):
+        secant_search(calls, F0, 0.4, -2 * 12 / F0, tolerance=2e-3, steps=4)
+    assert len(calls.frequencies) == 4
+
+
+def test_secant_search_stepping_off_the_axis_raises():
+    calls = Calls(lambda frequency: 0.45 + 1e-3 * math.sin(frequency / 1e5))
+    with pytest.raises(MeasureError, match=r"phase error 0\.0\d+ rad at .* simulated step"):
+        secant_search(calls, F0, 0.4, -2 * 12 / F0, tolerance=2e-3, steps=4)
+    assert all(frequency > 0 for frequency in calls.frequencies)
+
+
+def test_secant_search_too_few_steps_for_a_curved_law_raises():
+    calls = Calls(tank_phase(0.95 * F0, 12))
+    with pytest.raises(MeasureError, match="above the tolerance"):
+        secant_search(calls, F0, 0.4, -2 * 12 / F0, tolerance=2e-3, steps=2)
+    assert len(calls.frequencies) == 2
+
+
+@pytest.mark.parametrize("phase", [float("nan"), "garbled", None])
+def test_secant_search_rejects_a_garbled_phase(phase):
+    with pytest.raises(MeasureError, match="phase at"):
+        secant_search(lambda frequency: phase, F0, 0.4, -2 * 12 / F0)
+
+
+@pytest.mark.parametrize("start, slope, steps", [(-F0, -1e-7, 4), (F0, 0.0, 4), (F0, -1e-7, 0)])
+def test_secant_search_rejects_bad_arguments(start, slope, steps):
+    with pytest.raises(MeasureError):
+        secant_search(lambda frequency: 0.4, start, 0.4, slope, steps=steps)
 
 
 # tones
@@ -260,6 +469,14 @@ def test_choose_codes_reports_nearest_miss(order):
             {"f0_code": 3, "q_code": 2, "f0": 434.2e6, "q": 9.0, "gu": 0.5e-3}]
     with pytest.raises(MeasureError, match=r"nearest miss f0_code=2 q_code=1 f0=436000000 Hz q=10.5"):
         choose_codes(rows[::order], F0, 8, 10, 1e-3)
+
+
+def test_choose_codes_names_its_nearest_miss():
+    rows = [{"f0_code": 1, "q_code": 0, "f0": 434.0e6, "q": 22.0, "gu": 2e-3},
+            {"f0_code": 2, "q_code": 1, "f0": 436.0e6, "q": 21.0, "gu": 2e-3}]
+    with pytest.raises(NoAdmissibleRow) as caught:
+        choose_codes(rows, F0, 8, 20, 1e-3)
+    assert (caught.value.nearest["f0_code"], caught.value.nearest["q_code"]) == (2, 1)
 
 
 def test_choose_codes_rejects_rows_without_figures():

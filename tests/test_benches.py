@@ -1,0 +1,235 @@
+"""Benches driven without ngspice: the trim's failure (V6), the shift search (V7) and the ring-down rule (V11), with
+the simulations replaced by rows and waveforms written here."""
+import io
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lorgyrotank import benches, chain, search
+from lorgyrotank.chain import F_TARGET, Site
+from lorgyrotank.measure import MeasureError
+
+F0 = F_TARGET
+
+
+@pytest.fixture
+def site(tmp_path):
+    return Site(header=tmp_path / "header.spice", netlist=tmp_path / "netlist.spice", folder=tmp_path / "run",
+                vdd=1.32, corner="ff_cold")
+
+
+@pytest.fixture
+def no_simulator(monkeypatch):
+    def refuse(site, name, text):
+        raise AssertionError(f"ngspice was run ({name})")
+    monkeypatch.setattr(chain, "run", refuse)
+
+
+def pair(f0_code, q_code, f0, q, gu):
+    return {"f0_code": f0_code, "q_code": q_code, "f0": f0, "q": q, "gu": gu, "gu_dm": gu, "gu_cm": 2e-3,
+            "c_eff": 3.6e-12}
+
+
+# every code pair rings too sharply (Q above 20), and the best conductance sits at q = 6
+def sharp(f0_code, q_code):
+    return pair(f0_code, q_code, F0 * (1 + 0.015 * (f0_code - 12)), 21.0 + 0.4 * q_code + 0.05 * abs(f0_code - 12),
+                0.3e-3 - 0.02e-3 * q_code)
+
+
+FINE_MISSES = [pair(12, 1, F0 * 1.002, 21.6, 0.28e-3), pair(11, 0, F0 * 0.986, 21.1, 0.30e-3),
+               pair(13, 2, F0 * 1.014, 21.85, 0.26e-3), pair(12, 0, F0 * 1.001, 21.3, 0.3e-3),
+               {"f0_code": 12, "q_code": 3, "f0": math.nan, "q": math.nan, "gu": math.nan,
+                "reason": "phase rises through the peak"}]
+
+
+@pytest.fixture
+def surveys_without_admissible_pair(monkeypatch):
+    def survey(site, pairs, sweep, name):
+        if name == "coarse":
+            return [sharp(*codes) for codes in pairs]
+        return [dict(row) for row in FINE_MISSES]
+    monkeypatch.setattr(search, "survey", survey)
+
+
+# V6: a trim with no admissible pair fails its bench
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_takes_the_admissible_pair_in_both_orders(order):
+    rows = [pair(12, 1, F0 * 1.002, 21.6, 0.28e-3), pair(12, 2, F0 * 0.997, 14.0, 0.2e-3),
+            pair(13, 1, F0 * 1.009, 12.0, 0.3e-3)][::order]
+    chosen = search.settle(rows, out=io.StringIO())
+    assert (chosen["f0_code"], chosen["q_code"]) == (12, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_without_admissible_pair_fails_and_prints_the_nearest_miss(order):
+    out = io.StringIO()
+    with pytest.raises(MeasureError, match=r"trim: no admissible row .* nearest miss f0_code=11 q_code=0"):
+        search.settle(FINE_MISSES[::order], out=out)
+    lines = out.getvalue().splitlines()
+    assert lines[0] == "trim: no admissible code pair among 5 fine sweeps; nearest miss:"
+    assert "f0 code 11, q code 0" in lines[1]
+    assert "-1.400 %" in lines[2]
+    assert "Q 21.100, window 8 to 20" in lines[3]
+    assert "Gu 0.3000 mS" in lines[4]
+    # information lines, not figures that a bench would be judged on
+    assert not any(re.match(r"^\s*\w+\s*=", line) for line in lines)
+
+
+def test_settle_fails_when_no_fine_sweep_rings():
+    with pytest.raises(MeasureError, match="none of 1 rows has figures"):
+        search.settle(FINE_MISSES[-1:], out=io.StringIO())
+
+
+def test_settle_rejects_garbled_rows():
+    with pytest.raises(MeasureError, match="missing gu"):
+        search.settle([{"f0_code": 1, "q_code": 1, "f0": F0, "q": 12.0}], out=io.StringIO())
+
+
+def test_trim_fails_without_admissible_pair(site, no_simulator, surveys_without_admissible_pair):
+    with pytest.raises(MeasureError, match="no admissible"):
+        search.trim(site)
+
+
+def test_trim_fails_when_the_coarse_survey_never_rings(site, no_simulator, monkeypatch):
+    def survey(site, pairs, sweep, name):
+        return [{"f0_code": f, "q_code": q, "f0": math.nan, "q": math.nan, "gu": math.nan, "reason": "no peak"}
+                for f, q in pairs]
+    monkeypatch.setattr(search, "survey", survey)
+    with pytest.raises(MeasureError, match="coarse survey shows a stable resonance"):
+        search.trim(site)
+
+
+@pytest.mark.parametrize("name", sorted(benches.BENCHES))
+def test_every_bench_fails_on_a_trim_without_admissible_pair(name, site, no_simulator,
+                                                              surveys_without_admissible_pair, capsys):
+    """Every bench trims first; none goes on with a nearest miss (no simulation runs after the failed search)."""
+    with pytest.raises(MeasureError, match="no admissible"):
+        benches.BENCHES[name](site, None)
+    assert "trim: no admissible code pair" in capsys.readouterr().err
+
+
+def test_stability_bench_exits_nonzero_on_a_trim_without_admissible_pair(site, no_simulator,
+                                                                         surveys_without_admissible_pair,
+                                                                         monkeypatch, capsys):
+    monkeypatch.setattr(benches.Site, "from_environment", classmethod(lambda cls: site))
+    assert benches.main(["stability"]) == 1
+    printed = capsys.readouterr()
+    assert "trim_admissible" not in printed.out and "envelope_ratio" not in printed.out
+    assert "trim:   f0 code 11, q code 0" in printed.err
+    assert re.search(r"(?m)^error: trim: no admissible row", printed.err)
+
+
+def test_trimmed_prints_no_figure_that_cannot_fail(site, monkeypatch):
+    best = pair(12, 2, F0 * 0.997, 14.0, 0.2e-3)
+    monkeypatch.setattr(search, "trim", lambda site: (best, [best]))
+    _, figures = benches.trimmed(site)
+    assert "trim_admissible" not in figures
+    assert figures["q_code"] == 2 and figures["gu_window_high_ms"] > 0
+
+
+# V7: the shift search records only simulated frequencies
+
+BEST = pair(12, 2, F0, 12.0, 0.2e-3)
+
+
+def resonance_at(amplitude):
+    """The loaded peak falls as the square of the drive: 1 % at 20 mV at the source."""
+    return F0 * (1 - 25 * amplitude ** 2)
+
+
+def fake_shift(monkeypatch, stuck_from=None):
+    calls = []
+
+    def phase_at(site, best, amplitude, frequency, tag):
+        calls.append((tag, amplitude, frequency))
+        if stuck_from is not None and amplitude >= stuck_from:
+            return 0.9 * amplitude, 5 * amplitude, -0.3   # an output that no longer follows the drive
+        fr = resonance_at(amplitude)
+        return 0.9 * amplitude, 5 * amplitude, -math.atan(best["q"] * (frequency / fr - fr / frequency))
+
+    monkeypatch.setattr(benches, "trimmed", lambda site: (BEST, {"f0_code": 12}))
+    monkeypatch.setattr(benches, "_phase_at", phase_at)
+    monkeypatch.setattr(benches, "noise", lambda site, best: 100e-6)
+    return calls
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_shift_bench_records_only_simulated_frequencies(site, monkeypatch, capsys):
+    calls = fake_shift(monkeypatch)
+    benches.bench_shift(site, None)
+    figures = printed_figures(capsys.readouterr().out)
+    simulated = {abs(frequency - F0) / F0 * 100 for tag, amplitude, frequency in calls if tag != "shift_small"}
+    steps = sorted(name for name in figures if name.endswith("_shift_pct"))
+    assert len(steps) == 4
+    for name in steps:
+        assert any(figures[name] == pytest.approx(shift, rel=1e-5, abs=1e-9) for shift in simulated)
+    # the drive that shifts f0 by 1 %: 20 mV at the source, 18 mV at the pins, less the interpolation's error
+    assert figures["vin_1pct_mv"] == pytest.approx(18.0, rel=0.03)
+    assert figures["step3_shift_pct"] >= 1.0
+
+
+def test_shift_bench_fails_when_a_step_does_not_converge(site, monkeypatch, capsys):
+    calls = fake_shift(monkeypatch, stuck_from=16e-3)
+    with pytest.raises(MeasureError, match=r"shift step 2, drive amplitude 16 mV: phase error .* above the tolerance"):
+        benches.bench_shift(site, None)
+    out = capsys.readouterr().out
+    assert "step2_shift_pct" not in out and "vin_1pct_mv" not in out
+    assert len([call for call in calls if call[0].startswith("shift_2_")]) == benches.SHIFT_PHASE_STEPS
+
+
+# V11: the stability bench prints each mode apart and judges only counted modes
+
+def kicked_tank(stop, step, dm_ratio, cm_growing):
+    """Both sides of an unloaded tank kicked on tankp: a differential ring of the given 40-cycle ratio and a common
+    mode damped hard to a residue at 1e-4, or one that grows through its floor."""
+    time = np.arange(0.0, stop + step, step)
+    since = np.clip(time - benches.RING_KICK, 0, None)
+    on = time >= benches.RING_KICK
+    omega = 2 * np.pi * F0
+    dm = 1e-3 * np.exp(math.log(dm_ratio) * F0 / 40 * since) * np.sin(omega * since)
+    cm = 0.5e-3 * np.exp(-0.5 * F0 * since) * np.sin(omega * since) + 5e-8 * np.sin(0.97 * omega * since)
+    if cm_growing:
+        growth = math.log(4.0) * F0 / 40
+        cm += 0.5e-3 * 3e-4 * np.exp(growth * (since - 50 / F0)) * np.sin(0.985 * omega * since)
+    cm, dm = np.where(on, cm, 0.0), np.where(on, dm, 0.0)
+    return {"time": time, "v(tankp)": 0.7 + cm + dm / 2, "v(tankn)": 0.7 + cm - dm / 2}
+
+
+@pytest.mark.parametrize("cm_growing", [False, True])
+def test_stability_bench_prints_modes_apart(site, monkeypatch, capsys, cm_growing):
+    best = pair(3, 5, F0, 12.0, 0.4e-3)
+    monkeypatch.setattr(benches, "trimmed", lambda site: (best, {"f0_code": 3}))
+    monkeypatch.setattr(search, "conductance_scan", lambda site, code, f0: {q: (1e-3 - q * 0.1e-3, 2e-3) for q in range(8)})
+    ratios = {2: 0.01, 3: 0.02, 4: 0.03}
+
+    def tran(site, name, f0_code, q_code, drive, stop, step, save):
+        assert q_code == 7 and not drive.loaded
+        return kicked_tank(stop, step, ratios[f0_code], cm_growing and f0_code == 4)
+
+    monkeypatch.setattr(benches, "tran", tran)
+    benches.bench_stability(site, None)
+    out = capsys.readouterr().out
+    figures = printed_figures(out)
+    for code, ratio in ratios.items():
+        assert figures[f"envelope_ratio_dm_{code}"] == pytest.approx(ratio, rel=0.02)
+        assert f"envelope_ratio_cm_{code}" in figures
+        assert figures[f"ring_counted_dm_{code}"] == 1
+        assert re.search(rf"(?m)^ring dm_{code}: .*: counted$", out)
+    assert figures["ring_counted_cm_2"] == figures["ring_counted_cm_3"] == 0
+    if cm_growing:
+        assert figures["ring_counted_cm_4"] == 1
+        # the residue adds to the early window, so the ratio reads below the growth of 4
+        assert 2 < figures["envelope_ratio"] == pytest.approx(figures["envelope_ratio_cm_4"])
+        assert figures["envelope_ratio"] > 0.99
+        assert "ring-down: envelope_ratio is cm_4's" in out
+    else:
+        assert figures["ring_counted_cm_4"] == 0
+        assert figures["envelope_ratio"] == pytest.approx(0.03, rel=0.02)
+    assert re.search(r"(?m)^envelope_ratio = ", out)
