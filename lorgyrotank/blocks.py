@@ -1,0 +1,294 @@
+import math
+import os
+import re
+
+import numpy as np
+
+from . import benches, chain, search
+from .chain import F_TARGET, SimulationError
+from .measure import MeasureError, read_wrdata
+
+BOLTZMANN = 1.380649e-23
+PIN_OHMS = 1e3
+AGREEMENT = 0.01
+GAMMA_RANGE = (0.3, 3.0)
+OUTPUT_DESIGN = 10e-6
+START_STOP = 3e-6
+SOURCE_CARDS = ("xrsp", "xrsn", "xccp", "xccn")
+MIXER_CARDS = ("xcm1p", "xcm2p", "xrmp", "xcm1n", "xcm2n", "xrmn", "vmid")
+
+# the next stage's input diode of each bias output: cell, pin and the rail its source sits on
+RECEIVERS = {"ib_gm": ("gm_in", "ibias", "vss"), "ib_buf": ("buffer", "ibias", "vss"),
+             "ib_dac": ("f0_dac", "iref", "vss"), "ib_ls": ("res_core", "ils", "vss"),
+             "icore": ("res_core", "icore", "vdd")}
+RAILS = {"vss": "0", "vdd": "vdd"}
+
+
+def printed(log, names):
+    """Values printed as 'name = value' lines, one line for each name and nothing else on it."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?mi)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if len(lines) != 1:
+            raise SimulationError(f"printed: {len(lines)} lines for {name}, one expected")
+        try:
+            found[name] = float(lines[0])
+        except ValueError:
+            raise SimulationError(f"printed: {name} is not a number ({lines[0]!r})") from None
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"printed: {name} is not finite ({lines[0]!r})")
+    return found
+
+
+def probed(log, tag, probes):
+    try:
+        return benches._read_probes(log, tag, probes)
+    except ValueError as error:
+        raise SimulationError(f"probes: a value at {tag} is not a number ({error})") from None
+
+
+def input_diodes(netlist, net, node, prefix):
+    """Copies of the diode-connected devices that receive net in its cell, drains and gates on node. An extracted
+    cell gives its fingers, each copied as drawn."""
+    cell, pin, rail = RECEIVERS[net]
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
+    if not body:
+        raise SimulationError(f"diodes: no {cell} subcircuit in the netlist")
+    cards = []
+    for line in body[1].splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or not words[5].lower().startswith("sg13_lv_"):
+            continue
+        drain, gate, source, bulk = (word.lower() for word in words[1:5])
+        if gate == pin and {drain, source} == {pin, rail}:
+            nets = [node if word == pin else RAILS.get(word, word) for word in (drain, gate, source, bulk)]
+            cards.append(" ".join([f"x{prefix}_{len(cards) + 1}", *nets, *words[5:]]))
+    if not cards:
+        raise SimulationError(f"diodes: no diode on {pin} in {cell}")
+    return cards
+
+
+def bias_block(netlist, fed):
+    """The bias block as the top places it, each output not in fed loaded by a copy of its receiving diode. ib_ls
+    reaches its diode through the meter vls."""
+    cards = ["xbias vdd 0 bias_loop bias_loop ib_gm ib_buf ib_dac ib_ls bias"]
+    for net in ("ib_gm", "ib_buf", "ib_dac"):
+        if net not in fed:
+            cards += input_diodes(netlist, net, net, f"{net}_load")
+    if "ib_ls" not in fed:
+        cards += ["vls ib_ls ls_load dc 0", *input_diodes(netlist, "ib_ls", "ls_load", "ls_load")]
+    return cards
+
+
+def fixture_cards(vdd, names):
+    """Cards of the chain's test fixture by instance name, their values resolved."""
+    cards = {line.split()[0].lower(): line for line in chain.fixture(vdd, 0, 0).split("\n") if line.split()}
+    missing = [name for name in names if name not in cards]
+    if missing:
+        raise SimulationError(f"fixture has no card {', '.join(missing)}")
+    return [cards[name] for name in names]
+
+
+def block_deck(site, title, body, control, cells=True):
+    includes = [f'.include "{site.header}"', *([f'.include "{site.netlist}"'] if cells else [])]
+    return "\n".join([title, *includes, *body, ".control", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=10", *control, "quit", ".endc", ".end", ""])
+
+
+def start_cards(vectors, stop=START_STOP):
+    """A transient from a supply ramp, with each vector's mean over its last sixth and over the sixth before."""
+    cards = ["option method=gear", f"tran 1n {stop:g} uic"]
+    for name, vector in vectors.items():
+        cards += [f"meas tran start_{name} avg {vector} from={stop * 5 / 6:g} to={stop:g}",
+                  f"meas tran settle_{name} avg {vector} from={stop * 4 / 6:g} to={stop * 5 / 6:g}"]
+    cards += [f"print {kind}_{name}" for name in vectors for kind in ("start", "settle")]
+    return cards + ["destroy all"]
+
+
+def started(log, vectors, stop=START_STOP):
+    """The settled transient values, which every operating point of the deck is held to."""
+    values = printed(log, [f"{kind}_{name}" for name in vectors for kind in ("start", "settle")])
+    found = {}
+    for name in vectors:
+        start, settle = values[f"start_{name}"], values[f"settle_{name}"]
+        if abs(settle - start) > AGREEMENT * abs(start):
+            raise SimulationError(f"start: {vectors[name]} has not settled by {stop * 1e6:g} us "
+                                  f"({settle:.6g} then {start:.6g})")
+        found[name] = start
+
+    # a reference that never starts would agree with an operating point at zero current as well
+    if found["ls"] < OUTPUT_DESIGN / 2:
+        raise SimulationError(f"start: the reference has not started, i(vls) {found['ls'] * 1e6:.4g} uA after "
+                              f"{stop * 1e6:g} us")
+    return found
+
+
+def hold(name, value, start, where):
+    if abs(value - start) > AGREEMENT * abs(start):
+        raise SimulationError(f"start: {name} {where} reads {value:.6g} at its operating point against {start:.6g} "
+                              "after the supply ramp: not the started reference")
+
+
+def f0_pins(vdd, code):
+    return [card for card in search._pins(vdd, code, 0) if card.startswith("alter vpin_f0_")]
+
+
+CURRENT_PROBES = {"i_core": "i(vicore)", "i_ls": "i(vls)", "v_icore": "v(icore)"}
+CURRENT_START = {"core": "i(vicore)", "ls": "i(vls)"}
+
+
+def read_currents(log, codes):
+    """Per code the current into the core's diode, the level-shift current and the diode's node voltage."""
+    return {code: probed(log, f"code_{code}", CURRENT_PROBES) for code in codes}
+
+
+def core_currents(site, codes=chain.F0_CODES):
+    """bias with f0_dac as the top wires them, the DAC's output into a copy of the core's diode through vicore."""
+    codes = list(codes)
+    if not codes or any(code not in chain.F0_CODES for code in codes):
+        raise SimulationError(f"currents: f0 codes out of range: {codes}")
+    netlist = site.netlist.read_text()
+    length = chain.rppd_length(PIN_OHMS, 1e-6)
+    body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *bias_block(netlist, {"ib_dac"}),
+            "xdac vdd 0 ib_dac f0_0 f0_1 f0_2 f0_3 f0_4 icore f0_dac",
+            "vicore core_load icore dc 0", *input_diodes(netlist, "icore", "core_load", "core_load")]
+    for bit, level in enumerate(chain.bits(codes[0], 5)):
+        body += [f"vpin_f0_{bit} pin_f0_{bit} 0 dc {level * site.vdd:g}",
+                 f"xrpin_f0_{bit} pin_f0_{bit} f0_{bit} 0 rppd w=1u l={length:.4g} m=1 b=0"]
+
+    # the constant-gm loop also holds at zero current, so every operating point is held to a transient
+    # from a supply ramp at the first code
+    control = start_cards(CURRENT_START)
+    for code in codes:
+        control += f0_pins(site.vdd, code) + benches._op_probes(f"code_{code}", CURRENT_PROBES)
+    log = chain.run(site, "core_currents", block_deck(site, "core currents", body, control)).read_text()
+    start = started(log, CURRENT_START)
+    found = read_currents(log, codes)
+    first = found[codes[0]]
+    hold("i(vicore)", first["i_core"], start["core"], f"at code {codes[0]}")
+    for code in codes:
+        hold("i(vls)", found[code]["i_ls"], start["ls"], f"at code {code}")
+
+    figures = {f"i_core_ua_{code}": found[code]["i_core"] * 1e6 for code in codes}
+    levels = [found[code]["i_ls"] for code in codes]
+    figures |= {"i_ls_ua": first["i_ls"] * 1e6, "i_ls_spread_pct": (max(levels) - min(levels)) / first["i_ls"] * 100,
+                "v_icore_min_v": min(found[code]["v_icore"] for code in codes),
+                "v_icore_max_v": max(found[code]["v_icore"] for code in codes),
+                "start_core_ua": start["core"] * 1e6}
+    steps = [found[b]["i_core"] - found[a]["i_core"] for a, b in zip(codes, codes[1:]) if b == a + 1]
+    if steps:
+        figures |= {"dac_step_min_ua": min(steps) * 1e6, "dac_step_max_ua": max(steps) * 1e6}
+    benches.show(figures)
+    return found
+
+
+STAGE_PROBES = {"gm_out_p": "i(vgmp)", "gm_out_n": "i(vgmn)", "i_gm": "@n.xgm.xm1.nsg13_lv_nmos[ids]",
+                "i_buf": "@n.xbuf.xm1.nsg13_lv_nmos[ids]", "ls": "i(vls)", "supply": "i(vsup)"}
+STAGE_START = {"ls": "i(vls)", "supply": "i(vsup)"}
+STAGE_VECTORS = ("i(vgmp)", "v(gm_xp)", "i(vbufp)", "v(buf_xp)")
+
+
+def read_stages(path):
+    data = read_wrdata(path)
+    missing = [name for name in STAGE_VECTORS if name not in data]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+    if data["frequency"].size != 1:
+        raise MeasureError(f"{path}: {data['frequency'].size} frequencies, one expected")
+    return {"gm_in": -complex(data["i(vgmp)"][0] / data["v(gm_xp)"][0]),
+            "buffer": -complex(data["i(vbufp)"][0] / data["v(buf_xp)"][0]), "frequency": data["frequency"].real[0]}
+
+
+def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
+    """Admittance that gm_in and buffer each put on one tank node in the differential mode at the tank's dc level,
+    both fed by the bias block. i_gm and i_buf, where given, are the bias currents expected in each block's input
+    diode; a reading more than 1 % off fails."""
+    netlist = site.netlist.read_text()
+    body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *bias_block(netlist, {"ib_gm", "ib_buf"}),
+            "xgm vdd 0 inp inn gm_xp gm_xn ib_gm gm_in", "xbuf vdd 0 buf_xp buf_xn outp outn ib_buf buffer",
+            "vsp sp 0 dc 0", "vsn sn 0 dc 0", *fixture_cards(site.vdd, SOURCE_CARDS + MIXER_CARDS)]
+    for name, net in (("vgm", "gm_x"), ("vbuf", "buf_x")):
+        body += [f"{name}p {net}p 0 dc {v_tank:g} ac 0.5", f"{name}n {net}n 0 dc {v_tank:g} ac 0.5 180"]
+    # the supply current holds every block's operating point to the started one
+    control = [*start_cards(STAGE_START), *benches._op_probes("stages", STAGE_PROBES),
+               f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata stages.txt {' '.join(STAGE_VECTORS)}"]
+    log = chain.run(site, "stages", block_deck(site, "stage admittance", body, control)).read_text()
+    start = started(log, STAGE_START)
+    values = probed(log, "stages", STAGE_PROBES)
+    for name, vector in STAGE_START.items():
+        hold(vector, values[name], start[name], f"at {v_tank:g} V")
+    found = read_stages(site.folder / "stages.txt")
+    if abs(found["frequency"] - frequency) > 1e-6 * frequency:
+        raise SimulationError(f"stages: the ac ran at {found['frequency']:g} Hz, not {frequency:g} Hz")
+
+    for name, expected in (("i_gm", i_gm), ("i_buf", i_buf)):
+        if expected is not None and abs(values[name] - expected) > AGREEMENT * abs(expected):
+            raise SimulationError(f"stages: {name} reads {values[name] * 1e6:.4g} uA against {expected * 1e6:.4g} "
+                                  "uA expected")
+    omega = 2 * math.pi * frequency
+    figures = {}
+    for block in ("gm_in", "buffer"):
+        figures |= {f"{block}_g_us": found[block].real * 1e6, f"{block}_c_ff": found[block].imag / omega * 1e15}
+    figures |= {"gm_in_dc_out_p_ua": values["gm_out_p"] * 1e6, "gm_in_dc_out_n_ua": values["gm_out_n"] * 1e6,
+                "ib_gm_ua": values["i_gm"] * 1e6, "ib_buf_ua": values["i_buf"] * 1e6}
+    benches.show(figures)
+    return {"gm_in": found["gm_in"], "buffer": found["buffer"]}
+
+
+def corner_temperature(header, announced=None):
+    """The .temp of a corner header, which must agree with the sign-off tool's SIGNOFF_TEMP where that is set."""
+    found = re.findall(r"(?mi)^\.temp\s+(\S+)\s*$", header)
+    if len(found) != 1:
+        raise SimulationError(f"noise: {len(found)} .temp lines in the corner header, one expected")
+    try:
+        temp = float(found[0])
+    except ValueError:
+        raise SimulationError(f"noise: .temp {found[0]!r} is not a number") from None
+    if announced is not None:
+        try:
+            agrees = float(announced) == temp
+        except ValueError:
+            raise SimulationError(f"noise: SIGNOFF_TEMP {announced!r} is not a number") from None
+        if not agrees:
+            raise SimulationError(f"noise: the header's .temp {temp:g} differs from SIGNOFF_TEMP {announced}")
+    return temp
+
+
+def read_noise(path, frequency):
+    data = read_wrdata(path)
+    if "onoise_spectrum" not in data:
+        raise MeasureError(f"{path}: no vector onoise_spectrum")
+    freq = data["frequency"].real
+    if not freq[0] <= frequency <= freq[-1]:
+        raise MeasureError(f"{path}: {frequency:g} Hz lies outside {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(frequency, freq, data["onoise_spectrum"].real ** 2))
+
+
+def noise_factor(density, gm, celsius):
+    return density / (4 * BOLTZMANN * (celsius + 273.15) * gm)
+
+
+NOISE_PROBES = {"gm": "@n.x1.nsg13_lv_nmos[gm]", "ids": "@n.x1.nsg13_lv_nmos[ids]",
+                "sid": "@n.x1.nsg13_lv_nmos[sid]"}
+
+
+def channel_noise_factor(site, vgs, vds, w="5u", l="0.13u", ng=1, frequency=F_TARGET):
+    """gamma = S_id / (4 k T gm) of one sg13_lv_nmos, source and bulk grounded, from the short-circuit drain noise
+    current that a 1 ohm transresistance turns into v(out)."""
+    body = [f"vg g 0 dc {vgs:g} ac 1", f"vd hold 0 dc {vds:g}", "vsense hold d dc 0",
+            f"x1 d g 0 0 sg13_lv_nmos w={w} l={l} ng={ng} m=1", "hout out 0 vsense 1"]
+    control = [*benches._op_probes("device", NOISE_PROBES),
+               f"noise v(out) vg lin 3 {frequency * 0.95:g} {frequency * 1.05:g}", "setplot noise1",
+               "wrdata channel_noise.txt onoise_spectrum"]
+    log = chain.run(site, "channel_noise", block_deck(site, "channel noise", body, control, cells=False)).read_text()
+    values = probed(log, "device", NOISE_PROBES)
+    density = read_noise(site.folder / "channel_noise.txt", frequency)
+    celsius = corner_temperature(site.header.read_text(), os.environ.get("SIGNOFF_TEMP"))
+    gamma = noise_factor(density, values["gm"], celsius)
+    benches.show({"m1_gm_ms": values["gm"] * 1e3, "m1_id_ua": values["ids"] * 1e6,
+                  "m1_sid_pa2_hz": density * 1e24, "m1_gamma": gamma,
+                  "m1_gamma_op": noise_factor(values["sid"], values["gm"], celsius)})
+    if not GAMMA_RANGE[0] <= gamma <= GAMMA_RANGE[1]:
+        raise SimulationError(f"noise: gamma {gamma:.4g} lies outside {GAMMA_RANGE[0]:g} to {GAMMA_RANGE[1]:g} "
+                              f"(S_id {density:.4g} A^2/Hz, gm {values['gm']:.4g} S, {celsius:g} C)")
+    return gamma
