@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -6,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import chain, model, search
+from . import chain, core_block, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
 from .measure import (RING_EARLY, RING_FLOOR, RING_LATE, RING_REFERENCE, MeasureError, integrated_noise, read_wrdata,
                       resonance, ring_envelopes, ring_frequency, ringdown_figure, secant_search, shift_amplitude,
@@ -287,70 +288,6 @@ def bench_core(site, arguments):
           "g1_ratio": abs(ratio), "g1_phase_deg": math.degrees(np.angle(ratio))})
 
 
-# ports of one side's X, Y and Z for the model: each node is held at ac ground by a 1 F capacitor to a 0 V source,
-# which leaves the operating point alone, and driven in turn with the other side in antiphase
-PORT_NODES = {"x": "tank{side}", "y": "xdut.xcore.y{side}", "z": "xdut.xcore.z{side}"}
-
-
-def _port_cards():
-    cards = []
-    for side, phase in (("p", 0), ("n", 180)):
-        for node, net in PORT_NODES.items():
-            cards += [f"vport_{node}{side} port_{node}{side} 0 dc 0 ac 0 {phase}",
-                      f"cport_{node}{side} port_{node}{side} {net.format(side=side)} 1"]
-    return cards
-
-
-def _port_analyses(tag, frequency):
-    control = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 0"]
-    currents = " ".join(f"i(vport_{node}{side})" for side in "pn" for node in PORT_NODES)
-    for driven in PORT_NODES:
-        control += [f"alter @vport_{node}{side}[acmag] = {int(node == driven)}" for side in "pn" for node in PORT_NODES]
-        control += [f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata {tag}_{driven}.txt {currents}", "destroy all"]
-    return control
-
-
-def _side_from_ports(folder, tag, side, values, frequency):
-    """The named parameters of model.Side from one side's port admittances (current into each node for a unit
-    drive of one node, the others held at ac ground)."""
-    omega = 2 * math.pi * frequency
-    drive = 1 if side == "p" else -1
-    matrix = {}
-    for driven in PORT_NODES:
-        data = read_wrdata(folder / f"{tag}_{driven}.txt")
-        for node in PORT_NODES:
-            matrix[node, driven] = -complex(data[f"i(vport_{node}{side})"][0]) / drive
-    gm2, c_xz, c_zx = -matrix["x", "z"].real, -matrix["x", "z"].imag / omega, -matrix["z", "x"].imag / omega
-    g_f, c_f = -matrix["y", "z"].real, -matrix["y", "z"].imag / omega
-    c_xy = -matrix["x", "y"].imag / omega
-    return model.Side(gm1=values["m1_gm"], ratio=(matrix["y", "x"] + 1j * omega * c_xy) / values["m1_gm"], gm2=gm2,
-                      g_x=matrix["x", "x"].real - gm2, c_t=matrix["x", "x"].imag / omega - c_xz - c_xy, c_xz=c_xz,
-                      c_zx=c_zx, c_xy=c_xy, g_y=matrix["y", "y"].real - g_f, c_2=matrix["y", "y"].imag / omega - c_f - c_xy,
-                      g_f=g_f, c_f=c_f,
-                      g_z=matrix["z", "z"].real - g_f, c_1=matrix["z", "z"].imag / omega - c_f - c_zx,
-                      gm_x=values["mx_gm"], gm_y=values["my1_gm"])
-
-
-def core_ports(site, pairs, frequency=F_TARGET, name="ports"):
-    """model.Side of both sides at each code pair, from the unloaded chain at the pair's operating point."""
-    netlist = site.netlist.read_text()
-    probes = {side: core_probes(netlist, side) for side in "pn"}
-    control = []
-    for f0_code, q_code in pairs:
-        tag = f"{name}_{f0_code}_{q_code}"
-        control += search._pins(site.vdd, f0_code, q_code)
-        control += _op_probes(f"{tag}_p", probes["p"]) + _op_probes(f"{tag}_n", probes["n"])
-        control += _port_analyses(tag, frequency)
-    body = chain.fixture(site.vdd, *pairs[0], Drive(loaded=False)) + "\n" + "\n".join(_port_cards())
-    log = chain.run(site, name, chain.deck(site, body, "\n".join(control), "core ports")).read_text()
-    found = {}
-    for f0_code, q_code in pairs:
-        tag = f"{name}_{f0_code}_{q_code}"
-        found[f0_code, q_code] = tuple(_side_from_ports(site.folder, tag, side, _read_probes(log, f"{tag}_{side}", probes[side]),
-                                                        frequency) for side in "pn")
-    return found
-
-
 def load_admittance(site, frequency=F_TARGET):
     """The 5 kohm load rppd alone at this corner, driven in antiphase at its two ends: the differential admittance."""
     length = chain.rppd_length(chain.LOAD_OHMS, 1e-6)
@@ -361,17 +298,6 @@ def load_admittance(site, frequency=F_TARGET):
     current = -complex(read_wrdata(site.folder / "load.txt")["i(va)"][0])
     omega = 2 * math.pi * frequency
     return model.Load(current.real, current.imag / omega)
-
-
-def model_corner(site, best, name="ports"):
-    """Parameters at every f0 code at the trim's q code, and at every q code at the trim's f0 code."""
-    pairs = [(code, best["q_code"]) for code in chain.F0_CODES]
-    pairs += [(best["f0_code"], code) for code in chain.Q_CODES if code != best["q_code"]]
-    sides = core_ports(site, pairs, name=name)
-    by_f0 = {f0_code: sides[f0_code, q_code] for f0_code, q_code in pairs if q_code == best["q_code"]}
-    by_q = {q_code: sides[f0_code, q_code] for f0_code, q_code in pairs if f0_code == best["f0_code"]}
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    return model.Corner(by_f0, by_q, load_admittance(site), temp)
 
 
 def chain_ac(site, f0_code, q_code):
@@ -390,25 +316,59 @@ def chain_ac(site, f0_code, q_code):
     return peak, float(gain)
 
 
+MODEL_FIELDS = {"gm1_ms": ("gm1", 1e3), "gm2_ms": ("gm2", 1e3), "g_x_us": ("g_x", 1e6), "c_t_pf": ("c_t", 1e12),
+                "c_xz_ff": ("c_xz", 1e15), "c_zx_ff": ("c_zx", 1e15), "c_xy_ff": ("c_xy", 1e15), "g_ls_us": ("g_ls", 1e6),
+                "c_ls_pf": ("c_ls", 1e12), "g_1_us": ("g_1", 1e6), "gm_c_ms": ("gm_c", 1e3), "g_c_us": ("g_c", 1e6),
+                "c_w_ff": ("c_w", 1e15), "c_gd1_ff": ("c_gd1", 1e15), "c_wy_ff": ("c_wy", 1e15), "c_yw_ff": ("c_yw", 1e15),
+                "g_y_us": ("g_y", 1e6), "c_2_ff": ("c_2", 1e15), "g_f_us": ("g_f", 1e6), "c_f_ff": ("c_f", 1e15),
+                "c_1_ff": ("c_1", 1e15), "gm_x_ms": ("gm_x", 1e3), "gm_y_ms": ("gm_y", 1e3)}
+
+
+def model_codes(best):
+    return set(core_block.SPAN_CODES) | {min(max(best["f0_code"] + step, 0), 31) for step in (-1, 1)}
+
+
 def bench_model(site, arguments):
-    """The model against the chain at this corner's trim codes: f0, loaded Q and output noise."""
+    """The model from block benches at this corner against the chain at this corner's trim codes: f0, loaded Q
+    and output noise. The chain gives the trim codes and the figures compared, and nothing else."""
     best, _ = trimmed(site)
     show({"f0_code": best["f0_code"], "q_code": best["q_code"]})
-    corner = model_corner(site, best)
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    corner, (_, values, _), left_out, stages = core_block.block_corner(site, best, model_codes(best),
+                                                                        load=load_admittance(site), temp=temp)
     model.save_corner(corner, site.folder / "parameters.json")
     plus, minus = corner.pair(best["f0_code"], best["q_code"])
-    show({"gm1_ms": plus.gm1 * 1e3, "g1_ratio": abs(plus.ratio), "gm2_ms": plus.gm2 * 1e3, "g_x_ms": plus.g_x * 1e3,
-          "c_t_pf": plus.c_t * 1e12, "c_xz_pf": plus.c_xz * 1e12, "c_zx_pf": plus.c_zx * 1e12,
-          "c_xy_ff": plus.c_xy * 1e15, "g_y_us": plus.g_y * 1e6, "c_2_pf": plus.c_2 * 1e12,
-          "r_f_kohm": 1e-3 / plus.g_f, "c_f_ff": plus.c_f * 1e15, "g_z_us": plus.g_z * 1e6, "c_1_pf": plus.c_1 * 1e12,
-          "load_kohm": 1e-3 / corner.load.g})
+    show({name: getattr(plus, field) * scale for name, (field, scale) in MODEL_FIELDS.items()})
+    show({"g1_ratio": abs(plus.ratio), "g1_phase_deg": math.degrees(np.angle(plus.ratio)), "gamma": plus.gamma,
+          "r_f_kohm": 1e-3 / plus.g_f, "load_kohm": 1e-3 / corner.load.g, "tank_v": values["v.tankp"]})
+    show({f"left_out_{pair.replace('-', '_')}_ff": farads * 1e15 for pair, farads in sorted(left_out.items())})
+
+    # diagnostics beside the model, never its input: res_core alone's own ac at the trim pair
+    omega = 2 * math.pi * F_TARGET
+    inner = model.inner_nodes(plus, omega)[0]
+    core_alone = dataclasses.replace(plus, g_x=plus.g_x - stages.real, c_t=plus.c_t - stages.imag / omega)
+    admittance = model.input_admittance(core_alone, omega)
+    figures = {"core_g_model_us": admittance.real * 1e6, "core_g_core_us": values["ac.admittance"].real * 1e6,
+               "core_b_model_us": admittance.imag * 1e6, "core_b_core_us": values["ac.admittance"].imag * 1e6}
+    for node, ratio in zip("wyz", inner):
+        core = values[f"ac.{node}"]
+        figures |= {f"v_{node}_over_x_model": abs(ratio), f"v_{node}_over_x_core": abs(core),
+                    f"v_{node}_phase_model_deg": math.degrees(np.angle(ratio)),
+                    f"v_{node}_phase_core_deg": math.degrees(np.angle(core))}
+    show(figures)
+
     predicted = model.tank(plus, minus, corner.load)
     peak, gain = chain_ac(site, best["f0_code"], best["q_code"])
     chain_noise = noise(site, best)
+    freq = np.linspace(*NOISE_BAND, 201)
+    sources = model.noise_contributions(plus, minus, corner.load, freq, corner.temp)
+    show({f"noise_{name.replace('+', '_p').replace('-', '_n')}_uvrms":
+          integrated_noise(freq, np.sqrt(density) * gain, *NOISE_BAND) * 1e6 for name, density in sources.items()})
     model_noise = model.integrated(plus, minus, corner.load, gain, corner.temp)
-    show({"chain_f0_mhz": peak.f0 / 1e6, "model_f0_mhz": predicted["f0"] / 1e6, "chain_q": peak.q, "model_q": predicted["q"],
-          "chain_noise_uvrms": chain_noise * 1e6, "model_noise_uvrms": model_noise * 1e6, "buffer_gain": gain,
-          "f0_error_pct": abs(predicted["f0"] - peak.f0) / peak.f0 * 100})
+    show({"chain_f0_mhz": peak.f0 / 1e6, "model_f0_mhz": predicted["f0"] / 1e6, "chain_q": peak.q,
+          "model_q": predicted["q"], "chain_noise_uvrms": chain_noise * 1e6, "model_noise_uvrms": model_noise * 1e6,
+          "buffer_gain": gain, "f0_error_pct": abs(predicted["f0"] - peak.f0) / peak.f0 * 100})
+
     table = [model.natural_frequency(*corner.pair(code, best["q_code"]), corner.load) for code in chain.F0_CODES]
     (site.folder / "f0_table.csv").write_text("".join(f"{site.corner},{code},{f0:.0f}\n" for code, f0 in enumerate(table)))
 
@@ -429,6 +389,7 @@ def bench_model(site, arguments):
 YIELD_SEEDS = range(1, 9)
 YIELD_DRAWS = 200
 YIELD_RNG_SEED = 434
+YIELD_SPAN = 2   # f0 codes each side of the trimmed one
 
 
 def _deviation(sample, nominal):
@@ -441,38 +402,55 @@ def _shifted(side, deviation):
 
 
 def bench_yield(site, arguments):
-    """Trim yield on the model: each sample's deviation from nominal at the trim codes, measured on a few fixed seeds,
-    spans the spread; every drawn sample adds one combination of them to every code's parameters and is trimmed
-    by the chain's joint search on the model."""
+    """Trim yield on the model. Eight fixed-seed mismatch samples of the block benches (bias with f0_dac, res_core
+    alone, gm_in and the buffer) are run at the f0 codes within two of the trimmed one (at the trimmed q code)
+    and at every q code (at the trimmed f0 code). Each sample's parameters less the nominal ones, at each of those
+    code pairs, span the spread. Every drawn sample adds one Gaussian combination of the eight, the same
+    weights at every pair, to the nominal parameters, and is trimmed by the chain's joint search on the model
+    over those f0 codes and every q code."""
     best, _ = trimmed(site)
-    corner = model_corner(site, best)
-    nominal = corner.pair(best["f0_code"], best["q_code"])
-    pair = (best["f0_code"], best["q_code"])
-    deviations = []
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    codes = [code for code in range(best["f0_code"] - YIELD_SPAN, best["f0_code"] + YIELD_SPAN + 1) if code in chain.F0_CODES]
+    load = load_admittance(site)
+    corner = core_block.block_corner(site, best, codes, load=load, temp=temp)[0]
+    gamma = corner.by_f0[best["f0_code"]][0].gamma
+    samples = []
     for seed in YIELD_SEEDS:
-        sample = core_ports(site.with_mismatch(seed, site.folder / f"seed_{seed}"), [pair], name="sample")[pair]
-        deviations.append(np.concatenate([_deviation(sample[k], nominal[k]) for k in (0, 1)]))
-    deviations = np.array(deviations)
-    deviations -= deviations.mean(axis=0)
-    spread = deviations.std(axis=0, ddof=1)
+        sample_site = site.with_mismatch(seed, site.folder / f"seed_{seed}")
+        samples.append(core_block.block_corner(sample_site, best, codes, gamma=gamma, load=load, temp=temp,
+                                               name="sample")[0])
+
+    def deviations(key):
+        table = getattr(corner, key)
+        found = np.array([[np.concatenate([_deviation(getattr(sample, key)[code][k], table[code][k]) for k in (0, 1)])
+                           for code in sorted(table)] for sample in samples])
+        return found - found.mean(axis=0)
+
+    spread = {key: deviations(key) for key in ("by_f0", "by_q")}
     fields = len(model.SIDE_FIELDS)
-    show({f"sigma_{name}_pct": abs(spread[model.SIDE_FIELDS.index(name)] / getattr(nominal[0], name)) * 100
-          for name in ("gm1", "gm2", "g_x", "c_t", "g_f")})
+    trim_index = sorted(corner.by_f0).index(best["f0_code"])
+    sigma = spread["by_f0"][:, trim_index, :].std(axis=0, ddof=1)
+    nominal = corner.by_f0[best["f0_code"]][0]
+    show({f"sigma_{name}_pct": abs(sigma[model.SIDE_FIELDS.index(name)] / getattr(nominal, name)) * 100
+          for name in ("gm1", "gm2", "g_x", "c_t", "g_f", "c_1")})
 
     rng = np.random.default_rng(YIELD_RNG_SEED)
-    passed = 0
+    passed, failures = 0, 0
     for draw in range(YIELD_DRAWS):
-        offset = rng.standard_normal(len(YIELD_SEEDS)) @ deviations / math.sqrt(len(YIELD_SEEDS) - 1)
+        weights = rng.standard_normal(len(YIELD_SEEDS)) / math.sqrt(len(YIELD_SEEDS) - 1)
 
-        def moved(pairs):
-            return {code: (_shifted(p, offset[:fields]), _shifted(n, offset[fields:])) for code, (p, n) in pairs.items()}
+        def moved(key):
+            table = getattr(corner, key)
+            offsets = np.tensordot(weights, spread[key], axes=1)
+            return {code: (_shifted(table[code][0], offsets[index, :fields]), _shifted(table[code][1], offsets[index, fields:]))
+                    for index, code in enumerate(sorted(table))}
 
         try:
-            passed += model.meets(model.trim(model.Corner(moved(corner.by_f0), moved(corner.by_q), corner.load,
-                                                          corner.temp).table()))
+            drawn = model.Corner(moved("by_f0"), moved("by_q"), corner.load, corner.temp)
+            passed += model.meets(model.trim(drawn.table(f0_codes=codes)))
         except (MeasureError, model.ModelError):
-            continue  # no code pair to choose: a miss
-    show({"draws": YIELD_DRAWS, "seeds": len(YIELD_SEEDS), "misses": YIELD_DRAWS - passed,
+            failures += 1
+    show({"samples": len(YIELD_SEEDS), "draws": YIELD_DRAWS, "draws_without_trim": failures,
           "trim_yield_pct": passed / YIELD_DRAWS * 100})
 
 

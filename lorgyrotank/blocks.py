@@ -201,8 +201,8 @@ def read_stages(path):
 
 def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
     """Admittance that gm_in and buffer each put on one tank node in the differential mode at the tank's dc level,
-    both fed by the bias block. i_gm and i_buf, where given, are the bias currents expected in each block's input
-    diode; a reading more than 1 % off fails."""
+    both fed by the bias block, and the dc current that gm_in drives into each tank node. i_gm and i_buf, where
+    given, are the bias currents expected in each block's input diode; a reading more than 1 % off fails."""
     netlist = site.netlist.read_text()
     body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *bias_block(netlist, {"ib_gm", "ib_buf"}),
             "xgm vdd 0 inp inn gm_xp gm_xn ib_gm gm_in", "xbuf vdd 0 buf_xp buf_xn outp outn ib_buf buffer",
@@ -232,7 +232,7 @@ def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
     figures |= {"gm_in_dc_out_p_ua": values["gm_out_p"] * 1e6, "gm_in_dc_out_n_ua": values["gm_out_n"] * 1e6,
                 "ib_gm_ua": values["i_gm"] * 1e6, "ib_buf_ua": values["i_buf"] * 1e6}
     benches.show(figures)
-    return {"gm_in": found["gm_in"], "buffer": found["buffer"]}
+    return {"gm_in": found["gm_in"], "buffer": found["buffer"], "dc_out": (values["gm_out_p"], values["gm_out_n"])}
 
 
 def corner_temperature(header, announced=None):

@@ -14,9 +14,6 @@ Q_MIN, Q_MAX, GU_MIN = 8.0, 20.0, 0.1e-3
 F0_TOLERANCE = 0.005
 F0_LIMIT = 0.01
 
-# channel noise factor of the short-channel devices; the model's noise is an estimate beside the chain's .noise
-GAMMA = 1.0
-
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests" / "cases" / "f0_model_table.csv"
 
@@ -35,23 +32,35 @@ def _real(value, name):
 
 @dataclasses.dataclass(frozen=True)
 class Side:
-    """One degenerated gyrator at one corner and code pair, in the terms of the loss budget. X is the tank, G1 the
-    gate of M1 behind the level shift, Y the drain of M1 (C2 there), Z the far end of Rf (C1 there, gate of M2)."""
+    """One degenerated gyrator at one corner and code pair, node by node. X is the tank, G1 the gate of M1 behind
+    the level shift, W the drain of M1 under its cascode M1C, Y the cascode's drain (C2 there), Z the far end of Rf
+    (C1 there, gate of M2). Every value comes from the block benches: gm, gds and capacitances from the operating
+    point, the wiring from the extraction, v(G1) / v(X) from an ac of the core alone."""
 
-    gm1: float      # M1 at its operating point
-    ratio: complex  # v(G1) / v(X) at f0
+    gm1: float      # M1
+    ratio: complex  # v(G1) / v(X), measured
+    g_ls: float     # level shift R_A, X to G1
+    c_ls: float     # its bypass C_LS
     gm2: float      # M2, source at X, gate at Z
-    g_x: float      # X to ground, besides gm2: M2 gds, the X source, gm_in's output, the buffer's input
+    g_x: float      # X to ground besides gm2: M2 and X-source gds, gm_in's output, the buffer's input
     c_t: float      # X to ground
-    c_xz: float     # X to Z through M2's gate-source charge, as X sees it
-    c_zx: float     # the same as Z sees it (the device's capacitances are not reciprocal)
-    c_xy: float     # X to Y, wiring and M1's drain through the level shift
-    g_y: float      # Y to ground: cascoded M1, the Y source
-    c_2: float
+    c_xz: float     # X's row to Z: M2's charges and wiring
+    c_zx: float     # Z's row to X; M2's charge matrix is not symmetric
+    c_xy: float     # X to Y, wiring
+    g_1: float      # M1 gds, W to ground
+    gm_c: float     # M1C gm + gmb; 0 for no cascode, M1 then drains Y itself
+    g_c: float      # M1C gds, W to Y
+    c_w: float      # W to ground
+    c_gd1: float    # W's row to G1 (Y's without a cascode), M1's drain charge under its gate
+    c_wy: float     # W's row to Y, M1C and wiring
+    c_yw: float     # Y's row to W; a saturated M1C's drain charge follows its source
+    g_y: float      # Y to ground: the cascoded Y source
+    c_2: float      # Y to ground
     g_f: float      # 1 / Rf at the q code, switches included
-    c_f: float      # across Rf
+    c_f: float      # across Rf, wiring
     g_z: float      # Z to ground: switch junctions
-    c_1: float
+    c_1: float      # Z to ground
+    gamma: float    # channel noise factor
     gm_x: float = 0.0  # the X and Y current sources, for their channel noise
     gm_y: float = 0.0
 
@@ -116,29 +125,61 @@ def negative_conductance(gm1, gm2, c_1, c_2, r_f, omega):
     return -gm1 * gm2 / (omega_h * (c_1 + c_2) * (1 + (omega / omega_h) ** 2))
 
 
-# the same gyrator with every loss of the budget, node by node
+# the same gyrator with every loss of the budget, node by node: X, W, Y and Z, with G1 following X by the measured
+# ratio
+
+NODES = ("x", "w", "y", "z")
+
+
+def side_matrix(side, omega):
+    """Currents leaving X, W, Y and Z for their voltages, one 4 x 4 matrix per frequency (omega may be an array).
+    M1 pulls gm1 v(G1) out of W and M1C passes it on to Y; M2 sources gm2 (v(X) - v(Z)) out of X; the level shift
+    draws (1 - ratio) (g_ls + s c_ls) v(X) from X. Each row's capacitance to another node is that row's own, so
+    the transistors' charge matrices need not be symmetric."""
+    omega = np.atleast_1d(np.asarray(omega, float))
+    s = 1j * omega
+    m = np.zeros((omega.size, 4, 4), complex)
+    x, w, y, z = range(4)
+    y_f = side.g_f + s * side.c_f
+    drive = (side.gm1 - s * side.c_gd1) * side.ratio
+
+    m[:, x, x] = (side.g_x + side.gm2 + s * (side.c_t + side.c_xz + side.c_xy)
+                  + (1 - side.ratio) * (side.g_ls + s * side.c_ls))
+    m[:, x, y] = -s * side.c_xy
+    m[:, x, z] = -side.gm2 - s * side.c_xz
+
+    m[:, y, x] = -s * side.c_xy
+    m[:, y, y] = side.g_y + s * (side.c_2 + side.c_xy) + y_f
+    m[:, y, z] = -y_f
+    if side.gm_c > 0:
+        m[:, w, x] = drive
+        m[:, w, w] = side.gm_c + side.g_c + side.g_1 + s * (side.c_w + side.c_gd1 + side.c_wy)
+        m[:, w, y] = -side.g_c - s * side.c_wy
+        m[:, y, w] = -(side.gm_c + side.g_c) - s * side.c_yw
+        m[:, y, y] += side.g_c + s * side.c_yw
+    else:
+        m[:, w, w] = 1.0
+        m[:, y, x] += drive
+        m[:, y, y] += side.g_1 + s * side.c_gd1
+
+    m[:, z, x] = -s * side.c_zx
+    m[:, z, y] = -y_f
+    m[:, z, z] = side.g_z + s * (side.c_1 + side.c_zx) + y_f
+    return m
+
 
 def inner_nodes(side, omega):
-    """v(Y) / v(X) and v(Z) / v(X): M1 pulls gm1 v(G1) out of Y, and the Rf-C1 section carries v(Y) to Z, where
-    M2's gate charge also couples X. The two nodal equations are
-        (g_y + s (C2 + C_xy) + y_f) v_y - y_f v_z = -(gm1 ratio - s C_xy) v_x
-        -y_f v_y + (g_z + s (C1 + C_zx) + y_f) v_z = s C_zx v_x."""
-    s = 1j * omega
-    y_f = side.g_f + s * side.c_f
-    y_y = side.g_y + s * (side.c_2 + side.c_xy) + y_f
-    y_z = side.g_z + s * (side.c_1 + side.c_zx) + y_f
-    drive_y = -(side.gm1 * side.ratio - s * side.c_xy)
-    drive_z = s * side.c_zx
-    det = y_y * y_z - y_f**2
-    return (drive_y * y_z + y_f * drive_z) / det, (y_y * drive_z + y_f * drive_y) / det
+    """v(W), v(Y) and v(Z) over v(X) with no current into W, Y or Z."""
+    m = side_matrix(side, omega)
+    return np.linalg.solve(m[:, 1:, 1:], -m[:, 1:, :1])[..., 0]
 
 
 def input_admittance(side, omega):
-    """Equation (4) with the losses: the tank's own g_x and C_t, M2's source current gm2 (v_x - v_z) through its
-    transconductance and gate charge, and the small coupling to Y."""
-    s = 1j * omega
-    v_y, v_z = inner_nodes(side, omega)
-    return side.g_x + s * side.c_t + (side.gm2 + s * side.c_xz) * (1 - v_z) + s * side.c_xy * (1 - v_y)
+    """Equation (4) with the losses: the current into X for a unit v(X), W, Y and Z left to follow."""
+    m = side_matrix(side, omega)
+    inner = np.linalg.solve(m[:, 1:, 1:], m[:, 1:, :1])[..., 0]
+    admittance = m[:, 0, 0] - np.einsum("fi,fi->f", m[:, 0, 1:], inner)
+    return admittance if np.ndim(omega) else complex(admittance[0])
 
 
 def differential_response(plus, minus, load, omega):
@@ -196,60 +237,54 @@ def natural_frequency(plus, minus, load, freq=None):
     return float(freq[k] - susceptance[k] * (freq[k + 1] - freq[k]) / (susceptance[k + 1] - susceptance[k]))
 
 
-# noise: each side's channel and resistor currents into the six nodes of the two gyrators
+# noise (section IV): the channel noise of M1, M2 and the two current sources, Rf and the load, as currents into
+# the eight nodes of the two gyrators
 
 def _nodal(plus, minus, load, omega):
-    """Admittance matrix of X+, Y+, Z+, X-, Y-, Z- with the load between the X nodes."""
-    matrix = np.zeros((6, 6), complex)
-    s = 1j * omega
-    for base, side in ((0, plus), (3, minus)):
-        x, y, z = base, base + 1, base + 2
-        y_f = side.g_f + s * side.c_f
-        matrix[x, x] += side.g_x + s * (side.c_t + side.c_xz + side.c_xy) + side.gm2
-        matrix[x, y] += -s * side.c_xy
-        matrix[x, z] += -side.gm2 - s * side.c_xz
-        matrix[y, x] += side.gm1 * side.ratio - s * side.c_xy
-        matrix[y, y] += side.g_y + s * (side.c_2 + side.c_xy) + y_f
-        matrix[y, z] += -y_f
-        matrix[z, y] += -y_f
-        matrix[z, z] += side.g_z + s * (side.c_1 + side.c_zx) + y_f
-        matrix[z, x] += -s * side.c_zx
+    """Admittance matrix of X+, W+, Y+, Z+, X-, W-, Y-, Z- with the load between the X nodes."""
+    matrix = np.zeros((len(omega), 8, 8), complex)
+    matrix[:, :4, :4] = side_matrix(plus, omega)
+    matrix[:, 4:, 4:] = side_matrix(minus, omega)
     y_load = load(omega)
-    matrix[0, 0] += y_load
-    matrix[3, 3] += y_load
-    matrix[0, 3] -= y_load
-    matrix[3, 0] -= y_load
+    matrix[:, 0, 0] += y_load
+    matrix[:, 4, 4] += y_load
+    matrix[:, 0, 4] -= y_load
+    matrix[:, 4, 0] -= y_load
     return matrix
 
 
 def _sources(plus, minus, load, temp):
-    """(node pair, current density) of every noise source: channel noise of M1, M2 and the two current sources,
-    Rf, and the load."""
+    """Name, node pair and current density of every noise source. M1's channel noise enters at its drain, which is
+    W under a cascode. The level shift's R_A, gm_in and the buffer are left out."""
     four_kt = 4 * BOLTZMANN * (temp + 273.15)
     found = []
-    for base, side in ((0, plus), (3, minus)):
-        x, y, z = base, base + 1, base + 2
-        found += [((x, None), four_kt * GAMMA * (side.gm2 + side.gm_x)), ((y, None), four_kt * GAMMA * (side.gm1 + side.gm_y)),
-                  ((y, z), four_kt * side.g_f)]
-    found.append(((0, 3), four_kt * load.g))
+    for base, side, sign in ((0, plus, "+"), (4, minus, "-")):
+        x, w, y, z = range(base, base + 4)
+        found += [(f"m2{sign}", (x, None), four_kt * side.gamma * side.gm2),
+                  (f"x_source{sign}", (x, None), four_kt * side.gamma * side.gm_x),
+                  (f"m1{sign}", (w if side.gm_c > 0 else y, None), four_kt * side.gamma * side.gm1),
+                  (f"y_source{sign}", (y, None), four_kt * side.gamma * side.gm_y),
+                  (f"rf{sign}", (y, z), four_kt * side.g_f)]
+    found.append(("load", (0, 4), four_kt * load.g))
     return found
+
+
+def noise_contributions(plus, minus, load, freq, temp=27.0):
+    """Differential noise voltage density (V^2/Hz) at the tank from each source, by name."""
+    sources = _sources(plus, minus, load, temp)
+    injections = np.zeros((8, len(sources)), complex)
+    for column, (_, (node, other), _) in enumerate(sources):
+        injections[node, column] = 1
+        if other is not None:
+            injections[other, column] = -1
+    response = np.linalg.solve(_nodal(plus, minus, load, 2 * np.pi * np.asarray(freq, float)), injections)
+    transfer = np.abs(response[:, 0] - response[:, 4]) ** 2
+    return {name: transfer[:, column] * current for column, (name, _, current) in enumerate(sources)}
 
 
 def noise_density(plus, minus, load, freq, temp=27.0):
     """Differential noise voltage density (V^2/Hz) at the tank."""
-    sources = _sources(plus, minus, load, temp)
-    injections = np.zeros((6, len(sources)), complex)
-    for column, ((node, other), _) in enumerate(sources):
-        injections[node, column] = 1
-        if other is not None:
-            injections[other, column] = -1
-    currents = np.array([current for _, current in sources])
-
-    density = np.zeros(len(freq))
-    for index, f in enumerate(freq):
-        response = np.linalg.solve(_nodal(plus, minus, load, 2 * np.pi * f), injections)
-        density[index] = np.sum(np.abs(response[0] - response[3]) ** 2 * currents)
-    return density
+    return sum(noise_contributions(plus, minus, load, freq, temp).values())
 
 
 def integrated(plus, minus, load, gain=1.0, temp=27.0, points=201):
@@ -271,7 +306,7 @@ class Corner:
     load: Load
     temp: float = 27.0
 
-    Q_FIELDS = ("g_f", "c_f", "g_z", "c_1")
+    Q_FIELDS = ("g_f", "c_f", "g_z", "c_1", "c_2")
 
     def side(self, f0_code, q_code, which):
         codes = sorted(self.by_f0)

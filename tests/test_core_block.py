@@ -1,0 +1,193 @@
+import math
+
+import pytest
+
+from lorgyrotank import core_block, model
+from lorgyrotank.chain import SimulationError
+
+# one finger of each role per side, written as Magic writes the extracted core; M1C and MY2 of the n side are
+# named with drain and source swapped
+NETLIST = """* res_core, extracted by Magic
+.subckt res_core vdd vss tankp tankn q_0 q_1 q_2 icore ils
+X1 wp g1p vss vss sg13_lv_nmos w=5u l=0.13u
+X2 yp vcas wp vss sg13_lv_nmos w=5u l=0.3u
+X3 vss zp tankp tankp sg13_lv_pmos w=10u l=0.13u
+X4 tankp icore vdd vdd sg13_lv_pmos w=4u l=0.5u
+X5 ymp icore vdd vdd sg13_lv_pmos w=4u l=0.5u
+X6 yp vbpc ymp vdd sg13_lv_pmos w=5u l=0.3u
+X7 a1p s0 zp vss sg13_lv_nmos w=2u l=0.13u
+X8 g1p ils vss vss sg13_lv_nmos w=2u l=1u
+X11 wn g1n vss vss sg13_lv_nmos w=5u l=0.13u
+X12 wn vcas yn vss sg13_lv_nmos w=5u l=0.3u
+X13 vss zn tankn tankn sg13_lv_pmos w=10u l=0.13u
+X14 tankn icore vdd vdd sg13_lv_pmos w=4u l=0.5u
+X15 ymn icore vdd vdd sg13_lv_pmos w=4u l=0.5u
+X16 ymn vbpc yn vdd sg13_lv_pmos w=5u l=0.3u
+X17 a1n s0 zn vss sg13_lv_nmos w=2u l=0.13u
+X18 g1n ils vss vss sg13_lv_nmos w=2u l=1u
+X20 tankp g1p vss rppd l=31.84u w=0.5u
+X21 yp zp vss rppd l=14.08u w=2u
+X22 yp a1p vss rhigh l=8.72u w=0.5u
+X23 tankp vss cap_cmim l=31u w=31u
+X24 zp vss cap_cmim l=15u w=15u
+X25 tankp g1p cap_cmim l=44u w=44u
+X30 tankn g1n vss rppd l=31.84u w=0.5u
+X31 yn zn vss rppd l=14.08u w=2u
+X32 yn a1n vss rhigh l=8.72u w=0.5u
+X33 tankn vss cap_cmim l=31u w=31u
+X34 zn vss cap_cmim l=15u w=15u
+X35 tankn g1n cap_cmim l=44u w=44u
+X40 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.5u
+Cw0 tankp tankn 1f
+Cw1 tankp zn 2f
+Cw2 zp yp 3e-16
+Cw3 a1p vss 4f
+Rfloat0 net_1_2 0 1e15
+.ends res_core
+"""
+
+GM = {"1": 4e-3, "2": 4.5e-3, "3": 4.6e-3, "4": 3.2e-3, "5": 2.8e-3, "6": 2.0e-3, "7": 0.0, "8": 0.1e-3}
+GDS = {"1": 0.4e-3, "2": 0.3e-3, "3": 0.01e-3, "4": 1e-6, "5": 30e-6, "6": 25e-6, "7": 2e-3, "8": 2e-6}
+
+
+def device_values(number):
+    """A transistor's shown values: intrinsic charge matrix with conserved rows and columns, only the gate-source
+    pair in it, so that each test can follow one capacitance."""
+    values = {name: 0.0 for name in core_block.MOS_VALUES}
+    values |= {"gm": GM[number], "gds": GDS[number], "gmb": 0.1 * GM[number], "cgg": 1e-15, "css": 1e-15,
+               "cgs": 1e-15, "csg": 1e-15, "cgsol": 2e-15, "cgdol": 3e-15, "cjs": 4e-15, "cjd": 5e-15,
+               "gjs": 1e-12, "gjd": 2e-12}
+    return values
+
+
+def shown_values(switch_on):
+    netlist = core_block.Netlist(NETLIST)
+    shown = {}
+    for name, kind, *_ in netlist.mos:
+        number = name[1:][-1]
+        shown[netlist.names[name][:20]] = device_values(number)
+    for name, kind, net_a, net_b in netlist.resistors:
+        ohms = {"rppd": 16e3 if "g1" in net_b else 1.6e3, "rhigh": 5e3}[kind]
+        shown[netlist.names[name][:20]] = {"r_ac": ohms}
+    for name, net_a, net_b in netlist.mims:
+        shown[netlist.names[name][:20]] = {"capacitance": {"x23": 1.4e-12, "x24": 0.34e-12, "x25": 2.9e-12,
+                                                           "x33": 1.4e-12, "x34": 0.34e-12, "x35": 2.9e-12}[name]}
+    values = {"v.s0": 1.2 if switch_on else 0.0, "v.s1": 0.0, "v.s2": 0.0}
+    return netlist, shown, values
+
+
+def test_show_output_is_read_by_column_with_names_cut_to_width():
+    log = """probes 12_5
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xcore.x2.nsg13_lv_p n.xcore.x1.nsg13_lv_p
+      model x2:sg13g2_lv_pmos_psp x1:sg13g2_lv_pmos_psp
+         gm           0.00123              2.3e-05
+        gds             ?????????           1.5e-06
+ Capacitor: Fixed capacitor
+     device         c.xcore.x23.c1
+capacitance              1.4e-12
+probes 12_5_nodes
+v(tankp) = 7.8e-01
+"""
+    found = core_block.read_show(log, "12_5")
+    assert found["n.xcore.x2.nsg13_lv_p"] == {"gm": 0.00123}
+    assert found["n.xcore.x1.nsg13_lv_p"] == {"gm": 2.3e-05, "gds": 1.5e-06}
+    assert found["c.xcore.x23.c1"] == {"capacitance": 1.4e-12}
+
+
+def test_show_output_garbled_or_missing_fails():
+    with pytest.raises(SimulationError, match="no values printed"):
+        core_block.read_show("probes 12_6\n", "12_5")
+    with pytest.raises(SimulationError, match="reads 'x1.2'"):
+        core_block.read_show("probes 12_5\n     device n.a\n         gm x1.2\n", "12_5")
+
+
+def test_unknown_net_and_device_fail():
+    with pytest.raises(SimulationError, match="neither"):
+        core_block.role("bias_loop")
+    with pytest.raises(SimulationError, match="no role"):
+        core_block.device_role("pmos", "vcas", {"tankp", "vdd"})
+    with pytest.raises(SimulationError, match="both sides"):
+        core_block.device_role("nmos", "vcas", {"wp", "yn"})
+
+
+def test_netlist_keeps_the_devices_on_the_sides_nets():
+    netlist = core_block.Netlist(NETLIST)
+    assert len(netlist.mos) == 16 and len(netlist.resistors) == 6 and len(netlist.mims) == 6
+    assert ("tankp", "zn", 2e-15) in netlist.wiring
+    with pytest.raises(SimulationError, match="not understood"):
+        core_block.Netlist(NETLIST.replace("Cw3 a1p vss 4f", "Lw3 a1p vss 4n"))
+
+
+def test_capacitances_are_placed_by_role():
+    sides = core_block.Sides({"a1": False, "a2": False, "a4": False})
+    sides.place("tankp", "tankn", 1e-15)     # same role across: twice to ground on each side
+    sides.place("tankp", "zn", 2e-15)        # other roles across: to ground at both ends
+    sides.place("zp", "yp", 3e-15)
+    sides.place("a1p", "vss", 4e-15)         # branch with its switch off joins Y
+    sides.place("ymp", "yp", 5e-15)          # the cascoded node is ground
+    sides.place("vdd", "icore", 6e-15)
+    assert sides.values["p"]["c_t"] == pytest.approx(4e-15)
+    assert sides.values["n"]["c_t"] == pytest.approx(2e-15)
+    assert sides.values["n"]["c_1"] == pytest.approx(2e-15)
+    assert sides.values["p"]["c_f"] == pytest.approx(3e-15)
+    assert sides.values["p"]["c_2"] == pytest.approx(9e-15)
+    on = core_block.Sides({"a1": True, "a2": False, "a4": False})
+    on.place("a1p", "vss", 4e-15)
+    assert on.values["p"]["c_1"] == pytest.approx(4e-15) and on.values["p"]["c_2"] == 0
+
+
+def test_intrinsic_matrix_keeps_each_rows_own_transcapacitance():
+    values = {name: 0.0 for name in core_block.MOS_VALUES}
+    # a saturated device: gate row cgg = cgs + cgd + cgb, source row css = csg + csd + csb, drain takes cdg
+    values |= {"cgg": 3e-15, "cgs": 2e-15, "cgd": 0.2e-15, "cgb": 0.8e-15, "css": 2.5e-15, "csg": 1.6e-15,
+               "csd": 0.1e-15, "csb": 0.8e-15, "cdd": 0.5e-15, "cdg": 0.6e-15, "cds": -0.1e-15, "cbb": 1e-15,
+               "cbg": 0.8e-15, "cbs": 0.2e-15}
+    sides = core_block.Sides({"a1": False, "a2": False, "a4": False})
+    rows, branches = core_block.mos_capacitances("vss", "zp", "tankp", "tankp", values, sides.node)
+    z, x = ("p", "z"), ("p", "x")
+    assert sum(farads for node, other, farads in rows if node == z) == pytest.approx(3e-15)   # the gate row
+    # the gate's row to source and bulk is 2.8 fF, their rows to the gate 2.4 fF
+    assert [farads for node, other, farads in rows if (node, other) == (z, x)] == [pytest.approx(2.8e-15)]
+    assert [farads for node, other, farads in rows if (node, other) == (x, z)] == [pytest.approx(2.4e-15)]
+    assert ("zp", "tankp", 0.0) in branches
+    for node, other, farads in rows:
+        sides.row(node, other, farads)
+    assert sides.values["p"]["c_zx"] == pytest.approx(2.8e-15) and sides.values["p"]["c_xz"] == pytest.approx(2.4e-15)
+
+
+def test_sides_from_shown_values():
+    netlist, shown, voltages = shown_values(switch_on=True)
+    ratios = {"p": 0.93 + 0.01j, "n": 0.93 + 0.01j}
+    stage = 20e-6 + 2j * math.pi * 434e6 * 90e-15
+    found, left_out = core_block.sides_at(netlist, shown, voltages, ratios, stage, 0.7)
+    plus, minus = found["p"], found["n"]
+    assert plus.gm1 == 4e-3 and plus.gm2 == 4.6e-3 and plus.gm_c == pytest.approx(4.95e-3)
+    # the p tank has the cross-side wiring to tankn (twice) and to zn on top of its MIM and devices
+    assert plus.c_t - minus.c_t == pytest.approx(2e-15)
+    assert plus.g_x == pytest.approx(0.01e-3 + 1e-6 + 20e-6)
+    g_y = 30e-6 * 25e-6 / (30e-6 + 25e-6 + 2.2e-3)
+    assert plus.g_y == pytest.approx(g_y)
+    assert plus.g_f == pytest.approx(1 / 1.6e3 + 1 / (5e3 + 1 / 2e-3))
+    assert plus.g_ls == pytest.approx(1 / 16e3)
+    assert plus.c_ls == pytest.approx(2.9e-12)
+    assert plus.gamma == 0.7 and plus.ratio == ratios["p"]
+    # M1C's source is W whichever way it is named: its gate-source charge lands on W on both sides
+    assert plus.c_w == pytest.approx(minus.c_w)
+    off, _ = core_block.sides_at(netlist, *shown_values(switch_on=False)[1:], ratios, stage, 0.7)
+    assert off["p"].g_f == pytest.approx(1 / 1.6e3)
+    assert off["p"].c_2 > plus.c_2 and off["p"].c_1 < plus.c_1
+
+
+def test_a_device_without_its_values_fails():
+    netlist, shown, voltages = shown_values(switch_on=True)
+    del shown[netlist.names["x3"][:20]]
+    with pytest.raises(SimulationError, match="n.xcore.x3.nsg13_lv_pmos shows no gm"):
+        core_block.sides_at(netlist, shown, voltages, {"p": 0.9, "n": 0.9}, 0j, 0.7)
+
+
+def test_model_side_from_the_block_is_complete():
+    netlist, shown, voltages = shown_values(switch_on=False)
+    found, _ = core_block.sides_at(netlist, shown, voltages, {"p": 0.93, "n": 0.93}, 0j, 0.7)
+    assert isinstance(found["p"], model.Side)
+    assert all(math.isfinite(abs(getattr(found["p"], name))) for name in model.SIDE_FIELDS)
