@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lorgyrotank.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := res_core
 
-.PHONY: all netlists layout test signoff chain chain-deck logic flow model f0-table plots crossings crossing-runs clean
+.PHONY: all netlists layout test signoff chain chain-deck logic flow model q-range f0-table plots crossings crossing-runs clean
 
 
 all: netlists
@@ -56,6 +56,16 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_cold
 
 model: netlists layout
 	for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; done
+
+# the Q range on the block-bench model: the Rf base and C1 scaled at the sign-off corners and at ff_cold with
+# typical and wcs passives, outside CI
+Q_RANGE_CORNERS := tt ss_cold ss_hot ff_cold
+Q_RANGE_CROSSINGS := ff_cold_typ ff_cold_wcs
+
+q-range: netlists layout
+	for corner in $(Q_RANGE_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/q_range/$$corner || exit 1; done
+	for corner in $(Q_RANGE_CROSSINGS); do signoff sim benches/crossings.toml model --corner $$corner --out build/q_range/$$corner || exit 1; done
+	$(PYTHON) -m lorgyrotank.q_range $(foreach corner,$(Q_RANGE_CORNERS) $(Q_RANGE_CROSSINGS),build/q_range/$(corner)/spec/model/$(corner)) | tee build/q_range/search.csv
 
 f0-table: model
 	$(PYTHON) -m lorgyrotank.model table $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner))

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import json
 import math
 import os
 import re
@@ -337,6 +338,7 @@ def bench_model(site, arguments):
     corner, (_, values, _), left_out, stages = core_block.block_corner(site, best, model_codes(best),
                                                                         load=load_admittance(site), temp=temp)
     model.save_corner(corner, site.folder / "parameters.json")
+    (site.folder / "parts.json").write_text(json.dumps(corner.parts))
     plus, minus = corner.pair(best["f0_code"], best["q_code"])
     show({name: getattr(plus, field) * scale for name, (field, scale) in MODEL_FIELDS.items()})
     show({"g1_ratio": abs(plus.ratio), "g1_phase_deg": math.degrees(np.angle(plus.ratio)), "gamma": plus.gamma,

@@ -341,6 +341,20 @@ def operating_points(site, netlist, pairs, currents, injection=(0.0, 0.0), name=
     return found
 
 
+def design_parts(netlist, shown):
+    """Per side the Rf base's conductance and the C1 capacitor, which a search of the Q range scales."""
+    parts = {side: {"g_base": 0.0, "c_1_mim": 0.0} for side in "pn"}
+    for name, kind, net_a, net_b in netlist.resistors:
+        (side, a), (_, b) = role(net_a), role(net_b)
+        if {a, b} == {"y", "z"}:
+            parts[side]["g_base"] += 1 / _device(shown, netlist, name, ("r_ac",))["r_ac"]
+    for name, net_a, net_b in netlist.mims:
+        (side_a, a), (side_b, b) = role(net_a), role(net_b)
+        if {a, b} == {"z", "vss"}:
+            parts[side_a or side_b]["c_1_mim"] += _device(shown, netlist, name, ("capacitance",))["capacitance"]
+    return parts
+
+
 # the model's corner from the block benches
 
 SPAN_CODES = tuple(range(0, 32, 4)) + (31,)
@@ -379,4 +393,5 @@ def block_corner(site, best, f0_codes, gamma=None, load=None, temp=27.0, name="c
     by_f0 = {code: sides[code, trim[1]] for code in f0_codes}
     by_q = {code: sides[trim[0], code] for code in chain.Q_CODES}
     corner = model.Corner(by_f0, by_q, load or model.Load(0.0), temp)
+    corner.parts = design_parts(netlist, ops[trim][0])
     return corner, ops[trim], left_out, stages
