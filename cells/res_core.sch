@@ -158,10 +158,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 1020 0 0 {name=C1P model=cap_cmim w=15u l=15u m=1 s
 C {lab_pin.sym} 0 990 0 1 {name=l95 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 0 1050 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {c1, large against y for low rf noise} 45 975 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 330 1020 0 0 {name=RBP w=2u l=14.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 330 1020 0 0 {name=RBP w=2u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 330 990 0 1 {name=l97 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 330 1050 0 1 {name=l98 sig_type=std_logic lab=zp}
-T {rf base, 1.86 kOhm, the whole rf at q = 7} 375 975 0 0 0.18 0.18 {}
+T {rf base, 1.71 kOhm, the whole rf at q = 7, which keeps q = 7 damped at ff, -20 C with wcs passives} 375 975 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 660 1020 0 0 {name=R1P w=0.5u l=8.72u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 990 0 1 {name=l99 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 660 1050 0 1 {name=l100 sig_type=std_logic lab=a1p}
@@ -251,10 +251,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 1870 0 0 {name=C1N model=cap_cmim w=15u l=15u m=1 s
 C {lab_pin.sym} 0 1840 0 1 {name=l159 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 0 1900 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {c1, large against y for low rf noise} 45 1825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 330 1870 0 0 {name=RBN w=2u l=14.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 330 1870 0 0 {name=RBN w=2u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 330 1840 0 1 {name=l161 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 330 1900 0 1 {name=l162 sig_type=std_logic lab=zn}
-T {rf base, 1.86 kOhm, the whole rf at q = 7} 375 1825 0 0 0.18 0.18 {}
+T {rf base, 1.71 kOhm, the whole rf at q = 7, which keeps q = 7 damped at ff, -20 C with wcs passives} 375 1825 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 660 1870 0 0 {name=R1N w=0.5u l=8.72u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 1840 0 1 {name=l163 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 660 1900 0 1 {name=l164 sig_type=std_logic lab=a1n}

@@ -513,8 +513,8 @@ set bank {
     xr4p rhigh 0.5 2.11 -12.25
     xr2n rhigh 0.5 4.31 -8.75
     xr1p rhigh 0.5 8.72 -5.25
-    xrbn rppd 2.0 14.08 -1.75
-    xrbp rppd 2.0 14.08 1.75
+    xrbn rppd 2.0 12.92 -1.75
+    xrbp rppd 2.0 12.92 1.75
     xr1n rhigh 0.5 8.72 5.25
     xr2p rhigh 0.5 4.31 8.75
     xr4n rhigh 0.5 2.11 12.25
