@@ -14,7 +14,7 @@ SIGNOFF_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 CROSSING = ("ff_cold", "ff_cold_typ", "ff_cold_wcs")   # q = 7 must decay with bcs, typical and wcs passives
 BASES = np.arange(1.50e3, 2.101e3, 0.05e3)
 C1_SCALES = (0.8, 0.9, 1.0, 1.1, 1.25, 1.5)
-BASE_NOW = 1.86e3
+BASE_NOW = 1.71e3   # rppd 2 x 12.92 um
 
 
 def load(folder):
