@@ -47,9 +47,9 @@ rules-%: build/layout/%.gds
 	$(PYTHON) -m lorgyrotank.rules $< $*
 
 # the chain at typical: trim search, then f0, Q, noise and core current
-chain: netlists
-	signoff sim $(CONFIG) trim --corner tt
-	signoff sim $(CONFIG) power --corner tt
+# both benches go in one run, because signoff sim empties its folder first
+chain: netlists layout
+	signoff sim $(CONFIG) trim power --corner tt --out build/chain
 
 # the model against the chain at each corner, and the controller's f0 table gathered from those runs
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold
@@ -68,11 +68,17 @@ logic:
 flow:
 	$(PYTHON) -m lorgyrotank.flow
 
-# the datasheet's plots from one sign-off run of the chain (SPEC = its spec folder)
-SPEC ?= build/signoff/lorgyrotank/spec
+# the datasheet's plots from one sign-off run of the chain (SPEC = its spec folder); without SPEC the plot run
+# (trim, core and tone at the four corners) is made first in build/plots
+PLOT_RUN := build/plots
+SPEC ?= $(PLOT_RUN)/spec
 
-plots:
+plots: $(if $(filter $(PLOT_RUN)/spec,$(SPEC)),$(PLOT_RUN)/done)
 	$(PYTHON) -m lorgyrotank.plots $(SPEC) doc
+
+$(PLOT_RUN)/done: $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds)
+	signoff sim $(CONFIG) trim core tone --out $(PLOT_RUN)
+	touch $@
 
 # the fixture deck by hand at one code pair, f0 from an ac sweep at tt; the schematic core reads higher than
 # the extracted one, which CELLS_NETLIST can name (the cells.spice of a sign-off run)
@@ -92,7 +98,7 @@ CROSSING_BENCHES := startup startup_hold bias_loop gm_in_startup trim power buff
 CROSSING_JOBS ?= 4
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/runs/%.$(corner).log))
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
 	$(PYTHON) -m lorgyrotank.crossings collect build/crossings
