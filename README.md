@@ -94,7 +94,8 @@ signoff/lorgyrotank.toml logic`. These are logic simulation figures. The analog 
 
 ## Use
 
-The chain at typical (trim search, then f0, Q, integrated noise, core current and power):
+The chain at typical (trim search, then f0, Q, integrated noise, core current and power), with its logs in
+build/chain. The netlists and the drawn core are built first:
 
     make chain
 
@@ -103,7 +104,7 @@ well above the extracted one, so CELLS_NETLIST can name the cells.spice of a sig
 
     make chain-deck F0=12 Q=5
 
-The drawn core (build/layout/res_core.gds from layout/res_core.tcl):
+The drawn core alone (build/layout/res_core.gds from layout/res_core.tcl):
 
     make layout
 
@@ -113,9 +114,11 @@ The model against the chain at every corner, and the controller's f0 table from 
     make model
     make f0-table
 
-The datasheet's plots from a sign-off run (SPEC names its spec folder):
+The datasheet's plots in doc. Without SPEC the plot run (trim, core and tone at the four corners) is made first in
+build/plots, and SPEC can name the spec folder of another sign-off run instead (build/signoff/lorgyrotank/spec
+after `make test`):
 
-    make plots SPEC=build/signoff/lorgyrotank/spec
+    make plots
 
 The tests (pytest on the measurement, rules and logic bench code, then the whole sign-off run of the chain and
 of the drawn core, then the pending list):
