@@ -327,16 +327,13 @@ kick, and the bias loop gain stays at 0.46 to 0.48.
 Buffer current at the hot corners
 ---------------------------------
 
-The buffer's sinks mirror the constant-gm output at 60 to 1, and the constant-gm current rises with
-temperature. At ss_hot the buffer drew 1.25 mA, over its 1.2 mA block budget. The sinks now have 57
-fingers. In a scratch operating point of the chain (f0 code 17, q code 1) the buffer draws 1.14 mA at tt,
-0.74 mA at ss_cold, 1.19 mA at ss_hot and 1.13 mA at ff_cold, and the outputs sit at 0.33 V at ss_cold,
-which keeps the sink's VDS well above 0.15 V. The power bench at tt (``signoff sim``, schematic, trim codes 17
-and 1 as before) reads 2.66 mW against 2.73 mW for the first cut, with f0 0.45 % off and a loaded Q of 8.9.
-
-At the crossing of ff, 1.08 V and 85 C the bias current rises to 12.2 uA with typical passives and
-14.1 uA with bcs passives, and the buffer draws 1.42 mA and 1.65 mA. A sink ratio that holds 1.2 mA there
-(about 41) would take the buffer to 0.82 mA at tt, so the crossing is left open in the pending list.
+Each buffer sink has 41 fingers of 3u/1.5u and mirrors one 10 uA bias output through a diode of one such
+finger, so the two sinks draw about 0.82 mA at typical. The constant-gm current rises with temperature, and
+the ratio is set by the hottest crossing, not by typical. The first cut mirrored at 60 to 1 and drew 1.25 mA at
+ss_hot, over the buffer's 1.2 mA block budget. A ratio of 57 held ss_hot but not the crossing of ff, 1.08 V and
+85 C, where the bias current rises to 12.2 uA with typical passives and 14.1 uA with bcs passives and the
+buffer drew 1.42 mA and 1.65 mA. At 41 fingers the crossing runs read 1.17 mA at that crossing with bcs
+passives and at most 1.12 mA at the others (crossing runs, results).
 
 Tuning controller count window and floor range check
 ----------------------------------------------------
