@@ -514,11 +514,11 @@ its sequence and testbench. The analog master oscillator is not part of this rel
      - 0
      - the same run
    * - worst slack, slow library (1.08 V, 125 C), 5 % derate, routed
-     - 0.286 ns (hold)
+     - 0.273 ns (hold)
      - at least 0
-     - ``signoff sim signoff/lorgyrotank.toml flow``, stock OpenROAD flow
+     - ``make flow`` on commit f99c380, stock OpenROAD flow
    * - worst slack, fast library (1.32 V, -40 C), 5 % derate, routed
-     - 0.120 ns (hold)
+     - 0.116 ns (hold)
      - at least 0
      - the same run
    * - detailed-route violations
@@ -526,8 +526,8 @@ its sequence and testbench. The analog master oscillator is not part of this rel
      - 0
      - the same run
 
-The routed controller has 1190 cells, 98 of them flip-flops. Its worst setup slack is 11.09 ns at the slow
-library corner.
+In the same run the routed controller has 1239 cells besides its fill cells, 98 of them flip-flops, and its
+worst setup slack is 11.01 ns at the slow library corner.
 
 Layout
 ------

@@ -76,12 +76,13 @@ listed in `signoff/pending`.
 The tuning controller (rtl/f0_tune.sv) goes through the kit's stock OpenROAD flow with the reference clock `clk`
 constrained at 20 ns and the divided master oscillator `osc` at 15 ns. The slacks are read by OpenSTA on the routed
 layout and its extracted parasitics, one library corner at a time, with a 5 % derate early and late. The figures
-were printed by `signoff sim signoff/lorgyrotank.toml flow` on the commit that introduced them.
+were printed by `make flow` (the command of the sign-off bench `flow`) on a fresh clone of commit f99c380, which
+holds the current RTL.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| flow_slack_slow, worst setup and hold slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.286 ns (hold) | met |
-| flow_slack_fast, worst setup and hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.120 ns (hold) | met |
+| flow_slack_slow, worst setup and hold slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.273 ns (hold) | met |
+| flow_slack_fast, worst setup and hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.116 ns (hold) | met |
 | flow_route, detailed-route violations | 0 | 0 | met |
 
 The trim codes chosen were f0 code 12 and q code 5 at tt, 27 and 1 at ss_cold, 21 and 1 at ss_hot, and 3 and 6
@@ -129,8 +130,8 @@ The tuning controller's testbench and reset test in Icarus (build/logic):
 
     make logic
 
-The tuning controller through the OpenROAD flow scripts under `$FLOW_HOME`, in build/flow (3.3 minutes with the
-flow held to 2 cores, in the run that printed the figures above):
+The tuning controller through the OpenROAD flow scripts under `$FLOW_HOME`, in build/flow (the flow is held to
+2 cores):
 
     make flow
 
