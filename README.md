@@ -101,7 +101,8 @@ build/chain. The netlists and the drawn core are built first:
     make chain
 
 The chain in its test fixture at one code pair, by hand (f0 from an ac sweep at tt). The schematic core reads
-well above the extracted one, so CELLS_NETLIST can name the cells.spice of a sign-off run instead:
+well above the extracted one (477.2 against 434.2 MHz at this pair), so CELLS_NETLIST can name the cells.spice of
+a sign-off run instead (build/chain/spec/trim/tt/cells.spice after `make chain`):
 
     make chain-deck F0=12 Q=5
 
@@ -138,6 +139,21 @@ The tuning controller through the OpenROAD flow scripts under `$FLOW_HOME`, in b
 The crossing runs, outside CI (each block's shortest benches at the crossings of the ranges, doc/crossings.rst):
 
     make crossings
+
+The commands above were run in this order on a fresh clone of commit f99c380, with an empty HOME and only PATH,
+PDK_ROOT and FLOW_HOME set, on a machine of 8 cores shared with other work. Each command was held to 2 of those
+cores, so `make crossings` was given CROSSING_JOBS=2. `make model`, `make f0-table` and `make test` were not part
+of that run.
+
+| command | wall time | result |
+|---|---|---|
+| make chain | 55 s, netlists and drawn core included | passed, figures as in the results above |
+| make chain-deck F0=12 Q=5 | under 2 s | passed, f0 = 477.2 MHz (schematic core) |
+| make layout | under 1 s, already built by `make chain` | passed |
+| make plots | 14.7 min, plot run included | passed, the plots equal the committed ones |
+| make logic | 7 s | passed, 0 failures of 344 checks |
+| make flow | 2.8 min | passed, figures as in the results above |
+| make crossings CROSSING_JOBS=2 | 6.7 min | passed, 0 misses of 56 figures, the table of doc/crossings.rst |
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
