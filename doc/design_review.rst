@@ -233,3 +233,218 @@ chain. The findings are marked C.
      - None needed in the circuit.
      - Planted fault ``bias_resistor_digit`` (R1 of bias 58.8 um for 50.8 um): the f0 trim at ss_cold ends
        at code 31 with f0 9.1 % low, so row ``f0_error`` fails; at tt the trim moves from code 12 to 22.
+
+Review of the model landing
+---------------------------
+
+Once the specification stood, the landing of the model (commit 52be650) was read against the code, against the
+runs that made its figures and on a fresh clone, and revision 3 of the plan was then read against the sign-off
+run's figures. Those findings are marked V. Where a finding is later work, the part of the work that will answer
+it is named, and nothing covers it yet. The further points that the same reading kept for the designers are marked
+D and were not rated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The model read its parameters from a port-admittance matrix of the unloaded chain at 434 MHz and solved
+       v(G1)/v(X) from it (0.852 at -9.6 degrees, against 0.930 at +0.3 degrees from the core bench). It then
+       read back the chain's own admittance, so ``model_f0`` could not fail.
+     - blocker
+     - The parameters come from block benches at the same corner (bias with f0_dac, res_core alone, gm_in and
+       the buffer alone). The chain's matrix is only printed beside them.
+     - Model bench, row ``model_f0`` at every corner, with the block benches' figures printed. FIGURES
+   * - V2
+     - ``ringdown_wcs_passives`` was marked out of reach, although its third attempt met it (0.60 with every
+       binding row held) and was reverted for the stretch trim yield of a model that reads Q 6 % low there. The
+       first two attempts changed nothing aimed at the row.
+     - blocker
+     - The row is no longer out of reach and stays pending until it is met. The Rf base and the split of Cs
+       between C1 and C2 are searched on the block-bench model for a range in which q = 7 decays at ff_cold
+       with both wcs and bcs passives while the loaded-Q floor holds.
+     - Bench ``stability_wcs`` (row ``ringdown_wcs_passives``). FIGURES
+   * - V3
+     - The flow's slacks in the README and the datasheet came from a controller older than three of its fixes.
+     - minor
+     - The slacks are taken from a run of the current RTL, and the run is named.
+     - ``make flow`` on a fresh clone of commit f99c380 reads 0.273 ns at the slow library and 0.116 ns at the
+       fast library (both hold), with no detailed-route violation.
+   * - V4
+     - The trim yield's 200 samples were Gaussian draws from the covariance of 8 chain samples at the trim pair,
+       with one offset added at every code pair.
+     - major
+     - The spread comes from fixed-seed mismatch samples of the block benches at the codes that the search
+       visits, and the bench's description says what is drawn.
+     - Yield bench (row ``trim_yield``) at every corner. FIGURES
+   * - V5
+     - The model's tests built the reference's design point from f0 and Q0 and read them back, so the loaded Q of
+       12 was never checked (the model gave 10.8) and nothing tied the noise to section IV of the reference.
+     - major
+     - Known answers from outside the model. Table II of the reference gives Q0 and the loaded Q at the design
+       point of its Table I, the Rf noise term is checked in the ideal limit, and the code pair is stated.
+     - tests/test_model.py. FIGURES
+   * - V6
+     - A trim without an admissible code pair returned its nearest miss, and every bench but trim went on with
+       it, so a mismatch sample that could not be trimmed still passed the stability row.
+     - major
+     - ``search.settle`` prints the nearest miss (codes, f0, Q and Gu against their bounds) as information lines
+       and raises. Every bench trims first, so it fails and prints no figure.
+     - tests/test_benches.py: the search itself, the trim from its surveys, and every bench of the chain
+       (no simulation runs after the failed search). The stability bench exits non-zero.
+   * - V7
+     - After four phase steps that had not converged, the 1 % shift search appended a frequency that it had
+       extrapolated and never simulated.
+     - minor
+     - The drive frequency at each amplitude is found by ``measure.secant_search``, which returns only a
+       frequency that it simulated. It raises when the last simulated phase error is above 2 mrad after four
+       steps, and the shift bench then fails with the step and the drive amplitude named.
+     - tests/test_measure.py (a known frequency, a phase that cannot converge, too few steps for a curved
+       law) and tests/test_benches.py (only simulated shifts are printed, and a stuck step fails the bench).
+   * - V8
+     - At the typical trim pair f0 moves by -4.3 % at 1.08 V and +4.0 % at 1.32 V, and by -3.7 % at -20 C and
+       +3.8 % at 85 C, because neither the reference mirrors nor the DAC legs are cascoded.
+     - major
+     - Later work (f0 over supply and temperature, and the core redrawn). Cascoded bias mirrors and DAC legs.
+     - Not covered yet. Planned rows ``f0_supply_drift`` and ``f0_temp_drift``.
+   * - V9
+     - At ss_hot the M1 cascode is in triode (VDS - VDSAT of -8 mV), the X source has 32 mV and gm_in's load
+       18 mV, and the Y conductance rises by half.
+     - major
+     - Later work (f0 over supply and temperature, and the core redrawn). A wide-swing cascode bias, with vcas
+       left undecoupled because it damps the common mode.
+     - Not covered yet. Planned rows ``headroom`` and ``cm_damping`` from the core bench.
+   * - V10
+     - The controller sets only the f0 code, and at ff_cold a step is 2.0 to 2.6 % of f0, so the nearest code at
+       the trimmed q can miss 434 MHz by up to 1.3 %.
+     - major
+     - Later work (f0 over supply and temperature, and the core redrawn). DAC steps of at most 1.6 % of f0 over
+       the codes that the corners use.
+     - Not covered yet. Planned row ``f0_code_only``.
+   * - V11
+     - The ring-down row's worst figure (0.06 to 0.39) was the common mode's residue near the numerical floor,
+       about 1e-4 of its first cycles, while the differential ratios were 0.006 to 0.03. A flat floor would
+       read about 1 and fail a good sample.
+     - major
+     - The stability bench prints the differential and common-mode ratio of each code apart. A mode's floor is
+       1e-3 of its own peak envelope over cycles 2 to 11. A mode is left out only while cycles 51 to 60 and
+       cycles 91 to 100 both lie below its floor, and a mode whose late window reaches the floor always counts.
+       ``envelope_ratio`` is the worst counted mode's ratio. If no mode counts, it is the largest late peak over
+       its own reference, which lies below 1e-3.
+     - tests/test_measure.py, with the planted case
+       ``test_growing_mode_below_the_floor_fails_the_row`` (a common mode that grows from 3e-4 of its
+       reference through the floor), and the stability bench's test in tests/test_benches.py (modes printed
+       apart, a decayed common mode left out, a growing one counted).
+   * - V12
+     - At the trimmed f0 code q = 7 oscillates unloaded at ss_cold and ss_hot (q = 6 too at ss_hot) and sits
+       at +0.003 mS at tt, while only ff_cold is judged.
+     - major
+     - Gu at q = 7 is printed and stated for every corner, and the Q range is searched again with the crossing
+       of V2.
+     - Core bench figure ``gu_q7_ms`` at every corner and a table in the datasheet. FIGURES
+   * - V13
+     - The two M2 wells tied to the tanks differ (about 33 and 24 fF to substrate) and are not extracted.
+       Adding them moves f0 by 0.5 to 0.6 %.
+     - major
+     - Later work (f0 over supply and temperature, and the core redrawn). Four equal wells, their junctions
+       simulated, and a pending row that names the extraction gap.
+     - Not covered yet. The core bench and the chain rows on the redrawn core.
+   * - V14
+     - No substrate tie lies below the bias rows. The switch row, the tank wells, the resistor bank and the MIMs
+       sit 24 to 37 um from a tie.
+     - major
+     - Later work (f0 over supply and temperature, and the core redrawn). Ties around every device group.
+     - Not covered yet. ``rule_lu_b`` on the redrawn GDS.
+   * - V15
+     - The N side always takes the upper bus slot (tank to icore 10.4 against 13.8 fF), and the switch source
+       buses run 0.23 um apart.
+     - minor
+     - Later work (f0 over supply and temperature, and the core redrawn). Mirrored slots and 1 um between the
+       switch buses.
+     - Not covered yet. The side-to-side wiring capacitance, printed within 2 %.
+   * - V16
+     - MY1 has 45 fingers, MPD has other finger widths and no dummies, the Ct and C1 pairs are single plates
+       139 um apart, and one decoupling capacitor is on the N side only.
+     - minor
+     - Later work (f0 over supply and temperature, and the core redrawn). Even fingers, a matched MPD, and
+       capacitors in common centroid about the axis.
+     - Not covered yet. The redrawn GDS and its LVS.
+   * - V17
+     - ``make chain``, the README's first command, failed on a fresh clone, because the trim bench needs the
+       drawn core and the target built only the netlists.
+     - major
+     - ``make chain``, ``make plots`` and ``make crossings`` build the drawn core as well as the netlists.
+       ``make chain`` runs both of its benches in one folder, and ``make plots`` makes its own plot run.
+     - The README's commands in order on a fresh clone of commit f99c380 with an empty HOME. All passed, and
+       their times are in the README under Use.
+   * - V18
+     - A master with a fixed q code cannot track the filter, because one q step moves f0 by 0.9 to 1.4 % and
+       the trimmed q differs between the corners.
+     - blocker
+     - Later work (the master-slave tuning loop). The master's q switches follow the filter's q pins, and the
+       target count is set once for each part.
+     - Not covered yet. Planned master tracking row on the mismatch samples.
+   * - V19
+     - A tail-limited cross-coupled pair limits only near 135 mV, five times the tank amplitude of a 1 % pull.
+     - blocker
+     - Later work (the master-slave tuning loop). An amplitude loop from a peak detector to the pair's tail.
+     - Not covered yet. Planned amplitude and stability rows of the master.
+   * - V20
+     - At ss_hot the X source, M1 and its cascode share 150 to 160 mV of slack, while V(X) moves 71 mV between
+       the slow corners, and cascoded bias outputs would fail ``bias_compliance``.
+     - major
+     - Later work (f0 over supply and temperature, and the core redrawn). The X source and MPD redrawn larger,
+       and only the bias loop cascoded.
+     - Not covered yet. Planned ``headroom`` row; ``bias_compliance`` stays.
+   * - V21
+     - Cascodes remove only the supply term. About 4 % of the 7.7 % temperature drift remains, because the
+       core runs at a gm/ID of 19 to 21 and the reference near 10.
+     - major
+     - Later work (f0 over supply and temperature, and the core redrawn). A share of the reference resistor in
+       rsil for a compensating temperature coefficient.
+     - Not covered yet. Planned row ``f0_temp_drift``.
+   * - V22
+     - The master's start-up at every visited code and corner would cost 120 to 170 CPU-min, past what CI has
+       left for new benches.
+     - major
+     - Later work (the master-slave tuning loop). Power-up once per corner at the most damped code, and the
+       sweep and the closed loop as recorded make targets.
+     - Not covered yet. CI time.
+   * - D1
+     - gm_in's loads carry 3 to 9 uA more than its tail per side, and the difference flows into the tank.
+     -
+     - Later work (f0 over supply and temperature, and the core redrawn).
+     - Not covered yet.
+   * - D2
+     - The design notes described the buffer's sinks as 57 fingers, while the cell has 41.
+     -
+     - The design notes give the cell's 41 fingers and the crossing run that holds them.
+     - Design notes, buffer current at the hot corners.
+   * - D3
+     - The tuning controller's page called the model's f0 table provisional.
+     -
+     - The page says what the table holds and which run generated it.
+     - Tuning controller, results.
+   * - D4
+     - The pending list's header called its figures schematic figures, although they come from the extracted
+       core.
+     -
+     - The header names the extracted core.
+     - signoff/pending.
+   * - D5
+     - The model's channel-noise factor was typed in.
+     -
+     - It is taken from a one-device .noise deck of sg13_lv_nmos at M1's bias
+       (``blocks.channel_noise_factor``).
+     - tests/test_blocks.py and the model bench, figure ``m1_gamma``. FIGURES
+   * - D6
+     - The controller's testbench checks against an f0 table with uneven steps. Near the top codes of tt,
+       ss_cold and ss_hot one step each is 0.43 to 0.49 %, about half of its neighbours.
+     -
+     - The table is generated again by ``make f0-table`` from the model built on block benches.
+     - Logic bench (row ``logic_bench``) around the new table. FIGURES
