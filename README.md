@@ -76,12 +76,13 @@ listed in `signoff/pending`.
 The tuning controller (rtl/f0_tune.sv) goes through the kit's stock OpenROAD flow with the reference clock `clk`
 constrained at 20 ns and the divided master oscillator `osc` at 15 ns. The slacks are read by OpenSTA on the routed
 layout and its extracted parasitics, one library corner at a time, with a 5 % derate early and late. The figures
-were printed by `signoff sim signoff/lorgyrotank.toml flow` on the commit that introduced them.
+were printed by `make flow` (the command of the sign-off bench `flow`) on a fresh clone of commit f99c380, which
+holds the current RTL.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| flow_slack_slow, worst setup and hold slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.286 ns (hold) | met |
-| flow_slack_fast, worst setup and hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.120 ns (hold) | met |
+| flow_slack_slow, worst setup and hold slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.273 ns (hold) | met |
+| flow_slack_fast, worst setup and hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.116 ns (hold) | met |
 | flow_route, detailed-route violations | 0 | 0 | met |
 
 The trim codes chosen were f0 code 12 and q code 5 at tt, 27 and 1 at ss_cold, 21 and 1 at ss_hot, and 3 and 6
@@ -94,16 +95,18 @@ signoff/lorgyrotank.toml logic`. These are logic simulation figures. The analog 
 
 ## Use
 
-The chain at typical (trim search, then f0, Q, integrated noise, core current and power):
+The chain at typical (trim search, then f0, Q, integrated noise, core current and power), with its logs in
+build/chain. The netlists and the drawn core are built first:
 
     make chain
 
 The chain in its test fixture at one code pair, by hand (f0 from an ac sweep at tt). The schematic core reads
-well above the extracted one, so CELLS_NETLIST can name the cells.spice of a sign-off run instead:
+well above the extracted one (477.2 against 434.2 MHz at this pair), so CELLS_NETLIST can name the cells.spice of
+a sign-off run instead (build/chain/spec/trim/tt/cells.spice after `make chain`):
 
     make chain-deck F0=12 Q=5
 
-The drawn core (build/layout/res_core.gds from layout/res_core.tcl):
+The drawn core alone (build/layout/res_core.gds from layout/res_core.tcl):
 
     make layout
 
@@ -113,9 +116,11 @@ The model against the chain at every corner, and the controller's f0 table from 
     make model
     make f0-table
 
-The datasheet's plots from a sign-off run (SPEC names its spec folder):
+The datasheet's plots in doc. Without SPEC the plot run (trim, core and tone at the four corners) is made first in
+build/plots, and SPEC can name the spec folder of another sign-off run instead (build/signoff/lorgyrotank/spec
+after `make test`):
 
-    make plots SPEC=build/signoff/lorgyrotank/spec
+    make plots
 
 The tests (pytest on the measurement, rules and logic bench code, then the whole sign-off run of the chain and
 of the drawn core, then the pending list):
@@ -126,14 +131,29 @@ The tuning controller's testbench and reset test in Icarus (build/logic):
 
     make logic
 
-The tuning controller through the OpenROAD flow scripts under `$FLOW_HOME`, in build/flow (3.3 minutes with the
-flow held to 2 cores, in the run that printed the figures above):
+The tuning controller through the OpenROAD flow scripts under `$FLOW_HOME`, in build/flow (the flow is held to
+2 cores):
 
     make flow
 
 The crossing runs, outside CI (each block's shortest benches at the crossings of the ranges, doc/crossings.rst):
 
     make crossings
+
+The commands above were run in this order on a fresh clone of commit f99c380, with an empty HOME and only PATH,
+PDK_ROOT and FLOW_HOME set, on a machine of 8 cores shared with other work. Each command was held to 2 of those
+cores, so `make crossings` was given CROSSING_JOBS=2. `make model`, `make f0-table` and `make test` were not part
+of that run.
+
+| command | wall time | result |
+|---|---|---|
+| make chain | 55 s, netlists and drawn core included | passed, figures as in the results above |
+| make chain-deck F0=12 Q=5 | under 2 s | passed, f0 = 477.2 MHz (schematic core) |
+| make layout | under 1 s, already built by `make chain` | passed |
+| make plots | 14.7 min, plot run included | passed, the plots equal the committed ones |
+| make logic | 7 s | passed, 0 failures of 344 checks |
+| make flow | 2.8 min | passed, figures as in the results above |
+| make crossings CROSSING_JOBS=2 | 6.7 min | passed, 0 misses of 56 figures, the table of doc/crossings.rst |
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
