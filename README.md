@@ -111,10 +111,18 @@ The drawn core alone (build/layout/res_core.gds from layout/res_core.tcl):
     make layout
 
 The model against the chain at every corner, and the controller's f0 table from those runs
-(tests/cases/f0_model_table.csv):
+(tests/cases/f0_model_table.csv). The model bench trims the chain for its codes, then builds the model from block
+benches at the same corner (bias with f0_dac, res_core alone, gm_in and the buffer, one sg13_lv_nmos in a .noise
+deck) and compares its f0, Q and noise with the chain's at those codes:
 
     make model
     make f0-table
+
+The Q range searched on the block-bench model, outside CI: the Rf base from 1.50 to 2.10 kOhm and C1 from 0.8 to
+1.5 times its drawn value, at the four corners and at ff_cold with typical and wcs passives
+(build/q_range/search.csv):
+
+    make q-range
 
 The datasheet's plots in doc. Without SPEC the plot run (trim, core and tone at the four corners) is made first in
 build/plots, and SPEC can name the spec folder of another sign-off run instead (build/signoff/lorgyrotank/spec
@@ -172,7 +180,7 @@ the Python packages it uses and make, and fails if a tool is missing.
 | rtl | the f0 tuning controller in SystemVerilog, and its testbench and reset test in rtl/tb |
 | flow | the tuning controller's flow configuration, its constraints, the routing track and layer settings, and the slack script |
 | benches | plain ngspice decks (the chain's test fixture, start-up, bias loop gain, bias compliance, the core block bench) and the crossing configuration |
-| lorgyrotank | Python: the chain decks built on the fixture deck, the joint trim search, the command benches, the model, the measurement code, the tuning controller's bench wrapper, the flow runner, the crossing runs, the layout rules script and the datasheet plots |
+| lorgyrotank | Python: the chain decks built on the fixture deck, the joint trim search, the command benches, the block benches and the model built on them, the Q range search, the measurement code, the tuning controller's bench wrapper, the flow runner, the crossing runs, the layout rules script and the datasheet plots |
 | signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
 | doc | datasheet and its plots, design review, trim model, design notes, crossing runs, core layout, tuning controller |
