@@ -102,16 +102,11 @@ joint search described under Trim.
 Electrical characteristics
 --------------------------
 
-The chain figures come from the sign-off run of ``.ci/run`` on commit 717fc8c (``signoff run
+All figures come from the sign-off run of ``.ci/run`` on a fresh clone of commit f9b54a3 (``signoff run
 signoff/lorgyrotank.toml``), with res_core drawn and extracted (capacitance only) and the other blocks as
-schematics with their estimated wire loads. The circuits and the layout are unchanged since that run. The tone
-bench has changed since (its burst now stops exactly after 40 cycles, design notes, tone left running after the
-burst), so the ring frequency comes from the plot run, ``signoff sim signoff/lorgyrotank.toml trim core tone``
-at the four corners on commit aae1489, which also gave the trim and core figures of 717fc8c again. The model
-figures come from the model bench (``make model`` on commit bdb52b4) and the trim-yield bench (``signoff sim
-signoff/lorgyrotank.toml yield`` at each corner on commit fbc1cbe), on the same circuits. Typical is tt, and minimum and maximum are
-taken over the four corners. The plots are drawn by ``make plots`` (lorgyrotank/plots.py) from the spec folder
-of the plot run.
+schematics with their estimated wire loads. The model rows come from the model bench and the trim-yield bench of
+the same run. Typical is tt, and minimum and maximum are taken over the four corners. The plots are drawn by
+``make plots`` (lorgyrotank/plots.py) from the spec folder of that run.
 
 .. list-table::
    :header-rows: 1
@@ -124,47 +119,47 @@ of the plot run.
      - limit
      - source
    * - f0 error after trim
-     - 0.04 %
-     - 0.04 %
+     - 0.25 %
+     - 0.44 %
      - 0.44 %
      - at most 1 %
      - chain, extracted core
    * - loaded Q after trim
-     - 8.5
-     - 13.6
-     - 13.6
+     - 8.4
+     - 13.0
+     - 13.0
      - 8 to 20
      - chain, extracted core
    * - output noise, 400 to 500 MHz
-     - 240 uVrms
-     - 320 uVrms
-     - 320 uVrms
+     - 237 uVrms
+     - 311 uVrms
+     - 311 uVrms
      - at most 600 uVrms
      - chain .noise, extracted core
    * - input amplitude for a 1 % f0 shift (differential peak)
-     - 53.5 mV
-     - 53.5 mV
-     - 67.1 mV
+     - 55.5 mV
+     - 56.4 mV
+     - 72.3 mV
      - at least 10 mV
      - chain transient, extracted core
    * - dynamic range at the 1 % shift
-     - 34.1 dB
-     - 34.8 dB
-     - 37.1 dB
+     - 33.8 dB
+     - 35.1 dB
+     - 37.2 dB
      - at least 26 dB (stretch)
      - chain, extracted core
    * - ring frequency after a tone burst, error
-     - 0.11 %
-     - 0.18 %
-     - 0.40 %
+     - 0.16 %
+     - 0.21 %
+     - 0.62 %
      - at most 1 %
-     - chain transient from power-up, extracted core (plot run)
+     - chain transient from power-up, extracted core
    * - unloaded ring-down at q = 7, 20 mismatch samples, ff_cold
-     - 0.06
+     - 2.3e-6
      - 
-     - 0.39
+     - 1.5e-5
      - envelope ratio at most 0.99
-     - chain transient, extracted core
+     - chain transient, extracted core; every mode below its floor
    * - core current (res_core and f0_dac)
      - 
      - 0.96 mA
@@ -190,42 +185,58 @@ of the plot run.
      - at most 5 us
      - bias deck, schematic
    * - model f0 against the chain at the trim codes
-     - 0.14 %
-     - 0.14 %
-     - 0.39 %
+     - 0.46 %
+     - 0.52 %
+     - 1.10 %
      - at most 2 %
-     - model against chain .ac, extracted core
+     - model from block benches against chain .ac, extracted core
    * - model loaded Q (chain Q)
-     - 8.0 (8.5)
-     - 13.1 (13.6)
-     - 13.1 (13.6)
+     - 7.3 (8.4)
+     - 12.4 (13.0)
+     - 12.4 (13.0)
      - none
      - model
    * - model output noise (chain noise)
-     - 234 uVrms (240)
-     - 321 uVrms (320)
-     - 321 uVrms (320)
+     - 177 uVrms (237)
+     - 248 uVrms (311)
+     - 248 uVrms (311)
      - none
      - model
-   * - trim yield, 200 samples
-     - 100 %
+   * - trim yield, 200 drawn samples
+     - 0 %
      - 100 %
      - 100 %
      - at least 99 % (stretch)
-     - model
+     - model, missed at ff_cold
 
 The project's own rows (start-up from the held zero-current state 0.35 to 0.40 us, gm_in start-up 0.93 to
-1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.027 to 0.097 mS, ring-down at ff_cold with
-typical passives 0.87) pass in the same run. The ring-down at ff_cold with wcs passives reads 3.91 and does not
-meet its row. It is the crossing described under Damped code region, and it stands in signoff/pending as out of
-reach after three recorded attempts (doc/records), because no static Q range holds both it and the trim yield
-at ff_cold.
+1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.044 to 0.098 mS, ring-down at ff_cold with
+typical passives 0.078 and with wcs passives 0.59) pass in the same run.
+
+In the 20 mismatch samples of the ring-down at ff_cold every mode of every code decayed below its floor (1e-3 of
+its own peak over cycles 2 to 11) in both windows, so the row's figure is the largest late-window peak over that
+reference. The differential ratios of those samples, printed but not counted, run from 0.0008 to 0.012. The
+samples trim to f0 codes 2 to 4 at q = 7, with a loaded Q of 8.02 to 8.66.
+
+The model is built from block benches at each corner: bias with f0_dac for the core currents at each code,
+res_core alone (extracted) for every device's gm, gds and charge matrix, the switches' on-resistance, the wiring
+capacitance and v(G1)/v(X), gm_in and the buffer for their admittance at a tank node, and one sg13_lv_nmos at
+M1's bias in a .noise deck for the channel-noise factor (0.72 to 0.73). The model leaves out the noise of gm_in,
+the buffer and the level shift, and reads its unloaded conductance 20 to 45 uS above res_core alone's own ac.
+
+The trim yield draws 200 samples on the model at each corner. Eight fixed-seed mismatch samples (seeds 1 to 8)
+of the same block benches are run at the f0 codes within two of the trimmed one and at every q code. Each
+sample's parameters less the nominal ones at each of those code pairs span the spread, and each drawn sample adds
+one Gaussian combination of the eight, with the same weights at every pair, to the nominal parameters and is
+trimmed by the chain's joint search on the model. At ff_cold no drawn sample meets the rows, because the model's
+loaded Q there reads 7.3 where the chain's reads 8.4 and the trim must take q = 7 near the floor of 8 (Damped
+code region). The chain's own 20 mismatch samples at ff_cold all trim inside the window.
 
 .. image:: datasheet_ac.png
    :width: 560
 
 The loaded response from the source to the output after trim at each corner (the chain's fine sweep of the trim
-bench at the chosen codes, extracted core, plot run).
+bench at the chosen codes, extracted core, the same run).
 
 .. image:: datasheet_noise.png
    :width: 560
@@ -251,7 +262,7 @@ conductance per side is at least 0.1 mS, and keeps the pair nearest 434 MHz. Wit
 whose Q lies furthest inside the window is kept instead. The conductance floor is needed because the 5 kOhm
 load damps only the differential mode.
 
-.. list-table:: f0 against the f0 code at the trimmed q code (model, natural frequency of the loaded tank, MHz)
+.. list-table:: f0 against the f0 code at the trimmed q code (model, natural frequency of the loaded tank, MHz; chain f0 at the trimmed pair)
    :header-rows: 1
 
    * - corner
@@ -262,33 +273,33 @@ load damps only the differential mode.
      - code 31
      - trimmed code (chain f0)
    * - tt
-     - 346.4
-     - 409.2
-     - 463.0
-     - 507.0
-     - 538.6
-     - 12 (434.2)
+     - 350.0
+     - 412.6
+     - 466.2
+     - 512.4
+     - 547.3
+     - 12 (435.9)
    * - ss_cold
-     - 279.7
-     - 335.6
-     - 383.9
-     - 425.0
-     - 454.4
-     - 27 (434.5)
+     - 282.2
+     - 336.0
+     - 382.5
+     - 423.2
+     - 454.6
+     - 27 (432.9)
    * - ss_hot
-     - 305.5
-     - 364.6
-     - 413.4
-     - 452.3
-     - 477.3
-     - 21 (435.9)
+     - 308.9
+     - 367.2
+     - 416.6
+     - 457.9
+     - 487.2
+     - 20 (432.8)
    * - ff_cold
-     - 409.0
-     - 477.9
-     - 536.5
-     - 587.7
-     - 625.6
-     - 3 (434.5)
+     - 414.9
+     - 487.0
+     - 548.9
+     - 602.9
+     - 644.6
+     - 3 (435.6)
 
 The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, generated by ``make f0-table``.
 
@@ -306,50 +317,50 @@ The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, gen
      - q 7
      - trimmed q
    * - tt
-     - 0.603
-     - 0.512
-     - 0.421
-     - 0.331
-     - 0.245
-     - 0.158
-     - 0.076
-     - 0.003
-     - 5
-   * - ss_cold
-     - 0.358
-     - 0.293
-     - 0.226
-     - 0.169
-     - 0.106
-     - 0.056
-     - 0.010
-     - -0.023
-     - 1
-   * - ss_hot
-     - 0.334
-     - 0.262
-     - 0.189
-     - 0.126
-     - 0.062
-     - 0.011
-     - -0.033
-     - -0.060
-     - 1
-   * - ff_cold
-     - 0.934
-     - 0.842
-     - 0.749
-     - 0.652
-     - 0.563
-     - 0.462
-     - 0.363
-     - 0.266
+     - 0.712
+     - 0.624
+     - 0.535
+     - 0.446
+     - 0.361
+     - 0.273
+     - 0.187
+     - 0.107
      - 6
+   * - ss_cold
+     - 0.458
+     - 0.391
+     - 0.322
+     - 0.259
+     - 0.192
+     - 0.135
+     - 0.078
+     - 0.033
+     - 3
+   * - ss_hot
+     - 0.456
+     - 0.383
+     - 0.308
+     - 0.240
+     - 0.171
+     - 0.110
+     - 0.054
+     - 0.010
+     - 2
+   * - ff_cold
+     - 1.029
+     - 0.942
+     - 0.854
+     - 0.761
+     - 0.675
+     - 0.577
+     - 0.480
+     - 0.381
+     - 7
 
 .. image:: datasheet_gu.png
    :width: 560
 
-The same conductances (core bench, extracted core, plot run). The grey line is the 0.1 mS floor of the
+The same conductances (core bench, extracted core, the same run). The grey line is the 0.1 mS floor of the
 trim search.
 
 Damped code region
@@ -359,8 +370,8 @@ The negative conductance of the degeneration grows with the square of the core c
 about linearly, so at a high q code the codes above the trimmed f0 code leave the unloaded tank with a negative
 conductance, and it oscillates once the load is removed. The table gives, for each q code, the highest f0 code
 from code 0 upward at which the unloaded tank's conductance per side is still positive at its own natural
-frequency. It comes from the model bench (``make model``), whose parameters are measured at each corner's trim
-codes, so it is a model figure.
+frequency. It comes from the model bench of the same run, built from block benches at each corner, so it is a
+model figure.
 
 .. list-table:: Highest damped f0 code, unloaded (model)
    :header-rows: 1
@@ -373,35 +384,37 @@ codes, so it is a model figure.
      - q 7
    * - tt
      - 31
-     - 28
-     - 21
-     - 14
-     - 7
+     - 30
+     - 24
+     - 19
+     - 18
    * - ss_cold
      - 31
+     - 31
+     - 31
      - 28
-     - 22
-     - 15
-     - 8
+     - 27
    * - ss_hot
      - 31
+     - 31
+     - 25
      - 18
-     - 10
-     - 4
-     - none
+     - 16
    * - ff_cold
      - 31
-     - 31
      - 28
-     - 20
-     - 13
+     - 23
+     - 18
+     - 17
 
-The chain agrees at tt: unloaded and kicked at q = 7, the ring-down envelope ratio is 1.32 at f0 code 11 and 2.25
-at code 12, so both grow (``signoff sim signoff/lorgyrotank.toml stability --corner tt --samples 0``, extracted
-core). At ff_cold, where the specification's ring-down row applies, the trimmed code 3 lies well inside the damped
-region, and every mismatch sample decays. With wcs passives at ff_cold the trim lands on code 20, and q = 7 grows
-there. The loaded tank is damped at every trimmed pair, because the load adds 0.4 mS per side in the
-differential mode.
+Gu at q = 7 at each corner's trimmed f0 code, read at 434 MHz by the core bench (table above), is 0.107 mS at
+tt, 0.033 mS at ss_cold, 0.010 mS at ss_hot and 0.381 mS at ff_cold. Read at the tank's own natural frequency,
+which lies below 434 MHz at q = 7 where the degeneration is stronger, the model places the trimmed code of
+ss_cold at the edge of the damped region and that of ss_hot (code 20) outside it, so at both slow corners the
+unloaded tank can ring at q = 7 even where the conductance at 434 MHz is positive. At ff_cold, where the
+specification's ring-down row applies, the trimmed code 3 lies well inside the damped region, and every mismatch
+sample decays. With wcs passives at ff_cold the trim lands on code 20, where q = 7 decays (envelope ratio 0.59).
+The loaded tank is damped at every trimmed pair, because the load adds 0.4 mS per side in the differential mode.
 
 Code pairs outside the damped region are safe only with the load in place and a quiet common mode. The q code
 should not be raised above the trimmed one without the load, and a tuning loop must apply only a finished code to

@@ -43,8 +43,8 @@ the part of the work that will.
      - C_LS is sized from the gate admittance for v(G1)/v(X) of at least 0.93 with under 3 degrees.
        M1 is cascoded, which also removes the Miller multiplication of Cgd1.
      - Core bench figures ``g1_ratio`` and ``g1_phase_deg`` at every corner. The model bench measures
-       gm1 v(G1)/v(X) from the core's port admittances, and row ``model_f0`` holds its f0 to the chain's
-       at every corner (0.14 to 0.39 %).
+       v(G1)/v(X) in an ac of res_core alone, and row ``model_f0`` holds its f0 to the chain's at every
+       corner (0.46 to 1.10 % in the sign-off run of ``.ci/run`` on commit f9b54a3).
    * - R4
      - A conductance at Y appears at X multiplied many times (about 13 at the drawn C1/C2 ratio, more
        than the plan's 8), so an uncascoded M1 kept the loaded Q below 5.
@@ -127,13 +127,12 @@ the trim ranges. Each was repaired in the circuits or the benches named below.
      - At ff_cold with typical or wcs passives the static Q range can leave q = 7 undamped near the
        trimmed f0 code.
      - major
-     - Rows kept. With typical passives q = 7 is damped at the trimmed code and both neighbours (0.87 on
-       the drawn core). With wcs passives q = 7 rings (3.91). A base of 1.71 kOhm damps it (0.60) but leaves
-       ff_cold only q = 7 for a loaded Q of 8.36, and the model's trim yield at ff_cold falls to 12.5 %, so it
-       was not adopted; the row is recorded as out of reach (design notes, ring-down at ff_cold with wcs
-       passives). An Rf switched from the f0 code is not used (R11).
-     - Rows ``ringdown_typ_passives`` (met) and ``ringdown_wcs_passives`` (out of reach, listed); the trim
-       yield bench at ff_cold.
+     - Rows kept. With wcs passives and the Rf base of 1.86 kOhm q = 7 rang (3.91). The base is 1.71 kOhm, which
+       damps q = 7 with wcs passives and leaves ff_cold with bcs passives only q = 7 for a loaded Q near 8.4
+       (design notes, ring-down at ff_cold with wcs passives). The model's trim yield at ff_cold, a stretch
+       row, falls with it and is listed. An Rf switched from the f0 code is not used (R11).
+     - Rows ``ringdown_typ_passives`` (0.078) and ``ringdown_wcs_passives`` (0.59), and the trim yield bench
+       at ff_cold (0 %, a stretch row, listed), in the sign-off run of ``.ci/run`` on commit f9b54a3.
    * - L4
      - R_A was drawn at about 19.6 kOhm against a comment of 15 kOhm. At ss_hot, with 1.4 times the
        typical core current, V(X) reached 0.94 V and the X source fell into triode.
@@ -258,17 +257,22 @@ D and were not rated.
        read back the chain's own admittance, so ``model_f0`` could not fail.
      - blocker
      - The parameters come from block benches at the same corner (bias with f0_dac, res_core alone, gm_in and
-       the buffer alone). The chain's matrix is only printed beside them.
-     - Model bench, row ``model_f0`` at every corner, with the block benches' figures printed. FIGURES
+       the buffer alone). The chain's port matrix is no longer read.
+     - Model bench, row ``model_f0`` at every corner, with the block benches' figures printed: 0.52, 0.46,
+       0.78 and 1.10 % at tt, ss_cold, ss_hot and ff_cold in the sign-off run of ``.ci/run`` on commit f9b54a3. The model's loaded Q
+       reads 7.3 to 12.4 against the chain's 8.4 to 13.0 and its noise 20 to 25 % below the chain's, with the
+       terms it leaves out printed (design notes, model of the core from block benches).
    * - V2
      - ``ringdown_wcs_passives`` was marked out of reach, although its third attempt met it (0.60 with every
        binding row held) and was reverted for the stretch trim yield of a model that reads Q 6 % low there. The
        first two attempts changed nothing aimed at the row.
      - blocker
-     - The row is no longer out of reach and stays pending until it is met. The Rf base and the split of Cs
-       between C1 and C2 are searched on the block-bench model for a range in which q = 7 decays at ff_cold
-       with both wcs and bcs passives while the loaded-Q floor holds.
-     - Bench ``stability_wcs`` (row ``ringdown_wcs_passives``). FIGURES
+     - The Rf base and the split of Cs between C1 and C2 were searched on the block-bench model (``make
+       q-range``). The window lies within the model's own error, so the chain decided, and the Rf base of
+       1.71 kOhm is restored. The records say what each run of the row changed, and the removal of
+       ``out_of_reach``, which lies outside the project, is asked for.
+     - Bench ``stability_wcs`` (row ``ringdown_wcs_passives``): 0.59 at ff_cold in the sign-off run of ``.ci/run`` on commit f9b54a3, with
+       every binding row met. ``make q-range`` for the search.
    * - V3
      - The flow's slacks in the README and the datasheet came from a controller older than three of its fixes.
      - minor
@@ -281,14 +285,19 @@ D and were not rated.
      - major
      - The spread comes from fixed-seed mismatch samples of the block benches at the codes that the search
        visits, and the bench's description says what is drawn.
-     - Yield bench (row ``trim_yield``) at every corner. FIGURES
+     - Yield bench (row ``trim_yield``) at every corner: 8 fixed-seed block-bench samples, 200 draws; 100 % at
+       tt, ss_cold and ss_hot and 0 % at ff_cold in the sign-off run of ``.ci/run`` on commit f9b54a3, where the model's loaded Q reads
+       7.3 against the chain's 8.4. The miss is listed in signoff/pending.
    * - V5
      - The model's tests built the reference's design point from f0 and Q0 and read them back, so the loaded Q of
        12 was never checked (the model gave 10.8) and nothing tied the noise to section IV of the reference.
      - major
      - Known answers from outside the model. Table II of the reference gives Q0 and the loaded Q at the design
        point of its Table I, the Rf noise term is checked in the ideal limit, and the code pair is stated.
-     - tests/test_model.py. FIGURES
+     - tests/test_model.py: the loaded Q with 5 kOhm reads 10.5 against Table II's 12.2 and 12 (bound 20 %,
+       low because Table I lists only the added capacitors), the loaded noise 307 uVrms at a stated gamma of 1
+       against 244 and 249 uVrms (bound 30 %), and the Rf noise term in the ideal limit within 2 % of its closed
+       form.
    * - V6
      - A trim without an admissible code pair returned its nearest miss, and every bench but trim went on with
        it, so a mismatch sample that could not be trimmed still passed the stability row.
@@ -346,7 +355,9 @@ D and were not rated.
      - major
      - Gu at q = 7 is printed and stated for every corner, and the Q range is searched again with the crossing
        of V2.
-     - Core bench figure ``gu_q7_ms`` at every corner and a table in the datasheet. FIGURES
+     - Core bench figure ``gu_q7_ms`` at every corner and a table in the datasheet: 0.107, 0.033, 0.010 and
+       0.381 mS at tt, ss_cold, ss_hot and ff_cold in the sign-off run of ``.ci/run`` on commit f9b54a3. Read at the tank's own
+       frequency the model places ss_hot's trimmed code outside the damped region (datasheet).
    * - V13
      - The two M2 wells tied to the tanks differ (about 33 and 24 fF to substrate) and are not extracted.
        Adding them moves f0 by 0.5 to 0.6 %.
@@ -441,10 +452,13 @@ D and were not rated.
      -
      - It is taken from a one-device .noise deck of sg13_lv_nmos at M1's bias
        (``blocks.channel_noise_factor``).
-     - tests/test_blocks.py and the model bench, figure ``m1_gamma``. FIGURES
+     - tests/test_blocks.py and the model bench, figure ``m1_gamma``: 0.72 to 0.73 at the four corners in
+       the sign-off run of ``.ci/run`` on commit f9b54a3.
    * - D6
      - The controller's testbench checks against an f0 table with uneven steps. Near the top codes of tt,
        ss_cold and ss_hot one step each is 0.43 to 0.49 %, about half of its neighbours.
      -
      - The table is generated again by ``make f0-table`` from the model built on block benches.
-     - Logic bench (row ``logic_bench``) around the new table. FIGURES
+     - Logic bench (row ``logic_bench``) around the new table, generated on commit 7b73675: 344 checks and no
+       failure in the sign-off run of ``.ci/run`` on commit f9b54a3. The steps fall smoothly from 2.3 to 2.5 % at code 0 to 0.8 to
+       1.0 % at code 31.

@@ -101,8 +101,9 @@ Kit workarounds
 Figures
 -------
 
-Figures from ``signoff run signoff/res_core.toml`` on the drawn core with the Rf base of 1.86 kOhm and the
-35 uS branches, extracted netlist with capacitance only, and from the rules bench on the same GDS.
+Figures from ``signoff run signoff/res_core.toml`` in the sign-off run of ``.ci/run`` on a fresh clone of
+commit f9b54a3, on the drawn core with the Rf base of 1.71 kOhm and the 35 uS branches, extracted netlist with
+capacitance only, and from the rules bench on the same GDS.
 
 =========================================== ========================================
 Figure                                      Value
@@ -119,7 +120,7 @@ g1 node g1p                                 51 fF
 a nodes a1 / a2 / a4 (P side)               0.6 / 0.9 / 1.3 fF
 LU.b, farthest N+ from a tie                16.4 um (limit 20 um)
 Wide-line spacing margin                    0.09 um (M2.e)
-core_q_span at tt / ss_cold / ss_hot / ff   0.554 / 0.384 / 0.293 / 0.864 mS (at least 0.2)
+core_q_span at tt / ss_cold / ss_hot / ff   0.563 / 0.421 / 0.325 / 0.843 mS (at least 0.2)
 =========================================== ========================================
 
 The node capacitances are the sums of the extracted wiring capacitors on each net, read from the netlist that

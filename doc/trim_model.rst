@@ -128,6 +128,12 @@ and whose Gu is at least 0.1 mS.
      - 0.10 to 0.46 mS
      - code 3, q 6, 0.12 % off, Q 8.5
 
+The table was taken with the Rf base of 1.86 kOhm. The base is now 1.71 kOhm for the ring-down at ff_cold with
+wcs passives (design notes), which raises Gu at every q code by about 0.1 mS. The sign-off run of ``.ci/run`` on
+commit f9b54a3 trims to code 12, q 6 at tt (0.44 % off, Q 13.0), code 27, q 3 at ss_cold (0.25 %, Q 13.0),
+code 20, q 2 at ss_hot (0.28 %, Q 12.1) and code 3, q 7 at ff_cold (0.38 %, Q 8.4), with Gu at q = 7 of 0.107,
+0.033, 0.010 and 0.381 mS at the trimmed codes. At ff_cold only q = 7 now lies inside the window.
+
 Every corner keeps at least two codes of f0 range beyond its landing, and every corner has at least two
 admissible q codes at the f0 codes next to its target. At ff_cold the window is narrowest (its bcs MIM lowers
 the tank capacitance and its bcs load raises the load's conductance), and only q = 6 and q = 7 fit. At both

@@ -42,35 +42,34 @@ input conductance negative, so the inductor cancels its own losses without a cro
 ## Results
 
 Figures after the joint trim search of each bench, with the resonator core drawn and simulated extracted
-(capacitance only) and the other blocks as schematics with their estimated wire loads. The chain figures come
-from the sign-off run of `.ci/run` on commit 717fc8c, and the circuits and layout are unchanged since. The model
-rows come from the model bench (`make model` on commit bdb52b4) and the trim-yield bench (`signoff sim
-signoff/lorgyrotank.toml yield` at each corner on commit fbc1cbe), and are marked. doc/datasheet.rst holds
-the same figures with the trim tables, the damped code region and the plots. The rows that are not met are
-listed in `signoff/pending`.
+(capacitance only) and the other blocks as schematics with their estimated wire loads. Every figure comes from the
+sign-off run of `.ci/run` on a fresh clone of commit f9b54a3, which ended in SIGNOFF PASS for both
+configurations in 18.2 min (127 CPU-min) on 8 cores. The model rows come from its model and trim-yield benches,
+and are marked. doc/datasheet.rst holds the same figures with the trim tables, the damped code region and the
+plots. The rows that are not met are listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| f0_error | at most 1 % | 0.04 % | 0.11 % | 0.44 % | 0.12 % | met |
-| q_loaded | 8 to 20 | 13.6 | 12.3 | 13.2 | 8.5 | met |
-| noise, 400 to 500 MHz | at most 600 uVrms | 320 | 263 | 310 | 240 | met |
-| vin_1pct | at least 10 mV | 53.5 | 58.2 | 67.1 | 63.4 | met |
-| function (function_tt at tt), ring-down f0 after a tone burst (tone bench on aae1489) | at most 1 % | 0.18 % | 0.12 % | 0.11 % | 0.40 % | met |
-| ringdown_unloaded, q = 7, 20 mismatch samples | envelope ratio at most 0.99 | | | | 0.06 to 0.39 | met |
+| f0_error | at most 1 % | 0.44 % | 0.25 % | 0.28 % | 0.38 % | met |
+| q_loaded | 8 to 20 | 13.0 | 13.0 | 12.1 | 8.4 | met |
+| noise, 400 to 500 MHz | at most 600 uVrms | 311 | 271 | 294 | 237 | met |
+| vin_1pct | at least 10 mV | 56.4 | 55.5 | 72.3 | 64.6 | met |
+| function (function_tt at tt), ring-down f0 after a tone burst | at most 1 % | 0.21 % | 0.48 % | 0.62 % | 0.16 % | met |
+| ringdown_unloaded, q = 7, 20 mismatch samples (every mode below its floor, the figure is the late peak over the first cycles') | envelope ratio at most 0.99 | | | | 2.3e-6 to 1.5e-5 | met |
 | core_current | at most 1.2 mA | 0.96 mA | | | | met |
 | total_power | at most 5 mW | 2.33 mW | | | | met |
 | bias_loop | at most 0.8 | 0.47 | 0.46 | 0.48 | 0.46 | met |
 | startup | at most 5 us | 0.06 | 0.06 | 0.22 | 0 | met |
-| dynamic_range (stretch) | at least 26 dB | 34.8 | 34.1 | 34.5 | 37.1 | met |
-| q_order (project row: q = 7 has the smallest unloaded conductance) | at least 0 mS | 0.073 | 0.032 | 0.027 | 0.097 | met |
+| dynamic_range (stretch) | at least 26 dB | 35.1 | 33.8 | 35.0 | 37.2 | met |
+| q_order (project row: q = 7 has the smallest unloaded conductance) | at least 0 mS | 0.080 | 0.045 | 0.044 | 0.098 | met |
 | startup_from_zero (project row: bias released from its zero-current state) | at most 1 us | 0.37 | 0.40 | 0.36 | 0.35 | met |
 | gm_in_startup (project row) | at most 5 us | 1.18 | 1.99 | 1.71 | 0.93 | met |
 | bias_compliance (project row) | at most 3 % | 2.42 | 2.37 | 2.16 | 2.89 | met |
-| ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | | | | 0.87 | met |
-| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 3.91 | not met, out of reach after three recorded attempts, listed |
+| ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | | | | 0.078 | met |
+| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 0.59 | met |
 | rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
-| model_f0, model against the chain at the trim codes (model) | at most 2 % | 0.14 % | 0.28 % | 0.23 % | 0.39 % | met |
-| trim_yield, 200 samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 100 % | met |
+| model_f0, model from block benches against the chain at the trim codes (model) | at most 2 % | 0.52 % | 0.46 % | 0.78 % | 1.10 % | met |
+| trim_yield, 200 drawn samples from 8 block-bench mismatch samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 0 % | missed at ff_cold, listed |
 | logic_bench, logic_reset (Icarus, no corner) | 0, 0 | 0 failures of 344 checks, 0 unknown bits | | | | met |
 
 The tuning controller (rtl/f0_tune.sv) goes through the kit's stock OpenROAD flow with the reference clock `clk`
@@ -85,8 +84,8 @@ holds the current RTL.
 | flow_slack_fast, worst setup and hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.116 ns (hold) | met |
 | flow_route, detailed-route violations | 0 | 0 | met |
 
-The trim codes chosen were f0 code 12 and q code 5 at tt, 27 and 1 at ss_cold, 21 and 1 at ss_hot, and 3 and 6
-at ff_cold. The drawn core passes DRC and LVS and its own block row (Q span of 0.29 to 0.86 mS, `signoff run
+The trim codes chosen were f0 code 12 and q code 6 at tt, 27 and 3 at ss_cold, 20 and 2 at ss_hot, and 3 and 7
+at ff_cold. The drawn core passes DRC and LVS and its own block row (Q span of 0.32 to 0.84 mS, `signoff run
 signoff/res_core.toml`); doc/layout.rst has its figures and doc/res_core_layout.png its picture.
 
 The f0 tuning controller (rtl/f0_tune.sv, doc/tuning_logic.rst) passes its self-checking testbench around the
@@ -158,7 +157,7 @@ of that run.
 | make chain | 55 s, netlists and drawn core included | passed, figures as in the results above |
 | make chain-deck F0=12 Q=5 | under 2 s | passed, f0 = 477.2 MHz (schematic core) |
 | make layout | under 1 s, already built by `make chain` | passed |
-| make plots | 14.7 min, plot run included | passed, the plots equal the committed ones |
+| make plots | 14.7 min, plot run included | passed, the plots equal those committed on f99c380 |
 | make logic | 7 s | passed, 0 failures of 344 checks |
 | make flow | 2.8 min | passed, figures as in the results above |
 | make crossings CROSSING_JOBS=2 | 6.7 min | passed, 0 misses of 56 figures, the table of doc/crossings.rst |
