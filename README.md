@@ -150,7 +150,9 @@ The crossing runs, outside CI (each block's shortest benches at the crossings of
 The commands above were run in this order on a fresh clone of commit f99c380, with an empty HOME and only PATH,
 PDK_ROOT and FLOW_HOME set, on a machine of 8 cores shared with other work. Each command was held to 2 of those
 cores, so `make crossings` was given CROSSING_JOBS=2. `make model`, `make f0-table` and `make test` were not part
-of that run.
+of that run. `make f0-table`, which runs `make model` first, took 3.9 min in a working tree at commit 2d85171 on one
+core, and `.ci/run` (the whole `make test`) took 18.2 min and 127 CPU-min on 8 cores on a fresh clone of commit
+f9b54a3 with an empty HOME.
 
 | command | wall time | result |
 |---|---|---|
