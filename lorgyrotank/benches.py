@@ -203,10 +203,10 @@ def bench_power(site, arguments):
 
 
 # the positive side's devices by kind, gate and channel nets, so that a drawn core split into fingers and
-# renumbered by extraction is found as well as the schematic's
-CORE_DEVICES = {"m1": ("nmos", "g1p", {"wp", "vss"}), "m1c": ("nmos", "vcas", {"yp", "wp"}),
-                "m2": ("pmos", "zp", {"vss", "tankp"}), "mx": ("pmos", "icore", {"tankp", "vdd"}),
-                "my1": ("pmos", "icore", {"ymp", "vdd"}), "my2": ("pmos", "vbpc", {"yp", "ymp"})}
+# renumbered by extraction is found as well as the schematic's; the roles are the block bench's
+_NETS = {role: f"{net}p" for net, role in core_block.ROLES.items()}
+CORE_DEVICES = {name: (kind, _NETS.get(gate, gate), {_NETS.get(net, net) for net in channel})
+                for name, (kind, gate, channel) in core_block.DEVICES.items() if name != "level"}
 SWITCH_GATES = {"s0", "s1", "s2"}
 SIDE_NETS = {"g1p", "wp", "yp", "zp", "tankp", "ymp"}
 

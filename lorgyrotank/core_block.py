@@ -1,8 +1,6 @@
 import math
 import re
 
-import numpy as np
-
 from . import blocks, chain, model
 from .chain import F_TARGET, SimulationError
 from .measure import MeasureError, read_wrdata
@@ -123,7 +121,7 @@ def _touches_side(nets):
 
 
 def device_role(kind, gate, channel):
-    """The role of a transistor of one side, and the side, or None for the Q switches."""
+    """The side of a transistor and its role, a name of DEVICES or switch_ and its branch for a Q switch."""
     sides = {role(net)[0] for net in (gate, *channel)} - {None}
     if len(sides) != 1:
         raise SimulationError(f"core block: a {kind} joins both sides or neither ({gate}, {sorted(channel)})")
