@@ -366,7 +366,7 @@ def bench_model(site, arguments):
     sources = model.noise_contributions(plus, minus, corner.load, freq, corner.temp)
     show({f"noise_{name.replace('+', '_p').replace('-', '_n')}_uvrms":
           integrated_noise(freq, np.sqrt(density) * gain, *NOISE_BAND) * 1e6 for name, density in sources.items()})
-    model_noise = model.integrated(plus, minus, corner.load, gain, corner.temp)
+    model_noise = integrated_noise(freq, np.sqrt(sum(sources.values())) * gain, *NOISE_BAND)
     show({"chain_f0_mhz": peak.f0 / 1e6, "model_f0_mhz": predicted["f0"] / 1e6, "chain_q": peak.q,
           "model_q": predicted["q"], "chain_noise_uvrms": chain_noise * 1e6, "model_noise_uvrms": model_noise * 1e6,
           "buffer_gain": gain, "f0_error_pct": abs(predicted["f0"] - peak.f0) / peak.f0 * 100})
