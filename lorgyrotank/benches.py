@@ -202,11 +202,6 @@ def bench_power(site, arguments):
     show({"core_ma": core * 1e3, "total_mw": (core + main) * site.vdd * 1e3})
 
 
-# the positive side's devices by kind, gate and channel nets, so that a drawn core split into fingers and
-# renumbered by extraction is found as well as the schematic's; the roles are the block bench's
-_NETS = {role: f"{net}p" for net, role in core_block.ROLES.items()}
-CORE_DEVICES = {name: (kind, _NETS.get(gate, gate), {_NETS.get(net, net) for net in channel})
-                for name, (kind, gate, channel) in core_block.DEVICES.items() if name != "level"}
 SWITCH_GATES = {"s0", "s1", "s2"}
 SIDE_NETS = {"g1p", "wp", "yp", "zp", "tankp", "ymp"}
 
@@ -215,12 +210,22 @@ def _side(net, side):
     return net[:-1] + side if net in SIDE_NETS else net
 
 
+def core_devices():
+    """The positive side's devices by kind, gate and channel nets, so that a drawn core split into fingers and
+    renumbered by extraction is found as well as the schematic's. The roles are the block bench's; they are read
+    at call time because core_block imports this module through blocks."""
+    nets = {role: f"{net}p" for net, role in core_block.ROLES.items()}
+    return {name: (kind, nets.get(gate, gate), {nets.get(net, net) for net in channel})
+            for name, (kind, gate, channel) in core_block.DEVICES.items() if name != "level"}
+
+
 def core_probes(netlist, side="p"):
     """Operating-point probes of one side's devices, parallel pieces numbered NAME#k to be summed. Z has no device
     to ground but the junctions of the Q switches that end their branches there."""
     body = re.search(r"(?ims)^\.subckt\s+res_core\b.*?$(.*?)^\.ends", netlist)
     if not body:
         raise SimulationError("core: no res_core subcircuit in the netlist")
+    devices = core_devices()
     found = {}
     for line in body[1].splitlines():
         words = line.lower().split()
@@ -230,7 +235,7 @@ def core_probes(netlist, side="p"):
         drain, gate, source = words[1:4]
         kind = model.removeprefix("sg13_lv_")
         path = f"@n.xdut.xcore.{words[0]}.nsg13_lv_{kind}"
-        for role, (role_kind, role_gate, channel) in CORE_DEVICES.items():
+        for role, (role_kind, role_gate, channel) in devices.items():
             role_gate, channel = _side(role_gate, side), {_side(net, side) for net in channel}
             if kind == role_kind and gate == role_gate and {drain, source} == channel:
                 for quantity in ("gm", "gds"):
@@ -238,7 +243,7 @@ def core_probes(netlist, side="p"):
         z = _side("zp", side)
         if kind == "nmos" and gate in SWITCH_GATES and z in (drain, source):
             found[f"z_gj#{len(found)}"] = f"{path}[{'gjs' if source == z else 'gjd'}]"
-    missing = {f"{role}_gm" for role in CORE_DEVICES} - {name.split("#")[0] for name in found}
+    missing = {f"{role}_gm" for role in devices} - {name.split("#")[0] for name in found}
     if missing or not any(name.startswith("z_gj#") for name in found):
         raise SimulationError(f"core: devices not found in res_core: {sorted(missing) or ['z switches']}")
     return found

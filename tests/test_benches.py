@@ -3,6 +3,8 @@ the simulations replaced by rows and waveforms written here."""
 import io
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -233,3 +235,11 @@ def test_stability_bench_prints_modes_apart(site, monkeypatch, capsys, cm_growin
         assert figures["ring_counted_cm_4"] == 0
         assert figures["envelope_ratio"] == pytest.approx(0.03, rel=0.02)
     assert re.search(r"(?m)^envelope_ratio = ", out)
+
+
+@pytest.mark.parametrize("module", ["lorgyrotank.benches", "lorgyrotank.core_block", "lorgyrotank.blocks"])
+def test_bench_modules_start_as_the_sign_off_tool_runs_them(module):
+    """benches, blocks and core_block import each other; each must load first, as python3 -m loads benches."""
+    done = subprocess.run([sys.executable, "-c", f"import runpy; runpy.run_module('{module}', run_name='loaded')"],
+                          cwd=Path(__file__).resolve().parent.parent, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
