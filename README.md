@@ -152,7 +152,8 @@ PDK_ROOT and FLOW_HOME set, on a machine of 8 cores shared with other work. Each
 cores, so `make crossings` was given CROSSING_JOBS=2. `make model`, `make f0-table` and `make test` were not part
 of that run. `make f0-table`, which runs `make model` first, took 3.9 min in a working tree at commit 2d85171 on one
 core, and `.ci/run` (the whole `make test`) took 18.2 min and 127 CPU-min on 8 cores on a fresh clone of commit
-f9b54a3 with an empty HOME.
+f9b54a3 with an empty HOME. The same run on commit 0f5b0e3, which gave the same figures, took 22.0 min and
+150 CPU-min.
 
 | command | wall time | result |
 |---|---|---|
