@@ -43,9 +43,10 @@ def noise(site, best):
 
 
 def tran(site, name, f0_code, q_code, drive, stop, step, save):
-    """A transient with trapezoidal integration and a maximum step, so that numerical damping fakes no decay."""
-    control = ["option method=trap", f"tran {step / 4:g} {stop:g} 0 {step:g}" + (" uic" if drive.ramp else ""),
-               f"wrdata {name}.txt {' '.join(save)}"]
+    """A transient with trapezoidal integration and a maximum step, so that numerical damping fakes no decay. Only
+    the nodes written are saved: the solution is the same, and the run stores a few vectors instead of every node."""
+    control = ["option method=trap", f"save {' '.join(save)}",
+               f"tran {step / 4:g} {stop:g} 0 {step:g}" + (" uic" if drive.ramp else ""), f"wrdata {name}.txt {' '.join(save)}"]
     text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
     chain.run(site, name, text)
     return read_wrdata(site.folder / f"{name}.txt")

@@ -43,6 +43,10 @@ def _analyses(tag, sweep):
             *inject, sweep.card(), f"wrdata {tag}_tank.txt v(tankp) v(tankn) i(vlm)", "destroy all"]
 
 
+# the vectors that _analyses writes; saving only these leaves the solution as it is and stores no other node
+SAVED = "save v(outp) v(outn) v(sp) v(sn) v(tankp) v(tankn) i(vlm)"
+
+
 def _at(freq, values, f0):
     return float(np.interp(f0, freq, values))
 
@@ -73,7 +77,7 @@ def read_pair(folder, tag):
 def conductance_scan(site, f0_code, frequency):
     """Unloaded conductance at every q code, read at one frequency (the trimmed f0)."""
     sweep = Sweep(3, frequency * 0.999, frequency * 1.001)
-    control = ["op"]
+    control = [SAVED, "op"]
     for q_code in chain.Q_CODES:
         control += _pins(site.vdd, f0_code, q_code) + _analyses(f"qscan_{q_code}", sweep)
     text = chain.deck(site, chain.fixture(site.vdd, f0_code, 0), "\n".join(control), "q scan")
@@ -87,7 +91,7 @@ def conductance_scan(site, f0_code, frequency):
 
 def survey(site, pairs, sweep, name):
     """One ngspice run over the code pairs; a pair whose response shows no stable resonance is kept with its reason."""
-    control = ["op"]
+    control = [SAVED, "op"]
     for f0_code, q_code in pairs:
         control += _pins(site.vdd, f0_code, q_code) + _analyses(f"{name}_{f0_code}_{q_code}", sweep(f0_code, q_code))
     text = chain.deck(site, chain.fixture(site.vdd, *pairs[0]), "\n".join(control), f"trim survey {name}")
