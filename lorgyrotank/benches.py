@@ -10,9 +10,9 @@ import numpy as np
 
 from . import chain, core_block, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
-from .measure import (RING_EARLY, RING_FLOOR, RING_LATE, RING_REFERENCE, MeasureError, integrated_noise, read_wrdata,
-                      resonance, ring_envelopes, ring_frequency, ringdown_figure, secant_search, shift_amplitude,
-                      tone_phase)
+from .measure import (RING_EARLY, RING_LATE, RING_PARTING, RING_REFERENCE, MeasureError, cycle_envelope,
+                      integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance, ring_frequency, ringdown_figure,
+                      secant_search, shift_amplitude, tone_phase)
 
 NOISE_BAND = (400e6, 500e6)
 
@@ -42,10 +42,10 @@ def noise(site, best):
     return integrated_noise(data["frequency"].real, data["onoise_spectrum"].real, *NOISE_BAND)
 
 
-def tran(site, name, f0_code, q_code, drive, stop, step, save):
+def tran(site, name, f0_code, q_code, drive, stop, step, save, options=""):
     """A transient with trapezoidal integration and a maximum step, so that numerical damping fakes no decay. Only
     the nodes written are saved: the solution is the same, and the run stores a few vectors instead of every node."""
-    control = ["option method=trap", f"save {' '.join(save)}",
+    control = [f"option method=trap {options}".strip(), f"save {' '.join(save)}",
                f"tran {step / 4:g} {stop:g} 0 {step:g}" + (" uic" if drive.ramp else ""), f"wrdata {name}.txt {' '.join(save)}"]
     text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
     chain.run(site, name, text)
@@ -76,56 +76,103 @@ def bench_tone(site, arguments):
 
 RING_KICK = 5e-9
 RING_CODES = (-1, 0, 1)   # the trimmed f0 code and its neighbours
+RING_STEPS = 50           # maximum step T/50
+RING_TIGHTER = ("reltol=1e-4 vntol=1e-8 abstol=1e-14", 100)
+RING_FLOOR_BOUND = 2e-9   # V, held to the nominal floor by the ring_floor row
 
 
 def _cycles(window):
     return f"cycles {window[0]}-{window[1]}"
 
 
-def bench_stability(site, arguments):
-    """Unloaded at q = 7, the sample's own trimmed f0 code and its neighbours, kicked on one side.
+def ring(site, f0_code, tighter=False):
+    """Unloaded at q = 7, kicked on one side: each mode's envelope, cycle by cycle, from cycle 2 to 100."""
+    options, steps = RING_TIGHTER if tighter else ("", RING_STEPS)
+    period = 1 / F_TARGET
+    data = tran(site, f"ring_{f0_code}" + ("_tighter" if tighter else ""), f0_code, 7,
+                Drive(loaded=False, kick_time=RING_KICK), RING_KICK + (RING_LATE[1] + 1) * period, period / steps,
+                ["v(tankp)", "v(tankn)"], options)
+    time, plus, minus = data["time"], data["v(tankp)"], data["v(tankn)"]
+    return {"dm": (time, plus - minus), "cm": (time, (plus + minus) / 2)}
 
-    Each code's differential and common mode are printed apart: peak envelope of cycles 91-100 over that of
-    cycles 51-60, and whether the mode counts. A mode's floor is 1e-3 (RING_FLOOR) of its own peak envelope over
-    cycles 2 to 11 (RING_REFERENCE; the kick's charge step lies in cycle 1). A mode is decayed, and left out of
-    the row, only while both windows lie below its floor; one whose late window reaches the floor always counts.
-    envelope_ratio is the worst counted mode's ratio. If no mode of any code counts, that is printed, and
-    envelope_ratio is instead the largest late-window peak over its own cycles 2 to 11 peak, then below 1e-3."""
+
+def envelopes(traces, like=None):
+    """Each mode's envelope, at the ring frequencies of like's where given, so that two runs compare alike."""
+    return {mode: cycle_envelope(time, signal, F_TARGET, RING_KICK, frequencies=like and like[mode].frequencies)
+            for mode, (time, signal) in traces.items()}
+
+
+def ring_floor(site, code, run):
+    """The run's own numerical error in volts at code, from the envelopes of both modes against those of the same
+    deck at tighter tolerances, taken at the run's ring frequencies (measure.joint_floor)."""
+    tighter = envelopes(ring(site, code, tighter=True), run)
+    floors = {mode: numerical_floor(run[mode], tighter[mode]) for mode in run}
+    options, steps = RING_TIGHTER
+    for mode, (level, cycle) in floors.items():
+        how = (f"part by more than {RING_PARTING * 100:g} % from cycle {cycle}, at {level:.4g} V" if cycle else
+               f"do not part by more than {RING_PARTING * 100:g} % down to their smallest level, {level:.4g} V, "
+               "which bounds the floor")
+        print(f"ring-down floor, {mode} at f0 code {code}: ring_{code} and ring_{code}_tighter ({options}, maximum "
+              f"step T/{steps}) {how}")
+    return joint_floor(floors.values())
+
+
+def bench_floor(site, arguments):
+    """The ring-down's floor at this corner, on the nominal sample at its trimmed f0 code, against the bound that
+    the sample runs of the stability bench take."""
     best, figures = trimmed(site)
     show(figures)
     code = best["f0_code"]
+    floor = ring_floor(site, code, envelopes(ring(site, code)))
+    show({"floor_nv": floor * 1e9, "floor_bound_nv": RING_FLOOR_BOUND * 1e9})
 
-    # q = 7 must give the smallest unloaded conductance at this corner
-    scan = search.conductance_scan(site, code, best["f0"])
-    show({f"gu_q{q}_ms": dm * 1e3 for q, (dm, cm) in scan.items()})
-    smallest = min(scan, key=lambda q: min(scan[q]))
+
+def bench_stability(site, arguments):
+    """Unloaded at q = 7, the sample's own trimmed f0 code and its neighbours, kicked on one side.
+
+    Each mode's envelope is taken cycle by cycle at its ring frequency with the rest level's drift removed, and its
+    peak over cycles 51-60 (early) and 91-100 (late) is held to the floor, the run's own numerical error in volts.
+    With --floor measured the floor is measured here at the trimmed code (ring_floor); otherwise it is
+    RING_FLOOR_BOUND, to which the ring_floor bench holds the nominal sample's floor at this corner. A mode above
+    the floor in both windows gives late over early; one whose late window is below it gives the floor over its
+    early window, an upper bound; one whose early window is below it is unresolved. Every differential mode must
+    be resolved, and an unresolved common mode is judged by its unloaded conductance from the scan.
+    envelope_ratio is the worst ratio."""
+    best, figures = trimmed(site)
+    show(figures)
+    code = best["f0_code"]
+    codes = sorted({min(max(code + step, 0), 31) for step in RING_CODES})
+
+    # every q code at the trimmed f0 code, and q = 7 at the ring codes, each at its own unloaded resonance
+    pairs = [(code, q) for q in chain.Q_CODES] + [(other, 7) for other in codes if other != code]
+    scan = search.conductance_scan(site, pairs, best["f0"])
+    show({f"gu_q{q}_ms": scan[code, q].gu_dm * 1e3 for q in chain.Q_CODES})
+    show({f"f_q{q}_mhz": scan[code, q].f_dm / 1e6 for q in chain.Q_CODES})
+    show({f"gu_cm_{other}_ms": scan[other, 7].gu_cm * 1e3 for other in codes})
+    smallest = min(chain.Q_CODES, key=lambda q: min(scan[code, q].gu_dm, scan[code, q].gu_cm))
     if smallest != 7:
         raise SimulationError(f"q = 7 does not give the smallest unloaded conductance: q = {smallest} does")
 
-    rings = {}
-    period = 1 / F_TARGET
-    for f0_code in sorted({min(max(code + step, 0), 31) for step in RING_CODES}):
-        drive = Drive(loaded=False, kick_time=RING_KICK)
-        data = tran(site, f"ring_{f0_code}", f0_code, 7, drive, RING_KICK + (RING_LATE[1] + 1) * period, period / 50,
-                    ["v(tankp)", "v(tankn)"])
-        time, plus, minus = data["time"], data["v(tankp)"], data["v(tankn)"]
-        rings[f"dm_{f0_code}"] = ring_envelopes(time, plus - minus, F_TARGET, RING_KICK)
-        rings[f"cm_{f0_code}"] = ring_envelopes(time, (plus + minus) / 2, F_TARGET, RING_KICK)
-
-    print(f"ring-down: floor {RING_FLOOR:g} of each mode's peak over {_cycles(RING_REFERENCE)}; a mode is left out "
-          f"only while {_cycles(RING_EARLY)} and {_cycles(RING_LATE)} both lie below it")
-    for name, ring in rings.items():
-        verdict = "counted" if ring.counted else "decayed below its floor in both windows, left out"
-        print(f"ring {name}: {_cycles(RING_REFERENCE)} {ring.reference:.4g} V, floor {ring.floor:.4g} V, "
-              f"{_cycles(RING_EARLY)} {ring.early:.4g} V, {_cycles(RING_LATE)} {ring.late:.4g} V: {verdict}")
-    show({f"envelope_ratio_{name}": ring.ratio for name, ring in rings.items() if math.isfinite(ring.ratio)})
-    show({f"ring_counted_{name}": float(ring.counted) for name, ring in rings.items()})
-    name, value, counted = ringdown_figure(rings)
-    if counted:
-        print(f"ring-down: envelope_ratio is {name}'s, the worst counted mode")
+    rings = {other: envelopes(ring(site, other)) for other in codes}
+    if arguments.floor == "measured":
+        floor = ring_floor(site, code, rings[code])
     else:
-        print(f"ring-down: no mode of any code rings above its floor; envelope_ratio is the largest late-window peak "
-              f"over its {_cycles(RING_REFERENCE)} peak ({name}), below {RING_FLOOR:g}")
+        floor = RING_FLOOR_BOUND
+        print(f"ring-down floor: {floor:.4g} V, the bound to which the ring_floor bench holds the nominal sample's "
+              "floor at this corner")
+    show({"floor_nv": floor * 1e9})
+
+    modes = {f"{mode}_{other}": mode_of(rings[other][mode], floor) for other in codes for mode in ("dm", "cm")}
+    for name, mode in modes.items():
+        envelope = rings[int(name[3:])][name[:2]]
+        verdict = {"resolved": f"ratio {mode.ratio:.4g}", "decayed": f"decayed below the floor, ratio at most {mode.ratio:.4g}",
+                   "unresolved": f"unresolved, unloaded conductance {scan[int(name[3:]), 7].gu_cm * 1e3:.4g} mS "
+                                 f"stands for it" if name.startswith("cm") else "unresolved"}[mode.state]
+        print(f"ring {name}: {_cycles(RING_EARLY)} {mode.early:.4g} V at {envelope.frequency(RING_EARLY) / 1e6:.1f} MHz, "
+              f"{_cycles(RING_LATE)} {mode.late:.4g} V at {envelope.frequency(RING_LATE) / 1e6:.1f} MHz: {verdict}")
+    show({f"envelope_ratio_{name}": mode.ratio for name, mode in modes.items() if mode.state != "unresolved"})
+    name, value = ringdown_figure(modes, {f"cm_{other}": scan[other, 7].gu_cm for other in codes})
+    print(f"ring-down: envelope_ratio is {name}'s")
     show({"envelope_ratio": value})
 
 
@@ -272,14 +319,16 @@ def _read_probes(log, tag, probes):
 
 def bench_core(site, arguments):
     """The core's own figures at this corner's trim code, for the model: gm, node conductances, the level-shift
-    ratio at f0 and the unloaded conductance at every q code, pins driven through 1 kohm."""
+    ratio at f0 and the unloaded conductance at every q code at its own resonance, pins driven through 1 kohm."""
     best, figures = trimmed(site)
     show(figures)
     code = best["f0_code"]
-    scan = search.conductance_scan(site, code, best["f0"])
-    show({f"gu_q{q}_ms": dm * 1e3 for q, (dm, cm) in scan.items()})
-    steps = [scan[q][0] - scan[q + 1][0] for q in chain.Q_CODES if q + 1 in scan]
-    show({"q_order_margin_ms": min(scan[q][0] - scan[7][0] for q in chain.Q_CODES if q != 7) * 1e3,
+    unloaded = search.conductance_scan(site, [(code, q) for q in chain.Q_CODES], best["f0"])
+    scan = {q: unloaded[code, q].gu_dm for q in chain.Q_CODES}
+    show({f"gu_q{q}_ms": gu * 1e3 for q, gu in scan.items()})
+    show({f"f_q{q}_mhz": unloaded[code, q].f_dm / 1e6 for q in chain.Q_CODES})
+    steps = [scan[q] - scan[q + 1] for q in chain.Q_CODES if q + 1 in scan]
+    show({"q_order_margin_ms": min(scan[q] - scan[7] for q in chain.Q_CODES if q != 7) * 1e3,
           "q_step_min_ms": min(steps) * 1e3, "q_step_max_ms": max(steps) * 1e3})
 
     probes = core_probes(site.netlist.read_text())
@@ -462,7 +511,7 @@ def bench_yield(site, arguments):
           "trim_yield_pct": passed / YIELD_DRAWS * 100})
 
 
-BENCHES = {"trim": bench_trim, "tone": bench_tone, "stability": bench_stability, "shift": bench_shift,
+BENCHES = {"trim": bench_trim, "tone": bench_tone, "stability": bench_stability, "floor": bench_floor, "shift": bench_shift,
            "power": bench_power, "core": bench_core, "model": bench_model,
            "yield": bench_yield}
 
@@ -471,6 +520,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lorgyrotank.benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="run with other passive sections")
+    parser.add_argument("--floor", choices=("bound", "measured"), default="bound",
+                        help="stability: the ring-down floor from its bound or measured at the trimmed code")
     arguments = parser.parse_args(argv)
     try:
         site = Site.from_environment()

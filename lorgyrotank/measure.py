@@ -266,50 +266,12 @@ def integrated_noise(freq, density, f_low, f_high):
 
 # transient figures
 
-# A free ring after a kick: the kick's charge step lies in cycle 1, so a mode's reference is its peak over the
-# first whole cycles after it. Each mode's floor is a fraction of its own reference; a mode is decayed, and left
-# out of the row, only while both windows lie below its floor (below it a ratio of two residues near the numerical
-# floor is noise, about 1 for a flat residue); a mode whose late window reaches the floor always counts.
+# A free ring after a kick: the kick's charge step lies in cycle 1, cycles are counted at 434 MHz from the kick,
+# and a mode's ring frequency is read from its reference cycles, where the kick's ring stands well above any error.
 RING_REFERENCE = (2, 11)
 RING_EARLY = (51, 60)
 RING_LATE = (91, 100)
-RING_FLOOR = 1e-3
-
-
-@dataclass(frozen=True)
-class Ring:
-    """Peak envelopes, about the rest level, of one mode's free ring over the reference, early and late cycles."""
-    reference: float
-    early: float
-    late: float
-    floor_fraction: float = RING_FLOOR
-
-    def __post_init__(self):
-        for name in ("reference", "early", "late", "floor_fraction"):
-            value = _number(getattr(self, name), f"ring {name}")
-            if value < 0:
-                raise MeasureError(f"ring {name}: negative ({value:.9g})")
-            object.__setattr__(self, name, value)
-        if not self.reference > 0:
-            raise MeasureError("ring reference: no ringing after the kick (peak envelope 0)")
-        if not self.floor_fraction < 1:
-            raise MeasureError(f"ring floor_fraction: {self.floor_fraction:g} is not below 1")
-
-    @property
-    def floor(self):
-        return self.floor_fraction * self.reference
-
-    @property
-    def counted(self):
-        """False only while both windows lie below the floor."""
-        return not (self.early < self.floor and self.late < self.floor)
-
-    @property
-    def ratio(self):
-        """Late over early peak envelope; inf for a ring that rises from a silent early window."""
-        if self.early > 0:
-            return self.late / self.early
-        return math.inf if self.late > 0 else 0.0
+RING_PARTING = 0.1
 
 
 def _cycle_windows(time, f0, t_kick, windows, names):
@@ -351,46 +313,162 @@ def _cycle_windows(time, f0, t_kick, windows, names):
     return [(float(cycle_start(first)), float(cycle_start(last + 1))) for first, last in bounds]
 
 
-def ring_envelopes(time, signal, f0, t_kick, reference=RING_REFERENCE, early=RING_EARLY, late=RING_LATE,
-                   floor_fraction=RING_FLOOR):
-    """Peak envelopes of a free ring over the reference, early and late cycle windows, cycle 1 starting at t_kick
-    and lasting 1 / f0. Each window's envelope is taken about its own mean over its whole cycles, which a slow
-    drift of the rest level moves with it; a mean over the early and late windows together would be weighted to
-    the larger ring and, at a ratio of 0.02, read about 8 % high."""
+@dataclass(frozen=True)
+class Envelope:
+    """One mode's amplitude in each cycle after the kick, and the frequency it was taken at in each cycle."""
+    cycles: tuple
+    peaks: tuple
+    frequencies: tuple
+
+    def window(self, window):
+        first, last = window
+        found = [peak for cycle, peak in zip(self.cycles, self.peaks) if first <= cycle <= last]
+        if len(found) != last - first + 1:
+            raise MeasureError(f"envelope holds {len(found)} of cycles {first} to {last}")
+        return max(found)
+
+    def frequency(self, window):
+        return float(np.mean([f for cycle, f in zip(self.cycles, self.frequencies) if window[0] <= cycle <= window[1]]))
+
+
+RING_BLOCK = 10          # cycles that share one ring frequency, blocks 1-10, 11-20 and so on
+RING_SEARCH = (0.7, 1.3)  # of f_cycle, where a block's ring frequency is looked for
+
+
+def _fit(grid, values, frequency, period):
+    """Amplitude of a cosine and a sine at frequency beside an offset and a slope, by least squares."""
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack((np.cos(angle), np.sin(angle), np.ones(grid.size), (grid - grid.mean()) / period))
+    (a, b, _, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(a, b))
+
+
+def _block_frequency(grid, values, f_cycle, period):
+    """The frequency of the largest ring in a block: the peak of the fitted amplitude over RING_SEARCH, refined
+    by a parabola through the peak and its neighbours."""
+    trials = np.linspace(*RING_SEARCH, 121) * f_cycle
+    amplitudes = np.array([_fit(grid, values, trial, period) for trial in trials])
+    index = int(np.clip(np.argmax(amplitudes), 1, trials.size - 2))
+    left, middle, right = amplitudes[index - 1:index + 2]
+    bend = left - 2 * middle + right
+    shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    return float(trials[index] + shift * (trials[1] - trials[0]))
+
+
+def cycle_envelope(time, signal, f_cycle, t_kick, last=RING_LATE[1], first=RING_REFERENCE[0], frequencies=None):
+    """Amplitude of a free ring in each cycle from first to last, cycle 1 starting at t_kick and each lasting
+    1 / f_cycle. Every cycle is fitted on its own with a cosine and a sine at the ring frequency, an offset and a
+    slope, so that a drift of the rest level does not read as a ring. The ring frequency is the one given for
+    each cycle, or the one that rings largest in the cycle's block of RING_BLOCK cycles: a mode's late cycles can
+    ring at another frequency than its first ones, as a common mode fed from the differential one does."""
     time, signal = _trace(time, signal)
-    spans = _cycle_windows(time, f0, t_kick, (reference, early, late), ("reference", "early", "late"))
+    span = _cycle_windows(time, f_cycle, t_kick, ((first, last),), ("envelope",))[0]
+    period = (span[1] - span[0]) / (last - first + 1)
+    cycles = range(first, last + 1)
+    if frequencies is not None:
+        frequencies = [_number(value, "ring frequency") for value in frequencies]
+        if len(frequencies) != len(cycles) or min(frequencies) <= 0:
+            raise MeasureError(f"{len(frequencies)} ring frequencies for {len(cycles)} cycles, each must be positive")
+    else:
+        frequencies = []
+        for cycle in cycles:
+            block = (cycle - 1) // RING_BLOCK
+            if not frequencies or (cycle - 1) % RING_BLOCK == 0:
+                low, high = max(block * RING_BLOCK + 1, first), min((block + 1) * RING_BLOCK, last)
+                start = t_kick + (low - 1) * period
+                grid = start + period * np.arange(FIT_POINTS_PER_CYCLE * (high - low + 1)) / FIT_POINTS_PER_CYCLE
+                found = _block_frequency(grid, np.interp(grid, time, signal), f_cycle, period)
+            frequencies.append(found)
     peaks = []
-    for start, stop in spans:
-        inside = (time >= start) & (time <= stop)
-        baseline = _time_mean(time, signal, start, stop)
-        peaks.append(float(np.max(np.abs(signal[inside] - baseline))))
-    if not peaks[0] > 0:
-        raise MeasureError(f"no ringing in cycles {reference[0]} to {reference[1]}: peak envelope {peaks[0]:.9g}")
-    return Ring(*peaks, floor_fraction=floor_fraction)
+    for cycle, frequency in zip(cycles, frequencies):
+        grid = t_kick + (cycle - 1) * period + period * np.arange(FIT_POINTS_PER_CYCLE) / FIT_POINTS_PER_CYCLE
+        peaks.append(_fit(grid, np.interp(grid, time, signal), frequency, period))
+    return Envelope(tuple(cycles), tuple(peaks), tuple(frequencies))
 
 
-def ringdown_figure(rings):
-    """The ring-down row's figure from every mode's Ring, by name: (name, figure, counted).
+def numerical_floor(run, tighter, parting=RING_PARTING):
+    """The level in volts below which a run's envelope and that of the same deck at tighter tolerances part by
+    more than parting (relative), and the first cycle where they do. Where they never part the floor lies below
+    every level compared, and the smallest of them is returned as its bound, with no cycle."""
+    if run.cycles != tighter.cycles:
+        raise MeasureError("the two envelopes cover different cycles")
+    ours = np.asarray(run.peaks)
+    theirs = np.asarray(tighter.peaks)
+    if not (np.all(np.isfinite(ours)) and np.all(np.isfinite(theirs))):
+        raise MeasureError("an envelope holds a non-finite peak")
+    parted = (theirs <= 0) | (np.abs(ours - theirs) > parting * np.maximum(theirs, 1e-300))
+    if not parted.any():
+        return float(np.min(np.minimum(ours, theirs))), None
+    return float(np.max(np.maximum(ours, theirs)[parted])), int(np.asarray(run.cycles)[parted][0])
 
-    The figure is the worst (largest) late-over-early ratio of the modes that count (Ring.counted), and counted
-    is True. If no mode counts, every mode lies below its floor in both windows: the figure is then the largest
-    late-window peak over its own reference peak, below the floor fraction, and counted is False. A counted mode
-    that rises from a silent early window has no ratio and fails."""
-    if not rings:
+
+def joint_floor(floors):
+    """One floor from each mode's (level, cycle): a mode that parts shows the run's error at its level, one that
+    never parts only bounds it from above, so the highest parting level wins and the lowest bound stands in
+    where no mode parts."""
+    if not floors:
+        raise MeasureError("no floors to join")
+    parted = [level for level, cycle in floors if cycle is not None]
+    return max(parted) if parted else min(level for level, _ in floors)
+
+
+@dataclass(frozen=True)
+class Mode:
+    """One mode's windows against its floor. resolved: both windows above it, the ratio is late over early.
+    decayed: early above, late below, the ratio is the floor over the early window, an upper bound. unresolved:
+    the early window at or below the floor, no ratio."""
+    early: float
+    late: float
+    floor: float
+
+    def __post_init__(self):
+        for name in ("early", "late", "floor"):
+            value = _number(getattr(self, name), f"mode {name}")
+            if value < 0:
+                raise MeasureError(f"mode {name}: negative ({value:.9g})")
+
+    @property
+    def state(self):
+        if self.early <= self.floor:
+            return "unresolved"
+        return "resolved" if self.late > self.floor else "decayed"
+
+    @property
+    def ratio(self):
+        state = self.state
+        if state == "unresolved":
+            return math.nan
+        return (self.late if state == "resolved" else self.floor) / self.early
+
+
+def mode_of(envelope, floor):
+    return Mode(envelope.window(RING_EARLY), envelope.window(RING_LATE), floor)
+
+
+def ringdown_figure(modes, conductances):
+    """The ring-down row's figure from every code's modes, named dm_CODE and cm_CODE: the worst ratio of the
+    resolved and decayed modes. Every differential mode must be resolved in its early window. An unresolved
+    common mode is judged by its unloaded conductance (S per side, from conductances under its name), which
+    must be positive. Returns (name, figure)."""
+    if not modes:
         raise MeasureError("no modes to judge")
-    for name, ring in rings.items():
-        if not isinstance(ring, Ring):
-            raise MeasureError(f"mode {name}: not a Ring ({ring!r})")
-    counted = {name: ring.ratio for name, ring in rings.items() if ring.counted}
-    for name, ratio in sorted(counted.items()):
-        if math.isinf(ratio):
-            raise MeasureError(f"mode {name}: silent in the early window and {rings[name].late:.4g} in the late one, "
-                               "at or above its floor")
-    if counted:
-        name, value = worst(counted)
-        return name, value, True
-    name, value = worst({name: ring.late / ring.reference for name, ring in rings.items()})
-    return name, value, False
+    judged = {}
+    for name, mode in sorted(modes.items()):
+        if not isinstance(mode, Mode) or name[:3] not in ("dm_", "cm_"):
+            raise MeasureError(f"mode {name}: not a differential or common mode ({mode!r})")
+        if mode.state != "unresolved":
+            judged[name] = mode.ratio
+        elif name.startswith("dm_"):
+            raise MeasureError(f"differential mode {name[3:]}: cycles {RING_EARLY[0]}-{RING_EARLY[1]} peak "
+                               f"{mode.early:.4g} V is not above the floor of {mode.floor:.4g} V")
+        elif name not in conductances:
+            raise MeasureError(f"common mode {name[3:]} is unresolved and has no unloaded conductance")
+        elif not _number(conductances[name], f"conductance {name}") > 0:
+            raise MeasureError(f"common mode {name[3:]} is unresolved and its unloaded conductance "
+                               f"{conductances[name] * 1e3:.4g} mS is not positive: it grows")
+    if not judged:
+        raise MeasureError("no mode is resolved in its early window")
+    return worst(judged)
 
 
 def ring_frequency(time, signal, t_start, t_stop):

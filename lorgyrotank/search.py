@@ -74,18 +74,54 @@ def read_pair(folder, tag):
             "c_eff": _at(freq, c_eff, peak.f0)}
 
 
-def conductance_scan(site, f0_code, frequency):
-    """Unloaded conductance at every q code, read at one frequency (the trimmed f0)."""
-    sweep = Sweep(3, frequency * 0.999, frequency * 1.001)
-    control = [SAVED, "op"]
-    for q_code in chain.Q_CODES:
-        control += _pins(site.vdd, f0_code, q_code) + _analyses(f"qscan_{q_code}", sweep)
-    text = chain.deck(site, chain.fixture(site.vdd, f0_code, 0), "\n".join(control), "q scan")
+@dataclasses.dataclass(frozen=True)
+class Unloaded:
+    """The unloaded tank of one code pair at its own resonances: each mode's conductance per side (S) where its
+    susceptance crosses zero, and that frequency (Hz)."""
+    gu_dm: float
+    f_dm: float
+    gu_cm: float
+    f_cm: float
+
+
+SCAN_SPAN = 0.2
+SCAN_POINTS = 81
+
+
+def own_resonance(freq, admittance, mode):
+    """Conductance and frequency where the susceptance rises through zero, interpolated linearly; the crossing
+    nearest the middle of the sweep where there are several."""
+    susceptance = admittance.imag
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    if not rising.size:
+        raise MeasureError(f"{mode} susceptance does not cross zero between {freq[0] / 1e6:.1f} and "
+                           f"{freq[-1] / 1e6:.1f} MHz")
+    index = rising[np.argmin(np.abs(rising - freq.size / 2))]
+    share = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    crossing = freq[index] + share * (freq[index + 1] - freq[index])
+    return _at(freq, admittance.real, crossing), float(crossing)
+
+
+def conductance_scan(site, pairs, frequency):
+    """The unloaded tank of each code pair at its own resonances, from a current into tankp alone swept about
+    frequency: a q code moves the tank's own resonance, so reading every code at one frequency would call damped
+    a code that grows."""
+    sweep = Sweep(SCAN_POINTS, frequency * (1 - SCAN_SPAN), frequency * (1 + SCAN_SPAN))
+    inject = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 1"]
+    control = ["save v(tankp) v(tankn) i(vlm)", "op"]
+    for f0_code, q_code in pairs:
+        control += [*_pins(site.vdd, f0_code, q_code), *inject, sweep.card(),
+                    f"wrdata qscan_{f0_code}_{q_code}_tank.txt v(tankp) v(tankn) i(vlm)", "destroy all"]
+    text = chain.deck(site, chain.fixture(site.vdd, *pairs[0]), "\n".join(control), "unloaded scan")
     chain.run(site, "qscan", text)
     found = {}
-    for q_code in chain.Q_CODES:
-        freq, y_dm, y_cm, _ = conductances(site.folder, f"qscan_{q_code}")
-        found[q_code] = (_at(freq, y_dm.real, frequency), _at(freq, y_cm.real, frequency))
+    for f0_code, q_code in pairs:
+        freq, y_dm, y_cm, _ = conductances(site.folder, f"qscan_{f0_code}_{q_code}")
+        try:
+            found[f0_code, q_code] = Unloaded(*own_resonance(freq, y_dm, "differential"),
+                                              *own_resonance(freq, y_cm, "common-mode"))
+        except MeasureError as error:
+            raise MeasureError(f"unloaded scan, f0 code {f0_code}, q code {q_code}: {error}") from None
     return found
 
 

@@ -1,5 +1,6 @@
-"""Benches driven without ngspice: the trim's failure (V6), the shift search (V7) and the ring-down rule (V11), with
-the simulations replaced by rows and waveforms written here."""
+"""Benches driven without ngspice: the trim's failure (V6), the shift search (V7) and the ring-down on its floor
+(W1), with the simulations replaced by rows and waveforms written here."""
+import argparse
 import io
 import math
 import re
@@ -186,55 +187,96 @@ def test_shift_bench_fails_when_a_step_does_not_converge(site, monkeypatch, caps
     assert len([call for call in calls if call[0].startswith("shift_2_")]) == benches.SHIFT_PHASE_STEPS
 
 
-# V11: the stability bench prints each mode apart and judges only counted modes
+# W1: the stability bench judges each mode against the floor
 
-def kicked_tank(stop, step, dm_ratio, cm_growing):
-    """Both sides of an unloaded tank kicked on tankp: a differential ring of the given 40-cycle ratio and a common
-    mode damped hard to a residue at 1e-4, or one that grows through its floor."""
+def kicked_tank(stop, step, dm_ratio, error, cm_growing=False):
+    """Both sides of an unloaded tank kicked on tankp: a differential ring of the given 40-cycle ratio, a common mode
+    damped hard (or one that grows), and a numerical error of the given size on tankp."""
     time = np.arange(0.0, stop + step, step)
     since = np.clip(time - benches.RING_KICK, 0, None)
     on = time >= benches.RING_KICK
     omega = 2 * np.pi * F0
     dm = 1e-3 * np.exp(math.log(dm_ratio) * F0 / 40 * since) * np.sin(omega * since)
-    cm = 0.5e-3 * np.exp(-0.5 * F0 * since) * np.sin(omega * since) + 5e-8 * np.sin(0.97 * omega * since)
+    cm = 0.5e-3 * np.exp(-0.4 * F0 * since) * np.sin(0.95 * omega * since)
     if cm_growing:
-        growth = math.log(4.0) * F0 / 40
-        cm += 0.5e-3 * 3e-4 * np.exp(growth * (since - 50 / F0)) * np.sin(0.985 * omega * since)
+        cm += 1e-9 * np.exp(math.log(4.0) * F0 / 40 * since) * np.sin(0.95 * omega * since)
     cm, dm = np.where(on, cm, 0.0), np.where(on, dm, 0.0)
-    return {"time": time, "v(tankp)": 0.7 + cm + dm / 2, "v(tankn)": 0.7 + cm - dm / 2}
+    wobble = error * np.sin(0.93 * omega * time + 1.1)
+    return {"time": time, "v(tankp)": 0.7 + cm + dm / 2 + wobble, "v(tankn)": 0.7 + cm - dm / 2}
 
 
-@pytest.mark.parametrize("cm_growing", [False, True])
-def test_stability_bench_prints_modes_apart(site, monkeypatch, capsys, cm_growing):
-    best = pair(3, 5, F0, 12.0, 0.4e-3)
+def stability_run(site, monkeypatch, floor, ratios, gu_cm=2e-3, cm_growing=False):
+    best = pair(3, 7, F0, 8.5, 0.4e-3)
     monkeypatch.setattr(benches, "trimmed", lambda site: (best, {"f0_code": 3}))
-    monkeypatch.setattr(search, "conductance_scan", lambda site, code, f0: {q: (1e-3 - q * 0.1e-3, 2e-3) for q in range(8)})
-    ratios = {2: 0.01, 3: 0.02, 4: 0.03}
+    calls = []
 
-    def tran(site, name, f0_code, q_code, drive, stop, step, save):
-        assert q_code == 7 and not drive.loaded
-        return kicked_tank(stop, step, ratios[f0_code], cm_growing and f0_code == 4)
+    def scan(site, pairs, frequency):
+        calls.append(("scan", sorted(pairs)))
+        return {(f0_code, q): search.Unloaded(1e-3 - q * 0.1e-3, F0 * (1 + 0.01 * (7 - q)), gu_cm - q * 1e-6, F0 * 0.95)
+                for f0_code, q in pairs}
 
+    def tran(site, name, f0_code, q_code, drive, stop, step, save, options=""):
+        assert q_code == 7 and not drive.loaded and drive.kick_volts == 1e-3
+        calls.append((name, step, options))
+        error = 1e-12 if options else 1e-11
+        return kicked_tank(stop, step, ratios[f0_code], error, cm_growing and f0_code == 4)
+
+    monkeypatch.setattr(search, "conductance_scan", scan)
     monkeypatch.setattr(benches, "tran", tran)
-    benches.bench_stability(site, None)
+    benches.bench_stability(site, argparse.Namespace(floor=floor))
+    return calls
+
+
+def test_stability_bench_takes_the_bound_as_its_floor(site, monkeypatch, capsys):
+    ratios = {2: 0.01, 3: 0.3, 4: 0.03}
+    calls = stability_run(site, monkeypatch, "bound", ratios)
     out = capsys.readouterr().out
     figures = printed_figures(out)
+    assert [call[0] for call in calls] == ["scan", "ring_2", "ring_3", "ring_4"]
+    assert calls[0][1] == sorted([(3, q) for q in range(8)] + [(2, 7), (4, 7)])
+    assert figures["floor_nv"] == pytest.approx(benches.RING_FLOOR_BOUND * 1e9)
     for code, ratio in ratios.items():
         assert figures[f"envelope_ratio_dm_{code}"] == pytest.approx(ratio, rel=0.02)
-        assert f"envelope_ratio_cm_{code}" in figures
-        assert figures[f"ring_counted_dm_{code}"] == 1
-        assert re.search(rf"(?m)^ring dm_{code}: .*: counted$", out)
-    assert figures["ring_counted_cm_2"] == figures["ring_counted_cm_3"] == 0
-    if cm_growing:
-        assert figures["ring_counted_cm_4"] == 1
-        # the residue adds to the early window, so the ratio reads below the growth of 4
-        assert 2 < figures["envelope_ratio"] == pytest.approx(figures["envelope_ratio_cm_4"])
-        assert figures["envelope_ratio"] > 0.99
-        assert "ring-down: envelope_ratio is cm_4's" in out
-    else:
-        assert figures["ring_counted_cm_4"] == 0
-        assert figures["envelope_ratio"] == pytest.approx(0.03, rel=0.02)
-    assert re.search(r"(?m)^envelope_ratio = ", out)
+        # the common mode is gone by cycle 51, so its conductance stands for it
+        assert f"envelope_ratio_cm_{code}" not in figures
+        assert re.search(rf"(?m)^ring cm_{code}: .*unresolved, unloaded conductance 1.993 mS stands for it$", out)
+    assert figures["envelope_ratio"] == pytest.approx(0.3, rel=0.02)
+    assert figures["f_q7_mhz"] == pytest.approx(F0 / 1e6) and figures["gu_cm_4_ms"] == pytest.approx(1.993)
+
+
+def test_stability_bench_measures_its_floor(site, monkeypatch, capsys):
+    """Errors of 1e-11 and 1e-12 V on tankp: the fast common mode parts from its tighter twin once it has fallen to
+    about the error."""
+    calls = stability_run(site, monkeypatch, "measured", {2: 0.3, 3: 0.3, 4: 0.3})
+    out = capsys.readouterr().out
+    tighter = [call for call in calls if call[0] == "ring_3_tighter"]
+    assert len(tighter) == 1 and tighter[0][2] == benches.RING_TIGHTER[0]
+    assert tighter[0][1] == pytest.approx(1 / (F0 * benches.RING_TIGHTER[1]))
+    assert 1e-12 < printed_figures(out)["floor_nv"] * 1e-9 < 1e-10
+    assert re.search(r"(?m)^ring-down floor, cm at f0 code 3: ring_3 and ring_3_tighter .* part by more than 10 % from "
+                     r"cycle \d+, at \S+ V$", out)
+
+
+def test_stability_bench_bounds_a_decay_below_the_floor(site, monkeypatch, capsys):
+    stability_run(site, monkeypatch, "bound", {2: 1e-4, 3: 1e-4, 4: 1e-4})
+    out = capsys.readouterr().out
+    figures = printed_figures(out)
+    assert re.search(r"(?m)^ring dm_3: .*decayed below the floor, ratio at most", out)
+    assert figures["envelope_ratio"] == pytest.approx(benches.RING_FLOOR_BOUND / figures["envelope_ratio_dm_3"]
+                                                      * figures["envelope_ratio_dm_3"] ** 2 / benches.RING_FLOOR_BOUND,
+                                                      rel=1e-9)
+    assert figures["envelope_ratio"] < 0.99
+
+
+def test_stability_bench_fails_a_growing_common_mode_with_negative_conductance(site, monkeypatch):
+    with pytest.raises(MeasureError, match="common mode 2 is unresolved and its unloaded conductance"):
+        stability_run(site, monkeypatch, "bound", {2: 0.3, 3: 0.3, 4: 0.3}, gu_cm=-1e-5)
+
+
+def test_stability_bench_counts_a_common_mode_growing_through_the_floor(site, monkeypatch, capsys):
+    stability_run(site, monkeypatch, "bound", {2: 0.3, 3: 0.3, 4: 0.3}, cm_growing=True)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["envelope_ratio"] == pytest.approx(figures["envelope_ratio_cm_4"]) and figures["envelope_ratio"] > 2
 
 
 @pytest.mark.parametrize("module", ["lorgyrotank.benches", "lorgyrotank.core_block", "lorgyrotank.blocks"])

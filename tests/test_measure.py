@@ -4,9 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lorgyrotank.measure import (RING_FLOOR, MeasureError, NoAdmissibleRow, Ring, choose_codes, integrated_noise,
-                                 read_wrdata, resonance, ring_envelopes, ring_frequency, ringdown_figure, secant_search,
-                                 shift_amplitude, tone_phase, worst)
+import json
+
+from lorgyrotank.measure import (RING_EARLY, RING_LATE, MeasureError, Mode, NoAdmissibleRow, choose_codes,
+                                 cycle_envelope, integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance,
+                                 ring_frequency, ringdown_figure, secant_search, shift_amplitude, tone_phase, worst)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 434e6
@@ -151,122 +153,211 @@ def mode(time, sigma, amplitude=0.05, frequency=F0):
 
 
 @pytest.mark.parametrize("ratio", [0.5, 0.02, 2.0])
-def test_ring_of_known_decay_gives_its_ratio(ratio):
+def test_envelope_of_known_decay_gives_its_ratio(ratio):
     sigma = -math.log(ratio) * F0 / 40
     time = ring_record(seed=11)
-    ring = ring_envelopes(time, 0.6 + mode(time, sigma), F0, T_KICK)
-    assert ring.ratio == pytest.approx(math.exp(-40 * sigma / F0), rel=5e-3)
-    # the reference is the peak over cycles 2 to 11, the floor a stated fraction of it
-    assert ring.reference == pytest.approx(0.05 * max(math.exp(-sigma / F0), math.exp(-11 * sigma / F0)), rel=0.05)
-    assert ring.floor == pytest.approx(RING_FLOOR * ring.reference)
-    assert ring.counted
-    name, value, counted = ringdown_figure({"dm_3": ring})
-    assert (name, counted) == ("dm_3", True) and value == pytest.approx(ratio, rel=5e-3)
+    envelope = cycle_envelope(time, 0.6 + mode(time, sigma), F0, T_KICK)
+    assert np.allclose(envelope.frequencies, F0, rtol=2e-3)
+    assert envelope.cycles == tuple(range(2, 101))
+    assert envelope.window(RING_LATE) / envelope.window(RING_EARLY) == pytest.approx(ratio, rel=5e-3)
+    # each cycle's amplitude, whatever the phase of the ring in it
+    expected = 0.05 * np.exp(-sigma * (np.arange(2, 101) - 0.5) / F0)
+    assert np.allclose(envelope.peaks, expected, rtol=0.02)
 
 
-def test_decayed_mode_below_the_floor_in_both_windows_is_left_out():
-    """V11: a common mode damped to a residue near the numerical floor (its ratio is noise) counts for nothing."""
+def test_envelope_removes_a_drift_of_the_rest_level():
+    """A rest level that moves by 100 times the late ring over each cycle does not read as a ring."""
     time = ring_record(seed=15)
-    differential = ring_envelopes(time, mode(time, -math.log(0.02) * F0 / 40), F0, T_KICK)
-    # strongly damped, then a flat residue at 1e-4 of the first cycles, which alone would read about 1
-    common_wave = mode(time, 0.5 * F0) + 5e-6 * np.sin(2 * np.pi * F0 * time * 0.97)
-    common = ring_envelopes(time, 0.6 + common_wave, F0, T_KICK)
-    assert common.early < common.floor and common.late < common.floor
-    assert not common.counted
-    assert common.ratio > 0.9
-    for rings in ({"dm_3": differential, "cm_3": common}, {"cm_3": common, "dm_3": differential}):
-        name, value, counted = ringdown_figure(rings)
-        assert (name, counted) == ("dm_3", True)
-        assert value == pytest.approx(0.02, rel=5e-3)
+    ring = mode(time, -math.log(0.1) * F0 / 40, amplitude=1e-3)
+    drift = 0.6 + 2e-6 * np.sin(2 * np.pi * 3e6 * time)
+    clean = cycle_envelope(time, ring, F0, T_KICK)
+    drifting = cycle_envelope(time, ring + drift, F0, T_KICK, frequencies=clean.frequencies)
+    assert np.allclose(drifting.peaks, clean.peaks, rtol=0.02)
 
 
-def test_growing_mode_below_the_floor_fails_the_row():
-    """The planted case: a mode that starts below its floor and grows through it always counts. Both modes are first
-    damped hard; the common mode carries a growing ring 3e-4 of its reference in cycles 51-60 and above 1e-3 of it
-    in cycles 91-100, so the rule that dropped a mode below the floor in its early window would pass it."""
-    time = ring_record(seed=16)
-    growth = math.log(4.0) * F0 / 40                   # four times over the 40 cycles between the windows
-    differential = ring_envelopes(time, mode(time, -math.log(0.02) * F0 / 40), F0, T_KICK)
-    seed_amplitude = 0.05 * 3e-4 * math.exp(-growth * 50 / F0)
-    common_wave = mode(time, 0.5 * F0) + mode(time, -growth, amplitude=seed_amplitude, frequency=0.985 * F0)
-    common = ring_envelopes(time, 0.6 + common_wave, F0, T_KICK)
-    assert common.early < common.floor < common.late
-    assert common.counted
-    decayed = ring_envelopes(time, 0.6 + mode(time, 0.5 * F0) + 5e-6 * np.sin(1.3e9 * time), F0, T_KICK)
-    assert not decayed.counted
-    for order in (1, -1):
-        rings = dict(list({"dm_3": differential, "cm_3": common, "cm_4": decayed}.items())[::order])
-        name, value, counted = ringdown_figure(rings)
-        assert (name, counted) == ("cm_3", True)
-        assert value == pytest.approx(4.0, rel=0.05)
-        assert value > 0.99  # the ringdown rows' bar
+def test_envelope_at_an_other_ring_frequency():
+    time = ring_record(seed=20)
+    envelope = cycle_envelope(time, mode(time, 0.0, amplitude=1e-4, frequency=0.95 * F0), F0, T_KICK)
+    assert envelope.frequency((51, 60)) == pytest.approx(0.95 * F0, rel=2e-3)
+    assert np.allclose(envelope.peaks, 1e-4, rtol=0.01)
+
+
+def test_envelope_follows_a_ring_that_changes_frequency():
+    """A fast ring at 0.85 f0 dies and leaves a slow one at f0, as a common mode fed from the differential one."""
+    time = ring_record(seed=25)
+    fast = mode(time, -math.log(0.5) * F0, amplitude=1e-3, frequency=0.85 * F0)
+    slow = mode(time, -math.log(0.98) * F0, amplitude=1e-6)
+    envelope = cycle_envelope(time, fast + slow, F0, T_KICK)
+    assert envelope.frequency((2, 10)) == pytest.approx(0.85 * F0, rel=5e-3)
+    assert envelope.frequency((51, 60)) == pytest.approx(F0, rel=2e-3)
+    assert envelope.window((51, 60)) == pytest.approx(1e-6 * 0.98 ** 50.5, rel=0.02)
+
+
+def synthetic_ring(case, time, error):
+    """tankp and tankn of a case: each mode's rings, the given numerical error on tankp, and a slow drift."""
+    since = np.clip(time - T_KICK, 0, None)
+    waves = {}
+    for name, parts in case["modes"].items():
+        wave = np.zeros(time.size)
+        for index, part in enumerate(parts):
+            sigma = -math.log(part["per_cycle"]) * F0
+            wave += part["amplitude_v"] * np.exp(-sigma * since) * np.sin(2 * np.pi * part["frequency_hz"] * since + 0.3 * index)
+        waves[name] = np.where(time >= T_KICK, wave, 0.0)
+    wobble = error * np.sin(2 * np.pi * 0.93 * F0 * time + 1.1) * (1 + 0.5 * np.sin(2 * np.pi * 7e6 * time))
+    rest = 0.8 + 1e-7 * time / time[-1]
+    return rest + waves["cm"] + waves["dm"] / 2 + wobble, rest + waves["cm"] - waves["dm"] / 2
+
+
+def judge_case(case):
+    """The stability bench's path on a written case: envelopes of the run and of a run with a tenth of its error,
+    the floor where they part, each mode against it, then the figure."""
+    time = ring_record(seed=21)
+    runs = []
+    for error in (case["numerical_error_v"], case["numerical_error_v"] / 10):
+        plus, minus = synthetic_ring(case, time, error)
+        runs.append({"dm": plus - minus, "cm": (plus + minus) / 2})
+    run = {name: cycle_envelope(time, signal, F0, T_KICK) for name, signal in runs[0].items()}
+    tighter = {name: cycle_envelope(time, signal, F0, T_KICK, frequencies=run[name].frequencies)
+               for name, signal in runs[1].items()}
+    floor = joint_floor([numerical_floor(run[name], tighter[name]) for name in run])
+    modes = {f"{name}_3": mode_of(run[name], floor) for name in run}
+    return floor, modes, ringdown_figure(modes, {"cm_3": case["gu_cm_ms"] * 1e-3})
+
+
+CASES_RINGDOWN = sorted(CASES.glob("ringdown_*.json"))
+
+
+def test_the_three_ringdown_cases_are_there():
+    assert [path.name for path in CASES_RINGDOWN] == ["ringdown_clean_decay.json", "ringdown_growth_below_old_floor.json",
+                                                      "ringdown_growth_beside_decay.json"]
+
+
+@pytest.mark.parametrize("path", CASES_RINGDOWN, ids=lambda path: path.stem)
+def test_ringdown_case(path):
+    case = json.loads(path.read_text())
+    floor, modes, (name, value) = judge_case(case)
+    assert modes["dm_3"].state == "resolved" and floor < modes["dm_3"].early
+    assert value == pytest.approx(case["ratio"], rel=0.03)
+    assert (value <= 0.99) == (case["expect"] == "pass")   # the ring-down rows' bar
+    if case["expect"] == "fail":
+        assert name == "dm_3"
+
+
+def test_the_old_floor_passed_the_growing_cases():
+    """Under a floor of 1e-3 of each mode's cycles 2-11 peak both failing cases had their differential mode left out."""
+    for path in CASES_RINGDOWN:
+        case = json.loads(path.read_text())
+        if case["expect"] != "fail":
+            continue
+        time = ring_record(seed=21)
+        plus, minus = synthetic_ring(case, time, 0.0)
+        envelope = cycle_envelope(time, plus - minus, F0, T_KICK)
+        old_floor = 1e-3 * envelope.window((2, 11))
+        assert envelope.window(RING_EARLY) < old_floor and envelope.window(RING_LATE) < old_floor
+
+
+def test_floor_is_where_the_runs_part():
+    """A ring of 1e-3 decaying by 0.8 a cycle, with an error of 1e-9 in the run and 1e-10 in the tighter one."""
+    time = ring_record(seed=22)
+    ring = mode(time, -math.log(0.8) * F0, amplitude=1e-3)
+    error = 1e-9 * np.sin(2 * np.pi * 0.93 * F0 * time)
+    run = cycle_envelope(time, ring + error, F0, T_KICK)
+    tighter = cycle_envelope(time, ring + error / 10, F0, T_KICK, frequencies=run.frequencies)
+    floor, cycle = numerical_floor(run, tighter)
+    assert 2e-9 < floor < 2e-8
+    assert 1e-3 * 0.8 ** (cycle - 0.5) == pytest.approx(floor, rel=0.5)
+
+
+def test_floor_of_runs_that_never_part_is_their_smallest_level():
+    time = ring_record(seed=23)
+    ring = mode(time, -math.log(0.95) * F0, amplitude=1e-3)
+    run = cycle_envelope(time, ring, F0, T_KICK)
+    floor, cycle = numerical_floor(run, run)
+    assert cycle is None and floor == pytest.approx(min(run.peaks))
+
+
+def test_joint_floor_takes_the_highest_parting_level_or_the_lowest_bound():
+    assert joint_floor([(4e-10, 85), (2e-10, 57)]) == 4e-10
+    assert joint_floor([(4e-10, 85), (5e-5, None)]) == 4e-10
+    assert joint_floor([(3e-8, None), (5e-5, None)]) == 3e-8
+    with pytest.raises(MeasureError):
+        joint_floor([])
+
+
+def test_floor_rejects_envelopes_of_other_cycles():
+    time = ring_record(seed=24)
+    ring = mode(time, 1e6)
+    with pytest.raises(MeasureError, match="different cycles"):
+        numerical_floor(cycle_envelope(time, ring, F0, T_KICK), cycle_envelope(time, ring, F0, T_KICK, last=90))
+
+
+def test_mode_states_and_ratios():
+    assert Mode(1e-7, 5e-8, 1e-9).state == "resolved" and Mode(1e-7, 5e-8, 1e-9).ratio == pytest.approx(0.5)
+    assert Mode(1e-7, 5e-10, 1e-9).state == "decayed" and Mode(1e-7, 5e-10, 1e-9).ratio == pytest.approx(0.01)
+    assert Mode(1e-9, 5e-8, 1e-9).state == "unresolved" and math.isnan(Mode(1e-9, 5e-8, 1e-9).ratio)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_ringdown_figure_takes_the_worst_counted_mode_in_both_orders(order):
-    rings = {"dm_2": Ring(1.0, 0.01, 3e-4), "dm_3": Ring(1.0, 0.02, 8e-4), "cm_3": Ring(1.0, 0.01, 1e-4),
-             "cm_2": Ring(1.0, 2e-4, 1.8e-4)}
-    name, value, counted = ringdown_figure(dict(list(rings.items())[::order]))
-    assert (name, counted) == ("dm_3", True) and value == pytest.approx(0.04)
+def test_ringdown_figure_takes_the_worst_mode_in_both_orders(order):
+    modes = {"dm_2": Mode(1e-6, 3e-8, 1e-9), "dm_3": Mode(1e-6, 4e-8, 1e-9), "cm_3": Mode(1e-7, 1e-10, 1e-9),
+             "cm_2": Mode(1e-10, 1e-10, 1e-9)}
+    name, value = ringdown_figure(dict(list(modes.items())[::order]), {"cm_2": 2e-3})
+    assert name == "dm_3" and value == pytest.approx(0.04)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_ringdown_figure_without_a_counted_mode(order):
-    """Every mode below its floor in both windows: the figure is the largest late peak over its reference."""
-    rings = {"dm_3": Ring(2.0, 1e-3, 6e-4), "cm_3": Ring(1.0, 5e-4, 4e-4), "dm_4": Ring(1.0, 1e-4, 1e-5)}
-    name, value, counted = ringdown_figure(dict(list(rings.items())[::order]))
-    assert (name, counted) == ("cm_3", False)
-    assert value == pytest.approx(4e-4) and value < RING_FLOOR
+def test_decayed_bound_can_be_the_worst():
+    name, value = ringdown_figure({"dm_3": Mode(1e-6, 3e-8, 1e-9), "cm_3": Mode(2e-9, 1e-10, 1e-9)}, {})
+    assert name == "cm_3" and value == pytest.approx(0.5)
 
 
-def test_ring_counts_at_its_floor_and_on_either_window():
-    assert Ring(1.0, 1e-3, 0.0).counted           # early window at the floor
-    assert Ring(1.0, 0.5, 1e-6).counted           # a well decayed mode, early window above the floor
-    assert Ring(1.0, 1e-6, 1e-3).counted          # late window at the floor, whatever the early one
-    assert not Ring(1.0, 9.9e-4, 9.9e-4).counted
+def test_unresolved_differential_mode_fails():
+    with pytest.raises(MeasureError, match="differential mode 3"):
+        ringdown_figure({"dm_3": Mode(1e-9, 3e-8, 1e-9), "cm_3": Mode(1e-6, 1e-7, 1e-9)}, {})
 
 
-def test_ringdown_figure_fails_a_mode_rising_from_silence():
-    with pytest.raises(MeasureError, match="silent"):
-        ringdown_figure({"dm_3": Ring(1.0, 0.1, 0.01), "cm_3": Ring(1.0, 0.0, 2e-3)})
+@pytest.mark.parametrize("conductances, reason", [({}, "no unloaded conductance"), ({"cm_3": -1e-5}, "grows"),
+                                                   ({"cm_3": 0.0}, "grows"), ({"cm_3": float("nan")}, "non-finite")])
+def test_unresolved_common_mode_stands_on_a_positive_conductance(conductances, reason):
+    with pytest.raises(MeasureError, match=reason):
+        ringdown_figure({"dm_3": Mode(1e-6, 3e-8, 1e-9), "cm_3": Mode(1e-10, 1e-10, 1e-9)}, conductances)
 
 
-@pytest.mark.parametrize("rings", [{}, {"dm_3": 0.02}, {"dm_3": (1.0, 0.1, 0.01)}])
-def test_ringdown_figure_rejects_missing_or_garbled_modes(rings):
+@pytest.mark.parametrize("modes", [{}, {"dm_3": 0.02}, {"dm_3": (1e-6, 1e-7, 1e-9)}, {"xm_3": Mode(1e-6, 1e-7, 1e-9)}])
+def test_ringdown_figure_rejects_missing_or_garbled_modes(modes):
     with pytest.raises(MeasureError):
-        ringdown_figure(rings)
+        ringdown_figure(modes, {})
 
 
-@pytest.mark.parametrize("fields", [(0.0, 0.1, 0.01), (1.0, float("nan"), 0.01), (1.0, -0.1, 0.01),
-                                    (1.0, "0.1x", 0.01), (1.0, None, 0.01), (1.0, 0.1, float("inf"))])
-def test_ring_rejects_garbled_figures(fields):
+@pytest.mark.parametrize("fields", [(float("nan"), 0.01, 1e-9), (-0.1, 0.01, 1e-9), ("0.1x", 0.01, 1e-9),
+                                    (None, 0.01, 1e-9), (0.1, float("inf"), 1e-9)])
+def test_mode_rejects_garbled_figures(fields):
     with pytest.raises(MeasureError):
-        Ring(*fields)
+        Mode(*fields)
 
 
 def test_short_record_raises():
     time = ring_record(seed=12, cycles=95)
     with pytest.raises(MeasureError, match="record ends"):
-        ring_envelopes(time, mode(time, 1e6), F0, T_KICK)
+        cycle_envelope(time, mode(time, 1e6), F0, T_KICK)
 
 
 def test_record_starting_after_the_reference_raises():
     time = ring_record(seed=17)
     time = time[time > T_KICK + 3 / F0]
     with pytest.raises(MeasureError, match="record starts"):
-        ring_envelopes(time, mode(time, 1e6), F0, T_KICK)
+        cycle_envelope(time, mode(time, 1e6), F0, T_KICK)
 
 
 def test_sparse_record_raises():
     time = ring_record(seed=13, points_per_cycle=4)
     with pytest.raises(MeasureError, match="per cycle"):
-        ring_envelopes(time, mode(time, 1e6), F0, T_KICK)
+        cycle_envelope(time, mode(time, 1e6), F0, T_KICK)
 
 
-def test_silent_record_raises():
+def test_silent_record_reads_no_ring():
     time = ring_record(seed=14)
-    with pytest.raises(MeasureError, match="no ringing"):
-        ring_envelopes(time, np.full(time.size, 0.6), F0, T_KICK)
+    envelope = cycle_envelope(time, np.full(time.size, 0.6), F0, T_KICK)
+    assert max(envelope.peaks) < 1e-12
 
 
 @pytest.mark.parametrize("garble", ["nan", "reversed", "length", "complex", "text"])
@@ -285,15 +376,14 @@ def test_garbled_record_raises(garble):
         signal = signal.astype(str)
         signal[3] = "x"
     with pytest.raises(MeasureError):
-        ring_envelopes(time, signal, F0, T_KICK)
+        cycle_envelope(time, signal, F0, T_KICK)
 
 
-@pytest.mark.parametrize("windows", [dict(reference=(2, 55)), dict(early=(91, 100)), dict(reference=(0, 10)),
-                                     dict(late=(100, 91)), dict(early=None)])
-def test_ring_windows_out_of_order_raise(windows):
+@pytest.mark.parametrize("window", [(0, 100), (60, 51)])
+def test_envelope_cycles_out_of_order_raise(window):
     time = ring_record(seed=19)
-    with pytest.raises(MeasureError, match="cycle window"):
-        ring_envelopes(time, mode(time, 1e6), F0, T_KICK, **windows)
+    with pytest.raises(MeasureError, match="not in order"):
+        cycle_envelope(time, mode(time, 1e6), F0, T_KICK, first=window[0], last=window[1])
 
 
 # secant search for the shift's phase
