@@ -10,7 +10,7 @@ import numpy as np
 
 from . import chain, core_block, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
-from .measure import (RING_EARLY, RING_LATE, RING_PARTING, RING_REFERENCE, MeasureError, cycle_envelope,
+from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_envelope,
                       integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance, ring_frequency, ringdown_figure,
                       secant_search, shift_amplitude, tone_phase)
 

@@ -107,11 +107,6 @@ def _clipped(x, y, start, stop):
     return grid, np.interp(grid, x, y)
 
 
-def _time_mean(time, signal, start, stop):
-    grid, values = _clipped(time, signal, start, stop)
-    return _trapezoid(grid, values) / (stop - start)
-
-
 # ngspice wrdata files
 
 def _column_groups(names, where):
