@@ -125,6 +125,7 @@ test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/res_core.toml
+	$(PYTHON) -m lorgyrotank.cputime build/signoff
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 

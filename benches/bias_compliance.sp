@@ -26,6 +26,8 @@ foreach out vgm vbuf vdac vls
 end
 let loss_pct = worst
 print loss_pct
+* cpu time of this run, read from /proc because this ngspice's rusage gives elapsed time only
+shell PYTHONPATH=$ROOT python3 -m lorgyrotank.cputime --simulator
 .endc
 
 .end

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import chain, core_block, model, search
+from . import chain, core_block, cputime, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
 from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_envelope,
                       integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance, ring_frequency, ringdown_figure,
@@ -535,4 +535,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.timed(main))

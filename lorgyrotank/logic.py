@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import cputime
 from .model import TABLE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -169,4 +170,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.timed(main))

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cputime
+
 # layers of the kit's KLayout DRC deck (drawing purpose unless named)
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -210,4 +212,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.timed(main))

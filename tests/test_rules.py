@@ -6,6 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from lorgyrotank import cputime
+
 ROOT = Path(__file__).parent.parent
 CASES_FILE = Path(__file__).parent / "cases" / "rules_layouts.py"
 CELL = "probe"
@@ -35,6 +37,8 @@ def run_rules(*args):
 def figures(stdout):
     values = {}
     for line in stdout.splitlines():
+        if line.startswith(cputime.PREFIX):
+            continue   # the bench's own CPU time, not a figure
         name, _, value = line.partition(" = ")
         values[name.strip()] = float(value)
     return values
@@ -55,14 +59,14 @@ def test_known_answer(name, tmp_path):
 def test_nothing_to_measure_fails(name, tmp_path):
     result = run_rules(write_gds(tmp_path / f"{name}.gds", layouts.FAILING[name]), CELL)
     assert result.returncode != 0
-    assert result.stdout == ""
+    assert figures(result.stdout) == {}   # no figure, only the CPU time line
     assert result.stderr.strip()
 
 
 def test_missing_file_fails(tmp_path):
     result = run_rules(tmp_path / "absent.gds", CELL)
     assert result.returncode != 0
-    assert result.stdout == ""
+    assert figures(result.stdout) == {}   # no figure, only the CPU time line
     assert "no such file" in result.stderr
 
 
@@ -71,7 +75,7 @@ def test_unreadable_file_fails(tmp_path):
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
     result = run_rules(path, CELL)
     assert result.returncode != 0
-    assert result.stdout == ""
+    assert figures(result.stdout) == {}   # no figure, only the CPU time line
     assert "not a readable layout" in result.stderr
 
 
@@ -81,12 +85,12 @@ def test_truncated_file_fails(tmp_path):
     path.write_bytes(whole[: len(whole) // 2])
     result = run_rules(path, CELL)
     assert result.returncode != 0
-    assert result.stdout == ""
+    assert figures(result.stdout) == {}   # no figure, only the CPU time line
 
 
 def test_missing_cell_fails(tmp_path):
     path = write_gds(tmp_path / "other.gds", layouts.CASES["tie_within"]["shapes"])
     result = run_rules(path, "res_core")
     assert result.returncode != 0
-    assert result.stdout == ""
+    assert figures(result.stdout) == {}   # no figure, only the CPU time line
     assert "no cell res_core" in result.stderr
