@@ -126,8 +126,10 @@ def conductance_scan(site, pairs, frequency):
 
 
 def survey(site, pairs, sweep, name):
-    """One ngspice run over the code pairs; a pair whose response shows no stable resonance is kept with its reason."""
-    control = [SAVED, "op"]
+    """One ngspice run over the code pairs; a pair whose response shows no stable resonance is kept with its reason.
+    ngspice-45 sets the circuit up afresh for every analysis and solves each ac's operating point from the nodesets,
+    so an op of its own ahead of the sweeps is never reused and the survey runs none."""
+    control = [SAVED]
     for f0_code, q_code in pairs:
         control += _pins(site.vdd, f0_code, q_code) + _analyses(f"{name}_{f0_code}_{q_code}", sweep(f0_code, q_code))
     text = chain.deck(site, chain.fixture(site.vdd, *pairs[0]), "\n".join(control), f"trim survey {name}")
