@@ -108,7 +108,7 @@ def conductance_scan(site, pairs, frequency):
     a code that grows."""
     sweep = Sweep(SCAN_POINTS, frequency * (1 - SCAN_SPAN), frequency * (1 + SCAN_SPAN))
     inject = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 1"]
-    control = ["save v(tankp) v(tankn) i(vlm)", "op"]
+    control = ["save v(tankp) v(tankn) i(vlm)"]   # each ac solves its own operating point
     for f0_code, q_code in pairs:
         control += [*_pins(site.vdd, f0_code, q_code), *inject, sweep.card(),
                     f"wrdata qscan_{f0_code}_{q_code}_tank.txt v(tankp) v(tankn) i(vlm)", "destroy all"]

@@ -103,3 +103,30 @@ def test_fixture_keeps_kit_devices_in_one_order():
     tone = chain.fixture(1.2, 19, 2, chain.Drive(ramp=2e-7, tone_amplitude=0.01, tone_cycles=40))
     assert devices(loaded) == devices(unloaded) == devices(tone)
     assert "xrload tankp" in loaded and "xrload tankp" not in unloaded
+
+
+# W10: each mode read at its own unloaded resonance
+
+def test_own_resonance_reads_the_conductance_where_the_susceptance_crosses_zero():
+    freq = np.linspace(350e6, 520e6, 81)
+    capacitance, inductance = 1.1e-12, 1 / ((2 * np.pi * 417e6) ** 2 * 1.1e-12)
+    conductance = 0.2e-3 - 1e-12 * (freq - 417e6)       # falls with frequency: wrong if read at 434 MHz
+    gu, crossing = search.own_resonance(freq, tank_admittance(freq, conductance, capacitance, inductance), "differential")
+    assert crossing == pytest.approx(417e6, rel=2e-4)
+    assert gu == pytest.approx(0.2e-3, rel=1e-3)
+    assert gu != pytest.approx(0.2e-3 - 1e-12 * 17e6, rel=1e-2)
+
+
+def test_own_resonance_takes_the_crossing_nearest_the_middle():
+    freq = np.linspace(300e6, 600e6, 121)
+    susceptance = np.cos(2 * np.pi * (freq - 300e6) / 100e6)    # -cos rises through zero at 325, 425 and 525 MHz
+    admittance = np.full(freq.size, 1e-4) - 1j * susceptance
+    _, crossing = search.own_resonance(freq, admittance, "common-mode")
+    assert crossing == pytest.approx(425e6, rel=5e-3)
+
+
+def test_own_resonance_fails_without_a_crossing():
+    freq = np.linspace(350e6, 520e6, 41)
+    admittance = 1e-4 + 1j * 2 * np.pi * freq * 1e-12          # a capacitor alone never resonates
+    with pytest.raises(MeasureError, match="common-mode susceptance does not cross zero between 350.0 and 520.0 MHz"):
+        search.own_resonance(freq, admittance, "common-mode")
