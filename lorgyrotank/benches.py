@@ -10,9 +10,9 @@ import numpy as np
 
 from . import chain, core_block, cputime, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
-from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_envelope,
-                      integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance, ring_frequency, ringdown_figure,
-                      secant_search, shift_amplitude, tone_phase)
+from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_envelope, fit_shift_law,
+                      integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance, ring_frequency,
+                      ringdown_figure, secant_search, shift_amplitude, tone_phase)
 
 NOISE_BAND = (400e6, 500e6)
 
@@ -176,8 +176,25 @@ def bench_stability(site, arguments):
     show({"envelope_ratio": value})
 
 
+SHIFT_PHASE_TOLERANCE = 2e-3  # rad
+SHIFT_PHASE_STEPS = 4
+SHIFT_TARGET = 0.01
+SHIFT_NEAR = 0.03             # of the target: 0.97 % to 1.03 %
+SHIFT_FIRST_AMPLITUDE = 32e-3
+SHIFT_AMPLITUDE_STEPS = 5
+SHIFT_GROWTH = 4              # largest ratio between the nearest simulated amplitude and the next
+
+# each transient settles until the start transient of the loaded tank, which decays with 2 Q / w0, is down to a
+# tenth of the phase tolerance
+SHIFT_START_RESIDUE = SHIFT_PHASE_TOLERANCE / 10
+
+
+def settling_time(q, f0):
+    return q / (math.pi * f0) * math.log(1 / SHIFT_START_RESIDUE)
+
+
 def _phase_at(site, best, amplitude, frequency, tag):
-    settle, measure = 110e-9, 20
+    settle, measure = settling_time(best["q"], best["f0"]), 20
     stop = settle + (measure + 0.5) / frequency
     drive = Drive(tone_amplitude=amplitude, tone_frequency=frequency, tone_start=0, tone_cycles=10**6)
     data = tran(site, tag, best["f0_code"], best["q_code"], drive, stop, 1 / (60 * frequency),
@@ -190,22 +207,25 @@ def _phase_at(site, best, amplitude, frequency, tag):
     return pin_amplitude, out_amplitude, math.remainder(out_phase - source_phase, 2 * math.pi)
 
 
-SHIFT_PHASE_TOLERANCE = 2e-3  # rad
-SHIFT_PHASE_STEPS = 4
+def _near_target(shifts):
+    return min(abs(abs(shift) / SHIFT_TARGET - 1) for shift in shifts) <= SHIFT_NEAR
 
 
 def bench_shift(site, arguments):
     """The 1% shift: at each drive amplitude the drive frequency is searched (measure.secant_search) until the output
-    phase equals its small-signal value at f0, so that the fall of Q with drive does not inflate the amplitude. Only
-    simulated frequencies are recorded; a search whose last simulated phase error is above the tolerance fails."""
+    phase equals its small-signal value at f0, so that the fall of Q with drive does not inflate the amplitude. The
+    first amplitude is 32 mV; each next one is where the shift law through the points so far (measure.fit_shift_law)
+    puts 1 %, until a simulated shift lies within 3 % of 1 %. Only simulated frequencies are recorded, and vin_1pct
+    comes from simulated points (measure.shift_amplitude). A search whose last simulated phase error is above the
+    tolerance fails, and so does a bench that does not come near 1 % in five amplitudes."""
     best, figures = trimmed(site)
     show(figures)
     f0, q = best["f0"], best["q"]
     _, _, target = _phase_at(site, best, 1e-3, f0, "shift_small")
     slope = -2 * q / f0          # d(phase)/df near f0, refined by the secant steps
     amplitudes, shifts, outputs = [], [], []
-    amplitude, frequency = 4e-3, f0
-    for step in range(8):
+    amplitude, frequency = SHIFT_FIRST_AMPLITUDE, f0
+    for step in range(SHIFT_AMPLITUDE_STEPS):
         simulated = {}
 
         def phase_at(trial, step=step, amplitude=amplitude, simulated=simulated):
@@ -220,14 +240,29 @@ def bench_shift(site, arguments):
             raise MeasureError(f"shift step {step}, drive amplitude {amplitude * 1e3:.4g} mV: {error}") from None
         at_pins, output = simulated[frequency]
         amplitudes.append(at_pins)
-        shifts.append(abs(frequency - f0) / f0)
+        shifts.append((frequency - f0) / f0)
         outputs.append(output)
-        show({f"step{step}_vin_mv": at_pins * 1e3, f"step{step}_shift_pct": shifts[-1] * 100})
-        if shifts[-1] >= 0.01:
+        show({f"step{step}_vin_mv": at_pins * 1e3, f"step{step}_shift_pct": abs(shifts[-1]) * 100})
+        if _near_target(shifts):
             break
-        amplitude *= 2 if shifts[-1] < 0.004 else 1.4
-    vin = shift_amplitude([0.0] + amplitudes, [0.0] + shifts)
-    vout = float(np.interp(vin, amplitudes, outputs))
+
+        # next amplitude and start frequency from the law
+        law = fit_shift_law(amplitudes, shifts, SHIFT_TARGET)
+        nearest = int(np.argmin([abs(abs(shift) - SHIFT_TARGET) for shift in shifts]))
+        reach = amplitudes[nearest]
+        aim = min(max(law.amplitude(SHIFT_TARGET), reach / SHIFT_GROWTH), reach * SHIFT_GROWTH)
+        amplitude *= aim / at_pins
+        frequency = f0 * (1 + math.copysign(law.shift(aim), shifts[nearest]))
+    else:
+        raise MeasureError(f"no simulated shift within {SHIFT_NEAR:g} of {SHIFT_TARGET:g} (relative) after "
+                           f"{SHIFT_AMPLITUDE_STEPS} drive amplitudes; the last, {amplitudes[-1] * 1e3:.4g} mV at the "
+                           f"pins, shifted f0 by {abs(shifts[-1]) * 100:.4g} %")
+
+    order = np.argsort(amplitudes)
+    amplitudes, shifts, outputs = (np.asarray(values)[order] for values in (amplitudes, shifts, outputs))
+    vin = shift_amplitude(amplitudes, shifts, SHIFT_TARGET, SHIFT_NEAR)
+    pair = np.sort(np.argsort(np.abs(amplitudes - vin), kind="stable")[:2])
+    vout = float(np.polyval(np.polyfit(amplitudes[pair], outputs[pair], 1), vin))
     rms_noise = noise(site, best)
     show({"vin_1pct_mv": vin * 1e3, "vout_1pct_mv": vout * 1e3, "dr_db": 20 * math.log10(vout / math.sqrt(2) / rms_noise)})
 

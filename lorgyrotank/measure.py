@@ -638,25 +638,83 @@ def secant_search(phase_at, frequency, target, slope, tolerance=2e-3, steps=4):
                        f"steps, is above the tolerance of {tolerance:g} rad")
 
 
-def shift_amplitude(amplitudes, shifts, target=0.01):
-    """Amplitude at which |relative f0 shift| first reaches target, interpolated linearly."""
+@dataclass(frozen=True)
+class ShiftLaw:
+    """|relative f0 shift| = a A^2 + b A^4 of the drive amplitude A: third-order compression, and the fifth
+    order where it shows."""
+    a: float
+    b: float = 0.0
+
+    def shift(self, amplitude):
+        return self.a * amplitude ** 2 + self.b * amplitude ** 4
+
+    def amplitude(self, shift):
+        shift = _number(shift, "shift")
+        discriminant = self.a ** 2 + 4 * self.b * shift
+        if not (shift > 0 and self.a > 0 and discriminant >= 0):
+            raise MeasureError(f"shift law a={self.a:.6g}, b={self.b:.6g} never reaches {shift:g}")
+        # the root of b x^2 + a x = shift in x = A^2 that stays finite as b goes to 0
+        return math.sqrt(2 * shift / (self.a + math.sqrt(discriminant)))
+
+
+def fit_shift_law(amplitudes, shifts, target=0.01):
+    """The ShiftLaw through the two points whose |shift| lies nearest target; the square law alone through the
+    nearest where there is one point or where the two give a law that does not reach target. A prediction of
+    where to simulate next, never a figure."""
+    amplitudes = _vector(amplitudes, "amplitudes", minimum=1)
+    size = np.abs(_vector(shifts, "shifts", minimum=1))
+    _same_length(amplitudes, size, ("amplitudes", "shifts"))
+    target = _number(target, "target")
+    usable = [index for index in np.argsort(np.abs(size - target), kind="stable")
+              if size[index] > 0 and amplitudes[index] > 0]
+    if not usable:
+        raise MeasureError(f"no shift measured up to amplitude {amplitudes.max():.9g}")
+    first = usable[0]
+    square = ShiftLaw(size[first] / amplitudes[first] ** 2)
+    second = next((index for index in usable[1:] if amplitudes[index] != amplitudes[first]), None)
+    if second is None:
+        return square
+
+    powers = np.array([[amplitudes[index] ** 2, amplitudes[index] ** 4] for index in (first, second)])
+    a, b = np.linalg.solve(powers, size[[first, second]])
+    law = ShiftLaw(float(a), float(b))
+    try:
+        law.amplitude(target)
+    except MeasureError:
+        return square
+    return law
+
+
+def shift_amplitude(amplitudes, shifts, target=0.01, near=0.03):
+    """Amplitude at which |relative f0 shift| reaches target. The simulated point nearest target must lie within
+    near of it (relative to target). It is joined to the nearest point on the other side of target, or to the next
+    nearest where none lies there, along the square law (amplitude squared linear in shift), so the figure lies
+    between two simulated amplitudes or at most that small distance beyond one."""
     amplitudes = _vector(amplitudes, "amplitudes")
     shifts = _vector(shifts, "shifts")
     _same_length(amplitudes, shifts, ("amplitudes", "shifts"))
     _rising(amplitudes, "amplitudes")
     target = _number(target, "target")
-    if target <= 0:
-        raise MeasureError(f"target must be positive, got {target:g}")
+    near = _number(near, "near")
+    if target <= 0 or near < 0:
+        raise MeasureError(f"target must be positive and near not negative, got {target:g} and {near:g}")
 
     size = np.abs(shifts)
-    reached = np.flatnonzero(size >= target)
-    if not reached.size:
-        raise MeasureError(f"shift stays below {target:g} up to amplitude {amplitudes[-1]:.9g} "
-                           f"(largest {size.max():.4g})")
-    upper = int(reached[0])
-    if upper == 0:
-        raise MeasureError(f"shift {size[0]:.4g} already reaches {target:g} at the smallest amplitude "
-                           f"{amplitudes[0]:.9g}")
-    lower = upper - 1
-    slope = (amplitudes[upper] - amplitudes[lower]) / (size[upper] - size[lower])
-    return float(amplitudes[lower] + (target - size[lower]) * slope)
+    miss = np.abs(size / target - 1)
+    first = int(np.argmin(miss))
+    if miss[first] > near:
+        raise MeasureError(f"no shift within {near:.3g} of {target:g} (relative): the nearest is {size[first]:.4g} "
+                           f"at amplitude {amplitudes[first]:.9g}")
+    others = [index for index in range(size.size) if index != first]
+    across = [index for index in others if (size[index] - target) * (size[first] - target) < 0]
+    second = min(across or others, key=lambda index: (abs(size[index] - target), index))
+    rise = (size[second] - size[first]) / (amplitudes[second] - amplitudes[first])
+    if not rise > 0:
+        raise MeasureError(f"shift {size[first]:.4g} at amplitude {amplitudes[first]:.9g} and {size[second]:.4g} at "
+                           f"{amplitudes[second]:.9g} does not grow with the drive")
+    squares = amplitudes ** 2
+    square = squares[first] + (target - size[first]) * (squares[second] - squares[first]) / (size[second] - size[first])
+    if not square > 0:
+        raise MeasureError(f"the square law through amplitudes {amplitudes[first]:.9g} and {amplitudes[second]:.9g} "
+                           f"does not reach {target:g} at a real amplitude")
+    return float(math.sqrt(square))

@@ -139,19 +139,24 @@ def test_trimmed_prints_no_figure_that_cannot_fail(site, monkeypatch):
 BEST = pair(12, 2, F0, 12.0, 0.2e-3)
 
 
-def resonance_at(amplitude):
-    """The loaded peak falls as the square of the drive: 1 % at 20 mV at the source."""
-    return F0 * (1 - 25 * amplitude ** 2)
+def compressing(amplitude):
+    """Third- and fifth-order compression: 1 % at 60 mV at the source (54 mV at the pins), a fifth of it from A^4."""
+    return 2.222222 * amplitude ** 2 + 154.3210 * amplitude ** 4
 
 
-def fake_shift(monkeypatch, stuck_from=None):
+def saturating(amplitude):
+    """A shift that levels out at 0.6 % and never reaches 1 %."""
+    return 0.006 * math.tanh((amplitude / 30e-3) ** 2)
+
+
+def fake_shift(monkeypatch, law=compressing, stuck_from=None):
     calls = []
 
     def phase_at(site, best, amplitude, frequency, tag):
         calls.append((tag, amplitude, frequency))
         if stuck_from is not None and amplitude >= stuck_from:
             return 0.9 * amplitude, 5 * amplitude, -0.3   # an output that no longer follows the drive
-        fr = resonance_at(amplitude)
+        fr = F0 * (1 - law(amplitude))
         return 0.9 * amplitude, 5 * amplitude, -math.atan(best["q"] * (frequency / fr - fr / frequency))
 
     monkeypatch.setattr(benches, "trimmed", lambda site: (BEST, {"f0_code": 12}))
@@ -164,27 +169,59 @@ def printed_figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
+def steps_of(figures):
+    count = len([name for name in figures if name.endswith("_shift_pct")])
+    return [(figures[f"step{step}_vin_mv"], figures[f"step{step}_shift_pct"]) for step in range(count)]
+
+
 def test_shift_bench_records_only_simulated_frequencies(site, monkeypatch, capsys):
     calls = fake_shift(monkeypatch)
     benches.bench_shift(site, None)
     figures = printed_figures(capsys.readouterr().out)
     simulated = {abs(frequency - F0) / F0 * 100 for tag, amplitude, frequency in calls if tag != "shift_small"}
-    steps = sorted(name for name in figures if name.endswith("_shift_pct"))
-    assert len(steps) == 4
-    for name in steps:
-        assert any(figures[name] == pytest.approx(shift, rel=1e-5, abs=1e-9) for shift in simulated)
-    # the drive that shifts f0 by 1 %: 20 mV at the source, 18 mV at the pins, less the interpolation's error
-    assert figures["vin_1pct_mv"] == pytest.approx(18.0, rel=0.03)
-    assert figures["step3_shift_pct"] >= 1.0
+    steps = steps_of(figures)
+    for _, shift in steps:
+        assert any(shift == pytest.approx(simulated_shift, rel=1e-5, abs=1e-9) for simulated_shift in simulated)
+
+    # two amplitudes and a confirming one, the first at 32 mV at the source
+    assert 2 <= len(steps) <= 3
+    assert steps[0][0] == pytest.approx(0.9 * benches.SHIFT_FIRST_AMPLITUDE * 1e3, rel=1e-9)
+    assert abs(steps[-1][1] - 1.0) <= benches.SHIFT_NEAR
+    assert all(abs(shift - 1.0) > benches.SHIFT_NEAR for _, shift in steps[:-1])
+
+    # 54 mV at the pins, within the phase tolerance's share of the shift, and no further than 1.5 % from a run
+    vin = figures["vin_1pct_mv"]
+    assert vin == pytest.approx(54.0, rel=2e-3)
+    assert min(abs(vin / amplitude - 1) for amplitude, _ in steps) <= 0.015
+    assert figures["vout_1pct_mv"] == pytest.approx(vin / 0.9 * 5, rel=1e-5)
+    assert figures["dr_db"] == pytest.approx(20 * math.log10(vin / 0.9 * 5e-3 / math.sqrt(2) / 100e-6), abs=1e-3)
 
 
 def test_shift_bench_fails_when_a_step_does_not_converge(site, monkeypatch, capsys):
-    calls = fake_shift(monkeypatch, stuck_from=16e-3)
-    with pytest.raises(MeasureError, match=r"shift step 2, drive amplitude 16 mV: phase error .* above the tolerance"):
+    calls = fake_shift(monkeypatch, stuck_from=40e-3)
+    with pytest.raises(MeasureError, match=r"shift step 1, drive amplitude \d+\.?\d* mV: phase error .* above the "
+                                           r"tolerance"):
         benches.bench_shift(site, None)
     out = capsys.readouterr().out
-    assert "step2_shift_pct" not in out and "vin_1pct_mv" not in out
-    assert len([call for call in calls if call[0].startswith("shift_2_")]) == benches.SHIFT_PHASE_STEPS
+    assert "step0_shift_pct" in out
+    assert "step1_shift_pct" not in out and "vin_1pct_mv" not in out
+    assert len([call for call in calls if call[0].startswith("shift_1_")]) == benches.SHIFT_PHASE_STEPS
+
+
+def test_shift_bench_fails_when_the_shift_stays_short_of_one_percent(site, monkeypatch, capsys):
+    calls = fake_shift(monkeypatch, law=saturating)
+    with pytest.raises(MeasureError, match=r"no simulated shift within 0\.03 of 0\.01 .* after 5 drive amplitudes"):
+        benches.bench_shift(site, None)
+    assert "vin_1pct_mv" not in capsys.readouterr().out
+    amplitudes = {call[1] for call in calls if call[0] != "shift_small"}
+    assert len(amplitudes) == benches.SHIFT_AMPLITUDE_STEPS
+
+
+def test_shift_bench_settles_for_its_tank():
+    """The start transient, exp(-t w0 / 2 Q), is down to a tenth of the phase tolerance when the window opens."""
+    for q, f0 in ((8.4, 434e6), (12.1, 432.8e6), (13.0, 436e6)):
+        settle = benches.settling_time(q, f0)
+        assert math.exp(-settle * math.pi * f0 / q) == pytest.approx(benches.SHIFT_PHASE_TOLERANCE / 10, rel=1e-9)
 
 
 # W1: the stability bench judges each mode against the floor

@@ -6,9 +6,10 @@ import pytest
 
 import json
 
-from lorgyrotank.measure import (RING_EARLY, RING_LATE, MeasureError, Mode, NoAdmissibleRow, choose_codes,
-                                 cycle_envelope, integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance,
-                                 ring_frequency, ringdown_figure, secant_search, shift_amplitude, tone_phase, worst)
+from lorgyrotank.measure import (RING_EARLY, RING_LATE, MeasureError, Mode, NoAdmissibleRow, ShiftLaw, choose_codes,
+                                 cycle_envelope, fit_shift_law, integrated_noise, joint_floor, mode_of, numerical_floor,
+                                 read_wrdata, resonance, ring_frequency, ringdown_figure, secant_search, shift_amplitude,
+                                 tone_phase, worst)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 434e6
@@ -576,20 +577,62 @@ def test_choose_codes_rejects_rows_without_figures():
         choose_codes([{"f0_code": 1, "q_code": 1, "f0": F0, "q": 12.0}], F0, 8, 20, 1e-3)
 
 
-def test_shift_amplitude():
-    amplitudes = [0.1, 0.2, 0.3, 0.4]
-    assert shift_amplitude(amplitudes, [-0.002, -0.006, -0.014, -0.030]) == pytest.approx(0.25, rel=1e-12)
-    assert shift_amplitude(amplitudes, [0.002, 0.012, 0.004, 0.030]) == pytest.approx(0.18, rel=1e-12)
+def square_law(amplitude, a=2.5, b=0.0):
+    return a * amplitude ** 2 + b * amplitude ** 4
+
+
+def test_shift_amplitude_joins_the_point_near_target_across_it():
+    amplitudes = np.array([0.02, 0.05, 0.0635])
+    shifts = -square_law(amplitudes)
+    # 0.01008 lies within 3 % of 0.01, and 0.00625 lies across it
+    assert shift_amplitude(amplitudes, shifts) == pytest.approx(math.sqrt(0.01 / 2.5), rel=1e-12)
+
+
+def test_shift_amplitude_carries_a_point_below_target_the_small_distance_to_it():
+    amplitudes = np.array([0.03, 0.05, 0.064])
+    shifts = square_law(amplitudes, a=2.0, b=100.0)
+    exact = math.sqrt(2 * 0.01 / (2.0 + math.sqrt(4.0 + 4 * 100.0 * 0.01)))
+    assert abs(shifts[-1] / 0.01 - 1) <= 0.03 and shifts[-1] < 0.01
+    assert shift_amplitude(amplitudes, shifts) == pytest.approx(exact, rel=1e-3)
 
 
 @pytest.mark.parametrize("amplitudes, shifts", [
     ([0.1, 0.2, 0.3], [0.001, 0.002, 0.004]),
     ([0.1, 0.2, 0.3], [0.02, 0.03, 0.04]),
-    ([0.1, 0.3, 0.2], [0.001, 0.004, 0.02]),
+    ([0.1, 0.2, 0.3], [0.006, 0.014, 0.03]),
+    ([0.1, 0.3, 0.2], [0.001, 0.004, 0.01]),
+    ([0.1, 0.2, 0.3], [0.002, 0.0101, 0.009]),
 ])
-def test_shift_amplitude_rejects_unbracketed(amplitudes, shifts):
+def test_shift_amplitude_rejects_points_not_near_target(amplitudes, shifts):
     with pytest.raises(MeasureError):
         shift_amplitude(amplitudes, shifts)
+
+
+@pytest.mark.parametrize("b", [0.0, 150.0, -60.0])
+def test_shift_law_through_two_points_finds_the_amplitude(b):
+    amplitudes = [0.032, 0.07]
+    law = fit_shift_law(amplitudes, [-square_law(amplitude, b=b) for amplitude in amplitudes])
+    assert law.a == pytest.approx(2.5, rel=1e-9) and law.b == pytest.approx(b, abs=1e-6)
+    target = law.amplitude(0.01)
+    assert square_law(target, b=b) == pytest.approx(0.01, rel=1e-9)
+    assert law.shift(target) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_shift_law_takes_the_two_points_nearest_target():
+    amplitudes = [0.004, 0.032, 0.06, 0.07]
+    shifts = [0.5, square_law(0.032), square_law(0.06, b=100.0), square_law(0.07, b=100.0)]
+    assert fit_shift_law(amplitudes, shifts).b == pytest.approx(100.0, rel=1e-9)
+
+
+def test_shift_law_falls_back_to_the_square_law_through_the_nearest():
+    assert fit_shift_law([0.032], [square_law(0.032)]).amplitude(0.01) == pytest.approx(0.02 * math.sqrt(10), rel=1e-12)
+    # a law that turns over below 1 %: the square law through the point nearer 1 % instead
+    law = fit_shift_law([0.03, 0.06], [0.003, 0.006])
+    assert law.b == 0 and law.amplitude(0.01) == pytest.approx(0.06 * math.sqrt(0.01 / 0.006), rel=1e-12)
+    with pytest.raises(MeasureError, match="no shift measured"):
+        fit_shift_law([0.004, 0.008], [0.0, 0.0])
+    with pytest.raises(MeasureError, match="never reaches"):
+        ShiftLaw(2.5, -1e3).amplitude(0.01)
 
 
 # wrdata files
