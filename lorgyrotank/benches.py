@@ -11,8 +11,9 @@ import numpy as np
 from . import chain, core_block, cputime, model, search
 from .chain import F_TARGET, Drive, Site, SimulationError
 from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_envelope, fit_shift_law,
-                      integrated_noise, joint_floor, mode_of, numerical_floor, read_wrdata, resonance, ring_frequency,
-                      ringdown_figure, secant_search, shift_amplitude, tone_phase)
+                      integrated_noise, joint_floor, largest_step, mean_level, mode_of, numerical_floor, read_wrdata,
+                      resonance, ring_frequency, ringdown_figure, secant_search, settle_time, shift_amplitude,
+                      tone_phase)
 
 NOISE_BAND = (400e6, 500e6)
 
@@ -58,19 +59,81 @@ def bench_trim(site, arguments):
     show(figures)
 
 
+TONE_RAMP = 200e-9
+TONE_START = 3e-6        # gm_in's own reference takes up to 2 us to settle at ss_cold
+TONE_CYCLES = 40
+TONE_STEPS = 50          # maximum step T/50 from the lead-in on
+TONE_LEAD = 20           # cycles at T/50 ahead of the burst, the first 5 left to the stop's breakpoint step
+TONE_RING = (2, 10)      # cycles after the burst that give the ring frequency
+TONE_BAND = 1e-3         # V about each node's level at the burst
+TONE_QUIET = 0.5e-6      # s that every node must have spent inside its band before the burst
+TONE_NODES = ("outp", "outn", "tankp", "tankn", "inp", "inn", "xdut.bias_loop", "xdut.ib_gm", "xdut.ib_buf",
+              "xdut.ib_dac", "xdut.ib_ls", "xdut.icore", "xdut.xcore.yp", "xdut.xcore.yn", "xdut.xgm.tail",
+              "xdut.xgm.pbias", "xdut.xgm.vcm")
+
+
+def power_up(site, name, f0_code, q_code, drive, fine_from, stop, step, save):
+    """A trapezoidal transient from power-up, written from fine_from on, whose steps are held to (stop - fine_from)
+    / 50 up to fine_from and to step from there on.
+
+    ngspice sets its step limit as an analysis starts and again as it resumes: with nostepsizelimit set that limit
+    is (tstop - tstart) / 50, without it the print step. The stop also places a breakpoint at fine_from, so one
+    backward Euler step falls there."""
+    control = ["option method=trap", f"save {' '.join(save)}", "set nostepsizelimit",
+               f"stop when time > {fine_from:g}", f"tran {step:g} {stop:g} {fine_from:g} uic", "unset nostepsizelimit",
+               "delete all", "resume", f"wrdata {name}.txt {' '.join(save)}"]
+    text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
+    chain.run(site, name, text)
+    return read_wrdata(site.folder / f"{name}.txt")
+
+
 def bench_tone(site, arguments):
-    """From power-up: supply ramp, a tone burst at 434 MHz into the loaded chain, then the free ring-down."""
+    """From power-up: supply ramp, a tone burst at 434 MHz into the loaded chain, then the free ring-down.
+
+    The wait ahead of the burst is stepped at a maximum of about 1.4 T, and T/50 holds from TONE_LEAD cycles before
+    the burst to the end of the ring. Trapezoidal steps much longer than T ring from step to step on the core's
+    internal nodes, so the wait is not left to the truncation error alone. A first run of the same deck up to the
+    burst, at the wait's step limit and written in full, must show every node of TONE_NODES within TONE_BAND of its
+    level at the burst for TONE_QUIET or longer, and the power-up must hold every node within TONE_BAND of that level
+    over the lead-in with no step longer than T/50; the bench fails otherwise."""
     best, figures = trimmed(site)
     show(figures)
-    # the input stage's own reference takes up to 2 us to settle at ss_cold, so the burst waits for it
-    ramp, start, cycles = 200e-9, 3e-6, 40
-    end = start + cycles / F_TARGET
-    drive = Drive(ramp=ramp, tone_amplitude=10e-3, tone_start=start, tone_cycles=cycles)
-    data = tran(site, "tone", best["f0_code"], best["q_code"], drive, end + 25 / F_TARGET, 1 / (50 * F_TARGET),
-                ["v(outp)", "v(outn)"])
+    period = 1 / F_TARGET
+    step = period / TONE_STEPS
+    end = TONE_START + TONE_CYCLES * period
+    lead = TONE_START - TONE_LEAD * period
+    fine = lead + 5 * period
+    stop = end + (TONE_RING[1] + 1) * period
+    wait_step = (stop - lead) / 50
+    drive = Drive(ramp=TONE_RAMP, tone_amplitude=10e-3, tone_start=TONE_START, tone_cycles=TONE_CYCLES)
+    save = [f"v({node})" for node in TONE_NODES]
+
+    # settle of the wait, written in full
+    probe = tran(site, "tone_settle", best["f0_code"], best["q_code"], drive, TONE_START, wait_step, save)
+    levels = {name: mean_level(probe["time"], probe[name], fine, TONE_START) for name in save}
+    settles = {node: settle_time(probe["time"], probe[name], fine, TONE_START, TONE_BAND, levels[name])
+               for node, name in zip(TONE_NODES, save)}
+    last = max(settles, key=settles.get)
+    print(f"settled: every node within {TONE_BAND * 1e3:g} mV of its level at the burst from "
+          f"{settles[last] * 1e6:.4g} us on, {last} last")
+    show({"settle_us": settles[last] * 1e6})
+    if TONE_START - settles[last] < TONE_QUIET:
+        raise MeasureError(f"tone: {last} is not settled at the burst: outside {TONE_BAND * 1e3:g} mV of its level "
+                           f"until {settles[last] * 1e6:.4g} us, less than {TONE_QUIET * 1e6:g} us before the burst")
+
+    data = power_up(site, "tone", best["f0_code"], best["q_code"], drive, lead, stop, step, save)
+    time = data["time"]
+    largest = largest_step(time, fine, time[-1])
+    if largest > step * (1 + 1e-6):
+        raise SimulationError(f"tone: a step of {largest:.4g} s after {fine:.6g} s, longer than T/{TONE_STEPS} "
+                              f"({step:.4g} s)")
+    for node, name in zip(TONE_NODES, save):
+        if settle_time(time, data[name], fine, TONE_START, TONE_BAND, levels[name]) > fine:
+            raise MeasureError(f"tone: {node} leaves {TONE_BAND * 1e3:g} mV of its settled level during the lead-in")
+
     output = data["v(outp)"] - data["v(outn)"]
-    ring = ring_frequency(data["time"], output, end + 2 / F_TARGET, end + 10 / F_TARGET)
-    burst, _ = tone_phase(data["time"], output, F_TARGET, end - 10 / F_TARGET, end)
+    ring = ring_frequency(time, output, end + TONE_RING[0] * period, end + TONE_RING[1] * period)
+    burst, _ = tone_phase(time, output, F_TARGET, end - 10 * period, end)
     show({"burst_out_mv": burst * 1e3, "ring_f0_hz": ring, "ring_f0_error_pct": abs(ring - F_TARGET) / F_TARGET * 100})
 
 

@@ -490,6 +490,44 @@ def ring_frequency(time, signal, t_start, t_stop):
     return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
 
 
+def largest_step(time, t_start, t_stop):
+    """The longest time step that ends inside t_start to t_stop."""
+    time = _vector(time, "time")
+    _rising(time, "time", strictly=False)
+    t_start, t_stop = _window(time, t_start, t_stop)
+    ends = (time[1:] > t_start) & (time[1:] <= t_stop)
+    if not ends.any():
+        raise MeasureError(f"no time step ends between {t_start:.9g} and {t_stop:.9g} s")
+    return float(np.diff(time)[ends].max())
+
+
+def settle_time(time, signal, t_level, t_stop, band, level=None):
+    """From when on signal stays within band of level (by default its mean over t_level to t_stop) up to t_stop: the
+    first sample after the last one outside, so that a coarse record errs late; the record's start where no sample
+    is outside."""
+    time, signal = _trace(time, signal)
+    band = _number(band, "band")
+    if not band > 0:
+        raise MeasureError(f"band must be positive, got {band:.9g}")
+    t_level, t_stop = _window(time, t_level, t_stop)
+    if level is None:
+        grid, values = _clipped(time, signal, t_level, t_stop)
+        level = _trapezoid(grid, values) / (t_stop - t_level)
+    level = _number(level, "level")
+    outside = np.flatnonzero((time <= t_stop) & (np.abs(signal - level) > band))
+    if not outside.size:
+        return float(time[0])
+    return float(min(time[min(outside[-1] + 1, time.size - 1)], t_stop))
+
+
+def mean_level(time, signal, t_start, t_stop):
+    """The time-weighted mean of signal over t_start to t_stop."""
+    time, signal = _trace(time, signal)
+    t_start, t_stop = _window(time, t_start, t_stop)
+    grid, values = _clipped(time, signal, t_start, t_stop)
+    return _trapezoid(grid, values) / (t_stop - t_start)
+
+
 def tone_phase(time, signal, frequency, t_start, t_stop):
     """Amplitude and phase (rad) of signal = amplitude cos(2 pi frequency t + phase) + offset over the window."""
     time, signal = _trace(time, signal)

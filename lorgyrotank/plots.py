@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from .benches import TONE_CYCLES, TONE_START  # noqa: E402
 from .measure import read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -53,7 +54,7 @@ def ring_down(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     data = read_wrdata(spec / "tone" / "tt" / "tone.txt")
     time, output = data["time"], data["v(outp)"] - data["v(outn)"]
-    end = time[-1] - 25 / F_TARGET
+    end = TONE_START + TONE_CYCLES / F_TARGET
     window = time >= end - 15 / F_TARGET
     axes.plot((time[window] - end) * 1e9, output[window] * 1e3, linewidth=0.8)
     axes.axvline(0, color="grey", linewidth=0.6)

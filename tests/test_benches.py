@@ -316,6 +316,111 @@ def test_stability_bench_counts_a_common_mode_growing_through_the_floor(site, mo
     assert figures["envelope_ratio"] == pytest.approx(figures["envelope_ratio_cm_4"]) and figures["envelope_ratio"] > 2
 
 
+# the tone bench: a wait at about 1.4 T, T/50 from the lead-in, the chain settled at the burst
+
+def tone_record(drive, start_at, stop, step, wait_step, drift=0.0, lead_step=None):
+    """A power-up record from start_at: steps of wait_step up to start_at, then lead_step (T/50 unless given); every
+    node at a level of its own, ib_gm drifting by drift V/s, and a 2 mV burst on the output that rings on at
+    0.99 f0."""
+    lead_step = lead_step or step
+    time = np.concatenate((np.arange(0.0, start_at, wait_step), np.arange(start_at, stop + step / 2, lead_step)))
+    start = drive.tone_start
+    end = start + drive.tone_cycles / F0
+    burst = np.where((time >= start) & (time <= end), 2e-3 * np.sin(2 * np.pi * F0 * (time - start)), 0.0)
+    since = np.clip(time - end, 0, None)
+    ring = np.where(time > end, 2e-3 * np.exp(-0.2 * F0 * since) * np.sin(2 * np.pi * 0.99 * F0 * since), 0.0)
+    data = {"time": time}
+    for index, node in enumerate(benches.TONE_NODES):
+        data[f"v({node})"] = np.full(time.size, 0.3 + 0.02 * index)
+    data["v(outp)"] = 0.6 + (burst + ring) / 2
+    data["v(outn)"] = 0.6 - (burst + ring) / 2
+    data["v(xdut.ib_gm)"] = data["v(xdut.ib_gm)"] + drift * time
+    return data
+
+
+def tone_run(site, monkeypatch, drift=0.0, lead_step=None, offset=0.0):
+    monkeypatch.setattr(benches, "trimmed", lambda site: (BEST, {"f0_code": 12}))
+    calls = []
+
+    def tran(site, name, f0_code, q_code, drive, stop, step, save, options=""):
+        calls.append((name, drive, stop, step, save))
+        time = np.arange(0.0, stop + step / 2, step)
+        return {key: value[:time.size] if key != "time" else time
+                for key, value in tone_record(drive, stop, stop, step, step, drift).items()}
+
+    def power_up(site, name, f0_code, q_code, drive, fine_from, stop, step, save):
+        calls.append((name, drive, fine_from, stop, step, save))
+        record = tone_record(drive, fine_from, stop, step, (stop - fine_from) / 50, drift, lead_step)
+        if offset:
+            record["v(tankp)"] = record["v(tankp)"] + offset
+        kept = record["time"] >= fine_from
+        return {key: value[kept] for key, value in record.items()}
+
+    monkeypatch.setattr(benches, "tran", tran)
+    monkeypatch.setattr(benches, "power_up", power_up)
+    benches.bench_tone(site, None)
+    return calls
+
+
+def test_tone_bench_reads_a_settled_chain(site, monkeypatch, capsys):
+    calls = tone_run(site, monkeypatch)
+    out = capsys.readouterr().out
+    figures = printed_figures(out)
+    (probe, probe_drive, probe_stop, wait_step, probe_save), (name, drive, fine_from, stop, step, save) = calls
+    period = 1 / F0
+    end = benches.TONE_START + benches.TONE_CYCLES * period
+    assert (probe, name) == ("tone_settle", "tone") and probe_drive == drive and probe_save == save
+    assert drive.ramp == benches.TONE_RAMP and drive.tone_start == benches.TONE_START and drive.tone_amplitude == 10e-3
+    assert probe_stop == benches.TONE_START
+    assert fine_from == pytest.approx(benches.TONE_START - benches.TONE_LEAD * period)
+    assert stop == pytest.approx(end + (benches.TONE_RING[1] + 1) * period)
+    assert step == pytest.approx(period / 50)
+    assert wait_step == pytest.approx((stop - fine_from) / 50) and wait_step < 1.5 * period
+    assert set(save) == {f"v({node})" for node in benches.TONE_NODES}
+    assert figures["settle_us"] == 0.0
+    assert figures["burst_out_mv"] == pytest.approx(2.0, rel=5e-3)
+    assert figures["ring_f0_hz"] == pytest.approx(0.99 * F0, rel=1e-4)
+    assert re.search(r"(?m)^settled: every node within 1 mV of its level at the burst from 0 us on", out)
+
+
+def test_tone_bench_fails_a_chain_still_drifting_at_the_burst(site, monkeypatch, capsys):
+    """3 mV/us on ib_gm: inside 1 mV of its level for only about 0.3 us before the burst."""
+    with pytest.raises(MeasureError, match=r"xdut.ib_gm is not settled at the burst"):
+        tone_run(site, monkeypatch, drift=3e3)
+    assert "burst_out_mv" not in capsys.readouterr().out
+
+
+def test_tone_bench_fails_a_power_up_away_from_the_settled_level(site, monkeypatch, capsys):
+    with pytest.raises(MeasureError, match=r"tankp leaves 1 mV of its settled level during the lead-in"):
+        tone_run(site, monkeypatch, offset=2e-3)
+    assert "ring_f0_hz" not in capsys.readouterr().out
+
+
+def test_tone_bench_fails_a_lead_in_on_long_steps(site, monkeypatch, capsys):
+    with pytest.raises(chain.SimulationError, match=r"longer than T/50"):
+        tone_run(site, monkeypatch, lead_step=1 / (40 * F0))
+    assert "ring_f0_hz" not in capsys.readouterr().out
+
+
+def test_power_up_holds_the_step_from_the_lead_in_on(site, monkeypatch):
+    texts = []
+
+    def run(site, name, text):
+        texts.append(text)
+        site.folder.mkdir(parents=True, exist_ok=True)
+        (site.folder / f"{name}.txt").write_text("time v(outp)\n0 0\n1e-9 0.1\n")
+
+    monkeypatch.setattr(chain, "run", run)
+    monkeypatch.setattr(chain, "fixture", lambda *args, **kwargs: "* fixture")
+    drive = chain.Drive(ramp=200e-9, tone_amplitude=10e-3, tone_start=3e-6, tone_cycles=40)
+    benches.power_up(site, "tone", 12, 2, drive, 2.95e-6, 3.12e-6, 1 / (50 * F0), ["v(outp)"])
+    control = texts[0].split(".control", 1)[1].split("\n")
+    order = ["option method=trap", "save v(outp)", "set nostepsizelimit", "stop when time > 2.95e-06",
+             "tran 4.60829e-11 3.12e-06 2.95e-06 uic", "unset nostepsizelimit", "delete all", "resume",
+             "wrdata tone.txt v(outp)"]
+    assert [line for line in control if line in order] == order
+
+
 @pytest.mark.parametrize("module", ["lorgyrotank.benches", "lorgyrotank.core_block", "lorgyrotank.blocks"])
 def test_bench_modules_start_as_the_sign_off_tool_runs_them(module):
     """benches, blocks and core_block import each other; each must load first, as python3 -m loads benches."""

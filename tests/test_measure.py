@@ -1,15 +1,14 @@
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-import json
-
 from lorgyrotank.measure import (RING_EARLY, RING_LATE, MeasureError, Mode, NoAdmissibleRow, ShiftLaw, choose_codes,
-                                 cycle_envelope, fit_shift_law, integrated_noise, joint_floor, mode_of, numerical_floor,
-                                 read_wrdata, resonance, ring_frequency, ringdown_figure, secant_search, shift_amplitude,
-                                 tone_phase, worst)
+                                 cycle_envelope, fit_shift_law, integrated_noise, joint_floor, largest_step, mean_level,
+                                 mode_of, numerical_floor, read_wrdata, resonance, ring_frequency, ringdown_figure,
+                                 secant_search, settle_time, shift_amplitude, tone_phase, worst)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 434e6
@@ -495,6 +494,66 @@ def test_ring_frequency_needs_three_crossings():
     signal = 0.6 + 0.05 * np.cos(2 * np.pi * F0 * time)
     with pytest.raises(MeasureError, match="rising crossings"):
         ring_frequency(time, signal, 10e-9, 10e-9 + 1.5 / F0)
+
+
+# settle before a burst
+
+def coarse_then_fine(t_fine, stop, coarse=60e-9, fine=1 / (50 * F0)):
+    """Long steps up to t_fine, then steps of T/50, as a power-up whose wait is stepped on its truncation error."""
+    return np.concatenate((np.arange(0.0, t_fine, coarse), np.arange(t_fine, stop + fine / 2, fine)))
+
+
+def test_largest_step_sees_only_the_window():
+    time = coarse_then_fine(2.9e-6, 3.2e-6)
+    assert largest_step(time, 2.95e-6, time[-1]) == pytest.approx(1 / (50 * F0), rel=1e-9)
+    assert largest_step(time, 0.0, time[-1]) == pytest.approx(60e-9, rel=1e-9)
+    with pytest.raises(MeasureError, match="no time step ends"):
+        largest_step(time, 100e-9, 110e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        largest_step(time, 3.0e-6, 4e-6)
+
+
+def test_settle_time_of_an_exponential():
+    """0.2 V settling with a time constant of 300 ns enters a 1 mV band at 300 ns ln 200, 1.59 us."""
+    time = coarse_then_fine(2.9e-6, 3.1e-6, coarse=5e-9)
+    signal = 0.7 - 0.2 * np.exp(-time / 300e-9)
+    found = settle_time(time, signal, 2.95e-6, 3.0e-6, 1e-3)
+    assert 300e-9 * math.log(200) <= found <= 300e-9 * math.log(200) + 5e-9
+
+
+def test_settle_time_of_a_record_that_never_leaves_its_band():
+    time = coarse_then_fine(2.9e-6, 3.1e-6)
+    assert settle_time(time, np.full(time.size, 0.5), 2.95e-6, 3.0e-6, 1e-3) == 0.0
+
+
+def test_settle_time_sees_a_ring_and_a_drift_at_the_burst():
+    time = coarse_then_fine(2.9e-6, 3.1e-6)
+    ring = 0.5 + 2e-3 * np.sin(2 * np.pi * F0 * time)
+    assert settle_time(time, ring, 2.95e-6, 3.0e-6, 1e-3) == pytest.approx(3.0e-6, abs=1 / F0)
+    drift = 0.5 + 0.02 * time / 1e-6
+    assert settle_time(time, drift, 2.95e-6, 3.0e-6, 1e-3) > 2.9e-6
+    # what follows the burst does not count
+    late = np.where(time > 3.0e-6, 0.6, 0.5)
+    assert settle_time(time, late, 2.95e-6, 3.0e-6, 1e-3) == 0.0
+
+
+def test_settle_time_against_a_given_level_and_the_mean_level():
+    time = coarse_then_fine(2.9e-6, 3.1e-6)
+    signal = np.where(time < 1e-6, 0.6, 0.5)
+    assert mean_level(time, signal, 2.95e-6, 3.0e-6) == pytest.approx(0.5)
+    assert settle_time(time, signal, 2.95e-6, 3.0e-6, 1e-3, level=0.5) == pytest.approx(1.02e-6)
+    assert settle_time(time, signal, 2.95e-6, 3.0e-6, 1e-3, level=0.5015) == pytest.approx(3.0e-6)
+
+
+def test_settle_time_refuses_a_bad_band_or_window():
+    time = coarse_then_fine(2.9e-6, 3.1e-6)
+    signal = np.full(time.size, 0.5)
+    with pytest.raises(MeasureError, match="band must be positive"):
+        settle_time(time, signal, 2.95e-6, 3.0e-6, 0.0)
+    with pytest.raises(MeasureError, match="not before its stop"):
+        settle_time(time, signal, 3.0e-6, 2.95e-6, 1e-3)
+    with pytest.raises(MeasureError, match="non-finite|finite"):
+        settle_time(time, np.where(time > 1e-6, np.nan, 0.5), 2.95e-6, 3.0e-6, 1e-3)
 
 
 @pytest.mark.parametrize("phase", [-2.0, 2.5])
