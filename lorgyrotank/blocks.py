@@ -14,6 +14,10 @@ AGREEMENT = 0.01
 GAMMA_RANGE = (0.3, 3.0)
 OUTPUT_DESIGN = 10e-6
 START_STOP = 3e-6
+# the start-up transient's step is capped at 10 ns, which still puts 20 steps on the 200 ns supply ramp; the
+# benches read only the settled means
+START_STEP = 10e-9
+AC_OPERATING_POINT = "AC Operating Point"
 SOURCE_CARDS = ("xrsp", "xrsn", "xccp", "xccn")
 MIXER_CARDS = ("xcm1p", "xcm2p", "xrmp", "xcm1n", "xcm2n", "xrmn", "vmid")
 
@@ -95,9 +99,30 @@ def block_deck(site, title, body, control, cells=True):
                       "option numdgt=10", *control, "quit", ".endc", ".end", ""])
 
 
+def save_card(vectors):
+    """One save card for the vectors that a deck reads. A device's own values (@...) are asked of the device, so
+    they need no saving."""
+    return "save " + " ".join(dict.fromkeys(vector for vector in vectors if not vector.startswith("@")))
+
+
+def ac_operating_point(tag):
+    """Cards after an ac that make its own operating point the current plot, marked with tag. ngspice solves the
+    operating point again for every ac, and option keepopinfo keeps that solution as a plot, so no op of its own is
+    run before the ac."""
+    return ["setplot previous", f"echo plot {tag} $curplotname"]
+
+
+def on_ac_operating_point(log, tag):
+    """The values printed at tag come from the operating point of the ac before them."""
+    found = re.findall(rf"(?m)^plot {re.escape(tag)} (.*?)\s*$", log)
+    if found != [AC_OPERATING_POINT]:
+        raise SimulationError(f"probes: the values at {tag} are not read on the ac's operating point "
+                              f"({', '.join(found) or 'no plot line'})")
+
+
 def start_cards(vectors, stop=START_STOP):
     """A transient from a supply ramp, with each vector's mean over its last sixth and over the sixth before."""
-    cards = ["option method=gear", f"tran 1n {stop:g} uic"]
+    cards = ["option method=gear", f"tran {START_STEP:g} {stop:g} uic"]
     for name, vector in vectors.items():
         cards += [f"meas tran start_{name} avg {vector} from={stop * 5 / 6:g} to={stop:g}",
                   f"meas tran settle_{name} avg {vector} from={stop * 4 / 6:g} to={stop * 5 / 6:g}"]
@@ -158,7 +183,7 @@ def core_currents(site, codes=chain.F0_CODES):
 
     # the constant-gm loop also holds at zero current, so every operating point is held to a transient
     # from a supply ramp at the first code
-    control = start_cards(CURRENT_START)
+    control = [save_card([*CURRENT_START.values(), *CURRENT_PROBES.values()]), *start_cards(CURRENT_START)]
     for code in codes:
         control += f0_pins(site.vdd, code) + benches._op_probes(f"code_{code}", CURRENT_PROBES)
     log = chain.run(site, "core_currents", block_deck(site, "core currents", body, control)).read_text()
@@ -210,10 +235,13 @@ def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
     for name, net in (("vgm", "gm_x"), ("vbuf", "buf_x")):
         body += [f"{name}p {net}p 0 dc {v_tank:g} ac 0.5", f"{name}n {net}n 0 dc {v_tank:g} ac 0.5 180"]
     # the supply current holds every block's operating point to the started one
-    control = [*start_cards(STAGE_START), *benches._op_probes("stages", STAGE_PROBES),
-               f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata stages.txt {' '.join(STAGE_VECTORS)}"]
+    control = ["option keepopinfo", save_card([*STAGE_START.values(), *STAGE_PROBES.values(), *STAGE_VECTORS]),
+               *start_cards(STAGE_START), f"ac lin 1 {frequency:g} {frequency:g}",
+               f"wrdata stages.txt {' '.join(STAGE_VECTORS)}", *ac_operating_point("stages"), "echo probes stages",
+               *[f"print {probe}" for probe in STAGE_PROBES.values()]]
     log = chain.run(site, "stages", block_deck(site, "stage admittance", body, control)).read_text()
     start = started(log, STAGE_START)
+    on_ac_operating_point(log, "stages")
     values = probed(log, "stages", STAGE_PROBES)
     for name, vector in STAGE_START.items():
         hold(vector, values[name], start[name], f"at {v_tank:g} V")

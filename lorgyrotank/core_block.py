@@ -302,8 +302,9 @@ def q_pins(vdd, q_code):
 
 def operating_points(site, netlist, pairs, currents, injection=(0.0, 0.0), name="core_block"):
     """res_core alone at each code pair, fed the DAC's and the level shift's currents of the pair's f0 code, the
-    q pins through 1 kohm and, into each tank, the dc current that gm_in leaves there. Per pair: the operating
-    point's printed values and v(G1) / v(X) of each side from an ac at 434 MHz with the tanks driven in antiphase."""
+    q pins through 1 kohm and, into each tank, the dc current that gm_in leaves there. Per pair: v(G1) / v(X) of
+    each side from an ac at 434 MHz with the tanks driven in antiphase, and the printed values of that ac's own
+    operating point."""
     length = chain.rppd_length(blocks.PIN_OHMS, 1e-6)
     first = currents[pairs[0][0]]
     body = [f"vsup vdd 0 dc {site.vdd:g}", CORE, f"iicore icore 0 dc {first['i_core']:.6g}",
@@ -312,19 +313,19 @@ def operating_points(site, netlist, pairs, currents, injection=(0.0, 0.0), name=
     for bit in range(3):
         body += [f"vpin_q_{bit} pin_q_{bit} 0 dc 0",
                  f"xrpin_q_{bit} pin_q_{bit} q_{bit} 0 rppd w=1u l={length:.4g} m=1 b=0"]
-    control = []
+    control = ["option keepopinfo", blocks.save_card([*VOLTAGES.values(), *AC_VECTORS])]
     for f0_code, q_code in pairs:
         tag = f"{f0_code}_{q_code}"
         control += [f"alter iicore dc = {currents[f0_code]['i_core']:.6g}",
                     f"alter iils dc = {currents[f0_code]['i_ls']:.6g}", *q_pins(site.vdd, q_code)]
-        control += ["op", f"echo probes {tag}", f"show all : {' '.join(SHOWN)}", f"echo probes {tag}_nodes",
-                    *[f"print {probe}" for probe in VOLTAGES.values()]]
-        control += [f"ac lin 1 {F_TARGET:g} {F_TARGET:g}",
-                    f"wrdata ratio_{tag}.txt {' '.join(AC_VECTORS)}", "destroy all"]
+        control += [f"ac lin 1 {F_TARGET:g} {F_TARGET:g}", f"wrdata ratio_{tag}.txt {' '.join(AC_VECTORS)}",
+                    *blocks.ac_operating_point(tag), f"echo probes {tag}", f"show all : {' '.join(SHOWN)}",
+                    f"echo probes {tag}_nodes", *[f"print {probe}" for probe in VOLTAGES.values()], "destroy all"]
     log = chain.run(site, name, blocks.block_deck(site, "res_core alone", body, control)).read_text()
     found = {}
     for f0_code, q_code in pairs:
         tag = f"{f0_code}_{q_code}"
+        blocks.on_ac_operating_point(log, tag)
         shown = read_show(log, tag)
         values = blocks.probed(log, f"{tag}_nodes", VOLTAGES)
         data = read_wrdata(site.folder / f"ratio_{tag}.txt")

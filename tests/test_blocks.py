@@ -195,3 +195,19 @@ def test_fixture_cards_by_name():
 def test_f0_pin_cards_only():
     assert blocks.f0_pins(1.2, 5) == [f"alter vpin_f0_{bit} dc = {level}" for bit, level in
                                       enumerate(["1.2", "0", "1.2", "0", "0"])]
+
+
+def test_save_card_keeps_each_vector_once_and_leaves_device_values_out():
+    card = blocks.save_card(["i(vls)", "i(vsup)", "@n.xgm.xm1.nsg13_lv_nmos[ids]", "i(vls)", "v(gm_xp)"])
+    assert card == "save i(vls) i(vsup) v(gm_xp)"
+
+
+def test_values_are_read_on_the_acs_operating_point():
+    log = "plot 12_5 AC Operating Point\nprobes 12_5\nplot 12_6 AC Operating Point\n"
+    blocks.on_ac_operating_point(log, "12_5")
+    with pytest.raises(SimulationError, match="not read on the ac's operating point \\(AC Analysis\\)"):
+        blocks.on_ac_operating_point("plot 12_5 AC Analysis\n", "12_5")
+    with pytest.raises(SimulationError, match="no plot line"):
+        blocks.on_ac_operating_point(log, "12_7")
+    with pytest.raises(SimulationError, match="not read"):
+        blocks.on_ac_operating_point(log + "plot 12_5 AC Operating Point\n", "12_5")

@@ -191,3 +191,26 @@ def test_model_side_from_the_block_is_complete():
     found, _ = core_block.sides_at(netlist, shown, voltages, {"p": 0.93, "n": 0.93}, 0j, 0.7)
     assert isinstance(found["p"], model.Side)
     assert all(math.isfinite(abs(getattr(found["p"], name))) for name in model.SIDE_FIELDS)
+
+
+def test_each_pair_runs_one_ac_and_reads_its_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def run(site, name, text):
+        decks.append(text)
+        raise SimulationError("stopped")
+
+    monkeypatch.setattr(core_block.chain, "run", run)
+    site = core_block.chain.Site(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
+    currents = {code: {"i_core": 40e-6, "i_ls": 10e-6} for code in (11, 12)}
+    with pytest.raises(SimulationError, match="stopped"):
+        core_block.operating_points(site, None, [(11, 5), (12, 5)], currents)
+    control = decks[0].split(".control\n")[1].split("\n")
+    assert "op" not in control and "option keepopinfo" in control
+    assert control.count("setplot previous") == 2
+    for tag in ("11_5", "12_5"):
+        ac = control.index(f"wrdata ratio_{tag}.txt {' '.join(core_block.AC_VECTORS)}")
+        assert control[ac - 1].startswith("ac lin 1 ")
+        assert control[ac + 1:ac + 4] == ["setplot previous", f"echo plot {tag} $curplotname", f"echo probes {tag}"]
+    saved = next(line for line in control if line.startswith("save ")).split()[1:]
+    assert set(saved) == set(core_block.VOLTAGES.values()) | set(core_block.AC_VECTORS)
