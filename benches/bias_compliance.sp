@@ -26,7 +26,7 @@ foreach out vgm vbuf vdac vls
 end
 let loss_pct = worst
 print loss_pct
-* cpu time of this run, read from /proc because this ngspice's rusage gives elapsed time only
+* cpu time of the whole run from /proc, because rusage times the analyses alone
 shell PYTHONPATH=$ROOT python3 -m lorgyrotank.cputime --simulator
 .endc
 

@@ -24,7 +24,7 @@ xwire_copy loop_out 0 cparasitic c=10f
 ac dec 20 1k 10g
 let loop_gain = vecmax(mag(v(loop_out) / v(loop_in)))
 print loop_gain
-* cpu time of this run, read from /proc because this ngspice's rusage gives elapsed time only
+* cpu time of the whole run from /proc, because rusage times the analyses alone
 shell PYTHONPATH=$ROOT python3 -m lorgyrotank.cputime --simulator
 .endc
 

@@ -33,7 +33,7 @@ let q_span_ms = gu_q0_ms - gu_q7_ms
 print gu_q0_ms
 print gu_q7_ms
 print q_span_ms
-* cpu time of this run, read from /proc because this ngspice's rusage gives elapsed time only
+* cpu time of the whole run from /proc, because rusage times the analyses alone
 shell PYTHONPATH=$ROOT python3 -m lorgyrotank.cputime --simulator
 .endc
 

@@ -47,7 +47,7 @@ let settle_slow = vecmax(out_slow * time) - 95u
 let worse = (settle_fast gt settle_slow) * settle_fast + (settle_fast le settle_slow) * settle_slow
 let tail_settle_us = abs(1e6 * (worse gt 0) * worse)
 print tail_settle_us
-* cpu time of this run, read from /proc because this ngspice's rusage gives elapsed time only
+* cpu time of the whole run from /proc, because rusage times the analyses alone
 shell PYTHONPATH=$ROOT python3 -m lorgyrotank.cputime --simulator
 .endc
 

@@ -32,7 +32,7 @@ let settle = vecmax(out * time) - 2u
 let started = final_v gt 10 * held_v + 10m
 let hold_us = 1e6 * (started * settle + (1 - started) * 10u)
 print hold_us
-* cpu time of this run, read from /proc because this ngspice's rusage gives elapsed time only
+* cpu time of the whole run from /proc, because rusage times the analyses alone
 shell PYTHONPATH=$ROOT python3 -m lorgyrotank.cputime --simulator
 .endc
 
