@@ -102,7 +102,7 @@ joint search described under Trim.
 Electrical characteristics
 --------------------------
 
-All figures come from the sign-off run of ``.ci/run`` on a fresh clone of commit f9b54a3 (``signoff run
+All figures come from the sign-off run of ``.ci/run`` on a fresh clone of commit 533faf6 (``signoff run
 signoff/lorgyrotank.toml``), with res_core drawn and extracted (capacitance only) and the other blocks as
 schematics with their estimated wire loads. The model rows come from the model bench and the trim-yield bench of
 the same run. Typical is tt, and minimum and maximum are taken over the four corners. The plots are drawn by
@@ -137,14 +137,14 @@ the same run. Typical is tt, and minimum and maximum are taken over the four cor
      - at most 600 uVrms
      - chain .noise, extracted core
    * - input amplitude for a 1 % f0 shift (differential peak)
-     - 55.5 mV
-     - 56.4 mV
-     - 72.3 mV
+     - 56.6 mV
+     - 57.6 mV
+     - 72.7 mV
      - at least 10 mV
      - chain transient, extracted core
    * - dynamic range at the 1 % shift
-     - 33.8 dB
-     - 35.1 dB
+     - 34.1 dB
+     - 35.3 dB
      - 37.2 dB
      - at least 26 dB (stretch)
      - chain, extracted core
@@ -155,11 +155,11 @@ the same run. Typical is tt, and minimum and maximum are taken over the four cor
      - at most 1 %
      - chain transient from power-up, extracted core
    * - unloaded ring-down at q = 7, 20 mismatch samples, ff_cold
-     - 2.3e-6
+     - 0.015
      - 
-     - 1.5e-5
+     - 0.93
      - envelope ratio at most 0.99
-     - chain transient, extracted core; every mode below its floor
+     - chain transient, extracted core; upper bounds on a floor of 2 nV
    * - core current (res_core and f0_dac)
      - 
      - 0.96 mA
@@ -210,13 +210,8 @@ the same run. Typical is tt, and minimum and maximum are taken over the four cor
      - model, missed at ff_cold
 
 The project's own rows (start-up from the held zero-current state 0.35 to 0.40 us, gm_in start-up 0.93 to
-1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.044 to 0.098 mS, ring-down at ff_cold with
-typical passives 0.078 and with wcs passives 0.59) pass in the same run.
-
-In the 20 mismatch samples of the ring-down at ff_cold every mode of every code decayed below its floor (1e-3 of
-its own peak over cycles 2 to 11) in both windows, so the row's figure is the largest late-window peak over that
-reference. The differential ratios of those samples, printed but not counted, run from 0.0008 to 0.012. The
-samples trim to f0 codes 2 to 4 at q = 7, with a loaded Q of 8.02 to 8.66.
+1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.084 to 0.113 mS, ring-down at ff_cold with
+typical passives 0.080 and with wcs passives 0.60, ring-down floor 0.72 nV) pass in the same run.
 
 The model is built from block benches at each corner: bias with f0_dac for the core currents at each code,
 res_core alone (extracted) for every device's gm, gds and charge matrix, the switches' on-resistance, the wiring
@@ -248,6 +243,54 @@ The loaded differential output noise density at the trim codes (chain .noise, ex
 
 The last cycles of a 10 mV, 40-cycle tone burst at 434 MHz and the free ring-down that follows, at tt from
 power-up (tone bench, extracted core, same run).
+
+Ring-down
+---------
+
+The ring-down rows kick the unloaded tank on one side with 1 mV at q = 7, at the trimmed f0 code and its two
+neighbours, and follow the differential and the common mode for 100 cycles. Each mode's envelope is the
+amplitude of a cosine and sine fitted cycle by cycle at its ring frequency, with an offset and a slope that take
+out the drift of the rest level. The figure is the worst late-over-early ratio, the peak envelope of cycles 91 to
+100 over that of cycles 51 to 60, of the modes that stand above the floor. The floor is the run's own numerical
+error: the envelope level at which the run and the same deck at reltol 1e-4, vntol 1e-8, abstol 1e-14 and half
+the maximum step part by more than 10 %.
+
+.. list-table:: Ring-down floors at ff_cold, trimmed code at q = 7, nominal devices (chain transient, extracted core)
+   :header-rows: 1
+
+   * - passives
+     - f0 code
+     - floor
+     - how it was found
+     - envelope ratio
+   * - bcs (bench ``ring_floor``)
+     - 3
+     - 0.72 nV
+     - the differential envelopes part from cycle 82, the common mode from cycle 48 (0.59 nV)
+     - 2 nV is the samples' bound
+   * - typical (bench ``stability_typ``)
+     - 12
+     - at most 0.97 nV
+     - the runs do not part down to their smallest envelope
+     - 0.080, differential mode at code 13
+   * - wcs (bench ``stability_wcs``)
+     - 20
+     - at most 176 nV
+     - the runs do not part down to their smallest envelope, the common mode's at code 20
+     - 0.60, common mode at code 21 (0.59 differential)
+
+A mode whose late window falls below the floor has decayed, and it counts with the floor over its early window,
+an upper bound. A mode whose early window lies below the floor cannot be judged. The differential mode must be
+resolved at every sample and code, or the bench fails. A common mode that cannot be judged stands on its unloaded
+conductance from the bench's own scan, which must be positive.
+
+The 20 mismatch samples trim to f0 codes 2 to 4 at q = 7, with a loaded Q of 8.02 to 8.66, and take a floor of
+2 nV, which the ``ring_floor`` row holds to the nominal sample's measured floor. Every differential mode of every
+sample and code stands at 4.1e-8 to 6.8e-7 V over cycles 51 to 60 and has decayed below the floor by cycles 91 to
+100, so its figure is a bound of 0.003 to 0.049. 55 of the 60 common modes start below the floor and stand on
+their unloaded conductance of 1.95 to 2.33 mS per side. The other five start at 2.2 to 4.0 nV, just above the
+floor, and read 0.50 to 0.93 as bounds, although their late windows lie at 6e-12 to 1.4e-11 V. The row's worst
+figure, 0.93 (sample 12, common mode at code 4), is therefore such a bound and not a measured growth.
 
 Trim
 ----
@@ -303,7 +346,12 @@ load damps only the differential mode.
 
 The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, generated by ``make f0-table``.
 
-.. list-table:: Unloaded conductance per side at the trimmed f0 code, read at 434 MHz (mS, chain, extracted core)
+Each q code's unloaded conductance is read where the differential susceptance of the unloaded tank rises
+through zero, at the tank's own resonance, and that frequency is given in the second table (core bench, extracted
+core, the same run). A q step moves the own resonance by 3 to 6 MHz, so a conductance read at one frequency for
+every code would call damped a code that grows.
+
+.. list-table:: Unloaded conductance per side at the trimmed f0 code, at each code's own resonance (mS, chain, extracted core)
    :header-rows: 1
 
    * - corner
@@ -317,45 +365,94 @@ The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, gen
      - q 7
      - trimmed q
    * - tt
-     - 0.712
-     - 0.624
-     - 0.535
-     - 0.446
-     - 0.361
-     - 0.273
-     - 0.187
-     - 0.107
+     - 0.770
+     - 0.681
+     - 0.590
+     - 0.496
+     - 0.402
+     - 0.301
+     - 0.197
+     - 0.090
      - 6
    * - ss_cold
-     - 0.458
-     - 0.391
-     - 0.322
-     - 0.259
-     - 0.192
-     - 0.135
-     - 0.078
-     - 0.033
+     - 0.504
+     - 0.428
+     - 0.347
+     - 0.269
+     - 0.185
+     - 0.103
+     - 0.017
+     - -0.067
      - 3
    * - ss_hot
-     - 0.456
-     - 0.383
-     - 0.308
-     - 0.240
-     - 0.171
-     - 0.110
-     - 0.054
-     - 0.010
+     - 0.488
+     - 0.404
+     - 0.316
+     - 0.230
+     - 0.139
+     - 0.047
+     - -0.048
+     - -0.141
      - 2
    * - ff_cold
-     - 1.029
-     - 0.942
-     - 0.854
-     - 0.761
-     - 0.675
-     - 0.577
-     - 0.480
-     - 0.381
+     - 1.068
+     - 0.982
+     - 0.895
+     - 0.801
+     - 0.713
+     - 0.609
+     - 0.504
+     - 0.391
      - 7
+
+.. list-table:: Own resonance of the unloaded tank at the trimmed f0 code (MHz, chain, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - q 0
+     - q 1
+     - q 2
+     - q 3
+     - q 4
+     - q 5
+     - q 6
+     - q 7
+   * - tt
+     - 463.1
+     - 459.6
+     - 456.0
+     - 451.9
+     - 448.1
+     - 443.2
+     - 438.1
+     - 432.3
+   * - ss_cold
+     - 445.9
+     - 442.5
+     - 439.0
+     - 435.1
+     - 431.5
+     - 427.1
+     - 422.6
+     - 417.6
+   * - ss_hot
+     - 442.6
+     - 438.7
+     - 434.8
+     - 430.3
+     - 426.1
+     - 421.0
+     - 415.7
+     - 409.7
+   * - ff_cold
+     - 465.4
+     - 462.5
+     - 459.5
+     - 456.0
+     - 452.8
+     - 448.5
+     - 443.9
+     - 438.5
 
 .. image:: datasheet_gu.png
    :width: 560
@@ -407,13 +504,14 @@ model figure.
      - 18
      - 17
 
-Gu at q = 7 at each corner's trimmed f0 code, read at 434 MHz by the core bench (table above), is 0.107 mS at
-tt, 0.033 mS at ss_cold, 0.010 mS at ss_hot and 0.381 mS at ff_cold. Read at the tank's own natural frequency,
-which lies below 434 MHz at q = 7 where the degeneration is stronger, the model places the trimmed code of
-ss_cold at the edge of the damped region and that of ss_hot (code 20) outside it, so at both slow corners the
-unloaded tank can ring at q = 7 even where the conductance at 434 MHz is positive. At ff_cold, where the
-specification's ring-down row applies, the trimmed code 3 lies well inside the damped region, and every mismatch
-sample decays. With wcs passives at ff_cold the trim lands on code 20, where q = 7 decays (envelope ratio 0.59).
+Gu at q = 7 at each corner's trimmed f0 code, read at its own resonance by the core bench (tables above), is
+0.090 mS at tt (432.3 MHz), -0.067 mS at ss_cold (417.6 MHz), -0.141 mS at ss_hot (409.7 MHz) and 0.391 mS at
+ff_cold (438.5 MHz). At both slow corners the unloaded tank therefore rings at q = 7, and at ss_hot q = 6 does as
+well. This agrees with the model's damped region and with the unloaded ring-downs of the stability bench run on
+the nominal sample at those corners on 03a6801, which grew at ss_cold and ss_hot and decayed at tt. Where the scan and a ring-down disagree, the
+ring-down decides. At ff_cold, where the specification's ring-down row applies, the trimmed code 3 lies well
+inside the damped region, and every mismatch sample decays. With wcs passives at ff_cold the trim lands on code
+20, where q = 7 decays (envelope ratio 0.60).
 The loaded tank is damped at every trimmed pair, because the load adds 0.4 mS per side in the differential mode.
 
 Code pairs outside the damped region are safe only with the load in place and a quiet common mode. The q code

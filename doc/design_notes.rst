@@ -248,6 +248,14 @@ transient did not run at the operating point. The input stage's common-mode leve
 the burst (0.62 V at 600 ns against 0.77 V settled), and the tank sat 8 mV above its settled level. The burst
 now starts 3 us after the supply ramp, inside the 5 us that the start-up rows allow.
 
+The wait was later stepped more coarsely to save CPU time. Left to the truncation error alone, with steps of
+about 62 ns, the trapezoidal rule rang from step to step on the core's yp node by 4 mV and growing, and the bench's
+settle check failed at ss_cold. The wait is held to steps of 1.4 periods, where that ringing decays to nanovolts.
+A first run of the same deck up to the burst must show every watched node (outputs, tank, inputs, bias nets, yp
+and yn, gm_in's tail, pbias and vcm) within 1 mV of its level at the burst for 0.5 us or longer, and the figure's
+own run must hold them there over the 20 cycles ahead of the burst, or the bench fails. The input inp settles last
+at every corner, at 1.31 to 1.93 us (tone bench, ``signoff sim`` on f444aac).
+
 Start-up from the zero-current state
 ------------------------------------
 
@@ -448,3 +456,45 @@ from the bench with the fixture's expressions left to ngspice. The burst amplitu
 The stop time is now written in full (any fixture value that 6 digits do not hold is), and the tone bench
 reads 0.18, 0.12, 0.11 and 0.40 % at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of the tone bench,
 extracted core), against 0.01, 0.13, 0.32 and 0.43 % with the tone left running (run of 717fc8c).
+
+Ring-down judged below an assumed floor
+---------------------------------------
+
+The stability bench took each mode's floor as 1e-3 of its own peak over cycles 2 to 11 and left a mode out
+while both of its windows lay below it. In the sign-off run on 03a6801 every ff_cold sample took that path, so
+the printed figure was a late-window peak over the first cycles rather than late over early. Two analytic rings
+run through that code passed where they must fail: a differential mode growing 90-fold wholly below the floor
+read 8.6e-4, and a differential mode doubling beside a decaying common mode read the common mode's 0.12. Both
+are now planted cases in tests/cases and fail.
+
+The floor is now the run's own numerical error. The same deck is run at reltol 1e-4, vntol 1e-8, abstol 1e-14
+and half the maximum step, both runs are demodulated at the same ring frequencies, and the floor is the envelope
+level of the first cycle at which they part by more than 10 %. At ff_cold with bcs passives, at the trimmed code 3, the differential envelopes part from cycle 82 at 0.72 nV and the common mode's from cycle 48 at 0.59 nV (bench ``ring_floor`` in the sign-off run of ``.ci/run`` on 533faf6). The 20 mismatch samples take a bound of 2 nV, which the ``ring_floor`` row holds to that floor, so their figures are upper bounds (datasheet, ring-down).
+
+Rest-level drift read as a ring
+-------------------------------
+
+The window peak of the common mode read 1.7e-8 V over cycles 51 to 60 of the nominal ff_cold ring-down at code
+3, which is a slow drift of the tanks' rest level after the kick, not a ring. Each cycle is now fitted with a
+cosine and a sine at the ring frequency plus an offset and a slope, and the envelope is the fitted amplitude.
+The ring frequency is searched once per block of ten cycles between 0.7 and 1.3 times 434 MHz, because the
+unloaded tank at q = 7 rings up to 7 % away from 434 MHz (405 MHz at ss_hot on 03a6801). The same window reads 3e-10 V demodulated.
+
+Unloaded conductance read at the loaded f0
+------------------------------------------
+
+The stability bench's scan read every q code's unloaded conductance at the trimmed pair's loaded f0. A q code
+moves the tank's own resonance, so at ss_cold and ss_hot q = 7 read positive (0.033 and 0.010 mS on 03a6801)
+while its unloaded ring-downs grew, ringing at 417 and 405 MHz. The scan now reads each mode where its
+susceptance rises through zero and prints that frequency beside the conductance. In the sign-off run on 533faf6 q = 7 reads -0.067 mS at 417.6 MHz at ss_cold and -0.141 mS at 409.7 MHz at ss_hot (core bench), in line with those ring-downs. The ring-down, not
+the scan, judges stability.
+
+1 % shift interpolated across a doubling of the drive
+-----------------------------------------------------
+
+The shift bench doubled its drive from 4 mV until f0 had moved by 1 %, then interpolated the amplitude linearly
+between the last two points. The shift grows about as the square of the drive, so a straight line across a
+doubling reads low. At ss_cold it read 55.51 mV between 31.68 mV (0.343 %) and 63.37 mV (1.217 %), while a run
+at 56.62 mV shifts f0 by 1.000 % (``signoff sim`` of the shift bench at ss_cold, before and after 470f8ab). The
+bench now places each next amplitude where the shift law through its points puts 1 %, stops at a simulated
+shift within 3 % of 1 %, and joins that point to its neighbour along the square law.

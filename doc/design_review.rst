@@ -462,3 +462,133 @@ D and were not rated.
      - Logic bench (row ``logic_bench``) around the new table, generated on commit 7b73675: 344 checks and no
        failure in the sign-off run of ``.ci/run`` on commit f9b54a3. The steps fall smoothly from 2.3 to 2.5 % at code 0 to 0.8 to
        1.0 % at code 31.
+
+Review of the ring-down and of CI time
+--------------------------------------
+
+The sign-off run on commit 03a6801 was read against the bench logs of its ring-downs, and the plan for the
+ring-down floor was then read against a probe of the nominal ff_cold ring-down. Those findings are marked W, and
+X for the second reading. W1, W9, W10, X1 and X5 are repaired in the benches below, and W5 in the configuration.
+The others are later work, named in each row, and nothing covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A ring-down mode was left out while both of its windows lay below 1e-3 of its own first cycles. Every
+       ff_cold sample took that path, and the printed figure was the late window over the first cycles. A
+       differential mode that grows 90-fold wholly below that floor read 8.6e-4, and one that doubles beside a
+       decaying common mode read the common mode's 0.12.
+     - major
+     - The floor is measured (X1) and printed in volts. Each window's envelope is fitted cycle by cycle at the
+       ring frequency with the rest level's offset and slope, so a drift does not read as a ring. The figure is
+       the worst late-over-early ratio of the modes resolved above the floor. A mode that decays below it
+       counts with the floor over its early window. The differential mode must be resolved in its early window
+       at every sample and code, or the bench fails. An unresolved common mode is printed with its unloaded
+       conductance from the bench's own scan, which must be positive.
+     - tests/test_measure.py with the planted cases of tests/cases/ (``ringdown_growth_below_old_floor``
+       and ``ringdown_growth_beside_decay`` must fail, ``ringdown_clean_decay`` must pass with its known
+       ratio), and the stability tests of tests/test_benches.py. Rows ``ringdown_unloaded``,
+       ``ringdown_typ_passives`` and ``ringdown_wcs_passives``: 0.015 to 0.93 over the 20 samples (every one a bound, the worst a common mode just above the floor), 0.080 with typical and 0.60 with wcs passives, in the sign-off run of ``.ci/run`` on commit 533faf6.
+   * - X1
+     - A floor taken from the same deck with the kick at zero reads about 0 V, because nothing moves at the
+       operating point, and a fit residue inside one run (7e-12 V at cycle 91) does not show the run's error.
+     - major
+     - The floor is the kicked run's own numerical error. The run and the same deck at tighter tolerances
+       (reltol 1e-4, vntol 1e-8, abstol 1e-14, half the maximum step) are demodulated alike, and the floor is
+       the level of the first cycle where their envelopes part by more than 10 %. Where they never part, the
+       floor is the smaller last envelope, a bound. It is taken once per corner and passive set at the trimmed
+       code, on the nominal sample. The 20 mismatch samples use a bound of 2 nV, which the project row
+       ``ring_floor`` holds to the nominal floor.
+     - Bench ``ring_floor`` (row ``ring_floor``) and the measured floors printed by ``stability_typ`` and
+       ``stability_wcs`` (``floor_nv``): 0.72 nV at ff_cold with bcs passives (the differential envelopes part from cycle 82), and bounds of 0.97 nV with typical and 176 nV with wcs passives, whose runs do not part, in the same run. tests/test_measure.py (a floor where two runs
+       part, a bound where they do not, the joint floor of both modes).
+   * - W10
+     - The conductance scan read every q code's unloaded Gu at the trimmed pair's loaded f0. A q code moves the
+       tank's own resonance, so q = 7 read +0.033 mS at ss_cold and +0.010 mS at ss_hot while its unloaded
+       ring-downs grew.
+     - major
+     - Each q code's Gu is read where its susceptance rises through zero, and that frequency is printed beside
+       it (``gu_q*_ms``, ``f_q*_mhz``) by the core bench and by the stability benches' scans. Where the scan and
+       a ring-down disagree, the ring-down decides.
+     - Core bench at every corner and the datasheet's Gu table: q = 7 reads 0.090, -0.067, -0.141 and 0.391 mS at 432.3, 417.6, 409.7 and 438.5 MHz at tt, ss_cold, ss_hot and ff_cold in the same run. tests/test_search.py (the
+       crossing read from a synthetic admittance).
+   * - W9
+     - CI took 178 CPU-min on a fresh clone, past its budget of about 150.
+     - major
+     - Cuts inside the benches' own runs, with no row, corner, sample or code dropped. Each cut bench shows its
+       figures before and after at every corner in Bench CPU time.
+     - CI time in the README: 78 CPU-min and 12.0 min wall on 8 cores for ``.ci/run`` on a fresh clone of commit 533faf6, against 178 CPU-min on 03a6801.
+   * - X5
+     - The cuts named no bench's share, and a tighter-tolerance floor run costs about two to three ring-downs.
+     - major
+     - Every bench prints its own CPU seconds, and ``make test`` tabulates them by bench and corner at the end
+       of the CI log (``python3 -m lorgyrotank.cputime build/signoff``).
+     - tests/test_cputime.py and the table in the CI log; the README records each bench's share.
+   * - W2
+     - The model's Q (4 to 12 % low) and noise (20 to 25 % low) have no row, and its noise leaves out gm_in,
+       the buffer and the level shift.
+     - major
+     - Later work (the model's Q and noise held to the chain). Rows ``model_q`` and ``model_noise``.
+     - Not covered yet.
+   * - W3
+     - model_f0 is compared only at the trimmed pair, while the controller's table, the damped-code table and
+       the yield use interpolated codes.
+     - minor
+     - Later work (the model's Q and noise held to the chain). Row ``model_f0_codes``.
+     - Not covered yet.
+   * - X2
+     - model_f0_codes at codes 0 and 31 cannot be measured, because the chain's sweep spans 300 to 600 MHz and
+       ff_cold code 31 at q = 7 is undamped.
+     - major
+     - Later work (the model's Q and noise held to the chain). Compare at benched codes, the trimmed code and
+       four codes each side, and one interpolated code.
+     - Not covered yet.
+   * - W4
+     - A yield sample's blocks sit in separate decks, so the bias, the DAC's diode copy and the core's mirror
+       draw apart, and a sample is not one die.
+     - major
+     - Later work (the model's Q and noise held to the chain). One die a sample, and the nominal margin in
+       standard deviations printed per corner.
+     - Not covered yet.
+   * - W5
+     - ``ringdown_wcs_passives`` carried out_of_reach at 0.59, and the row is met.
+     - minor
+     - The project's configuration carries no out_of_reach.
+     - signoff/lorgyrotank.toml, and row ``ringdown_wcs_passives`` met in the sign-off run named above.
+   * - W6
+     - The README's fresh-clone record named another commit than its figures, and the crossing table is older
+       than the Rf base of 1.71 kOhm.
+     - minor
+     - The README's CI record names the commit of its run. The crossing table is later work (the model's Q and
+       noise held to the chain, where the records are rerun at the head).
+     - README for the CI record. The crossing table is not covered yet.
+   * - W7
+     - The loaded-Q floor has only 2 to 9 % margin wherever the passives are fast.
+     - major
+     - Later work (the Q floor). Lower losses and a larger wCt against the load.
+     - Not covered yet.
+   * - W8
+     - q = 7 at the trimmed f0 code can ring unloaded at tt, ss_cold and ss_hot, while only ff_cold is judged.
+     - major
+     - Later work (the Q floor). Row ``ringdown_top`` at tt, ss_cold and ss_hot.
+     - Not covered yet. The core bench prints the scan's Gu and frequency of every q code at every corner.
+   * - X3
+     - Damping q = 7 at ss_hot with the loaded-Q floor held needs Ct about 1.31 times larger and a core current
+       near 1.16 mA.
+     - major
+     - Later work (the Q floor). Every binding row first, then ``ringdown_top``, then a loaded Q of 9.6 at the
+       fast-passive corners as a goal.
+     - Not covered yet.
+   * - X4
+     - The Q-floor figures of 03a6801 move once the X source is redrawn and the cascode re-biased.
+     - major
+     - Later work (the Q floor, after f0 over supply and temperature and the core redrawn). The baseline is
+       measured again at that head.
+     - Not covered yet.

@@ -43,30 +43,31 @@ input conductance negative, so the inductor cancels its own losses without a cro
 
 Figures after the joint trim search of each bench, with the resonator core drawn and simulated extracted
 (capacitance only) and the other blocks as schematics with their estimated wire loads. Every figure comes from the
-sign-off run of `.ci/run` on a fresh clone of commit f9b54a3, which ended in SIGNOFF PASS for both
-configurations in 18.2 min (127 CPU-min) on 8 cores. The model rows come from its model and trim-yield benches,
+sign-off run of `.ci/run` on a fresh clone of commit 533faf6, which ended in SIGNOFF PASS for both
+configurations (26 of 26 rows and 4 of 4 planted faults for the chain) in 12.0 min (78 CPU-min) on 8 cores. The model rows come from its model and trim-yield benches,
 and are marked. doc/datasheet.rst holds the same figures with the trim tables, the damped code region and the
-plots. The rows that are not met are listed in `signoff/pending`.
+plots, which `make plots` drew from that run's spec folder (SPEC=build/signoff/lorgyrotank/spec of the clone). The rows that are not met are listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | f0_error | at most 1 % | 0.44 % | 0.25 % | 0.28 % | 0.38 % | met |
 | q_loaded | 8 to 20 | 13.0 | 13.0 | 12.1 | 8.4 | met |
 | noise, 400 to 500 MHz | at most 600 uVrms | 311 | 271 | 294 | 237 | met |
-| vin_1pct | at least 10 mV | 56.4 | 55.5 | 72.3 | 64.6 | met |
+| vin_1pct | at least 10 mV | 57.6 | 56.6 | 72.7 | 64.7 | met |
 | function (function_tt at tt), ring-down f0 after a tone burst | at most 1 % | 0.21 % | 0.48 % | 0.62 % | 0.16 % | met |
-| ringdown_unloaded, q = 7, 20 mismatch samples (every mode below its floor, the figure is the late peak over the first cycles') | envelope ratio at most 0.99 | | | | 2.3e-6 to 1.5e-5 | met |
+| ringdown_unloaded, q = 7, 20 mismatch samples, late over early window above a floor of 2 nV (every figure an upper bound, see the datasheet) | envelope ratio at most 0.99 | | | | 0.015 to 0.93 | met |
 | core_current | at most 1.2 mA | 0.96 mA | | | | met |
 | total_power | at most 5 mW | 2.33 mW | | | | met |
 | bias_loop | at most 0.8 | 0.47 | 0.46 | 0.48 | 0.46 | met |
 | startup | at most 5 us | 0.06 | 0.06 | 0.22 | 0 | met |
-| dynamic_range (stretch) | at least 26 dB | 35.1 | 33.8 | 35.0 | 37.2 | met |
-| q_order (project row: q = 7 has the smallest unloaded conductance) | at least 0 mS | 0.080 | 0.045 | 0.044 | 0.098 | met |
+| dynamic_range (stretch) | at least 26 dB | 35.3 | 34.1 | 35.1 | 37.2 | met |
+| q_order (project row: q = 7 has the smallest unloaded conductance, each code read at its own resonance) | at least 0 mS | 0.107 | 0.084 | 0.094 | 0.113 | met |
 | startup_from_zero (project row: bias released from its zero-current state) | at most 1 us | 0.37 | 0.40 | 0.36 | 0.35 | met |
 | gm_in_startup (project row) | at most 5 us | 1.18 | 1.99 | 1.71 | 0.93 | met |
 | bias_compliance (project row) | at most 3 % | 2.42 | 2.37 | 2.16 | 2.89 | met |
-| ringdown_typ_passives (project row, ff_cold with typical passives) | at most 0.99 | | | | 0.078 | met |
-| ringdown_wcs_passives (project row, ff_cold with wcs passives) | at most 0.99 | | | | 0.59 | met |
+| ringdown_typ_passives (project row, ff_cold with typical passives, on its measured floor) | at most 0.99 | | | | 0.080 | met |
+| ringdown_wcs_passives (project row, ff_cold with wcs passives, on its measured floor) | at most 0.99 | | | | 0.60 | met |
+| ring_floor (project row: the nominal ring-down's numerical floor, held to the samples' bound of 2 nV) | at most 2 nV | | | | 0.72 nV | met |
 | rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
 | model_f0, model from block benches against the chain at the trim codes (model) | at most 2 % | 0.52 % | 0.46 % | 0.78 % | 1.10 % | met |
 | trim_yield, 200 drawn samples from 8 block-bench mismatch samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 0 % | missed at ff_cold, listed |
@@ -130,7 +131,7 @@ after `make test`):
     make plots
 
 The tests (pytest on the measurement, rules and logic bench code, then the whole sign-off run of the chain and
-of the drawn core, then the pending list):
+of the drawn core, then the CPU seconds of every bench run and the pending list):
 
     make test
 
@@ -151,9 +152,8 @@ The commands above were run in this order on a fresh clone of commit f99c380, wi
 PDK_ROOT and FLOW_HOME set, on a machine of 8 cores shared with other work. Each command was held to 2 of those
 cores, so `make crossings` was given CROSSING_JOBS=2. `make model`, `make f0-table` and `make test` were not part
 of that run. `make f0-table`, which runs `make model` first, took 3.9 min in a working tree at commit 2d85171 on one
-core, and `.ci/run` (the whole `make test`) took 18.2 min and 127 CPU-min on 8 cores on a fresh clone of commit
-f9b54a3 with an empty HOME. The same run on commit 0f5b0e3, which gave the same figures, took 22.0 min and
-150 CPU-min.
+core, and `.ci/run` (the whole `make test`) took 12.0 min and 78 CPU-min on 8 cores on a fresh clone of commit
+533faf6 with an empty HOME (CI time below).
 
 | command | wall time | result |
 |---|---|---|
@@ -164,6 +164,31 @@ f9b54a3 with an empty HOME. The same run on commit 0f5b0e3, which gave the same 
 | make logic | 7 s | passed, 0 failures of 344 checks |
 | make flow | 2.8 min | passed, figures as in the results above |
 | make crossings CROSSING_JOBS=2 | 6.7 min | passed, 0 misses of 56 figures, the table of doc/crossings.rst |
+
+## CI time
+
+`.ci/run` on a fresh clone of commit 533faf6 with an empty HOME, on 8 cores, took 716 s wall. Its `make test`
+took 712 s wall and 4690 CPU-s (4637 s user, 52 s system), printed by `.ci/run` itself. The table gives each
+bench's CPU seconds as the bench printed them and as `python3 -m lorgyrotank.cputime build/signoff` summed them at
+the end of the same log (4631 s over 85 runs). The rest is pytest, the netlists and the drawn core.
+
+| bench | runs | tt | ss_cold | ss_hot | ff_cold | total | share |
+|---|---|---|---|---|---|---|---|
+| stability, 20 mismatch samples | 20 | | | | 2102 | 2102 | 45 % |
+| shift | 4 | 210 | 210 | 185 | 135 | 740 | 16 % |
+| yield | 4 | 153 | 164 | 86 | 130 | 534 | 12 % |
+| flow | 1 | 250 | | | | 250 | 5 % |
+| tone | 4 | 47 | 47 | 49 | 49 | 193 | 4 % |
+| stability_wcs, stability_typ, ring_floor | 3 | | | | 151, 147, 94 | 391 | 8 % |
+| model | 4 | 37 | 41 | 30 | 36 | 143 | 3 % |
+| trim, and trim in the planted fault bias_resistor_digit | 8 | 14, 15 | 15, 16 | 16, 13 | 13, 13 | 115 | 2 % |
+| core | 4 | 19 | 20 | 19 | 17 | 74 | 2 % |
+| power | 1 | 39 | | | | 39 | 1 % |
+| decks, rules, logic, the other planted faults and res_core | 32 | | | | | 51 | 1 % |
+
+A stability sample costs about 105 s: its trim, the unloaded scan and three ring-downs. The cuts that brought
+the run from 178 CPU-min on 03a6801 to this one are described in Bench CPU time (doc/bench_time.rst), with each
+bench's figures before and after.
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
@@ -185,4 +210,4 @@ the Python packages it uses and make, and fails if a tool is missing.
 | lorgyrotank | Python: the chain decks built on the fixture deck, the joint trim search, the command benches, the block benches and the model built on them, the Q range search, the measurement code, the tuning controller's bench wrapper, the flow runner, the crossing runs, the layout rules script and the datasheet plots |
 | signoff | the sign-off configurations (the chain, and the drawn core as a block), the locked limits (a copy) and the pending list |
 | tests | pytest tests, written test cases, planted faults |
-| doc | datasheet and its plots, design review, trim model, design notes, crossing runs, core layout, tuning controller |
+| doc | datasheet and its plots, design review, trim model, design notes, bench CPU time, crossing runs, core layout, tuning controller |
