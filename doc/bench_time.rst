@@ -188,3 +188,10 @@ them) and every figure of the model bench at ss_cold, its slowest corner, is equ
 printed digits, and the model bench's parameter, part, f0 table and damped-code files are byte-equal. The
 yield figures are sigma of gm1 1.38, 1.67, 1.12 and 1.58 %, and trim_yield 100, 100, 100 and 0 % at tt, ss_cold,
 ss_hot and ff_cold. About 30 s of each yield run is the 200 draws in Python.
+
+Saved vectors
+-------------
+
+The transients of the benches and the trim's ac surveys saved every node of the chain, though each writes a few
+vectors. They now save only the vectors they write. A nominal ff_cold ring-down and the coarse survey wrote
+byte-equal data before and after, and the ring-down took 11 % less CPU time (759fd21).
