@@ -98,9 +98,9 @@ signal, and ran 25 cycles past the burst where the ring frequency is read over c
 stepped at 1.4 T up to 20 cycles ahead of the burst, and T/50 holds from there to 11 cycles after it. ngspice sets
 its step limit again when a stopped run resumes, so one run from power-up carries both limits: with
 nostepsizelimit set, the limit up to the stop is (tstop - tstart) / 50, and after the stop the variable is unset
-before the run resumes. The bench fails if any step after the first five lead-in cycles is longer than T/50. The
+before the run resumes. The bench fails if any step after the first five run-in cycles is longer than T/50. The
 3 us start is unchanged. The settle that the wait relies on is shown by a first run of the same deck up to the
-burst and held over the lead-in (design notes, ring-down read while the input stage settles).
+burst and held over the run-in (design notes, ring-down read while the input stage settles).
 
 .. list-table:: Tone bench, ``signoff sim`` at each corner, before (7a1af4d) and after (f444aac, whose tone bench 4cef294 carries unchanged)
    :header-rows: 1

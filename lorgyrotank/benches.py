@@ -48,6 +48,10 @@ def tran(site, name, f0_code, q_code, drive, stop, step, save, options=""):
     the nodes written are saved: the solution is the same, and the run stores a few vectors instead of every node."""
     control = [f"option method=trap {options}".strip(), f"save {' '.join(save)}",
                f"tran {step / 4:g} {stop:g} 0 {step:g}" + (" uic" if drive.ramp else ""), f"wrdata {name}.txt {' '.join(save)}"]
+    return _transient(site, name, f0_code, q_code, drive, control)
+
+
+def _transient(site, name, f0_code, q_code, drive, control):
     text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
     chain.run(site, name, text)
     return read_wrdata(site.folder / f"{name}.txt")
@@ -62,8 +66,8 @@ def bench_trim(site, arguments):
 TONE_RAMP = 200e-9
 TONE_START = 3e-6        # gm_in's own reference takes up to 2 us to settle at ss_cold
 TONE_CYCLES = 40
-TONE_STEPS = 50          # maximum step T/50 from the lead-in on
-TONE_LEAD = 20           # cycles at T/50 ahead of the burst, the first 5 left to the stop's breakpoint step
+TONE_STEPS = 50          # maximum step T/50 from the run-in on
+TONE_RUN_IN = 20         # cycles at T/50 ahead of the burst, the first 5 left to the stop's breakpoint step
 TONE_RING = (2, 10)      # cycles after the burst that give the ring frequency
 TONE_BAND = 1e-3         # V about each node's level at the burst
 TONE_QUIET = 0.5e-6      # s that every node must have spent inside its band before the burst
@@ -82,29 +86,27 @@ def power_up(site, name, f0_code, q_code, drive, fine_from, stop, step, save):
     control = ["option method=trap", f"save {' '.join(save)}", "set nostepsizelimit",
                f"stop when time > {fine_from:g}", f"tran {step:g} {stop:g} {fine_from:g} uic", "unset nostepsizelimit",
                "delete all", "resume", f"wrdata {name}.txt {' '.join(save)}"]
-    text = chain.deck(site, chain.fixture(site.vdd, f0_code, q_code, drive), "\n".join(control), name)
-    chain.run(site, name, text)
-    return read_wrdata(site.folder / f"{name}.txt")
+    return _transient(site, name, f0_code, q_code, drive, control)
 
 
 def bench_tone(site, arguments):
     """From power-up: supply ramp, a tone burst at 434 MHz into the loaded chain, then the free ring-down.
 
-    The wait ahead of the burst is stepped at a maximum of about 1.4 T, and T/50 holds from TONE_LEAD cycles before
+    The wait ahead of the burst is stepped at a maximum of about 1.4 T, and T/50 holds from TONE_RUN_IN cycles before
     the burst to the end of the ring. Trapezoidal steps much longer than T ring from step to step on the core's
     internal nodes, so the wait is not left to the truncation error alone. A first run of the same deck up to the
     burst, at the wait's step limit and written in full, must show every node of TONE_NODES within TONE_BAND of its
     level at the burst for TONE_QUIET or longer, and the power-up must hold every node within TONE_BAND of that level
-    over the lead-in with no step longer than T/50; the bench fails otherwise."""
+    over the run-in with no step longer than T/50; the bench fails otherwise."""
     best, figures = trimmed(site)
     show(figures)
     period = 1 / F_TARGET
     step = period / TONE_STEPS
     end = TONE_START + TONE_CYCLES * period
-    lead = TONE_START - TONE_LEAD * period
-    fine = lead + 5 * period
+    run_in = TONE_START - TONE_RUN_IN * period
+    fine = run_in + 5 * period
     stop = end + (TONE_RING[1] + 1) * period
-    wait_step = (stop - lead) / 50
+    wait_step = (stop - run_in) / 50
     drive = Drive(ramp=TONE_RAMP, tone_amplitude=10e-3, tone_start=TONE_START, tone_cycles=TONE_CYCLES)
     save = [f"v({node})" for node in TONE_NODES]
 
@@ -121,7 +123,7 @@ def bench_tone(site, arguments):
         raise MeasureError(f"tone: {last} is not settled at the burst: outside {TONE_BAND * 1e3:g} mV of its level "
                            f"until {settles[last] * 1e6:.4g} us, less than {TONE_QUIET * 1e6:g} us before the burst")
 
-    data = power_up(site, "tone", best["f0_code"], best["q_code"], drive, lead, stop, step, save)
+    data = power_up(site, "tone", best["f0_code"], best["q_code"], drive, run_in, stop, step, save)
     time = data["time"]
     largest = largest_step(time, fine, time[-1])
     if largest > step * (1 + 1e-6):
@@ -129,7 +131,7 @@ def bench_tone(site, arguments):
                               f"({step:.4g} s)")
     for node, name in zip(TONE_NODES, save):
         if settle_time(time, data[name], fine, TONE_START, TONE_BAND, levels[name]) > fine:
-            raise MeasureError(f"tone: {node} leaves {TONE_BAND * 1e3:g} mV of its settled level during the lead-in")
+            raise MeasureError(f"tone: {node} leaves {TONE_BAND * 1e3:g} mV of its settled level during the run-in")
 
     output = data["v(outp)"] - data["v(outn)"]
     ring = ring_frequency(time, output, end + TONE_RING[0] * period, end + TONE_RING[1] * period)
@@ -225,14 +227,18 @@ def bench_stability(site, arguments):
               "floor at this corner")
     show({"floor_nv": floor * 1e9})
 
-    modes = {f"{mode}_{other}": mode_of(rings[other][mode], floor) for other in codes for mode in ("dm", "cm")}
-    for name, mode in modes.items():
-        envelope = rings[int(name[3:])][name[:2]]
-        verdict = {"resolved": f"ratio {mode.ratio:.4g}", "decayed": f"decayed below the floor, ratio at most {mode.ratio:.4g}",
-                   "unresolved": f"unresolved, unloaded conductance {scan[int(name[3:]), 7].gu_cm * 1e3:.4g} mS "
-                                 f"stands for it" if name.startswith("cm") else "unresolved"}[mode.state]
-        print(f"ring {name}: {_cycles(RING_EARLY)} {mode.early:.4g} V at {envelope.frequency(RING_EARLY) / 1e6:.1f} MHz, "
-              f"{_cycles(RING_LATE)} {mode.late:.4g} V at {envelope.frequency(RING_LATE) / 1e6:.1f} MHz: {verdict}")
+    modes = {}
+    for other in codes:
+        for kind in ("dm", "cm"):
+            envelope = rings[other][kind]
+            mode = modes[f"{kind}_{other}"] = mode_of(envelope, floor)
+            unresolved = (f"unresolved, unloaded conductance {scan[other, 7].gu_cm * 1e3:.4g} mS stands for it"
+                          if kind == "cm" else "unresolved")
+            verdict = {"resolved": f"ratio {mode.ratio:.4g}", "decayed": f"decayed below the floor, ratio at most "
+                       f"{mode.ratio:.4g}", "unresolved": unresolved}[mode.state]
+            print(f"ring {kind}_{other}: {_cycles(RING_EARLY)} {mode.early:.4g} V at "
+                  f"{envelope.frequency(RING_EARLY) / 1e6:.1f} MHz, {_cycles(RING_LATE)} {mode.late:.4g} V at "
+                  f"{envelope.frequency(RING_LATE) / 1e6:.1f} MHz: {verdict}")
     show({f"envelope_ratio_{name}": mode.ratio for name, mode in modes.items() if mode.state != "unresolved"})
     name, value = ringdown_figure(modes, {f"cm_{other}": scan[other, 7].gu_cm for other in codes})
     print(f"ring-down: envelope_ratio is {name}'s")
@@ -270,10 +276,6 @@ def _phase_at(site, best, amplitude, frequency, tag):
     return pin_amplitude, out_amplitude, math.remainder(out_phase - source_phase, 2 * math.pi)
 
 
-def _near_target(shifts):
-    return min(abs(abs(shift) / SHIFT_TARGET - 1) for shift in shifts) <= SHIFT_NEAR
-
-
 def bench_shift(site, arguments):
     """The 1% shift: at each drive amplitude the drive frequency is searched (measure.secant_search) until the output
     phase equals its small-signal value at f0, so that the fall of Q with drive does not inflate the amplitude. The
@@ -306,12 +308,13 @@ def bench_shift(site, arguments):
         shifts.append((frequency - f0) / f0)
         outputs.append(output)
         show({f"step{step}_vin_mv": at_pins * 1e3, f"step{step}_shift_pct": abs(shifts[-1]) * 100})
-        if _near_target(shifts):
+        misses = [abs(abs(shift) / SHIFT_TARGET - 1) for shift in shifts]
+        if min(misses) <= SHIFT_NEAR:
             break
 
         # next amplitude and start frequency from the law
         law = fit_shift_law(amplitudes, shifts, SHIFT_TARGET)
-        nearest = int(np.argmin([abs(abs(shift) - SHIFT_TARGET) for shift in shifts]))
+        nearest = int(np.argmin(misses))
         reach = amplitudes[nearest]
         aim = min(max(law.amplitude(SHIFT_TARGET), reach / SHIFT_GROWTH), reach * SHIFT_GROWTH)
         amplitude *= aim / at_pins

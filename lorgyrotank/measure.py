@@ -510,10 +510,7 @@ def settle_time(time, signal, t_level, t_stop, band, level=None):
     if not band > 0:
         raise MeasureError(f"band must be positive, got {band:.9g}")
     t_level, t_stop = _window(time, t_level, t_stop)
-    if level is None:
-        grid, values = _clipped(time, signal, t_level, t_stop)
-        level = _trapezoid(grid, values) / (t_stop - t_level)
-    level = _number(level, "level")
+    level = _number(mean_level(time, signal, t_level, t_stop) if level is None else level, "level")
     outside = np.flatnonzero((time <= t_stop) & (np.abs(signal - level) > band))
     if not outside.size:
         return float(time[0])

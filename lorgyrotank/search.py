@@ -34,17 +34,24 @@ def _pins(vdd, f0_code, q_code):
     return cards
 
 
-def _analyses(tag, sweep):
-    """Two sweeps at one code pair: the loaded response from the input, then a current into tankp alone, from
-    which both modes of the unloaded tank admittance are read with the load's own current taken out."""
-    drive = ["alter @vsp[acmag] = 0.5", "alter @vsn[acmag] = 0.5", "alter @iip[acmag] = 0"]
-    inject = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 1"]
-    return [*drive, sweep.card(), f"wrdata {tag}_drive.txt v(outp) v(outn) v(sp) v(sn)", "destroy all",
-            *inject, sweep.card(), f"wrdata {tag}_tank.txt v(tankp) v(tankn) i(vlm)", "destroy all"]
-
+DRIVE = ["alter @vsp[acmag] = 0.5", "alter @vsn[acmag] = 0.5", "alter @iip[acmag] = 0"]
+INJECT = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 1"]
+DRIVE_VECTORS = "v(outp) v(outn) v(sp) v(sn)"
+TANK_VECTORS = "v(tankp) v(tankn) i(vlm)"
 
 # the vectors that _analyses writes; saving only these leaves the solution as it is and stores no other node
-SAVED = "save v(outp) v(outn) v(sp) v(sn) v(tankp) v(tankn) i(vlm)"
+SAVED = f"save {DRIVE_VECTORS} {TANK_VECTORS}"
+
+
+def _injected(tag, sweep):
+    """A current into tankp alone, from which both modes of the unloaded tank admittance are read with the load's
+    own current taken out."""
+    return [*INJECT, sweep.card(), f"wrdata {tag}_tank.txt {TANK_VECTORS}", "destroy all"]
+
+
+def _analyses(tag, sweep):
+    """Two sweeps at one code pair: the loaded response from the input, then the injected current (_injected)."""
+    return [*DRIVE, sweep.card(), f"wrdata {tag}_drive.txt {DRIVE_VECTORS}", "destroy all", *_injected(tag, sweep)]
 
 
 def _at(freq, values, f0):
@@ -107,11 +114,9 @@ def conductance_scan(site, pairs, frequency):
     frequency: a q code moves the tank's own resonance, so reading every code at one frequency would call damped
     a code that grows."""
     sweep = Sweep(SCAN_POINTS, frequency * (1 - SCAN_SPAN), frequency * (1 + SCAN_SPAN))
-    inject = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iip[acmag] = 1"]
-    control = ["save v(tankp) v(tankn) i(vlm)"]   # each ac solves its own operating point
+    control = [f"save {TANK_VECTORS}"]   # each ac solves its own operating point
     for f0_code, q_code in pairs:
-        control += [*_pins(site.vdd, f0_code, q_code), *inject, sweep.card(),
-                    f"wrdata qscan_{f0_code}_{q_code}_tank.txt v(tankp) v(tankn) i(vlm)", "destroy all"]
+        control += [*_pins(site.vdd, f0_code, q_code), *_injected(f"qscan_{f0_code}_{q_code}", sweep)]
     text = chain.deck(site, chain.fixture(site.vdd, *pairs[0]), "\n".join(control), "unloaded scan")
     chain.run(site, "qscan", text)
     found = {}

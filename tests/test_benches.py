@@ -316,14 +316,14 @@ def test_stability_bench_counts_a_common_mode_growing_through_the_floor(site, mo
     assert figures["envelope_ratio"] == pytest.approx(figures["envelope_ratio_cm_4"]) and figures["envelope_ratio"] > 2
 
 
-# the tone bench: a wait at about 1.4 T, T/50 from the lead-in, the chain settled at the burst
+# the tone bench: a wait at about 1.4 T, T/50 from the run-in, the chain settled at the burst
 
-def tone_record(drive, start_at, stop, step, wait_step, drift=0.0, lead_step=None):
-    """A power-up record from start_at: steps of wait_step up to start_at, then lead_step (T/50 unless given); every
+def tone_record(drive, start_at, stop, step, wait_step, drift=0.0, run_in_step=None):
+    """A power-up record from start_at: steps of wait_step up to start_at, then run_in_step (T/50 unless given); every
     node at a level of its own, ib_gm drifting by drift V/s, and a 2 mV burst on the output that rings on at
     0.99 f0."""
-    lead_step = lead_step or step
-    time = np.concatenate((np.arange(0.0, start_at, wait_step), np.arange(start_at, stop + step / 2, lead_step)))
+    run_in_step = run_in_step or step
+    time = np.concatenate((np.arange(0.0, start_at, wait_step), np.arange(start_at, stop + step / 2, run_in_step)))
     start = drive.tone_start
     end = start + drive.tone_cycles / F0
     burst = np.where((time >= start) & (time <= end), 2e-3 * np.sin(2 * np.pi * F0 * (time - start)), 0.0)
@@ -338,7 +338,7 @@ def tone_record(drive, start_at, stop, step, wait_step, drift=0.0, lead_step=Non
     return data
 
 
-def tone_run(site, monkeypatch, drift=0.0, lead_step=None, offset=0.0):
+def tone_run(site, monkeypatch, drift=0.0, run_in_step=None, offset=0.0):
     monkeypatch.setattr(benches, "trimmed", lambda site: (BEST, {"f0_code": 12}))
     calls = []
 
@@ -350,7 +350,7 @@ def tone_run(site, monkeypatch, drift=0.0, lead_step=None, offset=0.0):
 
     def power_up(site, name, f0_code, q_code, drive, fine_from, stop, step, save):
         calls.append((name, drive, fine_from, stop, step, save))
-        record = tone_record(drive, fine_from, stop, step, (stop - fine_from) / 50, drift, lead_step)
+        record = tone_record(drive, fine_from, stop, step, (stop - fine_from) / 50, drift, run_in_step)
         if offset:
             record["v(tankp)"] = record["v(tankp)"] + offset
         kept = record["time"] >= fine_from
@@ -372,7 +372,7 @@ def test_tone_bench_reads_a_settled_chain(site, monkeypatch, capsys):
     assert (probe, name) == ("tone_settle", "tone") and probe_drive == drive and probe_save == save
     assert drive.ramp == benches.TONE_RAMP and drive.tone_start == benches.TONE_START and drive.tone_amplitude == 10e-3
     assert probe_stop == benches.TONE_START
-    assert fine_from == pytest.approx(benches.TONE_START - benches.TONE_LEAD * period)
+    assert fine_from == pytest.approx(benches.TONE_START - benches.TONE_RUN_IN * period)
     assert stop == pytest.approx(end + (benches.TONE_RING[1] + 1) * period)
     assert step == pytest.approx(period / 50)
     assert wait_step == pytest.approx((stop - fine_from) / 50) and wait_step < 1.5 * period
@@ -391,18 +391,18 @@ def test_tone_bench_fails_a_chain_still_drifting_at_the_burst(site, monkeypatch,
 
 
 def test_tone_bench_fails_a_power_up_away_from_the_settled_level(site, monkeypatch, capsys):
-    with pytest.raises(MeasureError, match=r"tankp leaves 1 mV of its settled level during the lead-in"):
+    with pytest.raises(MeasureError, match=r"tankp leaves 1 mV of its settled level during the run-in"):
         tone_run(site, monkeypatch, offset=2e-3)
     assert "ring_f0_hz" not in capsys.readouterr().out
 
 
-def test_tone_bench_fails_a_lead_in_on_long_steps(site, monkeypatch, capsys):
+def test_tone_bench_fails_a_run_in_on_long_steps(site, monkeypatch, capsys):
     with pytest.raises(chain.SimulationError, match=r"longer than T/50"):
-        tone_run(site, monkeypatch, lead_step=1 / (40 * F0))
+        tone_run(site, monkeypatch, run_in_step=1 / (40 * F0))
     assert "ring_f0_hz" not in capsys.readouterr().out
 
 
-def test_power_up_holds_the_step_from_the_lead_in_on(site, monkeypatch):
+def test_power_up_holds_the_step_from_the_run_in_on(site, monkeypatch):
     texts = []
 
     def run(site, name, text):
