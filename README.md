@@ -186,6 +186,11 @@ the end of the same log (4631 s over 85 runs). The rest is pytest, the netlists 
 | power | 1 | 39 | | | | 39 | 1 % |
 | decks, rules, logic, the other planted faults and res_core | 32 | | | | | 51 | 1 % |
 
+The same `.ci/run` on a fresh clone of commit 9f7c6b6, whose bench code was tidied with the same decks, gave
+every figure of the results above to the last printed digit. Its `make test` took 801 s wall and 5135 CPU-s
+(86 CPU-min). The benches took between 2 % less (shift) and 25 % more (trim) than in the table, the spread of this shared
+machine between two runs.
+
 A stability sample costs about 105 s: its trim, the unloaded scan and three ring-downs. The cuts that brought
 the run from 178 CPU-min on 03a6801 to this one are described in Bench CPU time (doc/bench_time.rst), with each
 bench's figures before and after.
