@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from . import chain, core_block, cputime, model, search
+from .probes import op_probes, read_probes, show
 from .chain import F_TARGET, Drive, Site, SimulationError
 from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_envelope, fit_shift_law,
                       integrated_noise, joint_floor, largest_step, mean_level, mode_of, numerical_floor, read_wrdata,
@@ -16,12 +17,6 @@ from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_e
                       tone_phase)
 
 NOISE_BAND = (400e6, 500e6)
-
-
-def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    sys.stdout.flush()
 
 
 def trimmed(site):
@@ -398,26 +393,6 @@ def core_probes(netlist, side="p"):
     return found
 
 
-def _op_probes(tag, probes):
-    """An operating point whose probes the log marks with tag, for _read_probes."""
-    return ["op", f"echo probes {tag}", *[f"print {probe}" for probe in probes.values()], "destroy all"]
-
-
-def _read_probes(log, tag, probes):
-    """The probes printed under tag, parallel pieces NAME#k summed into NAME."""
-    section = re.search(rf"(?ms)^probes {re.escape(tag)}\s*$(.*?)(?=^probes |\Z)", log)
-    if not section:
-        raise SimulationError(f"probes: the probes of {tag} are missing from the log")
-    values = {}
-    for name, probe in probes.items():
-        found = re.search(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)", section[1])
-        if not found:
-            raise SimulationError(f"probes: {probe} is missing from the log at {tag}")
-        key = name.rsplit("#", 1)[0]
-        values[key] = values.get(key, 0.0) + float(found[1])
-    return values
-
-
 def bench_core(site, arguments):
     """The core's own figures at this corner's trim code, for the model: gm, node conductances, the level-shift
     ratio at f0 and the unloaded conductance at every q code at its own resonance, pins driven through 1 kohm."""
@@ -433,10 +408,10 @@ def bench_core(site, arguments):
           "q_step_min_ms": min(steps) * 1e3, "q_step_max_ms": max(steps) * 1e3})
 
     probes = core_probes(site.netlist.read_text())
-    control = [*_op_probes("core", probes), f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
+    control = [*op_probes("core", probes), f"ac lin 3 {best['f0'] * 0.999:g} {best['f0'] * 1.001:g}",
                "wrdata ratio.txt v(xdut.xcore.g1p) v(tankp)"]
     text = chain.deck(site, chain.fixture(site.vdd, code, best["q_code"]), "\n".join(control), "core figures")
-    values = _read_probes(chain.run(site, "core", text).read_text(), "core", probes)
+    values = read_probes(chain.run(site, "core", text).read_text(), "core", probes)
     data = read_wrdata(site.folder / "ratio.txt")
     ratio = (data["v(xdut.xcore.g1p)"] / data["v(tankp)"])[1]
     g_y = values["m1_gds"] * values["m1c_gds"] / values["m1c_gm"] + values["my1_gds"] * values["my2_gds"] / values["my2_gm"]

@@ -4,7 +4,8 @@ import re
 
 import numpy as np
 
-from . import benches, chain, search
+from . import chain, search
+from .probes import op_probes, read_probes, show
 from .chain import F_TARGET, SimulationError
 from .measure import MeasureError, read_wrdata
 
@@ -46,7 +47,7 @@ def printed(log, names):
 
 def probed(log, tag, probes):
     try:
-        return benches._read_probes(log, tag, probes)
+        return read_probes(log, tag, probes)
     except ValueError as error:
         raise SimulationError(f"probes: a value at {tag} is not a number ({error})") from None
 
@@ -185,7 +186,7 @@ def core_currents(site, codes=chain.F0_CODES):
     # from a supply ramp at the first code
     control = [save_card([*CURRENT_START.values(), *CURRENT_PROBES.values()]), *start_cards(CURRENT_START)]
     for code in codes:
-        control += f0_pins(site.vdd, code) + benches._op_probes(f"code_{code}", CURRENT_PROBES)
+        control += f0_pins(site.vdd, code) + op_probes(f"code_{code}", CURRENT_PROBES)
     log = chain.run(site, "core_currents", block_deck(site, "core currents", body, control)).read_text()
     start = started(log, CURRENT_START)
     found = read_currents(log, codes)
@@ -203,7 +204,7 @@ def core_currents(site, codes=chain.F0_CODES):
     steps = [found[b]["i_core"] - found[a]["i_core"] for a, b in zip(codes, codes[1:]) if b == a + 1]
     if steps:
         figures |= {"dac_step_min_ua": min(steps) * 1e6, "dac_step_max_ua": max(steps) * 1e6}
-    benches.show(figures)
+    show(figures)
     return found
 
 
@@ -259,7 +260,7 @@ def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
         figures |= {f"{block}_g_us": found[block].real * 1e6, f"{block}_c_ff": found[block].imag / omega * 1e15}
     figures |= {"gm_in_dc_out_p_ua": values["gm_out_p"] * 1e6, "gm_in_dc_out_n_ua": values["gm_out_n"] * 1e6,
                 "ib_gm_ua": values["i_gm"] * 1e6, "ib_buf_ua": values["i_buf"] * 1e6}
-    benches.show(figures)
+    show(figures)
     return {"gm_in": found["gm_in"], "buffer": found["buffer"], "dc_out": (values["gm_out_p"], values["gm_out_n"])}
 
 
@@ -305,7 +306,7 @@ def channel_noise_factor(site, vgs, vds, w="5u", l="0.13u", ng=1, frequency=F_TA
     current that a 1 ohm transresistance turns into v(out)."""
     body = [f"vg g 0 dc {vgs:g} ac 1", f"vd hold 0 dc {vds:g}", "vsense hold d dc 0",
             f"x1 d g 0 0 sg13_lv_nmos w={w} l={l} ng={ng} m=1", "hout out 0 vsense 1"]
-    control = [*benches._op_probes("device", NOISE_PROBES),
+    control = [*op_probes("device", NOISE_PROBES),
                f"noise v(out) vg lin 3 {frequency * 0.95:g} {frequency * 1.05:g}", "setplot noise1",
                "wrdata channel_noise.txt onoise_spectrum"]
     log = chain.run(site, "channel_noise", block_deck(site, "channel noise", body, control, cells=False)).read_text()
@@ -313,7 +314,7 @@ def channel_noise_factor(site, vgs, vds, w="5u", l="0.13u", ng=1, frequency=F_TA
     density = read_noise(site.folder / "channel_noise.txt", frequency)
     celsius = corner_temperature(site.header.read_text(), os.environ.get("SIGNOFF_TEMP"))
     gamma = noise_factor(density, values["gm"], celsius)
-    benches.show({"m1_gm_ms": values["gm"] * 1e3, "m1_id_ua": values["ids"] * 1e6,
+    show({"m1_gm_ms": values["gm"] * 1e3, "m1_id_ua": values["ids"] * 1e6,
                   "m1_sid_pa2_hz": density * 1e24, "m1_gamma": gamma,
                   "m1_gamma_op": noise_factor(values["sid"], values["gm"], celsius)})
     if not GAMMA_RANGE[0] <= gamma <= GAMMA_RANGE[1]:

@@ -262,6 +262,19 @@ def corner_header(name):
     return "\n".join(lines) + "\n", float(corner["vdd"])
 
 
+def hand_folder(folder, corner="tt"):
+    """folder with the corner's header as corner.spice and a .spiceinit that loads the kit's OSDI models as the
+    sign-off tool's does; returns the corner's supply."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, vdd = corner_header(corner)
+    (folder / "corner.spice").write_text(header)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            *[f"osdi {osdi / name}.osdi" for name in OSDI]]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    return vdd
+
+
 def hand_run(f0_code, q_code, folder, corner="tt", cells=None):
     """The fixture deck with its own .control block, the leaf netlists and a corner header, written for ngspice -b
     in folder, with a .spiceinit that loads the kit's OSDI models as the sign-off tool's does. cells names one
@@ -270,13 +283,7 @@ def hand_run(f0_code, q_code, folder, corner="tt", cells=None):
     for path in [*leaves, TOP]:
         if not path.is_file():
             raise SimulationError(f"{path} is missing: run make netlists")
-    folder.mkdir(parents=True, exist_ok=True)
-    header, vdd = corner_header(corner)
-    (folder / "corner.spice").write_text(header)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-            *[f"osdi {osdi / name}.osdi" for name in OSDI]]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    vdd = hand_folder(folder, corner)
 
     text = FIXTURE.read_text()
     control = re.search(r"(?ms)^\.control\b.*?^\.endc\b", text)

@@ -4,6 +4,7 @@ import re
 from . import blocks, chain, model
 from .chain import F_TARGET, SimulationError
 from .measure import MeasureError, read_wrdata
+from .probes import show
 
 CORE = "xcore vdd 0 tankp tankn q_0 q_1 q_2 icore ils res_core"
 
@@ -23,7 +24,10 @@ SOURCES = {"m1": "vss", "m1c": "w", "m2": "x", "mx": "vdd", "my1": "vdd", "my2":
 TERMINALS = "dgsb"
 INTRINSIC = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS)
 MOS_VALUES = ("gm", "gds", "gmb", *INTRINSIC, "cgsol", "cgdol", "cjs", "cjd", "gjs", "gjd")
-SHOWN = (*MOS_VALUES, "r_ac", "capacitance")
+# a kit resistor (r3_cmc) conducts 1 / r_dc at its operating point in an ac: its r_ac is the body alone, without
+# the two end contacts, and reads 2 % low for Rf (one-resistor deck in tests/test_core_block.py)
+RESISTANCE = "r_dc"
+SHOWN = (*MOS_VALUES, RESISTANCE, "capacitance")
 VOLTAGES = {f"v.{net}": f"v(xcore.{net})" for net in ("s0", "s1", "s2", "g1p", "g1n", "wp", "wn", "yp", "yn")}
 VOLTAGES |= {"v.tankp": "v(tankp)", "v.tankn": "v(tankn)"}
 AC_VECTORS = ("v(xcore.g1p)", "v(tankp)", "v(xcore.g1n)", "v(tankn)", "v(xcore.wp)", "v(xcore.yp)", "v(xcore.zp)")
@@ -259,7 +263,7 @@ def sides_at(netlist, shown, values, ratios, stage, gamma):
         (side_a, a), (side_b, b) = role(net_a), role(net_b)
         if side_a != side_b or side_a is None:
             raise SimulationError(f"core block: resistor {name} joins {net_a} and {net_b}")
-        add(side_a, f"r.{'-'.join(sorted((a, b)))}", 1 / _device(shown, netlist, name, ("r_ac",))["r_ac"])
+        add(side_a, f"r.{'-'.join(sorted((a, b)))}", 1 / _device(shown, netlist, name, (RESISTANCE,))[RESISTANCE])
     for name, net_a, net_b in netlist.mims:
         sides.place(net_a, net_b, _device(shown, netlist, name, ("capacitance",))["capacitance"])
     for net_a, net_b, farads in netlist.wiring:
@@ -346,7 +350,7 @@ def design_parts(netlist, shown):
     for name, kind, net_a, net_b in netlist.resistors:
         (side, a), (_, b) = role(net_a), role(net_b)
         if {a, b} == {"y", "z"}:
-            parts[side]["g_base"] += 1 / _device(shown, netlist, name, ("r_ac",))["r_ac"]
+            parts[side]["g_base"] += 1 / _device(shown, netlist, name, (RESISTANCE,))[RESISTANCE]
     for name, net_a, net_b in netlist.mims:
         (side_a, a), (side_b, b) = role(net_a), role(net_b)
         if {a, b} == {"z", "vss"}:
@@ -370,6 +374,10 @@ def gather(site, netlist, pairs, currents, stage, gamma, injection, name):
     return sides, left_out, ops
 
 
+def tank_level(values):
+    return (values["v.tankp"] + values["v.tankn"]) / 2
+
+
 def block_corner(site, best, f0_codes, gamma=None, load=None, temp=27.0, name="core_block"):
     """model.Corner from the block benches at this corner: the DAC's currents at every f0 code used, the tanks'
     dc level from res_core alone, gm_in and the buffer at that level, res_core alone at each f0 code (at the trim's
@@ -381,9 +389,13 @@ def block_corner(site, best, f0_codes, gamma=None, load=None, temp=27.0, name="c
     netlist = Netlist(site.netlist.read_text())
     currents = blocks.core_currents(site, f0_codes)
 
-    # the tanks' level with gm_in's dc current in them
-    level = operating_points(site, netlist, [trim], currents, name=f"{name}_level")[trim][1]
-    stage = blocks.stage_admittance(site, (level["v.tankp"] + level["v.tankn"]) / 2)
+    # the tanks' level: res_core alone, then with the dc current that gm_in leaves in each tank at that level, and
+    # the stages measured again at the level that this current sets
+    alone = operating_points(site, netlist, [trim], currents, name=f"{name}_alone")[trim][1]
+    dc_out = blocks.stage_admittance(site, tank_level(alone))["dc_out"]
+    level = operating_points(site, netlist, [trim], currents, dc_out, name=f"{name}_level")[trim][1]
+    stage = blocks.stage_admittance(site, tank_level(level))
+    show({"tank_v_alone": tank_level(alone), "tank_v_level": tank_level(level)})
     pairs = [(code, trim[1]) for code in f0_codes] + [(trim[0], code) for code in chain.Q_CODES if code != trim[1]]
     if gamma is None:
         gamma = blocks.channel_noise_factor(site, level["v.g1p"], level["v.wp"])

@@ -1,8 +1,10 @@
 import math
+import re
+import subprocess
 
 import pytest
 
-from lorgyrotank import core_block, model
+from lorgyrotank import chain, core_block, model
 from lorgyrotank.chain import SimulationError
 
 # one finger of each role per side, written as Magic writes the extracted core; M1C and MY2 of the n side are
@@ -68,7 +70,7 @@ def shown_values(switch_on):
         shown[netlist.names[name][:20]] = device_values(number)
     for name, kind, net_a, net_b in netlist.resistors:
         ohms = {"rppd": 16e3 if "g1" in net_b else 1.6e3, "rhigh": 5e3}[kind]
-        shown[netlist.names[name][:20]] = {"r_ac": ohms}
+        shown[netlist.names[name][:20]] = {core_block.RESISTANCE: ohms}
     for name, net_a, net_b in netlist.mims:
         shown[netlist.names[name][:20]] = {"capacitance": {"x23": 1.4e-12, "x24": 0.34e-12, "x25": 2.9e-12,
                                                            "x33": 1.4e-12, "x34": 0.34e-12, "x35": 2.9e-12}[name]}
@@ -214,3 +216,20 @@ def test_each_pair_runs_one_ac_and_reads_its_operating_point(tmp_path, monkeypat
         assert control[ac + 1:ac + 4] == ["setplot previous", f"echo plot {tag} $curplotname", f"echo probes {tag}"]
     saved = next(line for line in control if line.startswith("save ")).split()[1:]
     assert set(saved) == set(core_block.VOLTAGES.values()) | set(core_block.AC_VECTORS)
+
+
+def test_a_kit_resistor_conducts_one_over_r_dc_in_an_ac(tmp_path):
+    """Rf's base drawn as in the core (rppd, 12.92 um by 2 um) at tt, one end driven at 434 MHz and the other held:
+    the current through it is 1 / r_dc, and 1 / r_ac, which leaves out the end contacts, is 2 % high."""
+    chain.hand_folder(tmp_path, "tt")
+    deck = tmp_path / "resistor.sp"
+    deck.write_text("\n".join(["* one kit resistor", f'.include "{tmp_path / "corner.spice"}"',
+                               "xr a b 0 rppd w=2u l=12.92u", "va a 0 dc 0.1 ac 1", "vb b 0 dc 0", ".control",
+                               "ac lin 1 434meg 434meg", "print real(i(vb))", "op", "show n.xr.nr1 : r_dc r_ac",
+                               ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    current = float(re.search(r"(?m)^real\(i\(vb\)\)\s*=\s*(\S+)", done.stdout)[1])
+    values = {name: float(value) for name, value in re.findall(r"(?m)^\s*(r_dc|r_ac)\s+(\S+)\s*$", done.stdout)}
+    assert current == pytest.approx(1 / values[core_block.RESISTANCE], rel=1e-3)
+    assert 1 / values["r_ac"] > current * 1.015
