@@ -453,16 +453,57 @@ MODEL_FIELDS = {"gm1_ms": ("gm1", 1e3), "gm2_ms": ("gm2", 1e3), "g_x_us": ("g_x"
                 "c_ls_pf": ("c_ls", 1e12), "g_1_us": ("g_1", 1e6), "gm_c_ms": ("gm_c", 1e3), "g_c_us": ("g_c", 1e6),
                 "c_w_ff": ("c_w", 1e15), "c_gd1_ff": ("c_gd1", 1e15), "c_wy_ff": ("c_wy", 1e15), "c_yw_ff": ("c_yw", 1e15),
                 "g_y_us": ("g_y", 1e6), "c_2_ff": ("c_2", 1e15), "g_f_us": ("g_f", 1e6), "c_f_ff": ("c_f", 1e15),
-                "c_1_ff": ("c_1", 1e15), "gm_x_ms": ("gm_x", 1e3), "gm_y_ms": ("gm_y", 1e3)}
+                "c_1_ff": ("c_1", 1e15), "gm_x_ms": ("gm_x", 1e3), "gm_y_ms": ("gm_y", 1e3),
+                "gm_level_ms": ("gm_level", 1e3)}
 
 
 def model_codes(best):
     return set(core_block.SPAN_CODES) | {min(max(best["f0_code"] + step, 0), 31) for step in (-1, 1)}
 
 
+CODE_STEP = 4   # codes each side of the trimmed one that model_f0_codes compares
+
+
+def compared_codes(best, benched):
+    """The trimmed f0 code, the codes CODE_STEP either side of it, and the nearest code two away that the model
+    takes between benched codes; codes 0 and 31 are left out, because 300 to 600 MHz does not hold every code
+    there and at ff_cold code 31 at q = 7 is undamped."""
+    trim = best["f0_code"]
+    codes = [code for code in (trim - CODE_STEP, trim, trim + CODE_STEP) if 0 < code < 31]
+    between = [code for code in (trim + 2, trim - 2, trim + 3, trim - 3) if 0 < code < 31 and code not in benched]
+    if not between:
+        raise SimulationError(f"model: no code between benched codes near {trim}")
+    return sorted(codes + between[:1])
+
+
+def budget(side, stage, omega):
+    """The unloaded conductance per side at omega taken apart: each loss removed in turn, so that the terms add up
+    to the whole, down to the ideal degenerated gyrator, whose conductance is M2's source conductance gm2 plus
+    the negative conductance of equation (7) with gm1 |ratio|, C1, C2 and Rf."""
+    steps = [("stages", {"g_x": side.g_x - stage.real}),
+             ("m2_mx_gds", {"g_x": 0.0}),
+             ("level_shift", {"g_ls": 0.0, "c_ls": 0.0}),
+             ("ratio_phase", {"ratio": abs(side.ratio)}),
+             ("m1_gds", {"g_1": 0.0}),
+             ("cascode", {"g_c": 0.0, "gm_c": 0.0, "c_w": 0.0, "c_wy": 0.0, "c_yw": 0.0, "c_gd1": 0.0}),
+             ("y_source", {"g_y": 0.0}),
+             ("z_junctions", {"g_z": 0.0}),
+             ("couplings", {"c_xz": 0.0, "c_zx": 0.0, "c_xy": 0.0, "c_f": 0.0})]
+    terms, now = {}, side
+    for name, values in steps:
+        after = dataclasses.replace(now, **values)
+        terms[name] = model.input_admittance(now, omega).real - model.input_admittance(after, omega).real
+        now = after
+    g_dg = model.negative_conductance(side.gm1 * abs(side.ratio), side.gm2, side.c_1, side.c_2, 1 / side.g_f, omega)
+    terms |= {"m2_source": side.gm2, "degeneration": g_dg,
+              "rest": model.input_admittance(now, omega).real - side.gm2 - g_dg}
+    return terms
+
+
 def bench_model(site, arguments):
     """The model from block benches at this corner against the chain at this corner's trim codes: f0, loaded Q
-    and output noise. The chain gives the trim codes and the figures compared, and nothing else."""
+    and output noise at the trimmed pair, and f0 at the compared codes. The chain gives the trim codes and the
+    figures compared, and nothing else."""
     best, _ = trimmed(site)
     show({"f0_code": best["f0_code"], "q_code": best["q_code"]})
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
@@ -472,7 +513,7 @@ def bench_model(site, arguments):
     (site.folder / "parts.json").write_text(json.dumps(corner.parts))
     plus, minus = corner.pair(best["f0_code"], best["q_code"])
     show({name: getattr(plus, field) * scale for name, (field, scale) in MODEL_FIELDS.items()})
-    show({"g1_ratio": abs(plus.ratio), "g1_phase_deg": math.degrees(np.angle(plus.ratio)), "gamma": plus.gamma,
+    show({"g1_ratio": abs(plus.ratio), "g1_phase_deg": math.degrees(np.angle(plus.ratio)),
           "r_f_kohm": 1e-3 / plus.g_f, "load_kohm": 1e-3 / corner.load.g, "tank_v": values["v.tankp"]})
     show({f"left_out_{pair.replace('-', '_')}_ff": farads * 1e15 for pair, farads in sorted(left_out.items())})
 
@@ -490,17 +531,47 @@ def bench_model(site, arguments):
                     f"v_{node}_phase_core_deg": math.degrees(np.angle(core))}
     show(figures)
 
+    # conductance budget per side at the model's own unloaded resonance
+    natural = model.natural_frequency(plus, minus, model.NO_LOAD)
+    omega_0 = 2 * math.pi * natural
+    for sign, side in (("p", plus), ("n", minus)):
+        terms = budget(side, stages, omega_0)
+        show({f"budget_{sign}_{name}_us": value * 1e6 for name, value in terms.items()})
+        reactive = model.input_admittance(side, omega_0) - 1j * omega_0 * side.c_t
+        show({f"budget_{sign}_gu_us": model.input_admittance(side, omega_0).real * 1e6,
+              f"budget_{sign}_inductance_nh": -1e9 / (omega_0 * reactive.imag), f"budget_{sign}_c_t_pf": side.c_t * 1e12})
+    unloaded = search.conductance_scan(site, [(best["f0_code"], best["q_code"])], best["f0"])
+    chain_unloaded = unloaded[best["f0_code"], best["q_code"]]
+    model_gu = min(model.input_admittance(side, omega_0).real for side in (plus, minus))
+    show({"chain_gu_us": chain_unloaded.gu_dm * 1e6, "model_gu_us": model_gu * 1e6,
+          "chain_natural_mhz": chain_unloaded.f_dm / 1e6, "model_natural_mhz": natural / 1e6})
+
+    # f0, Q and noise at the trimmed pair
     predicted = model.tank(plus, minus, corner.load)
     peak, gain = chain_ac(site, best["f0_code"], best["q_code"])
     chain_noise = noise(site, best)
     freq = np.linspace(*NOISE_BAND, 201)
-    sources = model.noise_contributions(plus, minus, corner.load, freq, corner.temp)
+    sources = model.output_noise(plus, minus, corner.load, freq, corner.stages, corner.temp)
     show({f"noise_{name.replace('+', '_p').replace('-', '_n')}_uvrms":
-          integrated_noise(freq, np.sqrt(density) * gain, *NOISE_BAND) * 1e6 for name, density in sources.items()})
-    model_noise = integrated_noise(freq, np.sqrt(sum(sources.values())) * gain, *NOISE_BAND)
+          integrated_noise(freq, np.sqrt(density), *NOISE_BAND) * 1e6 for name, density in sources.items()})
+    model_noise = integrated_noise(freq, np.sqrt(sum(sources.values())), *NOISE_BAND)
+    model_gain = abs(corner.stages.at([peak.f0])[0][0])
     show({"chain_f0_mhz": peak.f0 / 1e6, "model_f0_mhz": predicted["f0"] / 1e6, "chain_q": peak.q,
           "model_q": predicted["q"], "chain_noise_uvrms": chain_noise * 1e6, "model_noise_uvrms": model_noise * 1e6,
-          "buffer_gain": gain, "f0_error_pct": abs(predicted["f0"] - peak.f0) / peak.f0 * 100})
+          "chain_buffer_gain": gain, "model_buffer_gain": model_gain,
+          "f0_error_pct": abs(predicted["f0"] - peak.f0) / peak.f0 * 100,
+          "q_error_pct": abs(predicted["q"] - peak.q) / peak.q * 100,
+          "noise_error_pct": abs(model_noise - chain_noise) / chain_noise * 100})
+
+    # f0 over the code table
+    errors = {}
+    for code in compared_codes(best, model_codes(best)):
+        chain_peak = peak if code == best["f0_code"] else chain_ac(site, code, best["q_code"])[0]
+        model_f0 = model.tank(*corner.pair(code, best["q_code"]), corner.load)["f0"]
+        errors[code] = abs(model_f0 - chain_peak.f0) / chain_peak.f0 * 100
+        show({f"code_{code}_chain_f0_mhz": chain_peak.f0 / 1e6, f"code_{code}_model_f0_mhz": model_f0 / 1e6,
+              f"code_{code}_f0_error_pct": errors[code]})
+    show({"codes_f0_error_pct": max(errors.values())})
 
     table = [model.natural_frequency(*corner.pair(code, best["q_code"]), corner.load) for code in chain.F0_CODES]
     (site.folder / "f0_table.csv").write_text("".join(f"{site.corner},{code},{f0:.0f}\n" for code, f0 in enumerate(table)))
@@ -526,12 +597,14 @@ YIELD_SPAN = 2   # f0 codes each side of the trimmed one
 
 
 def _deviation(sample, nominal):
-    return np.array([getattr(sample, name) - getattr(nominal, name) for name in model.SIDE_FIELDS], complex)
+    return np.array([0 if getattr(nominal, name) is None else getattr(sample, name) - getattr(nominal, name)
+                     for name in model.SIDE_FIELDS], complex)
 
 
 def _shifted(side, deviation):
-    values = {name: getattr(side, name) + deviation[index] for index, name in enumerate(model.SIDE_FIELDS)}
-    return model.Side(**{name: value if name == "ratio" else value.real for name, value in values.items()})
+    values = {name: None if getattr(side, name) is None else getattr(side, name) + deviation[index]
+              for index, name in enumerate(model.SIDE_FIELDS)}
+    return model.Side(**{name: value if name == "ratio" or value is None else value.real for name, value in values.items()})
 
 
 def bench_yield(site, arguments):
@@ -546,11 +619,10 @@ def bench_yield(site, arguments):
     codes = [code for code in range(best["f0_code"] - YIELD_SPAN, best["f0_code"] + YIELD_SPAN + 1) if code in chain.F0_CODES]
     load = load_admittance(site)
     corner = core_block.block_corner(site, best, codes, load=load, temp=temp)[0]
-    gamma = corner.by_f0[best["f0_code"]][0].gamma
     samples = []
     for seed in YIELD_SEEDS:
         sample_site = site.with_mismatch(seed, site.folder / f"seed_{seed}")
-        samples.append(core_block.block_corner(sample_site, best, codes, gamma=gamma, load=load, temp=temp,
+        samples.append(core_block.block_corner(sample_site, best, codes, gammas=corner.gammas, load=load, temp=temp,
                                                name="sample")[0])
 
     def deviations(key):

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from . import chain, search
+from . import chain, model, search
 from .probes import op_probes, read_probes, show
 from .chain import F_TARGET, SimulationError
 from .measure import MeasureError, read_wrdata
@@ -212,6 +212,35 @@ STAGE_PROBES = {"gm_out_p": "i(vgmp)", "gm_out_n": "i(vgmn)", "i_gm": "@n.xgm.xm
                 "i_buf": "@n.xbuf.xm1.nsg13_lv_nmos[ids]", "ls": "i(vls)", "supply": "i(vsup)"}
 STAGE_START = {"ls": "i(vls)", "supply": "i(vsup)"}
 STAGE_VECTORS = ("i(vgmp)", "v(gm_xp)", "i(vbufp)", "v(buf_xp)")
+BAND_POINTS = 11
+BAND_FILES = ("buffer_gain", "gm_in_noise", "buffer_noise")
+BAND_VECTORS = ("v(outp)", "v(outn)")
+
+
+def band_cards():
+    """The buffer's gain from the tanks over the noise band, then gm_in's and the buffer's output noise there.
+    The ac runs keep vsp at no ac value, so that the tank sources alone drive them, and noise wants one. A noise
+    analysis runs only under save all."""
+    sweep = f"lin {BAND_POINTS} {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g}"
+    return [f"ac {sweep}", "wrdata buffer_gain.txt v(outp) v(outn)", "alter vsp acmag = 1", "save all",
+            f"noise v(gm_noise) vsp {sweep}", "setplot previous", "wrdata gm_in_noise.txt onoise_spectrum",
+            f"noise v(outp,outn) vsp {sweep}", "setplot previous", "wrdata buffer_noise.txt onoise_spectrum"]
+
+
+def read_band(folder):
+    data = {name: read_wrdata(folder / f"{name}.txt") for name in BAND_FILES}
+    expected = np.linspace(*model.NOISE_BAND, BAND_POINTS)
+    for name, values in data.items():
+        if values["frequency"].size != BAND_POINTS or not np.allclose(values["frequency"].real, expected, rtol=1e-9):
+            raise MeasureError(f"{name}.txt: not the {BAND_POINTS} frequencies of the noise band")
+    for name, vectors in (("buffer_gain", ("v(outp)", "v(outn)")), ("gm_in_noise", ("onoise_spectrum",)),
+                          ("buffer_noise", ("onoise_spectrum",))):
+        missing = [vector for vector in vectors if vector not in data[name]]
+        if missing:
+            raise MeasureError(f"{name}.txt: no vector {', '.join(missing)}")
+    gain = data["buffer_gain"]["v(outp)"] - data["buffer_gain"]["v(outn)"]
+    return model.Stages(expected, np.asarray(gain, complex), data["gm_in_noise"]["onoise_spectrum"].real ** 2,
+                        data["buffer_noise"]["onoise_spectrum"].real ** 2)
 
 
 def read_stages(path):
@@ -225,21 +254,24 @@ def read_stages(path):
             "buffer": -complex(data["i(vbufp)"][0] / data["v(buf_xp)"][0]), "frequency": data["frequency"].real[0]}
 
 
-def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
+def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET, band=False):
     """Admittance that gm_in and buffer each put on one tank node in the differential mode at the tank's dc level,
-    both fed by the bias block, and the dc current that gm_in drives into each tank node. i_gm and i_buf, where
-    given, are the bias currents expected in each block's input diode; a reading more than 1 % off fails."""
+    both fed by the bias block, and the dc current that gm_in drives into each tank node; with band, the stages'
+    gain and noise over the noise band as well (model.Stages). i_gm and i_buf, where given, are the bias currents
+    expected in each block's input diode; a reading more than 1 % off fails."""
     netlist = site.netlist.read_text()
     body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *bias_block(netlist, {"ib_gm", "ib_buf"}),
             "xgm vdd 0 inp inn gm_xp gm_xn ib_gm gm_in", "xbuf vdd 0 buf_xp buf_xn outp outn ib_buf buffer",
-            "vsp sp 0 dc 0", "vsn sn 0 dc 0", *fixture_cards(site.vdd, SOURCE_CARDS + MIXER_CARDS)]
+            "vsp sp 0 dc 0", "vsn sn 0 dc 0", *fixture_cards(site.vdd, SOURCE_CARDS + MIXER_CARDS),
+            "hgm gm_noise 0 poly(2) vgmp vgmn 0 0.5 -0.5"]
     for name, net in (("vgm", "gm_x"), ("vbuf", "buf_x")):
         body += [f"{name}p {net}p 0 dc {v_tank:g} ac 0.5", f"{name}n {net}n 0 dc {v_tank:g} ac 0.5 180"]
     # the supply current holds every block's operating point to the started one
-    control = ["option keepopinfo", save_card([*STAGE_START.values(), *STAGE_PROBES.values(), *STAGE_VECTORS]),
+    saved = [*STAGE_START.values(), *STAGE_PROBES.values(), *STAGE_VECTORS, *(BAND_VECTORS if band else ())]
+    control = ["option keepopinfo", save_card(saved),
                *start_cards(STAGE_START), f"ac lin 1 {frequency:g} {frequency:g}",
                f"wrdata stages.txt {' '.join(STAGE_VECTORS)}", *ac_operating_point("stages"), "echo probes stages",
-               *[f"print {probe}" for probe in STAGE_PROBES.values()]]
+               *[f"print {probe}" for probe in STAGE_PROBES.values()], *(band_cards() if band else [])]
     log = chain.run(site, "stages", block_deck(site, "stage admittance", body, control)).read_text()
     start = started(log, STAGE_START)
     on_ac_operating_point(log, "stages")
@@ -260,8 +292,15 @@ def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
         figures |= {f"{block}_g_us": found[block].real * 1e6, f"{block}_c_ff": found[block].imag / omega * 1e15}
     figures |= {"gm_in_dc_out_p_ua": values["gm_out_p"] * 1e6, "gm_in_dc_out_n_ua": values["gm_out_n"] * 1e6,
                 "ib_gm_ua": values["i_gm"] * 1e6, "ib_buf_ua": values["i_buf"] * 1e6}
+    stages = read_band(site.folder) if band else None
+    if stages is not None:
+        middle = BAND_POINTS // 2
+        figures |= {"buffer_gain_450mhz": abs(stages.gain[middle]),
+                    "gm_in_noise_450mhz_pa_rthz": math.sqrt(stages.gm_in[middle]) * 1e12,
+                    "buffer_noise_450mhz_nv_rthz": math.sqrt(stages.buffer[middle]) * 1e9}
     show(figures)
-    return {"gm_in": found["gm_in"], "buffer": found["buffer"], "dc_out": (values["gm_out_p"], values["gm_out_n"])}
+    return {"gm_in": found["gm_in"], "buffer": found["buffer"], "dc_out": (values["gm_out_p"], values["gm_out_n"]),
+            "band": stages}
 
 
 def corner_temperature(header, announced=None):
@@ -297,27 +336,52 @@ def noise_factor(density, gm, celsius):
     return density / (4 * BOLTZMANN * (celsius + 273.15) * gm)
 
 
-NOISE_PROBES = {"gm": "@n.x1.nsg13_lv_nmos[gm]", "ids": "@n.x1.nsg13_lv_nmos[ids]",
-                "sid": "@n.x1.nsg13_lv_nmos[sid]"}
+CHANNEL_DECK = chain.ROOT / "benches" / "channel_noise.sp"
+NOISE_DEVICES = {"m1": "nmos", "level": "nmos", "m2": "pmos", "mx": "pmos", "my1": "pmos"}
 
 
-def channel_noise_factor(site, vgs, vds, w="5u", l="0.13u", ng=1, frequency=F_TARGET):
-    """gamma = S_id / (4 k T gm) of one sg13_lv_nmos, source and bulk grounded, from the short-circuit drain noise
-    current that a 1 ohm transresistance turns into v(out)."""
-    body = [f"vg g 0 dc {vgs:g} ac 1", f"vd hold 0 dc {vds:g}", "vsense hold d dc 0",
-            f"x1 d g 0 0 sg13_lv_nmos w={w} l={l} ng={ng} m=1", "hout out 0 vsense 1"]
-    control = [*op_probes("device", NOISE_PROBES),
-               f"noise v(out) vg lin 3 {frequency * 0.95:g} {frequency * 1.05:g}", "setplot noise1",
-               "wrdata channel_noise.txt onoise_spectrum"]
-    log = chain.run(site, "channel_noise", block_deck(site, "channel noise", body, control, cells=False)).read_text()
-    values = probed(log, "device", NOISE_PROBES)
-    density = read_noise(site.folder / "channel_noise.txt", frequency)
+def filled(path, site, values):
+    """A plain deck of benches/ with the corner header after its title and each .param set from values; a
+    parameter that the deck does not declare, or one that it declares and values lacks, fails."""
+    lines = path.read_text().split("\n")
+    declared = [re.match(r"\.param\s+(\w+)", line)[1] for line in lines if line.startswith(".param")]
+    if sorted(declared) != sorted(values):
+        raise SimulationError(f"{path.name}: parameters {sorted(declared)} against {sorted(values)} given")
+    out = [lines[0], f'.include "{site.header}"']
+    for line in lines[1:]:
+        if line.startswith(".param"):
+            name = re.match(r"\.param\s+(\w+)", line)[1]
+            value = values[name]
+            line = f".param {name} = {value if isinstance(value, str) else f'{value:.6g}'}"
+        out.append(line)
+    return "\n".join(out)
+
+
+def channel_noise_factors(site, biases, sizes, frequency=F_TARGET):
+    """gamma = S_id / (4 k T gm) of one finger of each noise device of the core, from benches/channel_noise.sp at
+    the device's bias (volts, source to gate and drain) and its drawn width and length."""
+    values = {}
+    for device, kind in NOISE_DEVICES.items():
+        prefix = ("vgs", "vds") if kind == "nmos" else ("vsg", "vsd")
+        gate, drain = biases[device]
+        width, length = sizes[device]
+        values |= {f"{prefix[0]}_{device}": gate, f"{prefix[1]}_{device}": drain, f"w_{device}": width,
+                   f"l_{device}": length}
+    log = chain.run(site, "channel_noise", filled(CHANNEL_DECK, site, values)).read_text()
+    probes = {f"{quantity}_{device}": f"@n.x{device}.nsg13_lv_{kind}[{quantity}]"
+              for device, kind in NOISE_DEVICES.items() for quantity in ("gm", "ids")}
+    found = probed(log, "devices", probes)
     celsius = corner_temperature(site.header.read_text(), os.environ.get("SIGNOFF_TEMP"))
-    gamma = noise_factor(density, values["gm"], celsius)
-    show({"m1_gm_ms": values["gm"] * 1e3, "m1_id_ua": values["ids"] * 1e6,
-                  "m1_sid_pa2_hz": density * 1e24, "m1_gamma": gamma,
-                  "m1_gamma_op": noise_factor(values["sid"], values["gm"], celsius)})
-    if not GAMMA_RANGE[0] <= gamma <= GAMMA_RANGE[1]:
-        raise SimulationError(f"noise: gamma {gamma:.4g} lies outside {GAMMA_RANGE[0]:g} to {GAMMA_RANGE[1]:g} "
-                              f"(S_id {density:.4g} A^2/Hz, gm {values['gm']:.4g} S, {celsius:g} C)")
-    return gamma
+    gammas, figures = {}, {}
+    for device in NOISE_DEVICES:
+        density = read_noise(site.folder / f"noise_{device}.txt", frequency)
+        gm = found[f"gm_{device}"]
+        gammas[device] = noise_factor(density, gm, celsius)
+        figures |= {f"{device}_finger_gm_ms": gm * 1e3, f"{device}_finger_id_ua": abs(found[f"ids_{device}"]) * 1e6,
+                    f"{device}_gamma": gammas[device]}
+    show(figures)
+    outside = {device: gamma for device, gamma in gammas.items() if not GAMMA_RANGE[0] <= gamma <= GAMMA_RANGE[1]}
+    if outside:
+        raise SimulationError(f"noise: gamma outside {GAMMA_RANGE[0]:g} to {GAMMA_RANGE[1]:g} for "
+                              + ", ".join(f"{device} ({gamma:.4g})" for device, gamma in outside.items()))
+    return gammas

@@ -28,8 +28,9 @@ MOS_VALUES = ("gm", "gds", "gmb", *INTRINSIC, "cgsol", "cgdol", "cjs", "cjd", "g
 # the two end contacts, and reads 2 % low for Rf (one-resistor deck in tests/test_core_block.py)
 RESISTANCE = "r_dc"
 SHOWN = (*MOS_VALUES, RESISTANCE, "capacitance")
-VOLTAGES = {f"v.{net}": f"v(xcore.{net})" for net in ("s0", "s1", "s2", "g1p", "g1n", "wp", "wn", "yp", "yn")}
-VOLTAGES |= {"v.tankp": "v(tankp)", "v.tankn": "v(tankn)"}
+VOLTAGES = {f"v.{net}": f"v(xcore.{net})"
+            for net in ("s0", "s1", "s2", "g1p", "g1n", "wp", "wn", "yp", "yn", "zp", "ymp")}
+VOLTAGES |= {"v.tankp": "v(tankp)", "v.tankn": "v(tankn)", "v.icore": "v(icore)", "v.ils": "v(ils)"}
 AC_VECTORS = ("v(xcore.g1p)", "v(tankp)", "v(xcore.g1n)", "v(tankn)", "v(xcore.wp)", "v(xcore.yp)", "v(xcore.zp)")
 
 # a row's capacitance to another node of its side, by the row's role and the other's, and the parameter of
@@ -59,6 +60,7 @@ class Netlist:
         if not body:
             raise SimulationError("core block: no res_core subcircuit in the netlist")
         self.mos, self.resistors, self.mims, self.wiring = [], [], [], []
+        self.sizes = {}
         for line in body[1].splitlines():
             words = line.lower().split()
             if not words or words[0].startswith(("*", "+", ".")):
@@ -67,6 +69,8 @@ class Netlist:
             model_name = next((word for word in words if word.startswith(("sg13_lv_", "rppd", "rhigh", "cap_cmim"))), None)
             if name.startswith("x") and model_name and model_name.startswith("sg13_lv_"):
                 self.mos.append((name, model_name.removeprefix("sg13_lv_"), *words[1:5]))
+                self.sizes[name] = tuple(next((word.split("=", 1)[1] for word in words if word.startswith(key)), None)
+                                         for key in ("w=", "l="))
             elif name.startswith("x") and model_name in ("rppd", "rhigh"):
                 self.resistors.append((name, model_name, words[1], words[2]))
             elif name.startswith("x") and model_name == "cap_cmim":
@@ -79,6 +83,15 @@ class Netlist:
         if not self.mos or not self.resistors or not self.mims:
             raise SimulationError("core block: no transistors, resistors or MIM capacitors on the sides' nets")
         self.names = self.devices()
+
+    def finger(self, wanted):
+        """Width and length of the first finger of side p in the role wanted."""
+        for name, kind, drain, gate, source, _ in self.mos:
+            if device_role(kind, gate, {drain, source}) == ("p", wanted):
+                if None in self.sizes[name]:
+                    raise SimulationError(f"core block: {name} has no w or l")
+                return self.sizes[name]
+        raise SimulationError(f"core block: no {wanted} on side p")
 
     def devices(self):
         """The names that ngspice's show gives each device of the core."""
@@ -144,18 +157,30 @@ class Sides:
 
     def __init__(self, switches_on):
         self.switches_on = switches_on
-        self.values = {side: dict.fromkeys(CAPACITANCES, 0.0) for side in "pn"}
+        buckets = [f"{branch}.{other}" for branch in BRANCHES for other in ("y", "z", "ground")]
+        self.values = {side: dict.fromkeys(CAPACITANCES + tuple(buckets), 0.0) for side in "pn"}
         self.left_out = {}
 
     def merged(self, side_role):
-        """A branch node joins Z while its switch is on and Y while it is off. The Y source's inner node moves
-        by about gds / gm of Y's swing under its cascode, so it is taken as ground."""
+        """A branch node joins Y while its switch is off and stands as its own node while it is on, to be
+        eliminated once its capacitances are known (Sides.branch). The Y source's inner node moves by about
+        gds / gm of Y's swing under its cascode, so it is taken as ground."""
         side, name = side_role
-        if side and name in BRANCHES:
-            return side, "z" if self.switches_on[name] else "y"
+        if side and name in BRANCHES and not self.switches_on[name]:
+            return side, "y"
         if name == "ym":
             return None, "ym"
         return side, name
+
+    def branch(self, side, name, g_resistor, g_switch, omega):
+        """An on branch node between its resistor to Y and its switch to Z, eliminated at omega: its capacitance
+        to ground and the capacitances beside the resistor and the switch give Y-Z, Y and Z admittances."""
+        values = self.values[side]
+        y_resistor = g_resistor + 1j * omega * values[f"{name}.y"]
+        y_switch = g_switch + 1j * omega * values[f"{name}.z"]
+        y_node = 1j * omega * values[f"{name}.ground"]
+        total = y_resistor + y_switch + y_node
+        return y_resistor * y_switch / total, y_resistor * y_node / total, y_switch * y_node / total
 
     def node(self, net):
         """A net's node in the differential mode, None for ground."""
@@ -175,6 +200,20 @@ class Sides:
         if node is None:
             return
         side, name = node
+        if name in BRANCHES:
+            if other is not None and other[0] == side and other[1] in ("y", "z"):
+                self.values[side][f"{name}.{other[1]}"] += farads / 2
+            elif other is None or other[0] != side:
+                self.values[side][f"{name}.ground"] += 2 * farads if other and other[1] == name else farads
+            else:
+                self.row((side, "z"), other, farads)
+            return
+        if other is not None and other[0] == side and other[1] in BRANCHES:
+            if name in ("y", "z"):
+                self.values[side][f"{other[1]}.{name}"] += farads / 2
+            else:
+                self.row(node, (side, "z"), farads)
+            return
         if other is None:
             self.ground(side, name, farads)
         elif other[0] != side:
@@ -232,7 +271,7 @@ def _device(shown, netlist, name, wanted):
     return {value: values[value] for value in wanted}
 
 
-def sides_at(netlist, shown, values, ratios, stage, gamma):
+def sides_at(netlist, shown, values, ratios, stage, gammas):
     """model.Side of each side from one operating point's device values (shown) and node voltages (values)."""
     vdd_half = max(values["v.s0"], values["v.s1"], values["v.s2"]) / 2
     switches_on = {branch: values[f"v.s{bit}"] > vdd_half for bit, branch in enumerate(BRANCHES)}
@@ -256,7 +295,7 @@ def sides_at(netlist, shown, values, ratios, stage, gamma):
             sides.place(net_a, net_b, farads)
         if part.startswith("switch_"):
             for terminal, junction in ((drain, "gjd"), (source, "gjs")):
-                if sides.merged(role(terminal))[1] == "z":
+                if role(terminal)[1] == "z":
                     add(side, "g_z", device[junction])
 
     for name, kind, net_a, net_b in netlist.resistors:
@@ -272,20 +311,24 @@ def sides_at(netlist, shown, values, ratios, stage, gamma):
     found = {}
     for side in "pn":
         total = sums[side]
-        need = ["m1.gm", "m1c.gm", "m2.gm", "mx.gm", "my1.gm", "my2.gm", "r.g1-x", "r.y-z"]
+        need = ["m1.gm", "m1c.gm", "m2.gm", "mx.gm", "my1.gm", "my2.gm", "level.gm", "r.g1-x", "r.y-z"]
         missing = [key for key in need if key not in total]
         if missing:
             raise SimulationError(f"core block: side {side} has no {', '.join(missing)}")
-        g_f = total["r.y-z"]
+        omega = 2 * math.pi * F_TARGET
+        capacitances = dict(sides.values[side])
+        g_f, g_y, g_z = total["r.y-z"], 0.0, total.get("g_z", 0.0)
         for branch in BRANCHES:
             if switches_on[branch]:
                 resistor, switch = total.get(f"r.{branch}-y"), total.get(f"switch_{branch}.gds")
                 if not resistor or not switch:
                     raise SimulationError(f"core block: branch {branch} of side {side} lacks its resistor or switch")
-                g_f += 1 / (1 / resistor + 1 / switch)
+                y_f, y_y, y_z = sides.branch(side, branch, resistor, switch, omega)
+                g_f, g_y, g_z = g_f + y_f.real, g_y + y_y.real, g_z + y_z.real
+                capacitances["c_f"] += y_f.imag / omega
+                capacitances["c_2"] += y_y.imag / omega
+                capacitances["c_1"] += y_z.imag / omega
         g_my1, g_my2 = total["my1.gds"], total["my2.gds"]
-        capacitances = sides.values[side]
-        omega = 2 * math.pi * F_TARGET
         found[side] = model.Side(
             gm1=total["m1.gm"], ratio=ratios[side], g_ls=total["r.g1-x"], c_ls=capacitances["c_ls"],
             gm2=total["m2.gm"], g_x=total["m2.gds"] + total["mx.gds"] + stage.real,
@@ -294,9 +337,10 @@ def sides_at(netlist, shown, values, ratios, stage, gamma):
             g_1=total["m1.gds"], gm_c=total["m1c.gm"] + total["m1c.gmb"], g_c=total["m1c.gds"],
             c_w=capacitances["c_w"], c_gd1=capacitances["c_gd1"], c_wy=capacitances["c_wy"],
             c_yw=capacitances["c_yw"],
-            g_y=g_my1 * g_my2 / (g_my1 + g_my2 + total["my2.gm"] + total["my2.gmb"]), c_2=capacitances["c_2"],
-            g_f=g_f, c_f=capacitances["c_f"], g_z=total.get("g_z", 0.0), c_1=capacitances["c_1"], gamma=gamma,
-            gm_x=total["mx.gm"], gm_y=total["my1.gm"])
+            g_y=g_y + g_my1 * g_my2 / (g_my1 + g_my2 + total["my2.gm"] + total["my2.gmb"]), c_2=capacitances["c_2"],
+            g_f=g_f, c_f=capacitances["c_f"], g_z=g_z, c_1=capacitances["c_1"],
+            gm_x=total["mx.gm"], gm_y=total["my1.gm"], gm_level=total["level.gm"], gamma=gammas["m1"],
+            gamma_m2=gammas["m2"], gamma_x=gammas["mx"], gamma_y=gammas["my1"], gamma_level=gammas["level"])
     return found, sides.left_out
 
 
@@ -363,12 +407,12 @@ def design_parts(netlist, shown):
 SPAN_CODES = tuple(range(0, 32, 4)) + (31,)
 
 
-def gather(site, netlist, pairs, currents, stage, gamma, injection, name):
+def gather(site, netlist, pairs, currents, stage, gammas, injection, name):
     """model.Side of both sides at each pair, and the capacitances left out of the model, at the first pair."""
     ops = operating_points(site, netlist, pairs, currents, injection, name)
     sides, left_out = {}, {}
     for pair, (shown, values, ratios) in ops.items():
-        found, left = sides_at(netlist, shown, values, ratios, stage, gamma)
+        found, left = sides_at(netlist, shown, values, ratios, stage, gammas)
         sides[pair] = (found["p"], found["n"])
         left_out = left_out or left
     return sides, left_out, ops
@@ -378,12 +422,21 @@ def tank_level(values):
     return (values["v.tankp"] + values["v.tankn"]) / 2
 
 
-def block_corner(site, best, f0_codes, gamma=None, load=None, temp=27.0, name="core_block"):
+def noise_biases(values, vdd):
+    """Source-to-gate and source-to-drain volts of each noise device of side p at an operating point."""
+    return {"m1": (values["v.g1p"], values["v.wp"]), "level": (values["v.ils"], values["v.g1p"]),
+            "m2": (values["v.tankp"] - values["v.zp"], values["v.tankp"]),
+            "mx": (vdd - values["v.icore"], vdd - values["v.tankp"]),
+            "my1": (vdd - values["v.icore"], vdd - values["v.ymp"])}
+
+
+def block_corner(site, best, f0_codes, gammas=None, load=None, temp=27.0, name="core_block"):
     """model.Corner from the block benches at this corner: the DAC's currents at every f0 code used, the tanks'
-    dc level from res_core alone, gm_in and the buffer at that level, res_core alone at each f0 code (at the trim's
-    q code) and at each q code (at the trim's f0 code), and the channel-noise factor at M1's bias unless given.
-    Returns the corner, the trim pair's operating point, the capacitances the model leaves out and the stages'
-    admittance at a tank node."""
+    dc level from res_core alone with gm_in's dc current, gm_in and the buffer at that level (with their gain and
+    noise over the noise band as corner.stages), res_core alone at each f0 code (at the trim's q code) and at each
+    q code (at the trim's f0 code), and the channel-noise factor of each noise device at its own bias unless given
+    (corner.gammas). Returns the corner, the trim pair's operating point, the capacitances the model leaves out
+    and the stages' admittance at a tank node."""
     trim = (best["f0_code"], best["q_code"])
     f0_codes = sorted(set(f0_codes) | {trim[0]})
     netlist = Netlist(site.netlist.read_text())
@@ -394,15 +447,17 @@ def block_corner(site, best, f0_codes, gamma=None, load=None, temp=27.0, name="c
     alone = operating_points(site, netlist, [trim], currents, name=f"{name}_alone")[trim][1]
     dc_out = blocks.stage_admittance(site, tank_level(alone))["dc_out"]
     level = operating_points(site, netlist, [trim], currents, dc_out, name=f"{name}_level")[trim][1]
-    stage = blocks.stage_admittance(site, tank_level(level))
+    stage = blocks.stage_admittance(site, tank_level(level), band=True)
     show({"tank_v_alone": tank_level(alone), "tank_v_level": tank_level(level)})
     pairs = [(code, trim[1]) for code in f0_codes] + [(trim[0], code) for code in chain.Q_CODES if code != trim[1]]
-    if gamma is None:
-        gamma = blocks.channel_noise_factor(site, level["v.g1p"], level["v.wp"])
+    if gammas is None:
+        gammas = blocks.channel_noise_factors(site, noise_biases(level, site.vdd),
+                                              {device: netlist.finger(device) for device in blocks.NOISE_DEVICES})
     stages = stage["gm_in"] + stage["buffer"]
-    sides, left_out, ops = gather(site, netlist, pairs, currents, stages, gamma, stage["dc_out"], name)
+    sides, left_out, ops = gather(site, netlist, pairs, currents, stages, gammas, stage["dc_out"], name)
     by_f0 = {code: sides[code, trim[1]] for code in f0_codes}
     by_q = {code: sides[trim[0], code] for code in chain.Q_CODES}
     corner = model.Corner(by_f0, by_q, load or model.Load(0.0), temp)
     corner.parts = design_parts(netlist, ops[trim][0])
+    corner.gammas, corner.stages = gammas, stage["band"]
     return corner, ops[trim], left_out, stages

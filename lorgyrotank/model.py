@@ -60,9 +60,14 @@ class Side:
     c_f: float      # across Rf, wiring
     g_z: float      # Z to ground: switch junctions
     c_1: float      # Z to ground
-    gamma: float    # channel noise factor
+    gamma: float    # channel noise factor of M1
     gm_x: float = 0.0  # the X and Y current sources, for their channel noise
     gm_y: float = 0.0
+    gm_level: float = 0.0   # the level shift's current source, G1 to ground
+    gamma_m2: float = None  # channel noise factors of the other devices; None takes M1's
+    gamma_x: float = None
+    gamma_y: float = None
+    gamma_level: float = None
 
     @classmethod
     def from_mapping(cls, values):
@@ -84,7 +89,7 @@ class Side:
                     raise ModelError(f"ratio is not a number: {value!r}")
                 if not (math.isfinite(complex(value).real) and math.isfinite(complex(value).imag)):
                     raise ModelError(f"ratio is not finite: {value!r}")
-            else:
+            elif not (field.name in OPTIONAL and value is None):
                 _real(value, field.name)
 
     @classmethod
@@ -93,6 +98,13 @@ class Side:
 
     def scaled(self, **factors):
         return dataclasses.replace(self, **{name: getattr(self, name) * factor for name, factor in factors.items()})
+
+    def noise_factor(self, device):
+        own = getattr(self, f"gamma_{device}")
+        return self.gamma if own is None else own
+
+
+OPTIONAL = ("gamma_m2", "gamma_x", "gamma_y", "gamma_level")
 
 
 SIDE_FIELDS = Side.fields()
@@ -237,8 +249,28 @@ def natural_frequency(plus, minus, load, freq=None):
     return float(freq[k] - susceptance[k] * (freq[k + 1] - freq[k]) / (susceptance[k + 1] - susceptance[k]))
 
 
-# noise (section IV): the channel noise of M1, M2 and the two current sources, Rf and the load, as currents into
-# the eight nodes of the two gyrators
+# noise (section IV): the channel noise of M1, M2, the two current sources and the level shift's source, Rf, R_A
+# and the load, as currents into the eight nodes of the two gyrators; gm_in's output noise and the buffer's own
+# noise come from their block deck
+
+@dataclasses.dataclass(frozen=True)
+class Stages:
+    """gm_in and the buffer over the noise band: the buffer's differential gain from the tanks to the output, the
+    density (A^2/Hz) of half the difference of gm_in's two output noise currents, which enters X+ and leaves X-,
+    and the buffer's own differential output noise (V^2/Hz) with the tanks held, mixer included."""
+
+    freq: np.ndarray
+    gain: np.ndarray
+    gm_in: np.ndarray
+    buffer: np.ndarray
+
+    def at(self, freq):
+        freq = np.asarray(freq, float)
+        if freq.min() < self.freq[0] * (1 - 1e-9) or freq.max() > self.freq[-1] * (1 + 1e-9):
+            raise ModelError(f"stages measured from {self.freq[0]:g} to {self.freq[-1]:g} Hz only")
+        gain = np.interp(freq, self.freq, self.gain.real) + 1j * np.interp(freq, self.freq, self.gain.imag)
+        return gain, np.interp(freq, self.freq, self.gm_in), np.interp(freq, self.freq, self.buffer)
+
 
 def _nodal(plus, minus, load, omega):
     """Admittance matrix of X+, W+, Y+, Z+, X-, W-, Y-, Z- with the load between the X nodes."""
@@ -253,33 +285,68 @@ def _nodal(plus, minus, load, omega):
     return matrix
 
 
-def _sources(plus, minus, load, temp):
-    """Name, node pair and current density of every noise source. M1's channel noise enters at its drain, which is
-    W under a cascode. The level shift's R_A, gm_in and the buffer are left out."""
+def _gate_injection(side, omega, base):
+    """A unit current into G1 as the currents it moves into X and M1's drain: G1 follows X by the ratio through
+    R_A and C_LS (y_a), so i into G1 raises v(G1) by ratio i / y_a, which M1 passes on, and draws ratio i less
+    from X."""
+    s = 1j * omega
+    y_a = side.g_ls + s * side.c_ls
+    drain = base + (1 if side.gm_c > 0 else 2)
+    vector = np.zeros((omega.size, 8), complex)
+    vector[:, base] = side.ratio
+    vector[:, drain] = -(side.gm1 - s * side.c_gd1) * side.ratio / y_a
+    return vector
+
+
+def _sources(plus, minus, load, temp, omega):
+    """Name, injection into the eight nodes (one row per frequency) and current density of every noise source.
+    M1's channel noise enters at its drain, which is W under a cascode."""
     four_kt = 4 * BOLTZMANN * (temp + 273.15)
+
+    def unit(*nodes):
+        vector = np.zeros((omega.size, 8), complex)
+        for node, sign in nodes:
+            vector[:, node] = sign
+        return vector
+
     found = []
     for base, side, sign in ((0, plus, "+"), (4, minus, "-")):
         x, w, y, z = range(base, base + 4)
-        found += [(f"m2{sign}", (x, None), four_kt * side.gamma * side.gm2),
-                  (f"x_source{sign}", (x, None), four_kt * side.gamma * side.gm_x),
-                  (f"m1{sign}", (w if side.gm_c > 0 else y, None), four_kt * side.gamma * side.gm1),
-                  (f"y_source{sign}", (y, None), four_kt * side.gamma * side.gm_y),
-                  (f"rf{sign}", (y, z), four_kt * side.g_f)]
-    found.append(("load", (0, 4), four_kt * load.g))
+        found += [(f"m2{sign}", unit((x, 1)), four_kt * side.noise_factor("m2") * side.gm2),
+                  (f"x_source{sign}", unit((x, 1)), four_kt * side.noise_factor("x") * side.gm_x),
+                  (f"m1{sign}", unit((w if side.gm_c > 0 else y, 1)), four_kt * side.gamma * side.gm1),
+                  (f"y_source{sign}", unit((y, 1)), four_kt * side.noise_factor("y") * side.gm_y),
+                  (f"rf{sign}", unit((y, 1), (z, -1)), four_kt * side.g_f)]
+        if side.g_ls or side.c_ls:
+            gate = _gate_injection(side, omega, base)
+            found += [(f"level{sign}", gate, four_kt * side.noise_factor("level") * side.gm_level),
+                      (f"r_a{sign}", gate - unit((x, 1)), four_kt * side.g_ls)]
+    found.append(("load", unit((0, 1), (4, -1)), four_kt * load.g))
     return found
 
 
-def noise_contributions(plus, minus, load, freq, temp=27.0):
-    """Differential noise voltage density (V^2/Hz) at the tank from each source, by name."""
-    sources = _sources(plus, minus, load, temp)
-    injections = np.zeros((8, len(sources)), complex)
-    for column, (_, (node, other), _) in enumerate(sources):
-        injections[node, column] = 1
-        if other is not None:
-            injections[other, column] = -1
-    response = np.linalg.solve(_nodal(plus, minus, load, 2 * np.pi * np.asarray(freq, float)), injections)
+def noise_contributions(plus, minus, load, freq, temp=27.0, stages=None):
+    """Differential noise voltage density (V^2/Hz) at the tank from each source, by name; with stages, gm_in's
+    output noise is one of them."""
+    freq = np.asarray(freq, float)
+    omega = 2 * np.pi * freq
+    sources = _sources(plus, minus, load, temp, omega)
+    if stages is not None:
+        sources.append(("gm_in", np.tile([1, 0, 0, 0, -1, 0, 0, 0], (freq.size, 1)).astype(complex),
+                        stages.at(freq)[1]))
+    injections = np.stack([vector for _, vector, _ in sources], axis=2)
+    response = np.linalg.solve(_nodal(plus, minus, load, omega), injections)
     transfer = np.abs(response[:, 0] - response[:, 4]) ** 2
     return {name: transfer[:, column] * current for column, (name, _, current) in enumerate(sources)}
+
+
+def output_noise(plus, minus, load, freq, stages, temp=27.0):
+    """Differential noise density (V^2/Hz) at the buffer's output from each source: the tank's through the
+    buffer's gain, and the buffer's own."""
+    gain, _, buffer = stages.at(freq)
+    found = {name: density * np.abs(gain) ** 2
+             for name, density in noise_contributions(plus, minus, load, freq, temp, stages).items()}
+    return found | {"buffer": buffer}
 
 
 def noise_density(plus, minus, load, freq, temp=27.0):
@@ -287,10 +354,15 @@ def noise_density(plus, minus, load, freq, temp=27.0):
     return sum(noise_contributions(plus, minus, load, freq, temp).values())
 
 
-def integrated(plus, minus, load, gain=1.0, temp=27.0, points=201):
-    """rms noise from 400 to 500 MHz at the output, the tank's noise times the buffer's voltage gain."""
+def integrated(plus, minus, load, gain=1.0, temp=27.0, points=201, stages=None):
+    """rms noise from 400 to 500 MHz: at the output through the stages where given, else the tank's noise times
+    gain."""
     freq = np.linspace(*NOISE_BAND, points)
-    return integrated_noise(freq, np.sqrt(noise_density(plus, minus, load, freq, temp)) * abs(gain), *NOISE_BAND)
+    if stages is not None:
+        density = sum(output_noise(plus, minus, load, freq, stages, temp).values())
+    else:
+        density = noise_density(plus, minus, load, freq, temp) * abs(gain) ** 2
+    return integrated_noise(freq, np.sqrt(density), *NOISE_BAND)
 
 
 # a corner: parameters at every code pair, from the few pairs that the core bench measures
@@ -320,7 +392,9 @@ class Corner:
                 values[field.name] = getattr(self.by_q[q_code][which], field.name)
             else:
                 known = [getattr(self.by_f0[code][which], field.name) for code in codes]
-                if field.name == "ratio":
+                if any(value is None for value in known):
+                    values[field.name] = None if all(value is None for value in known) else math.nan
+                elif field.name == "ratio":
                     values[field.name] = complex(np.interp(f0_code, codes, np.real(known)), np.interp(f0_code, codes, np.imag(known)))
                 else:
                     values[field.name] = float(np.interp(f0_code, codes, known))

@@ -1,4 +1,7 @@
 import math
+import re
+
+import numpy as np
 
 import pytest
 
@@ -211,3 +214,49 @@ def test_values_are_read_on_the_acs_operating_point():
         blocks.on_ac_operating_point(log, "12_7")
     with pytest.raises(SimulationError, match="not read"):
         blocks.on_ac_operating_point(log + "plot 12_5 AC Operating Point\n", "12_5")
+
+
+class Site:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = folder / "header.spice"
+
+
+def test_channel_deck_takes_every_parameter_and_no_other(tmp_path):
+    names = re.findall(r"(?m)^\.param (\w+) =", blocks.CHANNEL_DECK.read_text())
+    values = {name: 0.5 for name in names}
+    text = blocks.filled(blocks.CHANNEL_DECK, Site(tmp_path), values)
+    assert text.split("\n")[1] == f'.include "{tmp_path / "header.spice"}"'
+    assert all(f".param {name} = 0.5" in text for name in names)
+    with pytest.raises(SimulationError, match="parameters"):
+        blocks.filled(blocks.CHANNEL_DECK, Site(tmp_path), {name: 0.5 for name in names[1:]})
+    with pytest.raises(SimulationError, match="parameters"):
+        blocks.filled(blocks.CHANNEL_DECK, Site(tmp_path), values | {"vgs_m3": 0.5})
+
+
+def band_files(tmp_path, points=blocks.BAND_POINTS, drop=None):
+    freq = np.linspace(400e6, 500e6, points)
+    columns = {"buffer_gain": {"v(outp)": 0.4, "v(outn)": -0.4}, "gm_in_noise": {"onoise_spectrum": 3e-12},
+               "buffer_noise": {"onoise_spectrum": 2e-9}}
+    for name, vectors in columns.items():
+        vectors = {vector: value for vector, value in vectors.items() if vector != drop}
+        lines = [" frequency " + " ".join(vectors)] + [f" {f:.10e} " + " ".join(f"{value:.6e}" for value in vectors.values())
+                                                      for f in freq]
+        (tmp_path / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_band_reads_gain_and_noise_densities(tmp_path):
+    band_files(tmp_path)
+    stages = blocks.read_band(tmp_path)
+    assert stages.gain == pytest.approx(np.full(blocks.BAND_POINTS, 0.8))
+    assert stages.gm_in == pytest.approx(np.full(blocks.BAND_POINTS, 9e-24))
+    assert stages.buffer == pytest.approx(np.full(blocks.BAND_POINTS, 4e-18))
+
+
+def test_band_fails_on_other_frequencies_or_a_missing_vector(tmp_path):
+    band_files(tmp_path, points=5)
+    with pytest.raises(MeasureError, match="frequencies"):
+        blocks.read_band(tmp_path)
+    band_files(tmp_path, drop="v(outn)")
+    with pytest.raises(MeasureError, match="v\\(outn\\)"):
+        blocks.read_band(tmp_path)

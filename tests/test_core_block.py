@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from lorgyrotank import chain, core_block, model
@@ -135,8 +136,35 @@ def test_capacitances_are_placed_by_role():
     assert sides.values["p"]["c_f"] == pytest.approx(3e-15)
     assert sides.values["p"]["c_2"] == pytest.approx(9e-15)
     on = core_block.Sides({"a1": True, "a2": False, "a4": False})
-    on.place("a1p", "vss", 4e-15)
-    assert on.values["p"]["c_1"] == pytest.approx(4e-15) and on.values["p"]["c_2"] == 0
+    on.place("a1p", "vss", 4e-15)            # branch with its switch on: a node of its own
+    on.place("a1p", "yp", 1e-15)
+    on.place("zp", "a1p", 2e-15)
+    assert on.values["p"]["c_1"] == 0 and on.values["p"]["c_2"] == 0
+    assert [on.values["p"][f"a1.{other}"] for other in ("ground", "y", "z")] == pytest.approx([4e-15, 1e-15, 2e-15])
+
+
+OMEGA = 2 * math.pi * 434e6
+
+
+def eliminated(g_resistor, g_switch, c_y, c_z, c_ground, omega):
+    """Y-Z, Y and Z admittances of a branch node solved from the nodal matrix of Y, the node and Z, the node's row
+    eliminated."""
+    y_r, y_s, y_n = g_resistor + 1j * omega * c_y, g_switch + 1j * omega * c_z, 1j * omega * c_ground
+    matrix = np.array([[y_r, -y_r, 0], [-y_r, y_r + y_s + y_n, -y_s], [0, -y_s, y_s]])
+    outer = [0, 2]
+    reduced = matrix[np.ix_(outer, outer)] - np.outer(matrix[outer, 1], matrix[1, outer]) / matrix[1, 1]
+    return -reduced[0, 1], reduced[0, 0] + reduced[0, 1], reduced[1, 1] + reduced[0, 1]
+
+
+def test_an_on_branch_node_is_eliminated_as_its_network_solves():
+    sides = core_block.Sides({"a1": True, "a2": False, "a4": False})
+    sides.place("a1p", "vss", 7e-15)
+    sides.place("a1p", "yp", 1e-15)
+    sides.place("a1p", "zp", 2e-15)
+    found = sides.branch("p", "a1", 50e-6, 20e-6, OMEGA)
+    assert found == pytest.approx(eliminated(50e-6, 20e-6, 1e-15, 2e-15, 7e-15, OMEGA), rel=1e-12)
+    # the node sits near Y when its switch conducts less than its resistor, so its capacitance loads Y
+    assert found[1].imag > 2 * found[2].imag
 
 
 def test_intrinsic_matrix_keeps_each_rows_own_transcapacitance():
@@ -158,25 +186,32 @@ def test_intrinsic_matrix_keeps_each_rows_own_transcapacitance():
     assert sides.values["p"]["c_zx"] == pytest.approx(2.8e-15) and sides.values["p"]["c_xz"] == pytest.approx(2.4e-15)
 
 
+GAMMAS = {"m1": 0.7, "level": 0.75, "m2": 0.8, "mx": 0.9, "my1": 1.0}
+
+
 def test_sides_from_shown_values():
     netlist, shown, voltages = shown_values(switch_on=True)
     ratios = {"p": 0.93 + 0.01j, "n": 0.93 + 0.01j}
     stage = 20e-6 + 2j * math.pi * 434e6 * 90e-15
-    found, left_out = core_block.sides_at(netlist, shown, voltages, ratios, stage, 0.7)
+    found, left_out = core_block.sides_at(netlist, shown, voltages, ratios, stage, GAMMAS)
     plus, minus = found["p"], found["n"]
     assert plus.gm1 == 4e-3 and plus.gm2 == 4.6e-3 and plus.gm_c == pytest.approx(4.95e-3)
     # the p tank has the cross-side wiring to tankn (twice) and to zn on top of its MIM and devices
     assert plus.c_t - minus.c_t == pytest.approx(2e-15)
     assert plus.g_x == pytest.approx(0.01e-3 + 1e-6 + 20e-6)
+    # branch a1 on: 5 kohm to Y, the 2 mS switch to Z and 12 fF at its node (gate overlap, drain junction, wiring)
+    y_f, y_y, y_z = eliminated(1 / 5e3, 2e-3, 0.0, 0.0, 12e-15, OMEGA)
     g_y = 30e-6 * 25e-6 / (30e-6 + 25e-6 + 2.2e-3)
-    assert plus.g_y == pytest.approx(g_y)
-    assert plus.g_f == pytest.approx(1 / 1.6e3 + 1 / (5e3 + 1 / 2e-3))
+    assert plus.g_y == pytest.approx(g_y + y_y.real)
+    assert plus.g_f == pytest.approx(1 / 1.6e3 + y_f.real)
+    assert 1 / 1.6e3 + y_f.real == pytest.approx(1 / 1.6e3 + 1 / (5e3 + 1 / 2e-3), rel=0.01)
     assert plus.g_ls == pytest.approx(1 / 16e3)
     assert plus.c_ls == pytest.approx(2.9e-12)
-    assert plus.gamma == 0.7 and plus.ratio == ratios["p"]
+    assert plus.ratio == ratios["p"]
+    assert (plus.gamma, plus.gamma_level, plus.gamma_m2, plus.gamma_x, plus.gamma_y) == (0.7, 0.75, 0.8, 0.9, 1.0)
     # M1C's source is W whichever way it is named: its gate-source charge lands on W on both sides
     assert plus.c_w == pytest.approx(minus.c_w)
-    off, _ = core_block.sides_at(netlist, *shown_values(switch_on=False)[1:], ratios, stage, 0.7)
+    off, _ = core_block.sides_at(netlist, *shown_values(switch_on=False)[1:], ratios, stage, GAMMAS)
     assert off["p"].g_f == pytest.approx(1 / 1.6e3)
     assert off["p"].c_2 > plus.c_2 and off["p"].c_1 < plus.c_1
 
@@ -185,14 +220,15 @@ def test_a_device_without_its_values_fails():
     netlist, shown, voltages = shown_values(switch_on=True)
     del shown[netlist.names["x3"][:20]]
     with pytest.raises(SimulationError, match="n.xcore.x3.nsg13_lv_pmos shows no gm"):
-        core_block.sides_at(netlist, shown, voltages, {"p": 0.9, "n": 0.9}, 0j, 0.7)
+        core_block.sides_at(netlist, shown, voltages, {"p": 0.9, "n": 0.9}, 0j, GAMMAS)
 
 
 def test_model_side_from_the_block_is_complete():
     netlist, shown, voltages = shown_values(switch_on=False)
-    found, _ = core_block.sides_at(netlist, shown, voltages, {"p": 0.93, "n": 0.93}, 0j, 0.7)
+    found, _ = core_block.sides_at(netlist, shown, voltages, {"p": 0.93, "n": 0.93}, 0j, GAMMAS)
     assert isinstance(found["p"], model.Side)
     assert all(math.isfinite(abs(getattr(found["p"], name))) for name in model.SIDE_FIELDS)
+    assert found["p"].gm_level > 0
 
 
 def test_each_pair_runs_one_ac_and_reads_its_operating_point(tmp_path, monkeypatch):
