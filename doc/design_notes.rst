@@ -372,10 +372,11 @@ corner header and the cells netlist that the sign-off tool hands over:
   at each f0 code used;
 * res_core alone, extracted, fed those currents, with the q pins through 1 kOhm and the dc current that gm_in
   leaves in each tank. ngspice's ``show`` gives gm, gds, gmb and the charge matrix of every transistor on a
-  side's net, the resistors' ac resistance and the MIM capacitances; the wiring capacitances are read from the
+  side's net, the resistors' resistance with their contacts and the MIM capacitances; the wiring capacitances are read from the
   extracted netlist, and v(G1)/v(X) from an ac at 434 MHz with the tanks driven in antiphase;
-* gm_in and the buffer, fed by the bias block, for their admittance at the tank's dc level and gm_in's dc
-  output current, and one sg13_lv_nmos at M1's bias in a .noise deck for the channel-noise factor.
+* gm_in and the buffer, fed by the bias block, for their admittance at the tank's dc level, gm_in's dc output
+  current, and their gain and noise over the noise band, and one finger of each noise device of the core at its
+  own bias in a .noise deck for its channel-noise factor.
 
 Each transistor's charge matrix is gathered onto the nodes of its terminals, and each node keeps its own row.
 Two faults of the first cut are kept here. ngspice reports a transistor's values with its source where the
@@ -391,9 +392,44 @@ signoff/lorgyrotank.toml model`` on commit a3d305a, Rf base 1.86 kOhm, extracted
 
 What the model leaves out is printed by its bench: the G1 node's own loads, which the measured ratio carries,
 the Y source's inner node (taken as ground under its cascode), couplings between different nodes of the two
-sides (taken to ground), the body capacitance of rppd and rhigh (about 2 fF an end) and the noise of gm_in, the
-buffer and R_A. Its unloaded conductance reads 20 to 45 uS above res_core alone's own ac, its loaded Q 4 to 10 %
-below the chain's, and its noise 21 to 23 % below the chain's (the same runs).
+sides (taken to ground) and the body capacitance of rppd and rhigh (about 2 fF an end). Three faults that held
+its Q and noise off the chain's are described next.
+
+Rf read without its contacts
+----------------------------
+
+The model took each resistor's conductance as 1 / r_ac from ngspice's ``show``. For the kit's r3_cmc resistors,
+r_ac is the body alone, and the two end contacts add 35 Ohm to Rf's 1.67 kOhm base. An ac of that one rppd at
+434 MHz conducts 1 / r_dc to 0.01 % (tests/test_core_block.py), so the model's Rf was 2.1 % low and each
+rhigh branch 2.3 % low. With more degeneration current than the chain has, its f0 read 438.15 MHz against
+435.90 MHz and its loaded Q 12.41 against 12.97 at tt (model bench on a72b3d4). With 1 / r_dc the same
+parameters give 436.35 MHz and 13.19 (model bench on 0a9eca6).
+
+Q-switch node merged into Z
+---------------------------
+
+A branch of the Q trim is an rhigh from Y to its node and a switch from that node to Z, and the model merged the
+node into Z whenever the switch was on. The switch conducts less than its resistor, so the node follows Y. In an
+ac of res_core alone at ff_cold, code 3, q = 7, the node a1 swung 3.345 V at 106.5 degrees per volt at the tank,
+against 3.380 V at 116.3 degrees at Y and 1.576 V at 48.4 degrees at Z. About 13 fF of junction and overlap
+capacitance therefore loaded Z in the model and Y in the circuit, and the model's unloaded conductance read
+462 uS against the chain's 391 uS, with a loaded Q of 7.66 against 8.36. Each on branch node is now a node of its
+own while the capacitances are gathered, and it is then eliminated at 434 MHz with its capacitances to ground, to
+Y and to Z. This gives 408 uS, a loaded Q of 8.16 and an f0 error of 0.17 % (model bench on 1375513). The same
+change moves tt by 1.6 uS, because its trimmed q = 6 leaves the largest branch off.
+
+Noise sources left out of the model
+-----------------------------------
+
+The model's output noise read 248 uVrms against the chain's 311 uVrms at tt. It applied M1's NMOS
+channel-noise factor of 0.72 to every device, and it left out gm_in, the buffer and the level shift. One finger
+of each noise device, alone at its own bias in benches/channel_noise.sp, gives 1.17 to 1.20 for M2 and 1.38 to
+1.46 for the X and Y current sources, which are PMOS, and 0.77 to 0.80 for the level shift's source. gm_in's
+output noise (half the difference of its two output currents), the buffer's own output noise with the tanks
+held, and the buffer's gain over 400 to 500 MHz now come from an ac and two .noise runs of the stage deck. R_A
+and the level shift's source enter at G1 and reach M1's drain through the measured ratio. The model then reads
+318.7 uVrms against 311.1 uVrms, with 51.5 uVrms from gm_in and 21.2 uVrms from the buffer (model bench on
+1375513). The buffer's gain from the block deck, 0.8113 at the chain's f0, equals the chain's own.
 
 Damped region at tt
 -------------------
