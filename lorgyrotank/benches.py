@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import chain, core_block, cputime, model, search
+from . import blocks, chain, core_block, cputime, model, search
 from .probes import op_probes, read_probes, show
 from .chain import F_TARGET, Drive, Site, SimulationError
 from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_envelope, fit_shift_law,
@@ -534,24 +534,95 @@ def _shifted(side, deviation):
     return model.Side(**{name: value if name == "ratio" else value.real for name, value in values.items()})
 
 
+def _figures(row):
+    return {"f0": row["f0"] / F_TARGET, "q": row["q"], "gu": row["gu"]}
+
+
+def margins(nominal, samples):
+    """The nominal row's margin to each limit over the samples' standard deviation of the same figure."""
+    sigma = {name: float(np.std([_figures(row)[name] for row in samples], ddof=1)) for name in ("f0", "q", "gu")}
+    figures = _figures(nominal)
+    found = {"f0": (model.F0_LIMIT - abs(figures["f0"] - 1), sigma["f0"]),
+             "q_min": (figures["q"] - model.Q_MIN, sigma["q"]), "q_max": (model.Q_MAX - figures["q"], sigma["q"]),
+             "gu": (figures["gu"] - model.GU_MIN, sigma["gu"])}
+    return {name: (margin, spread, margin / spread if spread else math.inf) for name, (margin, spread) in found.items()}
+
+
+def show_margins(found, tag=""):
+    scales = {"f0": ("pct", 100), "q_min": ("", 1), "q_max": ("", 1), "gu": ("ms", 1e3)}
+    for name, (margin, spread, sigmas) in found.items():
+        unit, scale = scales[name]
+        unit = f"_{unit}" if unit else ""
+        figures = {} if tag else {f"{name}_margin{unit}": margin * scale}
+        show(figures | {f"{name}_sigma{tag}{unit}": spread * scale, f"{name}_margin_sigmas{tag}": sigmas})
+
+
 def bench_yield(site, arguments):
-    """Trim yield on the model. Eight fixed-seed mismatch samples of the block benches (bias with f0_dac, res_core
-    alone, gm_in and the buffer) are run at the f0 codes within two of the trimmed one (at the trimmed q code)
-    and at every q code (at the trimmed f0 code). Each sample's parameters less the nominal ones, at each of those
-    code pairs, span the spread. Every drawn sample adds one Gaussian combination of the eight, the same
-    weights at every pair, to the nominal parameters, and is trimmed by the chain's joint search on the model
-    over those f0 codes and every q code."""
+    """Trim yield on the model, and the nominal model's margins in standard deviations of the one-die samples.
+
+    Each of the eight fixed-seed samples (YIELD_SEEDS) is one die: its block benches (core_block.block_corner at
+    the f0 codes within two of the trimmed one at the trimmed q code, and at every q code at the trimmed f0 code)
+    place the die's five blocks in blocks.DIE order ahead of any other kit device, the bias feeding the die's own
+    receivers, so every device takes the same mismatch draw in every deck of a sample. The last transistor of
+    each block shows its delvto and factuo in every deck, and the bench fails unless they agree within each sample
+    and differ between every two samples.
+
+    The margins are those of the nominal model at the nominal trim pair: f0 error against 1 %, loaded Q against 8
+    and 20, and the smaller unloaded conductance per side against 0.1 mS. Each is divided by the standard deviation
+    (ddof 1) of the same figure over the eight one-die models at the nominal trim pair, before any trim of their
+    own (_sigmas rows). Where every sample finds a pair of its own on the model, the same deviation after each
+    sample's own trim is printed as well (_trimmed rows).
+
+    The 200 drawn samples are draws of the model, not of the kit. Each sample's parameters less the nominal ones,
+    at every code pair measured, less their mean over the eight samples, make one deviation vector. A draw adds
+    sum(w_k d_k) / sqrt(7) to the nominal parameters, with w_k eight independent standard normal weights from a
+    fixed seed (YIELD_RNG_SEED) and the same weights at every code pair and parameter, so each draw is Gaussian
+    with the eight samples' covariance. Each draw is trimmed by the chain's joint search on the model over those f0
+    codes and every q code, and trim_yield_pct is the share of draws whose trimmed pair meets every limit."""
     best, _ = trimmed(site)
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     codes = [code for code in range(best["f0_code"] - YIELD_SPAN, best["f0_code"] + YIELD_SPAN + 1) if code in chain.F0_CODES]
+    trim = (best["f0_code"], best["q_code"])
     load = load_admittance(site)
     corner = core_block.block_corner(site, best, codes, load=load, temp=temp)[0]
     gamma = corner.by_f0[best["f0_code"]][0].gamma
-    samples = []
+    samples, draws = [], {}
     for seed in YIELD_SEEDS:
         sample_site = site.with_mismatch(seed, site.folder / f"seed_{seed}")
         samples.append(core_block.block_corner(sample_site, best, codes, gamma=gamma, load=load, temp=temp,
                                                name="sample")[0])
+        draws[seed] = core_block.die_draws(sample_site, "sample")
+
+    # one die per sample, a different die in every sample
+    for block in blocks.DIE:
+        values = [draws[seed][block] for seed in YIELD_SEEDS]
+        if len(set(values)) != len(values):
+            raise SimulationError(f"draws: two samples give {block} the same values")
+        print(f"draws: {block} takes one delvto in every deck of a sample, "
+              f"{', '.join(f'{value[0] * 1e3:.4g}' for value in values)} mV over seeds "
+              f"{YIELD_SEEDS[0]} to {YIELD_SEEDS[-1]}")
+
+    # margins at the nominal trim pair
+    nominal = model.tank(*corner.pair(*trim), corner.load)
+    at_trim = [model.tank(*sample.pair(*trim), sample.load) for sample in samples]
+    for seed, row in zip(YIELD_SEEDS, at_trim):
+        print(f"sample {seed} at {trim[0]}/{trim[1]}: f0 {row['f0'] / 1e6:.4f} MHz, Q {row['q']:.3f}, "
+              f"gu {row['gu'] * 1e3:.4f} mS")
+    show({"model_f0_mhz": nominal["f0"] / 1e6, "model_q": nominal["q"], "model_gu_ms": nominal["gu"] * 1e3})
+    show_margins(margins(nominal, at_trim))
+    retrimmed, untrimmed = [], []
+    for seed, sample in zip(YIELD_SEEDS, samples):
+        try:
+            retrimmed.append(model.trim(sample.table(f0_codes=codes)))
+        except (MeasureError, model.ModelError) as error:
+            untrimmed.append(seed)
+            print(f"sample {seed}: no pair of its own on the model ({error})")
+    show({"samples_without_trim": len(untrimmed)})
+    if untrimmed:
+        print(f"margins after each sample's own trim: not printed, samples {', '.join(map(str, untrimmed))} find no "
+              "pair")
+    else:
+        show_margins(margins(nominal, retrimmed), "_trimmed")
 
     def deviations(key):
         table = getattr(corner, key)
@@ -563,8 +634,8 @@ def bench_yield(site, arguments):
     fields = len(model.SIDE_FIELDS)
     trim_index = sorted(corner.by_f0).index(best["f0_code"])
     sigma = spread["by_f0"][:, trim_index, :].std(axis=0, ddof=1)
-    nominal = corner.by_f0[best["f0_code"]][0]
-    show({f"sigma_{name}_pct": abs(sigma[model.SIDE_FIELDS.index(name)] / getattr(nominal, name)) * 100
+    nominal_side = corner.by_f0[best["f0_code"]][0]
+    show({f"sigma_{name}_pct": abs(sigma[model.SIDE_FIELDS.index(name)] / getattr(nominal_side, name)) * 100
           for name in ("gm1", "gm2", "g_x", "c_t", "g_f", "c_1")})
 
     rng = np.random.default_rng(YIELD_RNG_SEED)

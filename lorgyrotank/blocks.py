@@ -22,11 +22,106 @@ AC_OPERATING_POINT = "AC Operating Point"
 SOURCE_CARDS = ("xrsp", "xrsn", "xccp", "xccn")
 MIXER_CARDS = ("xcm1p", "xcm2p", "xrmp", "xcm1n", "xcm2n", "xrmn", "vmid")
 
-# the next stage's input diode of each bias output: cell, pin and the rail its source sits on
-RECEIVERS = {"ib_gm": ("gm_in", "ibias", "vss"), "ib_buf": ("buffer", "ibias", "vss"),
-             "ib_dac": ("f0_dac", "iref", "vss"), "ib_ls": ("res_core", "ils", "vss"),
-             "icore": ("res_core", "icore", "vdd")}
-RAILS = {"vss": "0", "vdd": "vdd"}
+# the die's blocks in the order in which every block deck places them, ahead of any other kit device. The kit
+# draws each device's mismatch as ngspice expands the deck, device by device in the order of the cards (depth
+# first), so a block takes the same draws in every deck of a sample only where the same kit devices stand ahead
+# of it. res_core comes first, so that res_core alone needs no other block. The chain keeps the top cell's order,
+# so a sample here is not the chain's die of the same seed
+DIE = ("xcore", "xbias", "xdac", "xgm", "xbuf")
+DRAWS = ("delvto", "factuo")
+
+# from the default start Newton cuts M2 off and loses each gyrator's dc loop, as in the chain's fixture
+NODESET = ".nodeset v(tankp)=0.8 v(tankn)=0.8 v(xcore.yp)=0.35 v(xcore.yn)=0.35"
+
+
+def _top_cards(top=None):
+    text = top if top is not None else chain.TOP.read_text()
+    body = re.search(r"(?ms)^\.subckt lorgyrotank\b.*?\n(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError("die: no lorgyrotank subcircuit in the top netlist")
+    placed = {}
+    for line in body[1].splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            placed[words[0].lower()] = words
+    if sorted(placed) != sorted(DIE):
+        raise SimulationError(f"die: the top cell places {', '.join(sorted(placed))}, not {', '.join(sorted(DIE))}")
+    return placed
+
+
+def die(moved=None, top=None):
+    """The die's five blocks as the top cell wires them, vss on ground, each instance's nets renamed as moved gives
+    ({instance: {net: new net}})."""
+    moved = moved or {}
+    placed = _top_cards(top)
+    unknown = sorted(set(moved) - set(DIE))
+    if unknown:
+        raise SimulationError(f"die: no block {', '.join(unknown)}")
+    cards = []
+    for name in DIE:
+        words, renamed = placed[name], moved.get(name, {})
+        missing = sorted(set(renamed) - set(words[1:-1]))
+        if missing:
+            raise SimulationError(f"die: {name} has no net {', '.join(missing)}")
+        nets = [renamed.get(net, "0" if net == "vss" else net) for net in words[1:-1]]
+        cards.append(" ".join([name, *nets, words[-1]]))
+    return cards
+
+
+def die_devices(netlist, names=DIE, top=None):
+    """Per named block of the die, the last transistor of its cell as ngspice names it."""
+    placed = _top_cards(top)
+    found = {}
+    for name in names:
+        words = placed[name]
+        cell = words[-1]
+        body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
+        if not body:
+            raise SimulationError(f"die: no {cell} subcircuit in the netlist")
+        last = [line.split() for line in body[1].splitlines()
+                if len(line.split()) > 5 and line.split()[5].lower().startswith("sg13_lv_")]
+        if not last:
+            raise SimulationError(f"die: no transistor in {cell}")
+        found[name] = f"n.{name}.{last[-1][0].lower()}.n{last[-1][5].lower()}"
+    return found
+
+
+def draw_cards(netlist, names):
+    """Cards that print the drawn values of the named blocks' last transistors, for read_draws."""
+    devices = die_devices(netlist, names)
+    return [card for name in names for card in (f"echo draws {name}", f"show {devices[name]} : {' '.join(DRAWS)}")]
+
+
+def read_draws(log, names):
+    """{block: (delvto, factuo)} as the deck's draw cards printed them."""
+    found = {}
+    for name in names:
+        section = re.search(rf"(?ms)^draws {re.escape(name)}\s*$(.*?)(?=^draws |\Z)", log)
+        if not section:
+            raise SimulationError(f"draws: none printed for {name}")
+        values = []
+        for value in DRAWS:
+            lines = re.findall(rf"(?m)^\s*{value}\s+(\S+)\s*$", section[1])
+            if not lines:
+                raise SimulationError(f"draws: no {value} printed for {name}")
+            try:
+                values.append(float(lines[0]))
+            except ValueError:
+                raise SimulationError(f"draws: {value} of {name} is not a number ({lines[0]!r})") from None
+        found[name] = tuple(values)
+    return found
+
+
+def one_die(logs):
+    """Each block's drawn values, which must be the same in every deck where the block stands ({deck: (log,
+    blocks in it)})."""
+    found = {}
+    for deck, (log, names) in logs.items():
+        for name, values in read_draws(log, names).items():
+            if found.setdefault(name, (deck, values))[1] != values:
+                raise SimulationError(f"draws: {name} takes {values} in {deck} but {found[name][1]} in "
+                                      f"{found[name][0]}: not one die")
+    return {name: values for name, (_, values) in found.items()}
 
 
 def printed(log, names):
@@ -50,39 +145,6 @@ def probed(log, tag, probes):
         return read_probes(log, tag, probes)
     except ValueError as error:
         raise SimulationError(f"probes: a value at {tag} is not a number ({error})") from None
-
-
-def input_diodes(netlist, net, node, prefix):
-    """Copies of the diode-connected devices that receive net in its cell, drains and gates on node. An extracted
-    cell gives its fingers, each copied as drawn."""
-    cell, pin, rail = RECEIVERS[net]
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
-    if not body:
-        raise SimulationError(f"diodes: no {cell} subcircuit in the netlist")
-    cards = []
-    for line in body[1].splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x") or not words[5].lower().startswith("sg13_lv_"):
-            continue
-        drain, gate, source, bulk = (word.lower() for word in words[1:5])
-        if gate == pin and {drain, source} == {pin, rail}:
-            nets = [node if word == pin else RAILS.get(word, word) for word in (drain, gate, source, bulk)]
-            cards.append(" ".join([f"x{prefix}_{len(cards) + 1}", *nets, *words[5:]]))
-    if not cards:
-        raise SimulationError(f"diodes: no diode on {pin} in {cell}")
-    return cards
-
-
-def bias_block(netlist, fed):
-    """The bias block as the top places it, each output not in fed loaded by a copy of its receiving diode. ib_ls
-    reaches its diode through the meter vls."""
-    cards = ["xbias vdd 0 bias_loop bias_loop ib_gm ib_buf ib_dac ib_ls bias"]
-    for net in ("ib_gm", "ib_buf", "ib_dac"):
-        if net not in fed:
-            cards += input_diodes(netlist, net, net, f"{net}_load")
-    if "ib_ls" not in fed:
-        cards += ["vls ib_ls ls_load dc 0", *input_diodes(netlist, "ib_ls", "ls_load", "ls_load")]
-    return cards
 
 
 def fixture_cards(vdd, names):
@@ -169,15 +231,16 @@ def read_currents(log, codes):
 
 
 def core_currents(site, codes=chain.F0_CODES):
-    """bias with f0_dac as the top wires them, the DAC's output into a copy of the core's diode through vicore."""
+    """The die as the top wires it, q pins low: the DAC's output into the core's diode through vicore and the
+    level-shift current into the core through vls."""
     codes = list(codes)
     if not codes or any(code not in chain.F0_CODES for code in codes):
         raise SimulationError(f"currents: f0 codes out of range: {codes}")
     netlist = site.netlist.read_text()
     length = chain.rppd_length(PIN_OHMS, 1e-6)
-    body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *bias_block(netlist, {"ib_dac"}),
-            "xdac vdd 0 ib_dac f0_0 f0_1 f0_2 f0_3 f0_4 icore f0_dac",
-            "vicore core_load icore dc 0", *input_diodes(netlist, "icore", "core_load", "core_load")]
+    core = {"q_0": "0", "q_1": "0", "q_2": "0", "icore": "core_load", "ib_ls": "ls_load"}
+    body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *die({"xcore": core}),
+            "vicore core_load icore dc 0", "vls ib_ls ls_load dc 0", NODESET]
     for bit, level in enumerate(chain.bits(codes[0], 5)):
         body += [f"vpin_f0_{bit} pin_f0_{bit} 0 dc {level * site.vdd:g}",
                  f"xrpin_f0_{bit} pin_f0_{bit} f0_{bit} 0 rppd w=1u l={length:.4g} m=1 b=0"]
@@ -187,6 +250,7 @@ def core_currents(site, codes=chain.F0_CODES):
     control = [save_card([*CURRENT_START.values(), *CURRENT_PROBES.values()]), *start_cards(CURRENT_START)]
     for code in codes:
         control += f0_pins(site.vdd, code) + op_probes(f"code_{code}", CURRENT_PROBES)
+    control += draw_cards(netlist, DIE)
     log = chain.run(site, "core_currents", block_deck(site, "core currents", body, control)).read_text()
     start = started(log, CURRENT_START)
     found = read_currents(log, codes)
@@ -228,10 +292,13 @@ def read_stages(path):
 def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
     """Admittance that gm_in and buffer each put on one tank node in the differential mode at the tank's dc level,
     both fed by the bias block, and the dc current that gm_in drives into each tank node. i_gm and i_buf, where
-    given, are the bias currents expected in each block's input diode; a reading more than 1 % off fails."""
+    given, are the bias currents expected in each block's input diode; a reading more than 1 % off fails. The rest
+    of the die stands apart: res_core with its own tanks and q pins low, fed by the DAC at code 0."""
     netlist = site.netlist.read_text()
-    body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *bias_block(netlist, {"ib_gm", "ib_buf"}),
-            "xgm vdd 0 inp inn gm_xp gm_xn ib_gm gm_in", "xbuf vdd 0 buf_xp buf_xn outp outn ib_buf buffer",
+    moved = {"xcore": {"q_0": "0", "q_1": "0", "q_2": "0", "ib_ls": "ls_load"},
+             "xdac": {f"f0_{bit}": "0" for bit in range(5)},
+             "xgm": {"tankp": "gm_xp", "tankn": "gm_xn"}, "xbuf": {"tankp": "buf_xp", "tankn": "buf_xn"}}
+    body = [f"vsup vdd 0 dc {site.vdd:g} pwl(0 0 200n {site.vdd:g})", *die(moved), "vls ib_ls ls_load dc 0", NODESET,
             "vsp sp 0 dc 0", "vsn sn 0 dc 0", *fixture_cards(site.vdd, SOURCE_CARDS + MIXER_CARDS)]
     for name, net in (("vgm", "gm_x"), ("vbuf", "buf_x")):
         body += [f"{name}p {net}p 0 dc {v_tank:g} ac 0.5", f"{name}n {net}n 0 dc {v_tank:g} ac 0.5 180"]
@@ -239,7 +306,7 @@ def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET):
     control = ["option keepopinfo", save_card([*STAGE_START.values(), *STAGE_PROBES.values(), *STAGE_VECTORS]),
                *start_cards(STAGE_START), f"ac lin 1 {frequency:g} {frequency:g}",
                f"wrdata stages.txt {' '.join(STAGE_VECTORS)}", *ac_operating_point("stages"), "echo probes stages",
-               *[f"print {probe}" for probe in STAGE_PROBES.values()]]
+               *[f"print {probe}" for probe in STAGE_PROBES.values()], *draw_cards(netlist, DIE)]
     log = chain.run(site, "stages", block_deck(site, "stage admittance", body, control)).read_text()
     start = started(log, STAGE_START)
     on_ac_operating_point(log, "stages")

@@ -6,6 +6,7 @@ from .chain import F_TARGET, SimulationError
 from .measure import MeasureError, read_wrdata
 from .probes import show
 
+# the die's first block, so res_core alone takes the same draws as in the decks that hold the whole die
 CORE = "xcore vdd 0 tankp tankn q_0 q_1 q_2 icore ils res_core"
 
 # nets of one side by role, the side's letter appended; the shared nets are ground in the differential mode
@@ -325,6 +326,7 @@ def operating_points(site, netlist, pairs, currents, injection=(0.0, 0.0), name=
         control += [f"ac lin 1 {F_TARGET:g} {F_TARGET:g}", f"wrdata ratio_{tag}.txt {' '.join(AC_VECTORS)}",
                     *blocks.ac_operating_point(tag), f"echo probes {tag}", f"show all : {' '.join(SHOWN)}",
                     f"echo probes {tag}_nodes", *[f"print {probe}" for probe in VOLTAGES.values()], "destroy all"]
+    control += blocks.draw_cards(site.netlist.read_text(), ["xcore"])
     log = chain.run(site, name, blocks.block_deck(site, "res_core alone", body, control)).read_text()
     found = {}
     for f0_code, q_code in pairs:
@@ -406,3 +408,17 @@ def block_corner(site, best, f0_codes, gamma=None, load=None, temp=27.0, name="c
     corner = model.Corner(by_f0, by_q, load or model.Load(0.0), temp)
     corner.parts = design_parts(netlist, ops[trim][0])
     return corner, ops[trim], left_out, stages
+
+
+def die_draws(site, name="core_block"):
+    """Each block's drawn values in the decks that block_corner ran under name, the same in every deck where the
+    block stands. The second stage deck's log replaces the first's, so it is the one read."""
+    decks = {"core_currents": blocks.DIE, "stages": blocks.DIE}
+    decks |= {deck: ("xcore",) for deck in (f"{name}_alone", f"{name}_level", name)}
+    logs = {}
+    for deck, names in decks.items():
+        path = site.folder / f"{deck}.log"
+        if not path.is_file():
+            raise SimulationError(f"draws: {path} is missing")
+        logs[deck] = (path.read_text(), names)
+    return blocks.one_die(logs)

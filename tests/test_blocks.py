@@ -1,8 +1,9 @@
 import math
+import subprocess
 
 import pytest
 
-from lorgyrotank import blocks
+from lorgyrotank import blocks, chain
 from lorgyrotank.chain import SimulationError
 from lorgyrotank.measure import MeasureError
 
@@ -165,23 +166,99 @@ X17 vss ils g1n vss sg13_lv_nmos w=2u l=1u pre_layout=0
 """
 
 
-def test_input_diodes_copied_with_their_pieces_and_rails():
-    assert blocks.input_diodes(NETLIST, "ib_gm", "ib_gm", "gm_load") == [
-        "xgm_load_1 ib_gm ib_gm 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1"]
-    assert blocks.input_diodes(NETLIST, "icore", "core_load", "core_load") == [
-        "xcore_load_1 core_load core_load vdd vdd sg13_lv_pmos ad=0.646p pd=3.78u as=0.646p ps=3.78u w=3.4u l=0.5u "
-        "pre_layout=0",
-        "xcore_load_2 vdd core_load core_load vdd sg13_lv_pmos ad=0.646p pd=3.78u as=1.156p ps=7.48u w=3.4u l=0.5u "
-        "pre_layout=0"]
-    assert blocks.input_diodes(NETLIST, "ib_ls", "ls_load", "ls_load") == [
-        "xls_load_1 0 ls_load ls_load 0 sg13_lv_nmos w=2u l=1u pre_layout=0"]
+TOP = """.subckt lorgyrotank vdd vss inp inn outp outn tankp tankn f0_0 f0_1 f0_2 f0_3 f0_4 q_0 q_1 q_2
+xbias vdd vss bias_loop bias_loop ib_gm ib_buf ib_dac ib_ls bias
+xgm vdd vss inp inn tankp tankn ib_gm gm_in
+xcore vdd vss tankp tankn q_0 q_1 q_2 icore ib_ls res_core
+xdac vdd vss ib_dac f0_0 f0_1 f0_2 f0_3 f0_4 icore f0_dac
+xbuf vdd vss tankp tankn outp outn ib_buf buffer
+.ends
+"""
 
 
-def test_input_diodes_fail_without_the_cell_or_the_diode():
+def test_die_places_the_top_blocks_in_its_own_order_with_nets_moved():
+    cards = blocks.die({"xgm": {"tankp": "gm_xp", "tankn": "gm_xn"}, "xcore": {"q_0": "0"}}, top=TOP)
+    assert [card.split()[0] for card in cards] == list(blocks.DIE)
+    assert cards[0] == "xcore vdd 0 tankp tankn 0 q_1 q_2 icore ib_ls res_core"
+    assert cards[3] == "xgm vdd 0 inp inn gm_xp gm_xn ib_gm gm_in"
+    assert cards[1] == "xbias vdd 0 bias_loop bias_loop ib_gm ib_buf ib_dac ib_ls bias"
+
+
+def test_die_fails_on_an_unknown_block_or_net_or_another_top():
+    with pytest.raises(SimulationError, match="no block xlna"):
+        blocks.die({"xlna": {}}, top=TOP)
+    with pytest.raises(SimulationError, match="xgm has no net tank"):
+        blocks.die({"xgm": {"tank": "gm_x"}}, top=TOP)
+    with pytest.raises(SimulationError, match="places xbias, xcore"):
+        blocks.die(top=TOP.replace("xbuf vdd", "* xbuf vdd").replace("xdac vdd", "* xdac vdd").replace("xgm vdd", "* xgm"))
+
+
+def test_draw_cards_show_the_last_transistor_of_each_block():
+    assert blocks.die_devices(NETLIST, ("xcore", "xgm"), top=TOP) == {"xcore": "n.xcore.x17.nsg13_lv_nmos",
+                                                                       "xgm": "n.xgm.xm2.nsg13_lv_nmos"}
     with pytest.raises(SimulationError, match="no buffer subcircuit"):
-        blocks.input_diodes(NETLIST, "ib_buf", "ib_buf", "buf_load")
-    with pytest.raises(SimulationError, match="no diode on ibias"):
-        blocks.input_diodes(NETLIST.replace("XM1 ibias ibias", "XM1 ibias nbias"), "ib_gm", "ib_gm", "gm_load")
+        blocks.die_devices(NETLIST, ("xbuf",), top=TOP)
+
+
+def draws_log(values):
+    return "".join(f"draws {name}\n PSP103VA: A simulator independent device loaded with OSDI\n"
+                   f"     device n.{name}.xm1.nsg13_lv_nmo\n     delvto {delvto}\n     factuo {factuo}\n"
+                   for name, (delvto, factuo) in values.items())
+
+
+def test_one_die_wants_the_same_draws_in_every_deck():
+    whole = draws_log({"xcore": ("0.00123", "1.01"), "xbias": ("-0.0021", "0.998")})
+    alone = draws_log({"xcore": ("0.00123", "1.01")})
+    assert blocks.one_die({"currents": (whole, ("xcore", "xbias")), "alone": (alone, ("xcore",))}) == {
+        "xcore": (0.00123, 1.01), "xbias": (-0.0021, 0.998)}
+    with pytest.raises(SimulationError, match="xcore takes .* in alone but .* in currents: not one die"):
+        blocks.one_die({"currents": (whole, ("xcore", "xbias")),
+                        "alone": (draws_log({"xcore": ("0.00124", "1.01")}), ("xcore",))})
+    with pytest.raises(SimulationError, match="none printed for xbias"):
+        blocks.one_die({"alone": (alone, ("xcore", "xbias"))})
+    with pytest.raises(SimulationError, match="factuo of xcore is not a number"):
+        blocks.read_draws(draws_log({"xcore": ("0.00123", "?????")}), ("xcore",))
+
+
+TOY = """.subckt toy a b
+xm1 a a 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xr a b 0 rppd w=1u l=5u m=1 b=0
+xm2 b b 0 0 sg13_lv_pmos w=2u l=0.5u ng=2 m=1
+.ends
+"""
+
+
+def toy_draws(folder, seed, cards):
+    """The draws of two toy blocks (a transistor, a kit resistor and another transistor each) in one deck at tt
+    with the kit's mismatch sections and a seed."""
+    header, vdd = chain.corner_header("tt")
+    (folder / "nominal.spice").write_text(header + ".option seed=1\n")
+    site = chain.Site(folder / "nominal.spice", folder / "cells.spice", folder, vdd, "tt").with_mismatch(seed, folder)
+    devices = {f"x{block}.{device}": f"n.x{block}.x{device}.nsg13_lv_{kind}" for block in (1, 2)
+               for device, kind in (("m1", "nmos"), ("m2", "pmos"))}
+    deck = folder / "toy.sp"
+    deck.write_text("\n".join(["* toy die", f'.include "{site.header}"', TOY, "vd d 0 dc 0.6", *cards, ".control",
+                               "op", *[card for name, path in devices.items()
+                                       for card in (f"echo draws {name}", f"show {path} : delvto factuo")],
+                               ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return blocks.read_draws(done.stdout, devices)
+
+
+def test_the_kit_draws_in_deck_order_whatever_the_wiring(tmp_path):
+    """ngspice draws each kit device's values in the order of the expanded cards, depth first: two toy blocks
+    wired in other ways and followed by other kit devices keep their values, another seed changes them, and one
+    more kit device ahead of them moves every value."""
+    chain.hand_folder(tmp_path, "tt")
+    first = toy_draws(tmp_path, 1, ["x1 d e toy", "x2 e 0 toy", "xe e e 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1"])
+    rewired = toy_draws(tmp_path, 1, ["x1 0 d toy", "x2 d d toy", "xr d 0 0 rppd w=1u l=5u m=1 b=0",
+                                      "xe d 0 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1"])
+    assert rewired == first
+    other = toy_draws(tmp_path, 2, ["x1 d e toy", "x2 e 0 toy"])
+    assert all(other[name] != first[name] for name in first)
+    ahead = toy_draws(tmp_path, 1, ["xe e e 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1", "x1 d e toy", "x2 e 0 toy"])
+    assert all(ahead[name] != first[name] for name in first)
 
 
 def test_fixture_cards_by_name():

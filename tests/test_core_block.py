@@ -204,10 +204,16 @@ def test_each_pair_runs_one_ac_and_reads_its_operating_point(tmp_path, monkeypat
 
     monkeypatch.setattr(core_block.chain, "run", run)
     site = core_block.chain.Site(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
+    site.netlist.write_text(NETLIST)
     currents = {code: {"i_core": 40e-6, "i_ls": 10e-6} for code in (11, 12)}
     with pytest.raises(SimulationError, match="stopped"):
         core_block.operating_points(site, None, [(11, 5), (12, 5)], currents)
+    body = decks[0].split(".control\n")[0].split("\n")
+    kit = [line for line in body if line.startswith("x")]
+    assert kit[0] == core_block.CORE and kit[0].split()[0] == core_block.blocks.DIE[0]
     control = decks[0].split(".control\n")[1].split("\n")
+    assert control[-6:-4] == ["echo draws xcore", f"show {core_block.blocks.die_devices(NETLIST, ['xcore'])['xcore']} : "
+                              "delvto factuo"]
     assert "op" not in control and "option keepopinfo" in control
     assert control.count("setplot previous") == 2
     for tag in ("11_5", "12_5"):
