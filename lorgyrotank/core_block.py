@@ -6,6 +6,7 @@ from .chain import F_TARGET, SimulationError
 from .measure import MeasureError, read_wrdata
 from .probes import show
 
+# the die's first block, so res_core alone takes the same draws as in the decks that hold the whole die
 CORE = "xcore vdd 0 tankp tankn q_0 q_1 q_2 icore ils res_core"
 
 # nets of one side by role, the side's letter appended; the shared nets are ground in the differential mode
@@ -369,6 +370,7 @@ def operating_points(site, netlist, pairs, currents, injection=(0.0, 0.0), name=
         control += [f"ac lin 1 {F_TARGET:g} {F_TARGET:g}", f"wrdata ratio_{tag}.txt {' '.join(AC_VECTORS)}",
                     *blocks.ac_operating_point(tag), f"echo probes {tag}", f"show all : {' '.join(SHOWN)}",
                     f"echo probes {tag}_nodes", *[f"print {probe}" for probe in VOLTAGES.values()], "destroy all"]
+    control += blocks.draw_cards(site.netlist.read_text(), ["xcore"])
     log = chain.run(site, name, blocks.block_deck(site, "res_core alone", body, control)).read_text()
     found = {}
     for f0_code, q_code in pairs:
@@ -418,6 +420,9 @@ def gather(site, netlist, pairs, currents, stage, gammas, injection, name):
     return sides, left_out, ops
 
 
+LEVEL_MOVE = 1e-3   # V; gm_in's dc current moves the level by about 10 uV at tt
+
+
 def tank_level(values):
     return (values["v.tankp"] + values["v.tankn"]) / 2
 
@@ -442,13 +447,15 @@ def block_corner(site, best, f0_codes, gammas=None, load=None, temp=27.0, name="
     netlist = Netlist(site.netlist.read_text())
     currents = blocks.core_currents(site, f0_codes)
 
-    # the tanks' level: res_core alone, then with the dc current that gm_in leaves in each tank at that level, and
-    # the stages measured again at the level that this current sets
+    # the tanks' level: res_core alone, then with the dc current that gm_in leaves in each tank at that level; the
+    # stages are measured again only where that current moves the level by more than LEVEL_MOVE
     alone = operating_points(site, netlist, [trim], currents, name=f"{name}_alone")[trim][1]
-    dc_out = blocks.stage_admittance(site, tank_level(alone))["dc_out"]
-    level = operating_points(site, netlist, [trim], currents, dc_out, name=f"{name}_level")[trim][1]
-    stage = blocks.stage_admittance(site, tank_level(level), band=True)
-    show({"tank_v_alone": tank_level(alone), "tank_v_level": tank_level(level)})
+    stage = blocks.stage_admittance(site, tank_level(alone), band=True)
+    level = operating_points(site, netlist, [trim], currents, stage["dc_out"], name=f"{name}_level")[trim][1]
+    moved = abs(tank_level(level) - tank_level(alone))
+    if moved > LEVEL_MOVE:
+        stage = blocks.stage_admittance(site, tank_level(level), band=True)
+    show({"tank_v_alone": tank_level(alone), "tank_v_level": tank_level(level), "stages_measured": 1 + (moved > LEVEL_MOVE)})
     pairs = [(code, trim[1]) for code in f0_codes] + [(trim[0], code) for code in chain.Q_CODES if code != trim[1]]
     if gammas is None:
         gammas = blocks.channel_noise_factors(site, noise_biases(level, site.vdd),
@@ -461,3 +468,17 @@ def block_corner(site, best, f0_codes, gammas=None, load=None, temp=27.0, name="
     corner.parts = design_parts(netlist, ops[trim][0])
     corner.gammas, corner.stages = gammas, stage["band"]
     return corner, ops[trim], left_out, stages
+
+
+def die_draws(site, name="core_block"):
+    """Each block's drawn values in the decks that block_corner ran under name, the same in every deck where the
+    block stands. Where the stages run twice, the second deck's log replaces the first's, so it is the one read."""
+    decks = {"core_currents": blocks.DIE, "stages": blocks.DIE}
+    decks |= {deck: ("xcore",) for deck in (f"{name}_alone", f"{name}_level", name)}
+    logs = {}
+    for deck, names in decks.items():
+        path = site.folder / f"{deck}.log"
+        if not path.is_file():
+            raise SimulationError(f"draws: {path} is missing")
+        logs[deck] = (path.read_text(), names)
+    return blocks.one_die(logs)
