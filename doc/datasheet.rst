@@ -102,10 +102,10 @@ joint search described under Trim.
 Electrical characteristics
 --------------------------
 
-All figures come from the sign-off run of ``.ci/run`` on a fresh clone of commit 533faf6 (``signoff run
+All figures come from the sign-off run of ``.ci/run`` on a fresh clone of commit 6f88c8f (``signoff run
 signoff/lorgyrotank.toml``), with res_core drawn and extracted (capacitance only) and the other blocks as
 schematics with their estimated wire loads. The model rows come from the model bench and the trim-yield bench of
-the same run. Typical is tt, and minimum and maximum are taken over the four corners. The plots are drawn by
+the same run. Every other row reads as in the earlier run on 533faf6, whose benches ran the same decks. Typical is tt, and minimum and maximum are taken over the four corners. The plots are drawn by
 ``make plots`` (lorgyrotank/plots.py) from the spec folder of that run.
 
 .. list-table::
@@ -185,25 +185,43 @@ the same run. Typical is tt, and minimum and maximum are taken over the four cor
      - at most 5 us
      - bias deck, schematic
    * - model f0 against the chain at the trim codes
-     - 0.46 %
-     - 0.52 %
-     - 1.10 %
+     - 0.004 %
+     - 0.10 %
+     - 0.38 %
      - at most 2 %
      - model from block benches against chain .ac, extracted core
+   * - model f0 at the compared codes (project row model_f0_codes)
+     - 0.23 %
+     - 0.28 %
+     - 0.73 %
+     - at most 2 %
+     - model against chain .ac, extracted core
    * - model loaded Q (chain Q)
-     - 7.3 (8.4)
-     - 12.4 (13.0)
-     - 12.4 (13.0)
+     - 8.16 (8.36)
+     - 13.22 (12.97)
+     - 13.27 (12.99)
      - none
      - model
+   * - model loaded Q error (project row model_q)
+     - 1.06 %
+     - 1.98 %
+     - 2.37 %
+     - at most 10 %
+     - model against chain .ac
    * - model output noise (chain noise)
-     - 177 uVrms (237)
-     - 248 uVrms (311)
-     - 248 uVrms (311)
+     - 235 uVrms (237)
+     - 319 uVrms (311)
+     - 319 uVrms (311)
      - none
      - model
-   * - trim yield, 200 drawn samples
-     - 0 %
+   * - model noise error (project row model_noise)
+     - 0.80 %
+     - 2.44 %
+     - 2.82 %
+     - at most 15 %
+     - model against chain .noise
+   * - trim yield, 200 drawn samples from 8 one-die samples
+     - 69 %
      - 100 %
      - 100 %
      - at least 99 % (stretch)
@@ -213,19 +231,56 @@ The project's own rows (start-up from the held zero-current state 0.35 to 0.40 u
 1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.084 to 0.113 mS, ring-down at ff_cold with
 typical passives 0.080 and with wcs passives 0.60, ring-down floor 0.72 nV) pass in the same run.
 
-The model is built from block benches at each corner: bias with f0_dac for the core currents at each code,
-res_core alone (extracted) for every device's gm, gds and charge matrix, the switches' on-resistance, the wiring
-capacitance and v(G1)/v(X), gm_in and the buffer for their admittance at a tank node, and one sg13_lv_nmos at
-M1's bias in a .noise deck for the channel-noise factor (0.72 to 0.73). The model leaves out the noise of gm_in,
-the buffer and the level shift, and reads its unloaded conductance 20 to 45 uS above res_core alone's own ac.
+The model is built from block benches at each corner. Each deck places the die's five blocks ahead of its own
+sources and meters: the whole die with the DAC feeding the core for the core currents at each code; res_core
+alone (extracted), fed those currents, for every device's gm, gds and charge matrix, each resistor with its
+contacts, the switches' on-resistance, the wiring capacitance and v(G1)/v(X); gm_in and the buffer for their
+admittance at a tank node and for their gain and noise over 400 to 500 MHz; and one finger of each noise device
+at its own bias in a .noise deck for its channel-noise factor (0.72 for M1, 0.77 to 0.80 for the level shift's
+source, 1.16 to 1.20 for M2 and 1.38 to 1.46 for the X and Y current sources). The model bench prints the
+unloaded conductance per side taken apart term by term. At tt it is 186 uS against the chain's 197 uS, and the
+model's output noise of 319 uVrms holds 52 uVrms from gm_in and 21 uVrms from the buffer.
 
 The trim yield draws 200 samples on the model at each corner. Eight fixed-seed mismatch samples (seeds 1 to 8)
-of the same block benches are run at the f0 codes within two of the trimmed one and at every q code. Each
-sample's parameters less the nominal ones at each of those code pairs span the spread, and each drawn sample adds
-one Gaussian combination of the eight, with the same weights at every pair, to the nominal parameters and is
-trimmed by the chain's joint search on the model. At ff_cold no drawn sample meets the rows, because the model's
-loaded Q there reads 7.3 where the chain's reads 8.4 and the trim must take q = 7 near the floor of 8 (Damped
-code region). The chain's own 20 mismatch samples at ff_cold all trim inside the window.
+are each one die: every block deck of a sample holds the die's five blocks in one order ahead of any other kit
+device, so every device takes the same draw in every deck, and the bench checks each block's drawn threshold
+shift in every deck. They are run at the f0 codes within two of the trimmed one and at every q code. Each
+sample's parameters less the nominal ones at each of those code pairs, less their mean over the eight, span the
+spread. Each drawn sample adds one Gaussian combination of the eight, with the same weights at every pair, to
+the nominal parameters and is trimmed by the chain's joint search on the model. At ff_cold 69 % of the drawn
+samples meet the rows. The nominal model trims there to a loaded Q of 8.16 (the chain reads 8.36), 1.13
+standard deviations of the one-die samples above the floor of 8 after each sample's own trim, because q = 7 is
+the top of the Q range there (Damped code region). The chain's own 20 mismatch samples at ff_cold all trim
+inside the window.
+
+.. list-table:: Nominal model's margin to each limit at its trimmed pair, in standard deviations of the eight one-die samples after each sample's own trim (yield bench)
+   :header-rows: 1
+
+   * - corner
+     - f0 within 1 %
+     - loaded Q at least 8
+     - loaded Q at most 20
+     - unloaded conductance at least 0.1 mS
+   * - tt
+     - 1.91
+     - 2.95
+     - 3.83
+     - 0.78
+   * - ss_cold
+     - 2.68
+     - 6.16
+     - 7.86
+     - 3.53
+   * - ss_hot
+     - 2.62
+     - 9.11
+     - 18.7
+     - 10.1
+   * - ff_cold
+     - 1.59
+     - 1.13
+     - 84.0
+     - 28.9
 
 .. image:: datasheet_ac.png
    :width: 560
@@ -316,32 +371,32 @@ load damps only the differential mode.
      - code 31
      - trimmed code (chain f0)
    * - tt
-     - 350.0
-     - 412.6
-     - 466.2
-     - 512.4
-     - 547.3
+     - 348.8
+     - 410.9
+     - 464.1
+     - 509.9
+     - 544.5
      - 12 (435.9)
    * - ss_cold
-     - 282.2
-     - 336.0
-     - 382.5
-     - 423.2
-     - 454.6
+     - 281.4
+     - 334.9
+     - 381.0
+     - 421.3
+     - 452.3
      - 27 (432.9)
    * - ss_hot
-     - 308.9
-     - 367.2
-     - 416.6
-     - 457.9
-     - 487.2
+     - 308.1
+     - 366.0
+     - 414.9
+     - 455.8
+     - 484.8
      - 20 (432.8)
    * - ff_cold
-     - 414.9
-     - 487.0
-     - 548.9
-     - 602.9
-     - 644.6
+     - 410.1
+     - 480.2
+     - 540.2
+     - 592.5
+     - 632.9
      - 3 (435.6)
 
 The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, generated by ``make f0-table``.
@@ -481,34 +536,35 @@ model figure.
      - q 7
    * - tt
      - 31
-     - 30
-     - 24
-     - 19
+     - 27
+     - 22
      - 18
+     - 14
    * - ss_cold
      - 31
      - 31
-     - 31
-     - 28
-     - 27
+     - 30
+     - 26
+     - 22
    * - ss_hot
      - 31
      - 31
-     - 25
-     - 18
+     - 22
      - 16
+     - 12
    * - ff_cold
      - 31
-     - 28
-     - 23
+     - 27
+     - 22
      - 18
-     - 17
+     - 14
 
 Gu at q = 7 at each corner's trimmed f0 code, read at its own resonance by the core bench (tables above), is
 0.090 mS at tt (432.3 MHz), -0.067 mS at ss_cold (417.6 MHz), -0.141 mS at ss_hot (409.7 MHz) and 0.391 mS at
 ff_cold (438.5 MHz). At both slow corners the unloaded tank therefore rings at q = 7, and at ss_hot q = 6 does as
-well. This agrees with the model's damped region and with the unloaded ring-downs of the stability bench run on
-the nominal sample at those corners on 03a6801, which grew at ss_cold and ss_hot and decayed at tt. Where the scan and a ring-down disagree, the
+well. The model's damped region agrees at every corner (q = 7 is damped up to code 14 at tt and ff_cold, 22 at
+ss_cold and 12 at ss_hot, and q = 6 up to code 16 at ss_hot), and so do the unloaded ring-downs of the stability
+bench run on the nominal sample at those corners on 03a6801, which grew at ss_cold and ss_hot and decayed at tt. Where the scan and a ring-down disagree, the
 ring-down decides. At ff_cold, where the specification's ring-down row applies, the trimmed code 3 lies well
 inside the damped region, and every mismatch sample decays. With wcs passives at ff_cold the trim lands on code
 20, where q = 7 decays (envelope ratio 0.60).

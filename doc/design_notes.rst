@@ -368,8 +368,8 @@ Model of the core from block benches
 The model takes no figure from the chain. The model bench runs three block benches at its corner, through the
 corner header and the cells netlist that the sign-off tool hands over:
 
-* bias with f0_dac, the DAC's output into a copy of the core's diode MPD, for the core and level-shift currents
-  at each f0 code used;
+* the die as the top cell wires it, the DAC's output into the core's own diode MPD, for the core and
+  level-shift currents at each f0 code used;
 * res_core alone, extracted, fed those currents, with the q pins through 1 kOhm and the dc current that gm_in
   leaves in each tank. ngspice's ``show`` gives gm, gds, gmb and the charge matrix of every transistor on a
   side's net, the resistors' resistance with their contacts and the MIM capacitances; the wiring capacitances are read from the
@@ -389,6 +389,9 @@ symmetric by taking the mean of each pair of transcapacitances. A saturated M1C'
 ngspice's own ac to 0.02 % with the rows kept apart, and the model now writes X to Z, Z to X, W to Y and Y to W
 as four parameters. Its f0 then lies 0.20 to 0.78 % from the chain's at the four corners (``signoff sim
 signoff/lorgyrotank.toml model`` on commit a3d305a, Rf base 1.86 kOhm, extracted core).
+
+Every one of these decks places the die's five blocks in one order ahead of its own sources and meters, so that a
+mismatch sample of the yield bench is one die (Trim yield with one die a sample, below).
 
 What the model leaves out is printed by its bench: the G1 node's own loads, which the measured ratio carries,
 the Y source's inner node (taken as ground under its cascode), couplings between different nodes of the two
@@ -430,6 +433,21 @@ held, and the buffer's gain over 400 to 500 MHz now come from an ac and two .noi
 and the level shift's source enter at G1 and reach M1's drain through the measured ratio. The model then reads
 318.7 uVrms against 311.1 uVrms, with 51.5 uVrms from gm_in and 21.2 uVrms from the buffer (model bench on
 1375513). The buffer's gain from the block deck, 0.8113 at the chain's f0, equals the chain's own.
+
+Trim yield with one die a sample
+--------------------------------
+
+The yield bench ran each block deck of a mismatch sample on its own, and the kit draws each device's mismatch as
+ngspice expands the deck. The bias of the current deck and the bias of the stage deck were therefore two draws,
+and the DAC fed a copy of the core's diode that the die does not have. Toy decks under the kit's mismatch
+sections show that a device's draws follow its position among the kit devices of the expanded deck, card by
+card and depth first, whatever the wiring, and that a device placed after a block leaves it unchanged
+(tests/test_blocks.py runs this in ngspice). Every block deck now places res_core, bias, f0_dac, gm_in and the
+buffer in that order ahead of any other kit device, each wired as its measurement needs, and the bench fails
+unless each block's drawn delvto and factuo agree in every deck of a sample and differ between samples. The
+stage and current decks then hold the extracted core, and the yield bench costs 191 to 296 CPU-s a corner
+against 86 to 164 before (sign-off runs of ``.ci/run`` on 6f88c8f and on 533faf6). The samples' order differs from the top cell's,
+so a yield sample is not the chain's die of the same seed.
 
 Damped region at tt
 -------------------

@@ -469,7 +469,9 @@ Review of the ring-down and of CI time
 The sign-off run on commit 03a6801 was read against the bench logs of its ring-downs, and the plan for the
 ring-down floor was then read against a probe of the nominal ff_cold ring-down. Those findings are marked W, and
 X for the second reading. W1, W9, W10, X1 and X5 are repaired in the benches below, and W5 in the configuration.
-The others are later work, named in each row, and nothing covers them yet.
+W2 to W4, W6 and X2 are repaired in the model, the yield bench and the records. The others are later work, named
+in each row, and nothing covers them yet. The model figures below come from the sign-off run of ``.ci/run`` on a
+fresh clone of commit 6f88c8f (model and yield benches, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -535,28 +537,46 @@ The others are later work, named in each row, and nothing covers them yet.
      - The model's Q (4 to 12 % low) and noise (20 to 25 % low) have no row, and its noise leaves out gm_in,
        the buffer and the level shift.
      - major
-     - Later work (the model's Q and noise held to the chain). Rows ``model_q`` and ``model_noise``.
-     - Not covered yet.
+     - Rows ``model_q`` and ``model_noise``. The Q error had two named terms, found from the nodal residuals of
+       the model on res_core alone's own ac voltages: each resistor taken without its end contacts (Rf 2.1 %
+       low), and each on Q-switch node merged into Z where it follows Y (Design notes). gm_in's and the
+       buffer's noise and the buffer's gain come from the stage deck over the noise band, R_A and the level
+       shift's source enter at G1, and each noise device takes its own channel-noise factor from a one-finger
+       deck (benches/channel_noise.sp, PMOS 1.16 to 1.46). The model bench prints a conductance budget per side,
+       the negative conductance of equation (7), the inductance and Ct, and the chain's unloaded conductance
+       beside the model's.
+     - Rows ``model_q`` (1.98, 2.15, 1.06 and 2.37 % at tt, ss_cold, ss_hot and ff_cold) and ``model_noise``
+       (2.44, 2.82, 1.08 and 0.80 %). Unloaded conductance per side, chain against model: 197 and 186, 269 and
+       257, 316 and 325, 391 and 408 uS. tests/test_model.py (equation (15) with M1, M2, the current sources, a
+       cascode and a level shift, kT/C, a hand-solved admittance, Table II within the spread of what the paper
+       leaves unstated, two tight Table II cases kept as listed misses), tests/test_core_block.py (one kit
+       resistor in ngspice, the branch node against a nodal solve) and tests/test_blocks.py.
    * - W3
      - model_f0 is compared only at the trimmed pair, while the controller's table, the damped-code table and
        the yield use interpolated codes.
      - minor
-     - Later work (the model's Q and noise held to the chain). Row ``model_f0_codes``.
-     - Not covered yet.
+     - Row ``model_f0_codes``: the model's f0 against the chain's at the trimmed q code, at the trimmed f0 code,
+       four codes each side of it and one code between benched codes.
+     - Row ``model_f0_codes``: 0.28, 0.26, 0.73 and 0.23 % at tt, ss_cold, ss_hot and ff_cold.
    * - X2
      - model_f0_codes at codes 0 and 31 cannot be measured, because the chain's sweep spans 300 to 600 MHz and
        ff_cold code 31 at q = 7 is undamped.
      - major
-     - Later work (the model's Q and noise held to the chain). Compare at benched codes, the trimmed code and
-       four codes each side, and one interpolated code.
-     - Not covered yet.
+     - Compare at the trimmed code, four codes each side (codes 0 and 31 left out) and one code between benched
+       codes, on the chain's sweep of 300 to 600 MHz, which holds every compared code.
+     - Row ``model_f0_codes`` at codes 8, 12, 14 and 16 (tt), 23, 27 and 29 (ss_cold), 16, 20, 22 and 24
+       (ss_hot), 3, 5 and 7 (ff_cold).
    * - W4
      - A yield sample's blocks sit in separate decks, so the bias, the DAC's diode copy and the core's mirror
        draw apart, and a sample is not one die.
      - major
-     - Later work (the model's Q and noise held to the chain). One die a sample, and the nominal margin in
-       standard deviations printed per corner.
-     - Not covered yet.
+     - Every block deck of a sample places the die's five blocks in one order ahead of any other kit device,
+       with the bias feeding the die's own receivers, so every device takes the same draw in every deck. The
+       bench checks each block's drawn delvto and factuo in every deck and prints the nominal margins in
+       standard deviations of the eight one-die samples.
+     - Yield bench at every corner (the draw check passes, trim_yield 100, 100, 100 and 69 %, stretch, listed in
+       signoff/pending). tests/test_blocks.py runs ngspice to show the kit's draws in deck order whatever the
+       wiring.
    * - W5
      - ``ringdown_wcs_passives`` carried out_of_reach at 0.59, and the row is met.
      - minor
@@ -566,9 +586,9 @@ The others are later work, named in each row, and nothing covers them yet.
      - The README's fresh-clone record named another commit than its figures, and the crossing table is older
        than the Rf base of 1.71 kOhm.
      - minor
-     - The README's CI record names the commit of its run. The crossing table is later work (the model's Q and
-       noise held to the chain, where the records are rerun at the head).
-     - README for the CI record. The crossing table is not covered yet.
+     - The README's fresh-clone record, its CI record and the crossing table are rerun on commit 6f88c8f and
+       name it.
+     - README and Crossing runs (0 misses of 56 figures on a fresh clone of 6f88c8f).
    * - W7
      - The loaded-Q floor has only 2 to 9 % margin wherever the passives are fast.
      - major

@@ -43,8 +43,8 @@ input conductance negative, so the inductor cancels its own losses without a cro
 
 Figures after the joint trim search of each bench, with the resonator core drawn and simulated extracted
 (capacitance only) and the other blocks as schematics with their estimated wire loads. Every figure comes from the
-sign-off run of `.ci/run` on a fresh clone of commit 533faf6, which ended in SIGNOFF PASS for both
-configurations (26 of 26 rows and 4 of 4 planted faults for the chain) in 12.0 min (78 CPU-min) on 8 cores. The model rows come from its model and trim-yield benches,
+sign-off run of `.ci/run` on a fresh clone of commit 6f88c8f, which ended in SIGNOFF PASS for both
+configurations (29 of 29 rows and 4 of 4 planted faults for the chain) in 15.6 min (93 CPU-min) on 8 cores. The model rows come from its model and trim-yield benches,
 and are marked. doc/datasheet.rst holds the same figures with the trim tables, the damped code region and the
 plots, which `make plots` drew from that run's spec folder (SPEC=build/signoff/lorgyrotank/spec of the clone). The rows that are not met are listed in `signoff/pending`.
 
@@ -69,15 +69,17 @@ plots, which `make plots` drew from that run's spec folder (SPEC=build/signoff/l
 | ringdown_wcs_passives (project row, ff_cold with wcs passives, on its measured floor) | at most 0.99 | | | | 0.60 | met |
 | ring_floor (project row: the nominal ring-down's numerical floor, held to the samples' bound of 2 nV) | at most 2 nV | | | | 0.72 nV | met |
 | rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
-| model_f0, model from block benches against the chain at the trim codes (model) | at most 2 % | 0.52 % | 0.46 % | 0.78 % | 1.10 % | met |
-| trim_yield, 200 drawn samples from 8 block-bench mismatch samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 0 % | missed at ff_cold, listed |
+| model_f0, model from block benches against the chain at the trim codes (model) | at most 2 % | 0.10 % | 0.004 % | 0.38 % | 0.17 % | met |
+| model_f0_codes (project row: the same at the trimmed code, 4 codes either side and one code between benched codes) | at most 2 % | 0.28 % | 0.26 % | 0.73 % | 0.23 % | met |
+| model_q (project row: model loaded Q against the chain's at the trimmed pair) | at most 10 % | 1.98 % | 2.15 % | 1.06 % | 2.37 % | met |
+| model_noise (project row: model output noise against the chain's .noise, 400 to 500 MHz) | at most 15 % | 2.44 % | 2.82 % | 1.08 % | 0.80 % | met |
+| trim_yield, 200 drawn samples from 8 one-die mismatch samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 69 % | missed at ff_cold, listed |
 | logic_bench, logic_reset (Icarus, no corner) | 0, 0 | 0 failures of 344 checks, 0 unknown bits | | | | met |
 
 The tuning controller (rtl/f0_tune.sv) goes through the kit's stock OpenROAD flow with the reference clock `clk`
 constrained at 20 ns and the divided master oscillator `osc` at 15 ns. The slacks are read by OpenSTA on the routed
 layout and its extracted parasitics, one library corner at a time, with a 5 % derate early and late. The figures
-were printed by `make flow` (the command of the sign-off bench `flow`) on a fresh clone of commit f99c380, which
-holds the current RTL.
+were printed by `make flow` (the command of the sign-off bench `flow`) on a fresh clone of commit 6f88c8f.
 
 | row | limit | figure | status |
 |---|---|---|---|
@@ -112,8 +114,9 @@ The drawn core alone (build/layout/res_core.gds from layout/res_core.tcl):
 
 The model against the chain at every corner, and the controller's f0 table from those runs
 (tests/cases/f0_model_table.csv). The model bench trims the chain for its codes, then builds the model from block
-benches at the same corner (bias with f0_dac, res_core alone, gm_in and the buffer, one sg13_lv_nmos in a .noise
-deck) and compares its f0, Q and noise with the chain's at those codes:
+benches at the same corner (the die's DAC currents, res_core alone, gm_in and the buffer with their gain and
+noise, one finger of each noise device in benches/channel_noise.sp) and compares its f0, Q and noise with the
+chain's at those codes, and its f0 at the compared codes:
 
     make model
     make f0-table
@@ -148,52 +151,53 @@ The crossing runs, outside CI (each block's shortest benches at the crossings of
 
     make crossings
 
-The commands above were run in this order on a fresh clone of commit f99c380, with an empty HOME and only PATH,
-PDK_ROOT and FLOW_HOME set, on a machine of 8 cores shared with other work. Each command was held to 2 of those
-cores, so `make crossings` was given CROSSING_JOBS=2. `make model`, `make f0-table` and `make test` were not part
-of that run. `make f0-table`, which runs `make model` first, took 3.9 min in a working tree at commit 2d85171 on one
-core, and `.ci/run` (the whole `make test`) took 12.0 min and 78 CPU-min on 8 cores on a fresh clone of commit
-533faf6 with an empty HOME (CI time below).
+The commands above were run in this order on a fresh clone of commit 6f88c8f, with an empty HOME and only PATH,
+PDK_ROOT and FLOW_HOME set, held to 2 of the machine's 8 cores (taskset) while `.ci/run` ran on another clone, so
+`make crossings` was given CROSSING_JOBS=2. `make plots` was run in the working tree with SPEC set to the spec
+folder of that `.ci/run`, in place of its own plot run, and `make model`, `make f0-table` and `make test` were
+not part of the run. The f0 table was written by `python3 -m lorgyrotank.model table`, the generator that `make
+f0-table` calls, over model bench runs of commit 1375513 at ss_cold, ss_hot and ff_cold and of the merged head at
+tt. Its entries agree within 3.2 ppm with the model benches of the `.ci/run` below. `.ci/run` (the whole `make test`) took 15.6 min and 93 CPU-min on 8 cores on
+a fresh clone of commit 6f88c8f with an empty HOME (CI time below).
 
 | command | wall time | result |
 |---|---|---|
-| make chain | 55 s, netlists and drawn core included | passed, figures as in the results above |
-| make chain-deck F0=12 Q=5 | under 2 s | passed, f0 = 477.2 MHz (schematic core) |
+| make chain | 57 s, netlists and drawn core included | passed, figures as in the results above |
+| make chain-deck F0=12 Q=5 | 1 s | passed, f0 = 484.3 MHz (schematic core) |
 | make layout | under 1 s, already built by `make chain` | passed |
-| make plots | 14.7 min, plot run included | passed, the plots equal those committed on f99c380 |
-| make logic | 7 s | passed, 0 failures of 344 checks |
-| make flow | 2.8 min | passed, figures as in the results above |
-| make crossings CROSSING_JOBS=2 | 6.7 min | passed, 0 misses of 56 figures, the table of doc/crossings.rst |
+| make logic | 8 s | passed, 0 failures of 344 checks |
+| make flow | 4.8 min | passed, figures as in the results above |
+| make crossings CROSSING_JOBS=2 | 8.5 min | passed, 0 misses of 56 figures, the table of doc/crossings.rst |
+| make plots SPEC=(the `.ci/run` spec folder) | 2 s | passed, the plots equal those committed before |
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 533faf6 with an empty HOME, on 8 cores, took 716 s wall. Its `make test`
-took 712 s wall and 4690 CPU-s (4637 s user, 52 s system), printed by `.ci/run` itself. The table gives each
-bench's CPU seconds as the bench printed them and as `python3 -m lorgyrotank.cputime build/signoff` summed them at
-the end of the same log (4631 s over 85 runs). The rest is pytest, the netlists and the drawn core.
+`.ci/run` on a fresh clone of commit 6f88c8f with an empty HOME, on 8 cores, ran its `make test` in 937 s wall and
+5574 CPU-s (5507 s user, 67 s system), printed by `.ci/run` itself. A record run of the commands above held 2 of
+the 8 cores at the same time. The table gives each bench's CPU seconds as the bench printed them and as `python3
+-m lorgyrotank.cputime build/signoff` summed them at the end of the same log (5493 s over 85 runs). The rest is
+pytest, the netlists and the drawn core.
 
 | bench | runs | tt | ss_cold | ss_hot | ff_cold | total | share |
 |---|---|---|---|---|---|---|---|
-| stability, 20 mismatch samples | 20 | | | | 2102 | 2102 | 45 % |
-| shift | 4 | 210 | 210 | 185 | 135 | 740 | 16 % |
-| yield | 4 | 153 | 164 | 86 | 130 | 534 | 12 % |
-| flow | 1 | 250 | | | | 250 | 5 % |
-| tone | 4 | 47 | 47 | 49 | 49 | 193 | 4 % |
-| stability_wcs, stability_typ, ring_floor | 3 | | | | 151, 147, 94 | 391 | 8 % |
-| model | 4 | 37 | 41 | 30 | 36 | 143 | 3 % |
-| trim, and trim in the planted fault bias_resistor_digit | 8 | 14, 15 | 15, 16 | 16, 13 | 13, 13 | 115 | 2 % |
-| core | 4 | 19 | 20 | 19 | 17 | 74 | 2 % |
-| power | 1 | 39 | | | | 39 | 1 % |
-| decks, rules, logic, the other planted faults and res_core | 32 | | | | | 51 | 1 % |
+| stability, 20 mismatch samples | 20 | | | | 2342 | 2342 | 43 % |
+| yield, 8 one-die samples | 4 | 264 | 296 | 191 | 229 | 980 | 18 % |
+| shift | 4 | 218 | 218 | 175 | 124 | 735 | 13 % |
+| stability_wcs, stability_typ, ring_floor | 3 | | | | 160, 155, 104 | 419 | 8 % |
+| flow | 1 | 256 | | | | 256 | 5 % |
+| tone | 4 | 56 | 61 | 64 | 59 | 239 | 4 % |
+| model | 4 | 64 | 64 | 50 | 51 | 229 | 4 % |
+| trim, and trim in the planted fault bias_resistor_digit | 8 | 17, 14 | 19, 15 | 18, 14 | 16, 15 | 129 | 2 % |
+| core | 4 | 19 | 20 | 19 | 16 | 74 | 1 % |
+| power | 1 | 36 | | | | 36 | 1 % |
+| decks, rules, logic, the other planted faults and res_core | 32 | | | | | 55 | 1 % |
 
-The same `.ci/run` on a fresh clone of commit 9f7c6b6, whose bench code was tidied with the same decks, gave
-every figure of the results above to the last printed digit. Its `make test` took 801 s wall and 5135 CPU-s
-(86 CPU-min). The benches took between 2 % less (shift) and 25 % more (trim) than in the table, the spread of this shared
-machine between two runs.
-
-A stability sample costs about 105 s: its trim, the unloaded scan and three ring-downs. The cuts that brought
-the run from 178 CPU-min on 03a6801 to this one are described in Bench CPU time (doc/bench_time.rst), with each
-bench's figures before and after.
+The model and yield benches take 229 and 980 CPU-s against 143 and 534 on 533faf6, 8.9 CPU-min more, for the
+model's added block runs and for the die that every block deck of a yield sample now holds. The other benches run
+the same decks as on 533faf6 (78 CPU-min), and the rows they print read as there. A stability sample costs about 117 s:
+its trim, the unloaded scan and three ring-downs. The cuts that brought the run from 178 CPU-min on 03a6801 to
+78 CPU-min on 533faf6 are described in Bench CPU time (doc/bench_time.rst), with each bench's figures before and
+after.
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
