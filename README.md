@@ -192,6 +192,8 @@ pytest, the netlists and the drawn core.
 | power | 1 | 36 | | | | 36 | 1 % |
 | decks, rules, logic, the other planted faults and res_core | 32 | | | | | 55 | 1 % |
 
+The same `.ci/run` on a fresh clone of commit b9119ee, which changed only documents and the text of a pending row after 6f88c8f, gave every figure of the results above to the last printed digit, with `make test` in 823 s wall and 5513 CPU-s (92 CPU-min) on 8 cores alone.
+
 The model and yield benches take 229 and 980 CPU-s against 143 and 534 on 533faf6, 8.9 CPU-min more, for the
 model's added block runs and for the die that every block deck of a yield sample now holds. The other benches run
 the same decks as on 533faf6 (78 CPU-min), and the rows they print read as there. A stability sample costs about 117 s:
