@@ -16,7 +16,7 @@ from .measure import (RING_EARLY, RING_LATE, RING_PARTING, MeasureError, cycle_e
                       resonance, ring_frequency, ringdown_figure, secant_search, settle_time, shift_amplitude,
                       tone_phase)
 
-NOISE_BAND = (400e6, 500e6)
+NOISE_BAND = model.NOISE_BAND
 
 
 def trimmed(site):
@@ -507,7 +507,8 @@ def bench_model(site, arguments):
     best, _ = trimmed(site)
     show({"f0_code": best["f0_code"], "q_code": best["q_code"]})
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    corner, (_, values, _), left_out, stages = core_block.block_corner(site, best, model_codes(best),
+    benched = model_codes(best)
+    corner, (_, values, _), left_out, stages = core_block.block_corner(site, best, benched,
                                                                         load=load_admittance(site), temp=temp)
     model.save_corner(corner, site.folder / "parameters.json")
     (site.folder / "parts.json").write_text(json.dumps(corner.parts))
@@ -565,7 +566,7 @@ def bench_model(site, arguments):
 
     # f0 over the code table
     errors = {}
-    for code in compared_codes(best, model_codes(best)):
+    for code in compared_codes(best, benched):
         chain_peak = peak if code == best["f0_code"] else chain_ac(site, code, best["q_code"])[0]
         model_f0 = model.tank(*corner.pair(code, best["q_code"]), corner.load)["f0"]
         errors[code] = abs(model_f0 - chain_peak.f0) / chain_peak.f0 * 100

@@ -60,6 +60,7 @@ class Netlist:
         body = re.search(r"(?ims)^\.subckt\s+res_core\b.*?$(.*?)^\.ends", text)
         if not body:
             raise SimulationError("core block: no res_core subcircuit in the netlist")
+        self.text = text
         self.mos, self.resistors, self.mims, self.wiring = [], [], [], []
         self.sizes = {}
         for line in body[1].splitlines():
@@ -370,7 +371,7 @@ def operating_points(site, netlist, pairs, currents, injection=(0.0, 0.0), name=
         control += [f"ac lin 1 {F_TARGET:g} {F_TARGET:g}", f"wrdata ratio_{tag}.txt {' '.join(AC_VECTORS)}",
                     *blocks.ac_operating_point(tag), f"echo probes {tag}", f"show all : {' '.join(SHOWN)}",
                     f"echo probes {tag}_nodes", *[f"print {probe}" for probe in VOLTAGES.values()], "destroy all"]
-    control += blocks.draw_cards(site.netlist.read_text(), ["xcore"])
+    control += blocks.draw_cards(netlist.text, ["xcore"])
     log = chain.run(site, name, blocks.block_deck(site, "res_core alone", body, control)).read_text()
     found = {}
     for f0_code, q_code in pairs:
@@ -452,10 +453,10 @@ def block_corner(site, best, f0_codes, gammas=None, load=None, temp=27.0, name="
     alone = operating_points(site, netlist, [trim], currents, name=f"{name}_alone")[trim][1]
     stage = blocks.stage_admittance(site, tank_level(alone), band=True)
     level = operating_points(site, netlist, [trim], currents, stage["dc_out"], name=f"{name}_level")[trim][1]
-    moved = abs(tank_level(level) - tank_level(alone))
-    if moved > LEVEL_MOVE:
+    again = abs(tank_level(level) - tank_level(alone)) > LEVEL_MOVE
+    if again:
         stage = blocks.stage_admittance(site, tank_level(level), band=True)
-    show({"tank_v_alone": tank_level(alone), "tank_v_level": tank_level(level), "stages_measured": 1 + (moved > LEVEL_MOVE)})
+    show({"tank_v_alone": tank_level(alone), "tank_v_level": tank_level(level), "stages_measured": 1 + again})
     pairs = [(code, trim[1]) for code in f0_codes] + [(trim[0], code) for code in chain.Q_CODES if code != trim[1]]
     if gammas is None:
         gammas = blocks.channel_noise_factors(site, noise_biases(level, site.vdd),

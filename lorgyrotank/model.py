@@ -298,16 +298,21 @@ def _gate_injection(side, omega, base):
     return vector
 
 
+def _unit(omega, *nodes):
+    """A current of one ampere into each (node, sign) of the eight, at every frequency."""
+    vector = np.zeros((omega.size, 8), complex)
+    for node, sign in nodes:
+        vector[:, node] = sign
+    return vector
+
+
 def _sources(plus, minus, load, temp, omega):
     """Name, injection into the eight nodes (one row per frequency) and current density of every noise source.
     M1's channel noise enters at its drain, which is W under a cascode."""
     four_kt = 4 * BOLTZMANN * (temp + 273.15)
 
     def unit(*nodes):
-        vector = np.zeros((omega.size, 8), complex)
-        for node, sign in nodes:
-            vector[:, node] = sign
-        return vector
+        return _unit(omega, *nodes)
 
     found = []
     for base, side, sign in ((0, plus, "+"), (4, minus, "-")):
@@ -332,8 +337,7 @@ def noise_contributions(plus, minus, load, freq, temp=27.0, stages=None):
     omega = 2 * np.pi * freq
     sources = _sources(plus, minus, load, temp, omega)
     if stages is not None:
-        sources.append(("gm_in", np.tile([1, 0, 0, 0, -1, 0, 0, 0], (freq.size, 1)).astype(complex),
-                        stages.at(freq)[1]))
+        sources.append(("gm_in", _unit(omega, (0, 1), (4, -1)), stages.at(freq)[1]))
     injections = np.stack([vector for _, vector, _ in sources], axis=2)
     response = np.linalg.solve(_nodal(plus, minus, load, omega), injections)
     transfer = np.abs(response[:, 0] - response[:, 4]) ** 2

@@ -243,7 +243,7 @@ def test_each_pair_runs_one_ac_and_reads_its_operating_point(tmp_path, monkeypat
     site.netlist.write_text(NETLIST)
     currents = {code: {"i_core": 40e-6, "i_ls": 10e-6} for code in (11, 12)}
     with pytest.raises(SimulationError, match="stopped"):
-        core_block.operating_points(site, None, [(11, 5), (12, 5)], currents)
+        core_block.operating_points(site, core_block.Netlist(NETLIST), [(11, 5), (12, 5)], currents)
     body = decks[0].split(".control\n")[0].split("\n")
     kit = [line for line in body if line.startswith("x")]
     assert kit[0] == core_block.CORE and kit[0].split()[0] == core_block.blocks.DIE[0]
