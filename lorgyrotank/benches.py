@@ -535,15 +535,17 @@ def bench_model(site, arguments):
     # conductance budget per side at the model's own unloaded resonance
     natural = model.natural_frequency(plus, minus, model.NO_LOAD)
     omega_0 = 2 * math.pi * natural
+    admittances = {}
     for sign, side in (("p", plus), ("n", minus)):
         terms = budget(side, stages, omega_0)
         show({f"budget_{sign}_{name}_us": value * 1e6 for name, value in terms.items()})
-        reactive = model.input_admittance(side, omega_0) - 1j * omega_0 * side.c_t
-        show({f"budget_{sign}_gu_us": model.input_admittance(side, omega_0).real * 1e6,
+        admittances[sign] = model.input_admittance(side, omega_0)
+        reactive = admittances[sign] - 1j * omega_0 * side.c_t
+        show({f"budget_{sign}_gu_us": admittances[sign].real * 1e6,
               f"budget_{sign}_inductance_nh": -1e9 / (omega_0 * reactive.imag), f"budget_{sign}_c_t_pf": side.c_t * 1e12})
     unloaded = search.conductance_scan(site, [(best["f0_code"], best["q_code"])], best["f0"])
     chain_unloaded = unloaded[best["f0_code"], best["q_code"]]
-    model_gu = min(model.input_admittance(side, omega_0).real for side in (plus, minus))
+    model_gu = min(admittance.real for admittance in admittances.values())
     show({"chain_gu_us": chain_unloaded.gu_dm * 1e6, "model_gu_us": model_gu * 1e6,
           "chain_natural_mhz": chain_unloaded.f_dm / 1e6, "model_natural_mhz": natural / 1e6})
 

@@ -277,8 +277,8 @@ STAGE_PROBES = {"gm_out_p": "i(vgmp)", "gm_out_n": "i(vgmn)", "i_gm": "@n.xgm.xm
 STAGE_START = {"ls": "i(vls)", "supply": "i(vsup)"}
 STAGE_VECTORS = ("i(vgmp)", "v(gm_xp)", "i(vbufp)", "v(buf_xp)")
 BAND_POINTS = 11
-BAND_FILES = ("buffer_gain", "gm_in_noise", "buffer_noise")
 BAND_VECTORS = ("v(outp)", "v(outn)")
+BAND_FILES = {"buffer_gain": BAND_VECTORS, "gm_in_noise": ("onoise_spectrum",), "buffer_noise": ("onoise_spectrum",)}
 
 
 def band_cards():
@@ -286,9 +286,13 @@ def band_cards():
     The ac runs keep vsp at no ac value, so that the tank sources alone drive them, and noise wants one. A noise
     analysis runs only under save all."""
     sweep = f"lin {BAND_POINTS} {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g}"
-    return [f"ac {sweep}", "wrdata buffer_gain.txt v(outp) v(outn)", "alter vsp acmag = 1", "save all",
-            f"noise v(gm_noise) vsp {sweep}", "setplot previous", "wrdata gm_in_noise.txt onoise_spectrum",
-            f"noise v(outp,outn) vsp {sweep}", "setplot previous", "wrdata buffer_noise.txt onoise_spectrum"]
+
+    def write(name):
+        return f"wrdata {name}.txt {' '.join(BAND_FILES[name])}"
+
+    return [f"ac {sweep}", write("buffer_gain"), "alter vsp acmag = 1", "save all",
+            f"noise v(gm_noise) vsp {sweep}", "setplot previous", write("gm_in_noise"),
+            f"noise v(outp,outn) vsp {sweep}", "setplot previous", write("buffer_noise")]
 
 
 def read_band(folder):
@@ -297,12 +301,12 @@ def read_band(folder):
     for name, values in data.items():
         if values["frequency"].size != BAND_POINTS or not np.allclose(values["frequency"].real, expected, rtol=1e-9):
             raise MeasureError(f"{name}.txt: not the {BAND_POINTS} frequencies of the noise band")
-    for name, vectors in (("buffer_gain", ("v(outp)", "v(outn)")), ("gm_in_noise", ("onoise_spectrum",)),
-                          ("buffer_noise", ("onoise_spectrum",))):
+    for name, vectors in BAND_FILES.items():
         missing = [vector for vector in vectors if vector not in data[name]]
         if missing:
             raise MeasureError(f"{name}.txt: no vector {', '.join(missing)}")
-    gain = data["buffer_gain"]["v(outp)"] - data["buffer_gain"]["v(outn)"]
+    plus, minus = BAND_VECTORS
+    gain = data["buffer_gain"][plus] - data["buffer_gain"][minus]
     return model.Stages(expected, np.asarray(gain, complex), data["gm_in_noise"]["onoise_spectrum"].real ** 2,
                         data["buffer_noise"]["onoise_spectrum"].real ** 2)
 
@@ -361,7 +365,7 @@ def stage_admittance(site, v_tank, i_gm=None, i_buf=None, frequency=F_TARGET, ba
     figures |= {"gm_in_dc_out_p_ua": values["gm_out_p"] * 1e6, "gm_in_dc_out_n_ua": values["gm_out_n"] * 1e6,
                 "ib_gm_ua": values["i_gm"] * 1e6, "ib_buf_ua": values["i_buf"] * 1e6}
     stages = read_band(site.folder) if band else None
-    if stages is not None:
+    if band:
         middle = BAND_POINTS // 2
         figures |= {"buffer_gain_450mhz": abs(stages.gain[middle]),
                     "gm_in_noise_450mhz_pa_rthz": math.sqrt(stages.gm_in[middle]) * 1e12,

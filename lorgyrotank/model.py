@@ -358,15 +358,10 @@ def noise_density(plus, minus, load, freq, temp=27.0):
     return sum(noise_contributions(plus, minus, load, freq, temp).values())
 
 
-def integrated(plus, minus, load, gain=1.0, temp=27.0, points=201, stages=None):
-    """rms noise from 400 to 500 MHz: at the output through the stages where given, else the tank's noise times
-    gain."""
+def integrated(plus, minus, load, gain=1.0, temp=27.0, points=201):
+    """rms noise from 400 to 500 MHz, the tank's noise times gain."""
     freq = np.linspace(*NOISE_BAND, points)
-    if stages is not None:
-        density = sum(output_noise(plus, minus, load, freq, stages, temp).values())
-    else:
-        density = noise_density(plus, minus, load, freq, temp) * abs(gain) ** 2
-    return integrated_noise(freq, np.sqrt(density), *NOISE_BAND)
+    return integrated_noise(freq, np.sqrt(noise_density(plus, minus, load, freq, temp)) * abs(gain), *NOISE_BAND)
 
 
 # a corner: parameters at every code pair, from the few pairs that the core bench measures
