@@ -192,7 +192,7 @@ pytest, the netlists and the drawn core.
 | power | 1 | 36 | | | | 36 | 1 % |
 | decks, rules, logic, the other planted faults and res_core | 32 | | | | | 55 | 1 % |
 
-The same `.ci/run` on a fresh clone of commit b9119ee, which changed only documents and the text of a pending row after 6f88c8f, gave every figure of the results above to the last printed digit, with `make test` in 823 s wall and 5513 CPU-s (92 CPU-min) on 8 cores alone. So did `.ci/run` on a fresh clone of commit 2edfbe9, after a tidy of the model and block-bench code with the same decks: its 31 row figures equal those of 6f88c8f, with `make test` in 902 s wall and 5890 CPU-s (98 CPU-min). `.ci/run` on a fresh clone of commit 8c2a7b3, which changed only this README after 2edfbe9, on a slower host (8 cores of an AMD EPYC under KVM), gave the same row figures with `make test` in 1395 s wall and 9351 CPU-s (156 CPU-min): each bench took 1.5 to 1.7 times its CPU seconds of the run on 2edfbe9, so the difference is the host's speed, not the work.
+The same `.ci/run` on a fresh clone of commit b9119ee, which changed only documents and the text of a pending row after 6f88c8f, gave every figure of the results above to the last printed digit, with `make test` in 823 s wall and 5513 CPU-s (92 CPU-min) on 8 cores alone. So did `.ci/run` on a fresh clone of commit 2edfbe9, after a tidy of the model and block-bench code with the same decks: its 31 row figures equal those of 6f88c8f, with `make test` in 902 s wall and 5890 CPU-s (98 CPU-min). `.ci/run` on a fresh clone of commit 8c2a7b3, which changed only this README after 2edfbe9, on a slower host (8 cores of an AMD EPYC under KVM), gave the same row figures with `make test` in 1395 s wall and 9351 CPU-s (156 CPU-min): each bench took 1.5 to 1.7 times its CPU seconds of the run on 2edfbe9, so the difference is the host's speed, not the work. On that host `.ci/run` on a fresh clone of commit a4d982e, a tidy of the model and block-bench code whose band deck's cards are unchanged, gave the same row figures again, with `make test` in 1430 s wall and 9717 CPU-s (162 CPU-min): on that host the run is over the budget of about 150 CPU-min, on the earlier one it is within it.
 
 The model and yield benches take 229 and 980 CPU-s against 143 and 534 on 533faf6, 8.9 CPU-min more, for the
 model's added block runs and for the die that every block deck of a yield sample now holds. The other benches run
