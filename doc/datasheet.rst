@@ -96,8 +96,8 @@ Operating conditions
      - driven through 1 kOhm
 
 The characterised corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
-(1.32 V, -20 C, bcs passives). Figures are after trim, with the best code pair chosen at each corner by the
-joint search described under Trim.
+(1.32 V, -20 C, bcs passives). Figures are after trim at that corner's own supply and temperature, with the
+best code pair chosen at each corner by the joint search described under Trim.
 
 Electrical characteristics
 --------------------------
@@ -570,9 +570,9 @@ inside the damped region, and every mismatch sample decays. With wcs passives at
 20, where q = 7 decays (envelope ratio 0.60).
 The loaded tank is damped at every trimmed pair, because the load adds 0.4 mS per side in the differential mode.
 
-Code pairs outside the damped region are safe only with the load in place and a quiet common mode. The q code
-should not be raised above the trimmed one without the load, and a tuning loop must apply only a finished code to
-the filter.
+Code pairs outside the damped region can oscillate, and q = 7 at the highest f0 codes oscillates even with the
+5 kOhm load in place. Only the trimmed pairs are shown damped with the load. The q code should not be raised above
+the trimmed one without the load, and a tuning loop must apply only a finished code to the filter.
 
 Tuning controller
 -----------------
@@ -713,7 +713,7 @@ Application notes
 
 **Load.** The loaded Q window of 8 to 20 assumes a 5 kOhm differential load across tankp and tankn. A lighter
 load raises Q and a heavier one lowers it. The trimmed pair of every corner lies inside the damped region, so the
-tank stays damped if the load is removed, but q = 7 at the trimmed f0 code does not at tt, ss_cold and ss_hot.
+tank stays damped if the load is removed, but q = 7 at the trimmed f0 code does not at ss_cold and ss_hot.
 
 **Mixer input.** outp and outn are source followers with a gain of 0.80 to 0.82 from the tank at f0 (model bench,
 over the corners). Their figures hold for a capacitively coupled mixer input of 0.25 pF and 2 kOhm per side.
@@ -722,5 +722,9 @@ over the corners). Their figures hold for a capacitively coupled mixer input of 
 supply ramp of 1 us to 100 us and from a held zero-current state within 1 us. The core current follows the f0
 code, so the supply current at a corner depends on the code that the trim chooses there.
 
-**Trim.** The f0 and q codes are static. With the tuning controller, filter_code drives f0_4 .. f0_0 and changes
-only on the clock where done rises.
+**Trim.** The f0 and q codes are static. At a fixed code pair f0 moves by -4.3 % to +4.0 % over the supply range
+and by -3.7 % to +3.8 % over the temperature range, so a code pair holds f0 within 1 % only near the supply and
+temperature at which it was chosen. The codes must be chosen again when either moves, because the tuning loop
+that would do this is not built. These drift figures are the design review's (finding V8: hand ngspice decks at
+the typical trim pair on commit 52be650); no project bench measures the drift yet. With the tuning controller,
+filter_code drives f0_4 .. f0_0 and changes only on the clock where done rises.

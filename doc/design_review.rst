@@ -482,6 +482,12 @@ fresh clone of commit 6f88c8f (model and yield benches, extracted core).
      - severity
      - fix
      - covered by
+   * - D7
+     - The datasheet implied that every code pair is safe loaded and that q = 7 at tt's trimmed code rings
+       unloaded, and never said how far f0 moves at a held code pair.
+     -
+     - Damped code region, Load and Trim corrected.
+     - Datasheet.
    * - W1
      - A ring-down mode was left out while both of its windows lay below 1e-3 of its own first cycles. Every
        ff_cold sample took that path, and the printed figure was the late window over the first cycles. A
