@@ -103,7 +103,7 @@ chain-deck: netlists
 # each block's shortest benches at the crossings of the ranges, outside CI; a run's exit code is kept in its log
 # so that make goes on and the collector can count a failed run as a miss
 CROSSING_CONFIG := benches/crossings.toml
-CROSSING_CORNERS := ss_cold_hv ff_hot_lv tt_bcs ss_cold_bcs ss_hot_bcs ff_cold_typ ff_cold_wcs
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv tt_bcs ss_cold_bcs ss_hot_bcs ff_cold_typ ff_cold_wcs ff_hot_hv
 CROSSING_BENCHES := startup startup_hold bias_loop gm_in_startup trim power buffer_current
 CROSSING_JOBS ?= 4
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/runs/%.$(corner).log))

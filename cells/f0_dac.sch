@@ -7,7 +7,7 @@ F {}
 E {}
 T {reference diode, ten units take the 10 uA reference} 0 320 0 0 0.4 0.4 {}
 T {legs: one mirror and one switch per unit} 0 -60 0 0 0.4 0.4 {}
-T {29 base units put ff_cold near code 5 and the slow corners near code 26} 0 -100 0 0 0.3 0.3 {}
+T {27 base units: fast, 1.32 V, 85 C lies above code 0 and ss_cold below code 30} 0 -100 0 0 0.3 0.3 {}
 T {8u mirrors for matching at 1 uA, 0.5u switches carry no gain error} 0 -130 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p_vss lab=vss}
@@ -338,26 +338,6 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l2004 lab=iout}
 C {lab_pin.sym} 2580 0 0 0 {name=l2005 lab=vdd}
 C {lab_pin.sym} 2620 30 0 1 {name=l2006 lab=leg_base}
 C {lab_pin.sym} 2620 0 0 1 {name=l2007 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=MM_base_28 w=0.5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 70 0 1 {name=l2008 lab=leg_base}
-C {lab_pin.sym} 2680 100 0 0 {name=l2009 lab=iref}
-C {lab_pin.sym} 2720 130 0 1 {name=l2010 lab=vss}
-C {lab_pin.sym} 2720 100 0 1 {name=l2011 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MS_base_28 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 1 {name=l2012 lab=iout}
-C {lab_pin.sym} 2680 0 0 0 {name=l2013 lab=vdd}
-C {lab_pin.sym} 2720 30 0 1 {name=l2014 lab=leg_base}
-C {lab_pin.sym} 2720 0 0 1 {name=l2015 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MM_base_29 w=0.5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 70 0 1 {name=l2016 lab=leg_base}
-C {lab_pin.sym} 2780 100 0 0 {name=l2017 lab=iref}
-C {lab_pin.sym} 2820 130 0 1 {name=l2018 lab=vss}
-C {lab_pin.sym} 2820 100 0 1 {name=l2019 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MS_base_29 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l2020 lab=iout}
-C {lab_pin.sym} 2780 0 0 0 {name=l2021 lab=vdd}
-C {lab_pin.sym} 2820 30 0 1 {name=l2022 lab=leg_base}
-C {lab_pin.sym} 2820 0 0 1 {name=l2023 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MM_b0_1 w=0.5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l340 lab=leg_b0}
 C {lab_pin.sym} -20 -150 0 0 {name=l341 lab=iref}

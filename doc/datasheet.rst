@@ -38,7 +38,7 @@ Block diagram
      - both active inductors (cascoded NMOS M1, PMOS follower M2), the rppd Rf base with three switched rhigh
        branches, C1, Ct, the level shifters with their bypass capacitors and the Q-switch inverters; drawn
    * - f0_dac
-     - 5-bit binary current DAC, 29 to 60 unit currents of 1 uA at typical
+     - 5-bit binary current DAC, 27 to 58 unit currents of 1 uA at typical
    * - buffer
      - NMOS source followers with mirrored sinks
    * - f0_tune
@@ -350,8 +350,8 @@ figure, 0.93 (sample 12, common mode at code 4), is therefore such a bound and n
 Trim
 ----
 
-The f0 code sets the core current through the DAC. Each step adds one unit current to a base of 29, so the f0
-step is about 2.5 % at code 0 and 0.9 % at code 31. The q code switches three rhigh branches (1, 2 and 4 units of
+The f0 code sets the core current through the DAC. Each step adds one unit current to a base of 27, so the f0
+step is 2.5 to 2.8 % at code 0 and 0.9 to 1.0 % at code 31 (the model's f0 table below). The q code switches three rhigh branches (1, 2 and 4 units of
 35 uS) across the Rf base. A high pin opens its branch, so q = 7 gives the largest Rf, the most negative
 conductance and the highest Q.
 

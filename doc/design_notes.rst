@@ -185,7 +185,8 @@ The trims were then set again on the extracted core, three times:
    admissible q codes of the landing table. This is the drawn design. A base of 1.71 kOhm was tried later and
    not adopted (section Ring-down at ff_cold with wcs passives).
 
-The DAC base went from 26 to 29 units at the same time, which puts ff_cold at code 3 and ss_cold at 27. The
+The DAC base went from 26 to 29 units at the same time, which put ff_cold at code 3 and ss_cold at 27. It is 27
+units now, which puts ff_cold at code 5 and ss_cold at 29 (design review, D8). The
 figures are ``signoff sim`` of the core bench at each corner, extracted core, capacitance only.
 
 Level shift at ss_hot

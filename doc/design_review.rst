@@ -111,8 +111,8 @@ the trim ranges. Each was repaired in the circuits or the benches named below.
      - The f0 DAC was centred 13 % low in f0 (tt at code 20 of 31), so both slow corners needed about
        code 37 and ended 6 % and 21 % low.
      - blocker
-     - The core diode is 34u instead of 40u (current scaled by 1.18) and the DAC base is 29 units
-       instead of 28. On the drawn core ff_cold lands at code 3, tt at 12, ss_hot at 21, ss_cold at 27.
+     - The core diode is 34u instead of 40u (current scaled by 1.18). The DAC base is 27 units (D8); on
+       the drawn core ff_cold lands at code 5, tt at 14, ss_hot at 22, ss_cold at 29.
      - Trim bench at every corner (rows ``f0_error`` and ``function``); landing table in the hand
        model of the trims.
    * - L2
@@ -488,6 +488,11 @@ fresh clone of commit 6f88c8f (model and yield benches, extracted core).
      -
      - Damped code region, Load and Trim corrected.
      - Datasheet.
+   * - D8
+     - At fast transistors, bcs passives, 1.32 V and 85 C every code pair lay above 434 MHz (1.66 % at code 0).
+     - major
+     - DAC base of 27 units instead of 29.
+     - Rows ``f0_error_ff_hot``, ``q_loaded_ff_hot`` and ``function_ff_hot``; crossing 7.
    * - W1
      - A ring-down mode was left out while both of its windows lay below 1e-3 of its own first cycles. Every
        ff_cold sample took that path, and the printed figure was the late window over the first cycles. A

@@ -8,17 +8,17 @@ them jointly. The model below predicts where each corner lands before the search
 f0 trim
 -------
 
-The DAC sinks 29 base units and the binary code n from the core diode MPD, one unit being a tenth of the
+The DAC sinks 27 base units and the binary code n from the core diode MPD, one unit being a tenth of the
 bias reference's 10 uA. The X and Y sources of both sides mirror that diode at 5.9 and 5.3 times, so the core
 takes about 23.4 times the DAC current. Over the DAC range the chain's f0 follows a power of the current,
 
 .. math::
 
-   f_0 = k \, (29 + n)^{p}
+   f_0 = k \, (27 + n)^{p}
 
 with p = 0.57 to 0.62 over the corners (a fit to the coarse survey of the trim bench at q = 4) and k
 gathering the bias reference's current, the transistors, the temperature and the MIM at the corner. One code
-step moves f0 by p / (29 + n), which is 1.8 % near the bottom of the range and 1.0 % at the top. The ±1 %
+step moves f0 by p / (27 + n), which is 2.1 to 2.3 % near the bottom of the range and 1.0 % at the top. The ±1 %
 row therefore relies on the Q trim, which moves f0 by 0.6 to 0.9 of a code step for each q step, so that two
 or more admissible q codes split a DAC step.
 
@@ -128,7 +128,8 @@ and whose Gu is at least 0.1 mS.
      - 0.10 to 0.46 mS
      - code 3, q 6, 0.12 % off, Q 8.5
 
-The table was taken with the Rf base of 1.86 kOhm. The base is now 1.71 kOhm for the ring-down at ff_cold with
+The table was taken with the Rf base of 1.86 kOhm and a DAC base of 29 units. The DAC base is now 27 units, so
+each f0 code of the table gives the same core current two codes higher on the present DAC. The base is now 1.71 kOhm for the ring-down at ff_cold with
 wcs passives (design notes), which raises Gu at every q code by about 0.1 mS. The sign-off run of ``.ci/run`` on
 commit f9b54a3 trims to code 12, q 6 at tt (0.44 % off, Q 13.0), code 27, q 3 at ss_cold (0.25 %, Q 13.0),
 code 20, q 2 at ss_hot (0.28 %, Q 12.1) and code 3, q 7 at ff_cold (0.38 %, Q 8.4), with Gu at q = 7 of 0.107,

@@ -21,6 +21,7 @@ CROSSINGS = [
     ("4b", "ss_hot_bcs", "ss, 85 C, 1.08 V, bcs passives"),
     ("5", "ff_cold_typ", "ff, -20 C, 1.32 V, typical passives"),
     ("6", "ff_cold_wcs", "ff, -20 C, 1.32 V, wcs passives"),
+    ("7", "ff_hot_hv", "ff, 85 C, 1.32 V, bcs passives"),
 ]
 BENCHES = ["startup", "startup_hold", "bias_loop", "gm_in_startup", "trim", "power", "buffer_current"]
 
@@ -50,12 +51,15 @@ BUFFER_CODES = (10, 4)
 
 def limits(paths=(LIMITS, PROJECT)):
     """Bounds of every row, the specification's and the project's own, keyed by bench and figure, with the
-    corners that a row is restricted to."""
-    rows = [row for path in paths for row in tomllib.loads(path.read_text()).get("spec", [])]
+    corners that a row is restricted to. A row that binds at every corner wins over one restricted to some, and a
+    row held at its own supply or temperature (at) says nothing of a crossing."""
+    rows = [row for path in paths for row in tomllib.loads(path.read_text()).get("spec", []) if "at" not in row]
     found = {}
     for row in rows:
-        bench, figure = row["figure"].split(".", 1)
-        found[bench, figure] = {"min": row.get("min"), "max": row.get("max"), "corners": row.get("corners")}
+        key = tuple(row["figure"].split(".", 1))
+        bound = {"min": row.get("min"), "max": row.get("max"), "corners": row.get("corners")}
+        if key not in found or (found[key]["corners"] and not bound["corners"]):
+            found[key] = bound
     found["buffer_current", "buffer_ma"] = {"min": None, "max": BUFFER_BUDGET_MA, "corners": None}
     return found
 

@@ -24,7 +24,7 @@ input conductance negative, so the inductor cancels its own losses without a cro
 | bias | NMOS constant-gm reference (K = 8, rppd) with a start-up branch and four 10 uA PMOS outputs |
 | gm_in | NMOS differential pair with its own PMOS loads, inputs biased inside through rppd |
 | res_core | both active inductors: M1 (cascoded common source), M2 (PMOS follower), an rppd Rf base with three switched rhigh branches across it, C1, Ct, the level shifters with their C_LS bypass, the Q-switch inverters with decoupled gates; drawn in layout/res_core.tcl |
-| f0_dac | 5-bit binary current DAC, 29 to 60 unit currents of 1 uA at typical |
+| f0_dac | 5-bit binary current DAC, 27 to 58 unit currents of 1 uA at typical |
 | buffer | NMOS source followers with mirrored sinks into the mixer input |
 | lorgyrotank | top cell, connects the leaves only |
 
