@@ -92,7 +92,7 @@ $(PLOT_RUN)/done: $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds)
 
 # the fixture deck by hand at one code pair, f0 from an ac sweep at tt; the schematic core reads higher than
 # the extracted one, which CELLS_NETLIST can name (the cells.spice of a sign-off run)
-F0 ?= 12
+F0 ?= 14
 Q ?= 5
 chain-deck: netlists
 	$(PYTHON) -m lorgyrotank.chain --f0 $(F0) --q $(Q) --out build/chain_deck $(if $(CELLS_NETLIST),--cells $(CELLS_NETLIST))

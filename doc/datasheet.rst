@@ -97,15 +97,17 @@ Operating conditions
 
 The characterised corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -20 C, bcs passives). Figures are after trim at that corner's own supply and temperature, with the
-best code pair chosen at each corner by the joint search described under Trim.
+best code pair chosen at each corner by the joint search described under Trim. ff_cold's transistors, supply and
+passives at 85 C, where f0 code 0 lies highest, are held to the f0, Q and ring rows as well.
 
 Electrical characteristics
 --------------------------
 
-All figures come from the sign-off run of ``.ci/run`` on a fresh clone of commit 6f88c8f (``signoff run
+All figures come from the sign-off run of ``.ci/run`` on a fresh clone of commit 2a669e9 (``signoff run
 signoff/lorgyrotank.toml``), with res_core drawn and extracted (capacitance only) and the other blocks as
 schematics with their estimated wire loads. The model rows come from the model bench and the trim-yield bench of
-the same run. Every other row reads as in the earlier run on 533faf6, whose benches ran the same decks. Typical is tt, and minimum and maximum are taken over the four corners. The plots are drawn by
+the same run. Typical is tt, and minimum and maximum are taken over the four corners; the rows at 85 C give
+ff_cold's transistors, supply and passives at 85 C alone. The plots are drawn by
 ``make plots`` (lorgyrotank/plots.py) from the spec folder of that run.
 
 .. list-table::
@@ -154,10 +156,28 @@ the same run. Every other row reads as in the earlier run on 533faf6, whose benc
      - 0.62 %
      - at most 1 %
      - chain transient from power-up, extracted core
-   * - unloaded ring-down at q = 7, 20 mismatch samples, ff_cold
-     - 0.015
+   * - f0 error after trim at 85 C (project row f0_error_ff_hot)
      - 
-     - 0.93
+     - 
+     - 0.62 %
+     - at most 1 %
+     - chain, extracted core, code pair (1, 7)
+   * - loaded Q after trim at 85 C (project row q_loaded_ff_hot)
+     - 
+     - 
+     - 10.5
+     - 8 to 20
+     - chain, extracted core
+   * - ring frequency after a tone burst at 85 C, error (project row function_ff_hot)
+     - 
+     - 
+     - 0.88 %
+     - at most 1 %
+     - chain transient from power-up, extracted core
+   * - unloaded ring-down at q = 7, 20 mismatch samples, ff_cold
+     - 0.017
+     - 
+     - 0.98
      - envelope ratio at most 0.99
      - chain transient, extracted core; upper bounds on a floor of 2 nV
    * - core current (res_core and f0_dac)
@@ -191,9 +211,9 @@ the same run. Every other row reads as in the earlier run on 533faf6, whose benc
      - at most 2 %
      - model from block benches against chain .ac, extracted core
    * - model f0 at the compared codes (project row model_f0_codes)
-     - 0.23 %
-     - 0.28 %
-     - 0.73 %
+     - 0.25 %
+     - 0.25 %
+     - 0.68 %
      - at most 2 %
      - model against chain .ac, extracted core
    * - model loaded Q (chain Q)
@@ -221,7 +241,7 @@ the same run. Every other row reads as in the earlier run on 533faf6, whose benc
      - at most 15 %
      - model against chain .noise
    * - trim yield, 200 drawn samples from 8 one-die samples
-     - 69 %
+     - 65.5 %
      - 100 %
      - 100 %
      - at least 99 % (stretch)
@@ -229,7 +249,7 @@ the same run. Every other row reads as in the earlier run on 533faf6, whose benc
 
 The project's own rows (start-up from the held zero-current state 0.35 to 0.40 us, gm_in start-up 0.93 to
 1.99 us, bias output compliance 2.2 to 2.9 %, Q order margin 0.084 to 0.113 mS, ring-down at ff_cold with
-typical passives 0.080 and with wcs passives 0.60, ring-down floor 0.72 nV) pass in the same run.
+typical passives 0.080 and with wcs passives 0.60, ring-down floor 1.41 nV) pass in the same run.
 
 The model is built from block benches at each corner. Each deck places the die's five blocks ahead of its own
 sources and meters: the whole die with the DAC feeding the core for the core currents at each code; res_core
@@ -247,8 +267,8 @@ device, so every device takes the same draw in every deck, and the bench checks 
 shift in every deck. They are run at the f0 codes within two of the trimmed one and at every q code. Each
 sample's parameters less the nominal ones at each of those code pairs, less their mean over the eight, span the
 spread. Each drawn sample adds one Gaussian combination of the eight, with the same weights at every pair, to
-the nominal parameters and is trimmed by the chain's joint search on the model. At ff_cold 69 % of the drawn
-samples meet the rows. The nominal model trims there to a loaded Q of 8.16 (the chain reads 8.36), 1.13
+the nominal parameters and is trimmed by the chain's joint search on the model. At ff_cold 65.5 % of the drawn
+samples meet the rows. The nominal model trims there to a loaded Q of 8.16 (the chain reads 8.36), 1.17
 standard deviations of the one-die samples above the floor of 8 after each sample's own trim, because q = 7 is
 the top of the Q range there (Damped code region). The chain's own 20 mismatch samples at ff_cold all trim
 inside the window.
@@ -262,25 +282,25 @@ inside the window.
      - loaded Q at most 20
      - unloaded conductance at least 0.1 mS
    * - tt
-     - 1.91
-     - 2.95
-     - 3.83
-     - 0.78
+     - 2.78
+     - 3.79
+     - 4.92
+     - 1.07
    * - ss_cold
-     - 2.68
-     - 6.16
-     - 7.86
-     - 3.53
+     - 3.72
+     - 4.50
+     - 5.75
+     - 2.37
    * - ss_hot
-     - 2.62
-     - 9.11
-     - 18.7
-     - 10.1
+     - 3.01
+     - 6.12
+     - 12.6
+     - 7.22
    * - ff_cold
-     - 1.59
-     - 1.13
-     - 84.0
-     - 28.9
+     - 1.70
+     - 1.17
+     - 86.9
+     - 28.3
 
 .. image:: datasheet_ac.png
    :width: 560
@@ -319,33 +339,34 @@ the maximum step part by more than 10 %.
      - how it was found
      - envelope ratio
    * - bcs (bench ``ring_floor``)
-     - 3
-     - 0.72 nV
-     - the differential envelopes part from cycle 82, the common mode from cycle 48 (0.59 nV)
+     - 5
+     - 1.41 nV
+     - the differential envelopes part from cycle 78, the common mode from cycle 56 (0.16 nV)
      - 2 nV is the samples' bound
    * - typical (bench ``stability_typ``)
-     - 12
-     - at most 0.97 nV
+     - 14
+     - at most 0.98 nV
      - the runs do not part down to their smallest envelope
-     - 0.080, differential mode at code 13
+     - 0.080, differential mode at code 15
    * - wcs (bench ``stability_wcs``)
-     - 20
+     - 22
      - at most 176 nV
-     - the runs do not part down to their smallest envelope, the common mode's at code 20
-     - 0.60, common mode at code 21 (0.59 differential)
+     - the runs do not part down to their smallest envelope, the common mode's at code 22
+     - 0.60, common mode at code 23 (0.59 differential)
 
 A mode whose late window falls below the floor has decayed, and it counts with the floor over its early window,
 an upper bound. A mode whose early window lies below the floor cannot be judged. The differential mode must be
 resolved at every sample and code, or the bench fails. A common mode that cannot be judged stands on its unloaded
 conductance from the bench's own scan, which must be positive.
 
-The 20 mismatch samples trim to f0 codes 2 to 4 at q = 7, with a loaded Q of 8.02 to 8.66, and take a floor of
+The 20 mismatch samples trim to f0 codes 4 to 6 at q = 7, with a loaded Q of 8.07 to 8.68, and take a floor of
 2 nV, which the ``ring_floor`` row holds to the nominal sample's measured floor. Every differential mode of every
-sample and code stands at 4.1e-8 to 6.8e-7 V over cycles 51 to 60 and has decayed below the floor by cycles 91 to
-100, so its figure is a bound of 0.003 to 0.049. 55 of the 60 common modes start below the floor and stand on
-their unloaded conductance of 1.95 to 2.33 mS per side. The other five start at 2.2 to 4.0 nV, just above the
-floor, and read 0.50 to 0.93 as bounds, although their late windows lie at 6e-12 to 1.4e-11 V. The row's worst
-figure, 0.93 (sample 12, common mode at code 4), is therefore such a bound and not a measured growth.
+sample and code stands at 4.1e-8 to 7.0e-7 V over cycles 51 to 60 and has decayed below the floor by cycles 91 to
+100, so its figure is a bound of 0.003 to 0.049. 53 of the 60 common modes start below the floor and stand on
+their unloaded conductance of 1.95 to 2.30 mS per side. The other seven start at 2.04 to 3.9 nV, just above the
+floor, and read 0.51 to 0.98 as bounds, although their late windows lie at 5.4e-12 to 1.05e-11 V. The row's worst
+figure, 0.98 (sample 12, common mode at code 6), is therefore such a bound and not a measured growth: its early
+window stands 2 % above the floor and its late window 360 times below it.
 
 Trim
 ----
@@ -371,33 +392,33 @@ load damps only the differential mode.
      - code 31
      - trimmed code (chain f0)
    * - tt
-     - 348.8
-     - 410.9
-     - 464.1
-     - 509.9
-     - 544.5
-     - 12 (435.9)
+     - 331.5
+     - 396.3
+     - 451.5
+     - 499.1
+     - 535.1
+     - 14 (435.9)
    * - ss_cold
-     - 281.4
-     - 334.9
-     - 381.0
-     - 421.3
-     - 452.3
-     - 27 (432.9)
+     - 266.7
+     - 322.3
+     - 370.0
+     - 411.7
+     - 443.8
+     - 29 (432.9)
    * - ss_hot
-     - 308.1
-     - 366.0
-     - 414.9
-     - 455.8
-     - 484.8
-     - 20 (432.8)
+     - 292.0
+     - 352.4
+     - 403.5
+     - 446.4
+     - 477.2
+     - 22 (432.8)
    * - ff_cold
-     - 410.1
-     - 480.2
-     - 540.2
-     - 592.5
-     - 632.9
-     - 3 (435.6)
+     - 390.6
+     - 463.7
+     - 526.0
+     - 580.1
+     - 621.8
+     - 5 (435.6)
 
 The full table of 32 codes at each corner is tests/cases/f0_model_table.csv, generated by ``make f0-table``.
 
@@ -536,38 +557,38 @@ model figure.
      - q 7
    * - tt
      - 31
-     - 27
-     - 22
-     - 18
-     - 14
+     - 29
+     - 24
+     - 20
+     - 16
    * - ss_cold
      - 31
      - 31
-     - 30
-     - 26
-     - 22
+     - 31
+     - 28
+     - 24
    * - ss_hot
      - 31
      - 31
-     - 22
-     - 16
-     - 12
-   * - ff_cold
-     - 31
-     - 27
-     - 22
+     - 23
      - 18
      - 14
+   * - ff_cold
+     - 31
+     - 29
+     - 24
+     - 20
+     - 16
 
 Gu at q = 7 at each corner's trimmed f0 code, read at its own resonance by the core bench (tables above), is
 0.090 mS at tt (432.3 MHz), -0.067 mS at ss_cold (417.6 MHz), -0.141 mS at ss_hot (409.7 MHz) and 0.391 mS at
 ff_cold (438.5 MHz). At both slow corners the unloaded tank therefore rings at q = 7, and at ss_hot q = 6 does as
-well. The model's damped region agrees at every corner (q = 7 is damped up to code 14 at tt and ff_cold, 22 at
-ss_cold and 12 at ss_hot, and q = 6 up to code 16 at ss_hot), and so do the unloaded ring-downs of the stability
+well. The model's damped region agrees at every corner (q = 7 is damped up to code 16 at tt and ff_cold, 24 at
+ss_cold and 14 at ss_hot, and q = 6 up to code 18 at ss_hot), and so do the unloaded ring-downs of the stability
 bench run on the nominal sample at those corners on 03a6801, which grew at ss_cold and ss_hot and decayed at tt. Where the scan and a ring-down disagree, the
-ring-down decides. At ff_cold, where the specification's ring-down row applies, the trimmed code 3 lies well
+ring-down decides. At ff_cold, where the specification's ring-down row applies, the trimmed code 5 lies well
 inside the damped region, and every mismatch sample decays. With wcs passives at ff_cold the trim lands on code
-20, where q = 7 decays (envelope ratio 0.60).
+22, where q = 7 decays (envelope ratio 0.60).
 The loaded tank is damped at every trimmed pair, because the load adds 0.4 mS per side in the differential mode.
 
 Code pairs outside the damped region can oscillate, and q = 7 at the highest f0 codes oscillates even with the

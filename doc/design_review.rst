@@ -231,7 +231,8 @@ chain. The findings are marked C.
      - major
      - None needed in the circuit.
      - Planted fault ``bias_resistor_digit`` (R1 of bias 58.8 um for 50.8 um): the f0 trim at ss_cold ends
-       at code 31 with f0 9.1 % low, so row ``f0_error`` fails; at tt the trim moves from code 12 to 22.
+       at code 31 with f0 10.9 % low (7.5 % at ss_hot), so row ``f0_error`` fails; at tt the trim moves from
+       code 14 to 25 (sign-off run of ``.ci/run`` on commit 2a669e9).
 
 Review of the model landing
 ---------------------------

@@ -43,8 +43,8 @@ input conductance negative, so the inductor cancels its own losses without a cro
 
 Figures after the joint trim search of each bench, with the resonator core drawn and simulated extracted
 (capacitance only) and the other blocks as schematics with their estimated wire loads. Every figure comes from the
-sign-off run of `.ci/run` on a fresh clone of commit 6f88c8f, which ended in SIGNOFF PASS for both
-configurations (29 of 29 rows and 4 of 4 planted faults for the chain) in 15.6 min (93 CPU-min) on 8 cores. The model rows come from its model and trim-yield benches,
+sign-off run of `.ci/run` on a fresh clone of commit 2a669e9, which ended in SIGNOFF PASS for both
+configurations (32 of 32 rows and 4 of 4 planted faults for the chain) in 17.6 min (105 CPU-min) on 8 cores. The model rows come from its model and trim-yield benches,
 and are marked. doc/datasheet.rst holds the same figures with the trim tables, the damped code region and the
 plots, which `make plots` drew from that run's spec folder (SPEC=build/signoff/lorgyrotank/spec of the clone). The rows that are not met are listed in `signoff/pending`.
 
@@ -55,7 +55,8 @@ plots, which `make plots` drew from that run's spec folder (SPEC=build/signoff/l
 | noise, 400 to 500 MHz | at most 600 uVrms | 311 | 271 | 294 | 237 | met |
 | vin_1pct | at least 10 mV | 57.6 | 56.6 | 72.7 | 64.7 | met |
 | function (function_tt at tt), ring-down f0 after a tone burst | at most 1 % | 0.21 % | 0.48 % | 0.62 % | 0.16 % | met |
-| ringdown_unloaded, q = 7, 20 mismatch samples, late over early window above a floor of 2 nV (every figure an upper bound, see the datasheet) | envelope ratio at most 0.99 | | | | 0.015 to 0.93 | met |
+| f0_error_ff_hot, q_loaded_ff_hot, function_ff_hot (project rows: ff_cold's transistors, 1.32 V and bcs passives at 85 C) | as f0_error, q_loaded and function | | | | 0.62 %, 10.5, 0.88 % | met |
+| ringdown_unloaded, q = 7, 20 mismatch samples, late over early window above a floor of 2 nV (every figure an upper bound, see the datasheet) | envelope ratio at most 0.99 | | | | 0.017 to 0.98 | met |
 | core_current | at most 1.2 mA | 0.96 mA | | | | met |
 | total_power | at most 5 mW | 2.33 mW | | | | met |
 | bias_loop | at most 0.8 | 0.47 | 0.46 | 0.48 | 0.46 | met |
@@ -67,19 +68,19 @@ plots, which `make plots` drew from that run's spec folder (SPEC=build/signoff/l
 | bias_compliance (project row) | at most 3 % | 2.42 | 2.37 | 2.16 | 2.89 | met |
 | ringdown_typ_passives (project row, ff_cold with typical passives, on its measured floor) | at most 0.99 | | | | 0.080 | met |
 | ringdown_wcs_passives (project row, ff_cold with wcs passives, on its measured floor) | at most 0.99 | | | | 0.60 | met |
-| ring_floor (project row: the nominal ring-down's numerical floor, held to the samples' bound of 2 nV) | at most 2 nV | | | | 0.72 nV | met |
+| ring_floor (project row: the nominal ring-down's numerical floor, held to the samples' bound of 2 nV) | at most 2 nV | | | | 1.41 nV | met |
 | rule_lu_b, rule_wide_space (drawn core) | at most 20 um, at least 0 um | 16.4 um, 0.09 um | | | | met |
 | model_f0, model from block benches against the chain at the trim codes (model) | at most 2 % | 0.10 % | 0.004 % | 0.38 % | 0.17 % | met |
-| model_f0_codes (project row: the same at the trimmed code, 4 codes either side and one code between benched codes) | at most 2 % | 0.28 % | 0.26 % | 0.73 % | 0.23 % | met |
+| model_f0_codes (project row: the same at the trimmed code, 4 codes either side and one code between benched codes) | at most 2 % | 0.25 % | 0.26 % | 0.68 % | 0.36 % | met |
 | model_q (project row: model loaded Q against the chain's at the trimmed pair) | at most 10 % | 1.98 % | 2.15 % | 1.06 % | 2.37 % | met |
 | model_noise (project row: model output noise against the chain's .noise, 400 to 500 MHz) | at most 15 % | 2.44 % | 2.82 % | 1.08 % | 0.80 % | met |
-| trim_yield, 200 drawn samples from 8 one-die mismatch samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 69 % | missed at ff_cold, listed |
+| trim_yield, 200 drawn samples from 8 one-die mismatch samples (model, stretch) | at least 99 % | 100 % | 100 % | 100 % | 65.5 % | missed at ff_cold, listed |
 | logic_bench, logic_reset (Icarus, no corner) | 0, 0 | 0 failures of 344 checks, 0 unknown bits | | | | met |
 
 The tuning controller (rtl/f0_tune.sv) goes through the kit's stock OpenROAD flow with the reference clock `clk`
 constrained at 20 ns and the divided master oscillator `osc` at 15 ns. The slacks are read by OpenSTA on the routed
 layout and its extracted parasitics, one library corner at a time, with a 5 % derate early and late. The figures
-were printed by `make flow` (the command of the sign-off bench `flow`) on a fresh clone of commit 6f88c8f.
+were printed by `make flow` (the command of the sign-off bench `flow`) on a fresh clone of commit 2a669e9.
 
 | row | limit | figure | status |
 |---|---|---|---|
@@ -87,8 +88,8 @@ were printed by `make flow` (the command of the sign-off bench `flow`) on a fres
 | flow_slack_fast, worst setup and hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.116 ns (hold) | met |
 | flow_route, detailed-route violations | 0 | 0 | met |
 
-The trim codes chosen were f0 code 12 and q code 6 at tt, 27 and 3 at ss_cold, 20 and 2 at ss_hot, and 3 and 7
-at ff_cold. The drawn core passes DRC and LVS and its own block row (Q span of 0.32 to 0.84 mS, `signoff run
+The trim codes chosen were f0 code 14 and q code 6 at tt, 29 and 3 at ss_cold, 22 and 2 at ss_hot, and 5 and 7
+at ff_cold, and 1 and 7 at ff_cold's transistors, supply and passives at 85 C. The drawn core passes DRC and LVS and its own block row (Q span of 0.32 to 0.84 mS, `signoff run
 signoff/res_core.toml`); doc/layout.rst has its figures and doc/res_core_layout.png its picture.
 
 The f0 tuning controller (rtl/f0_tune.sv, doc/tuning_logic.rst) passes its self-checking testbench around the
@@ -103,10 +104,10 @@ build/chain. The netlists and the drawn core are built first:
     make chain
 
 The chain in its test fixture at one code pair, by hand (f0 from an ac sweep at tt). The schematic core reads
-well above the extracted one (477.2 against 434.2 MHz at this pair), so CELLS_NETLIST can name the cells.spice of
+well above the extracted one (484.3 against 440.8 MHz at this pair), so CELLS_NETLIST can name the cells.spice of
 a sign-off run instead (build/chain/spec/trim/tt/cells.spice after `make chain`):
 
-    make chain-deck F0=12 Q=5
+    make chain-deck F0=14 Q=5
 
 The drawn core alone (build/layout/res_core.gds from layout/res_core.tcl):
 
@@ -151,55 +152,54 @@ The crossing runs, outside CI (each block's shortest benches at the crossings of
 
     make crossings
 
-The commands above were run in this order on a fresh clone of commit 6f88c8f, with an empty HOME and only PATH,
-PDK_ROOT and FLOW_HOME set, held to 2 of the machine's 8 cores (taskset) while `.ci/run` ran on another clone, so
-`make crossings` was given CROSSING_JOBS=2. `make plots` was run in the working tree with SPEC set to the spec
-folder of that `.ci/run`, in place of its own plot run, and `make model`, `make f0-table` and `make test` were
-not part of the run. The f0 table was written by `python3 -m lorgyrotank.model table`, the generator that `make
-f0-table` calls, over model bench runs of commit 1375513 at ss_cold, ss_hot and ff_cold and of the merged head at
-tt. Its entries agree within 3.2 ppm with the model benches of the `.ci/run` below. `.ci/run` (the whole `make test`) took 15.6 min and 93 CPU-min on 8 cores on
-a fresh clone of commit 6f88c8f with an empty HOME (CI time below).
+The commands above were run on a fresh clone of commit 2a669e9, with an empty HOME and only PATH, PDK_ROOT and
+FLOW_HOME set: `make crossings` first, held to 2 of the machine's 8 cores (taskset) and given CROSSING_JOBS=2
+while `.ci/run` ran on another clone, then the others in the order of the table on the idle machine. `make plots`
+was run in the working tree with SPEC set to the spec folder of that `.ci/run`, in place of its own plot run, and
+`make model`, `make f0-table` and `make test` were not part of the record run. The f0 table was written by
+`python3 -m lorgyrotank.model table`, the generator that `make f0-table` calls, over model bench runs at the four
+corners of the working tree that became commit 2a669e9; the model benches of the `.ci/run` below write the same
+table to the byte.
 
 | command | wall time | result |
 |---|---|---|
-| make chain | 57 s, netlists and drawn core included | passed, figures as in the results above |
-| make chain-deck F0=12 Q=5 | 1 s | passed, f0 = 484.3 MHz (schematic core) |
+| make crossings CROSSING_JOBS=2 | 16.0 min | exit 1: 1 miss of 64 figures, the buffer's 1.25 mA at crossing 7 against its block budget of 1.2 mA (listed in signoff/pending), the table of doc/crossings.rst |
+| make chain | 41 s, netlists and drawn core included | passed, figures as in the results above |
+| make chain-deck F0=14 Q=5 | 1 s | passed, f0 = 484.3 MHz (schematic core) |
+| make chain-deck F0=14 Q=5 CELLS_NETLIST=(the tt cells.spice of the `.ci/run`) | 1 s | passed, f0 = 440.8 MHz (extracted core) |
 | make layout | under 1 s, already built by `make chain` | passed |
-| make logic | 8 s | passed, 0 failures of 344 checks |
-| make flow | 4.8 min | passed, figures as in the results above |
-| make crossings CROSSING_JOBS=2 | 8.5 min | passed, 0 misses of 56 figures, the table of doc/crossings.rst |
-| make plots SPEC=(the `.ci/run` spec folder) | 2 s | passed, the plots equal those committed before |
+| make logic | 7 s | passed, 0 failures of 344 checks |
+| make flow | 3.3 min | passed, figures as in the results above |
+| make plots SPEC=(the `.ci/run` spec folder) | 1 s | passed, the four plots redrawn with the new trim codes |
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 6f88c8f with an empty HOME, on 8 cores, ran its `make test` in 937 s wall and
-5574 CPU-s (5507 s user, 67 s system), printed by `.ci/run` itself. A record run of the commands above held 2 of
-the 8 cores at the same time. The table gives each bench's CPU seconds as the bench printed them and as `python3
--m lorgyrotank.cputime build/signoff` summed them at the end of the same log (5493 s over 85 runs). The rest is
-pytest, the netlists and the drawn core.
+`.ci/run` on a fresh clone of commit 2a669e9 with an empty HOME, on 8 cores (an Intel Xeon at 2.6 GHz under KVM),
+ran its `make test` in 1055 s wall and 6321 CPU-s (6281 s user, 40 s system), printed by `.ci/run` itself, while
+the record run of `make crossings` held 2 of the 8 cores. The table gives each bench's CPU seconds as the bench
+printed them and as `python3 -m lorgyrotank.cputime build/signoff` summed them at the end of the same log (6249 s
+over 87 runs). The rest is pytest, the netlists and the drawn core.
 
-| bench | runs | tt | ss_cold | ss_hot | ff_cold | total | share |
-|---|---|---|---|---|---|---|---|
-| stability, 20 mismatch samples | 20 | | | | 2342 | 2342 | 43 % |
-| yield, 8 one-die samples | 4 | 264 | 296 | 191 | 229 | 980 | 18 % |
-| shift | 4 | 218 | 218 | 175 | 124 | 735 | 13 % |
-| stability_wcs, stability_typ, ring_floor | 3 | | | | 160, 155, 104 | 419 | 8 % |
-| flow | 1 | 256 | | | | 256 | 5 % |
-| tone | 4 | 56 | 61 | 64 | 59 | 239 | 4 % |
-| model | 4 | 64 | 64 | 50 | 51 | 229 | 4 % |
-| trim, and trim in the planted fault bias_resistor_digit | 8 | 17, 14 | 19, 15 | 18, 14 | 16, 15 | 129 | 2 % |
-| core | 4 | 19 | 20 | 19 | 16 | 74 | 1 % |
-| power | 1 | 36 | | | | 36 | 1 % |
-| decks, rules, logic, the other planted faults and res_core | 32 | | | | | 55 | 1 % |
+| bench | runs | tt | ss_cold | ss_hot | ff_cold | ff_cold at 85 C | total | share |
+|---|---|---|---|---|---|---|---|---|
+| stability, 20 mismatch samples | 20 | | | | 2815 | | 2815 | 45 % |
+| yield, 8 one-die samples | 4 | 279 | 297 | 195 | 237 | | 1008 | 16 % |
+| shift | 4 | 238 | 233 | 197 | 144 | | 812 | 13 % |
+| stability_wcs, stability_typ, ring_floor | 3 | | | | 178, 176, 111 | | 465 | 7 % |
+| tone | 5 | 57 | 62 | 61 | 58 | 67 | 306 | 5 % |
+| flow | 1 | 274 | | | | | 274 | 4 % |
+| model | 4 | 66 | 62 | 50 | 56 | | 234 | 4 % |
+| trim, and trim in the planted fault bias_resistor_digit | 9 | 17, 15 | 18, 16 | 17, 15 | 16, 15 | 27 | 157 | 3 % |
+| core | 4 | 19 | 19 | 18 | 18 | | 73 | 1 % |
+| power | 1 | 48 | | | | | 48 | 1 % |
+| decks, rules, logic, the other planted faults and res_core | 32 | | | | | | 55 | 1 % |
 
-The same `.ci/run` on a fresh clone of commit b9119ee, which changed only documents and the text of a pending row after 6f88c8f, gave every figure of the results above to the last printed digit, with `make test` in 823 s wall and 5513 CPU-s (92 CPU-min) on 8 cores alone. So did `.ci/run` on a fresh clone of commit 2edfbe9, after a tidy of the model and block-bench code with the same decks: its 31 row figures equal those of 6f88c8f, with `make test` in 902 s wall and 5890 CPU-s (98 CPU-min). `.ci/run` on a fresh clone of commit 8c2a7b3, which changed only this README after 2edfbe9, on a slower host (8 cores of an AMD EPYC under KVM), gave the same row figures with `make test` in 1395 s wall and 9351 CPU-s (156 CPU-min): each bench took 1.5 to 1.7 times its CPU seconds of the run on 2edfbe9, so the difference is the host's speed, not the work. On that host `.ci/run` on a fresh clone of commit a4d982e, a tidy of the model and block-bench code whose band deck's cards are unchanged, gave the same row figures again, with `make test` in 1430 s wall and 9717 CPU-s (162 CPU-min): on that host the run is over the budget of about 150 CPU-min, on the earlier one it is within it.
-
-The model and yield benches take 229 and 980 CPU-s against 143 and 534 on 533faf6, 8.9 CPU-min more, for the
-model's added block runs and for the die that every block deck of a yield sample now holds. The other benches run
-the same decks as on 533faf6 (78 CPU-min), and the rows they print read as there. A stability sample costs about 117 s:
-its trim, the unloaded scan and three ring-downs. The cuts that brought the run from 178 CPU-min on 03a6801 to
-78 CPU-min on 533faf6 are described in Bench CPU time (doc/bench_time.rst), with each bench's figures before and
-after.
+The rows at ff_cold's transistors, supply and passives at 85 C add one trim and one tone run (94 CPU-s). Runs of
+earlier commits with the same decks took 92 to 98 CPU-min on another host and 156 to 162 CPU-min on a slower one
+(8 cores of an AMD EPYC under KVM), where each bench took 1.5 to 1.7 times its CPU seconds: the budget of about
+150 CPU-min holds on this host and not on that one. A stability sample costs about 140 s: its trim, the unloaded
+scan and three ring-downs. The cuts that brought the run from 178 CPU-min on 03a6801 to 78 CPU-min on 533faf6
+are described in Bench CPU time (doc/bench_time.rst), with each bench's figures before and after.
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in `signoff/pending`.
