@@ -129,7 +129,7 @@ and whose Gu is at least 0.1 mS.
      - code 3, q 6, 0.12 % off, Q 8.5
 
 The table was taken with the Rf base of 1.86 kOhm and a DAC base of 29 units. The DAC base is now 27 units, so
-each f0 code of the table gives the same core current two codes higher on the present DAC. The base is now 1.71 kOhm for the ring-down at ff_cold with
+each f0 code of the table gives the same core current two codes higher on the present DAC. The Rf base is now 1.71 kOhm for the ring-down at ff_cold with
 wcs passives (design notes), which raises Gu at every q code by about 0.1 mS. The sign-off run of ``.ci/run`` on
 commit f9b54a3 trims to code 12, q 6 at tt (0.44 % off, Q 13.0), code 27, q 3 at ss_cold (0.25 %, Q 13.0),
 code 20, q 2 at ss_hot (0.28 %, Q 12.1) and code 3, q 7 at ff_cold (0.38 %, Q 8.4), with Gu at q = 7 of 0.107,
